@@ -1,0 +1,208 @@
+"""Codes and figures of the ramp bench, read from the waveform table that bench/ramp.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+TAP_BOTTOM = 0.772
+LSB = 0.016
+TRANSITIONS = 15
+READ_MARGIN = 0.25e-9          # d[15:1] read this long before and after clk rises
+HOLD_SAMPLE_PERIOD = 5e-9      # outputs sampled this often during a clock stop
+COLUMNS = ["v(clksrc)", "v(vsrc)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
+    [f"v(d{k})" for k in range(1, TRANSITIONS + 1)]
+
+PHASE_IDLE, PHASE_RAMP, PHASE_RANGE, PHASE_HOLD, PHASE_STEP = 0, 1, 2, 3, 4
+
+
+class RampError(Exception):
+    pass
+
+
+def ideal_code(vin):
+    taps = TAP_BOTTOM + LSB * np.arange(1, TRANSITIONS + 1)
+    return int(np.sum(vin > taps))
+
+
+def load_table(path):
+    if not os.path.isfile(path):
+        raise RampError(f"no waveform table at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if "time" not in header:
+            raise RampError(f"{path}: first line is not a header with 'time'")
+        missing = [name for name in COLUMNS if name not in header]
+        if missing:
+            raise RampError(f"{path}: columns missing: {' '.join(missing)}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise RampError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RampError(f"{path}:{number}: not a number in '{line.strip()}'")
+    if len(rows) < 2:
+        raise RampError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RampError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, header.index("time")]) <= 0):
+        raise RampError(f"{path}: time does not increase")
+    return {name: data[:, header.index(name)] for name in ["time"] + COLUMNS}
+
+
+def crossings(time, wave, level, rising):
+    """Times at which wave crosses level in one direction, by linear interpolation."""
+    above = wave >= level
+    if rising:
+        index = np.where(~above[:-1] & above[1:])[0]
+    else:
+        index = np.where(above[:-1] & ~above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_bits(table, when):
+    """Comparator outputs at one instant; None where any bit sits between 10% and 90% of vdd."""
+    vdd = np.interp(when, table["time"], table["v(vdd)"])
+    levels = np.array([np.interp(when, table["time"], table[f"v(d{k})"])
+                       for k in range(1, TRANSITIONS + 1)])
+    if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        return None
+    return levels > 0.5 * vdd
+
+
+def is_thermometer(bits):
+    ones = int(np.sum(bits))
+    return bool(np.all(bits[:ones]) and not np.any(bits[ones:]))
+
+
+def analyse(table):
+    time = table["time"]
+    clock = table["v(clksrc)"]
+    half = 0.5 * float(np.median(table["v(vdd)"]))
+    rises = crossings(time, clock, half, rising=True)
+    falls = crossings(time, clock, half, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise RampError("clk has no rising or no falling edge")
+
+    def sampled_input(when):
+        before = falls[falls < when]
+        if len(before) == 0:
+            return None, None
+        instant = before[-1]
+        return instant, float(np.interp(instant, time, table["v(vsrc)"]))
+
+    ramp_levels, ramp_codes = [], []
+    bubbles = capture_errors = range_errors = 0
+    settle_errors = []
+    for rise in rises:
+        if rise + READ_MARGIN > time[-1]:
+            continue
+        phase = int(round(float(np.interp(rise, time, table["v(phase)"]))))
+        if phase not in (PHASE_RAMP, PHASE_RANGE, PHASE_STEP):
+            continue
+        instant, vin = sampled_input(rise)
+        if instant is None:
+            raise RampError(f"read at {rise * 1e9:.2f} ns has no sampling instant before it")
+        early = read_bits(table, rise - READ_MARGIN)
+        late = read_bits(table, rise + READ_MARGIN)
+        if early is None or late is None or np.any(early != late):
+            capture_errors += 1
+        if early is None:
+            code = -1
+        else:
+            code = int(np.sum(early))
+            if not is_thermometer(early):
+                bubbles += 1
+        if phase == PHASE_RAMP:
+            ramp_levels.append(vin)
+            ramp_codes.append(code)
+        elif code != ideal_code(vin):
+            range_errors += 1
+        if phase == PHASE_STEP:
+            held = float(np.interp(instant, time, table["v(xadc.vhold)"]))
+            settle_errors.append(held - vin)
+
+    stop_errors = 0
+    stop_samples = 0
+    phase_wave = np.round(table["v(phase)"]).astype(int)
+    hold_times = time[phase_wave == PHASE_HOLD]
+    if len(hold_times):
+        grid = np.arange(hold_times[0], hold_times[-1], HOLD_SAMPLE_PERIOD)
+        for when in grid:
+            if int(round(float(np.interp(when, time, table["v(phase)"])))) != PHASE_HOLD:
+                continue
+            _, vin = sampled_input(when)
+            bits = read_bits(table, when)
+            stop_samples += 1
+            if bits is None or int(np.sum(bits)) != ideal_code(vin) or not is_thermometer(bits):
+                stop_errors += 1
+
+    if len(ramp_codes) < 2 * (TRANSITIONS + 1):
+        raise RampError(f"only {len(ramp_codes)} ramp conversions were read")
+    if not settle_errors:
+        raise RampError("no full-window step conversion was read")
+    if stop_samples == 0:
+        raise RampError("no clock-stop window was sampled")
+
+    levels = np.array(ramp_levels)
+    codes = np.array(ramp_codes)
+    step = float(np.median(np.diff(levels)))
+    if step <= 0:
+        raise RampError("the ramp does not rise")
+    missing = sum(1 for code in range(TRANSITIONS + 1) if code not in set(codes.tolist()))
+    reversals = int(np.sum(np.diff(codes) < 0))
+
+    # transition j from the count of ramp conversions below code j
+    measured = np.array([levels[0] + step * (np.sum(codes < j) - 0.5)
+                         for j in range(1, TRANSITIONS + 1)])
+    ideal = TAP_BOTTOM + LSB * np.arange(1, TRANSITIONS + 1)
+    offsets = measured - ideal
+    widths = np.diff(measured)
+    dnl = widths / LSB - 1.0
+    inl = offsets / LSB
+
+    figures = {
+        "code_errors": missing + reversals,
+        "missing_codes": missing,
+        "reversals": reversals,
+        "bubbles": bubbles,
+        "capture_errors": capture_errors,
+        "range_errors": range_errors,
+        "stop_errors": stop_errors,
+        "settle_error_mv": max(abs(error) for error in settle_errors) * 1e3,
+        "conversions": len(codes),
+        "offset_t8_mv": offsets[7] * 1e3,
+        "transition_offset_mv": float(np.max(np.abs(offsets))) * 1e3,
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+    }
+    for j in range(1, TRANSITIONS + 1):
+        figures[f"offset_t{j}_mv"] = offsets[j - 1] * 1e3
+    return figures, codes
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ramp_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures, codes = analyse(load_table(os.path.join(folder, "ramp_data.txt")))
+    except RampError as error:
+        print(f"ramp_post: {error}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(str(code) for code in codes))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

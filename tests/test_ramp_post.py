@@ -1,0 +1,127 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+import ramp_post  # noqa: E402
+from ramp_cases import ideal_bits, make_table  # noqa: E402
+
+
+def run(tmp_path, **case):
+    path = tmp_path / "ramp_data.txt"
+    make_table(str(path), **case)
+    figures, codes = ramp_post.analyse(ramp_post.load_table(str(path)))
+    return figures, codes
+
+
+def test_ideal_converter(tmp_path):
+    figures, codes = run(tmp_path)
+    assert figures["code_errors"] == 0
+    assert figures["missing_codes"] == 0
+    assert figures["reversals"] == 0
+    assert figures["bubbles"] == 0
+    assert figures["capture_errors"] == 0
+    assert figures["range_errors"] == 0
+    assert figures["stop_errors"] == 0
+    assert figures["conversions"] == 201
+    assert abs(figures["offset_t8_mv"]) <= 1.01  # 2 mV steps
+    assert list(codes[:3]) == [0, 0, 0] and codes[-1] == 15
+
+
+def test_known_offset_and_sign(tmp_path):
+    # every transition 6 mV high
+    figures, _ = run(tmp_path, converter=lambda vin: ideal_bits(vin, shift=0.006))
+    assert 4.99 <= figures["offset_t8_mv"] <= 7.01
+    assert 4.99 <= figures["transition_offset_mv"] <= 7.01
+    figures, _ = run(tmp_path, converter=lambda vin: ideal_bits(vin, shift=-0.006))
+    assert -7.01 <= figures["offset_t8_mv"] <= -4.99
+
+
+def test_worst_transition_in_both_orders(tmp_path):
+    def skewed(first, second):
+        def converter(vin):
+            taps = 0.772 + 0.016 * np.arange(1, 16)
+            taps[1] += first
+            taps[9] += second
+            return vin > taps
+        return converter
+    forward, _ = run(tmp_path, converter=skewed(0.003, -0.009))
+    backward, _ = run(tmp_path, converter=skewed(-0.009, 0.003))
+    assert 7.99 <= forward["transition_offset_mv"] <= 10.01
+    assert 7.99 <= backward["transition_offset_mv"] <= 10.01
+
+
+def test_missing_code_and_reversal(tmp_path):
+    def no_code_9(vin):
+        bits = ideal_bits(vin)
+        if int(np.sum(bits)) == 9:
+            bits[8] = False
+        return bits
+    figures, _ = run(tmp_path, converter=no_code_9)
+    assert figures["missing_codes"] == 1
+    assert figures["reversals"] == 0
+
+    def one_reversal(vin):
+        bits = ideal_bits(vin)
+        if abs(vin - 0.950) < 1e-6:
+            bits = ideal_bits(0.930)
+        return bits
+    figures, _ = run(tmp_path, converter=one_reversal)
+    assert figures["reversals"] == 1
+    assert figures["code_errors"] == 1
+
+
+def test_bubble_counted(tmp_path):
+    def bubble(vin):
+        bits = ideal_bits(vin)
+        if abs(vin - 0.950) < 1e-6:
+            bits[3] = False
+        return bits
+    figures, _ = run(tmp_path, converter=bubble)
+    assert figures["bubbles"] == 1
+
+
+def test_range_and_stop_checks(tmp_path):
+    figures, _ = run(tmp_path, converter=lambda vin: ideal_bits(vin) if vin < 1.5 else np.zeros(15, bool))
+    assert figures["range_errors"] == 1
+
+    def forgets(vin):
+        # outputs read as zero for a 1.028 V input, so the stop window before 2121.5 ns holds the wrong code
+        return ideal_bits(vin) if abs(vin - 1.028) > 1e-6 else np.zeros(15, bool)
+    figures, _ = run(tmp_path, converter=forgets)
+    assert figures["stop_errors"] > 0
+
+
+def test_settled_error_magnitude(tmp_path):
+    figures, _ = run(tmp_path, settle_error=-0.0042)
+    assert 4.1 <= figures["settle_error_mv"] <= 4.3
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ramp_post.RampError, match="no waveform table"):
+        ramp_post.load_table(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    make_table(str(path), garble=True)
+    with pytest.raises(ramp_post.RampError, match="not a number"):
+        ramp_post.load_table(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    make_table(str(path), drop_column="v(d7)")
+    with pytest.raises(ramp_post.RampError, match="columns missing"):
+        ramp_post.load_table(str(path))
+
+
+def test_main_exits_nonzero_without_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ramp_post.main() == 1
+    assert "no waveform table" in capsys.readouterr().err
