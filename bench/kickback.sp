@@ -81,7 +81,7 @@ rdev dev 0 1meg
 
 * RUN
 * cycles 3 (input 0.772 V) and 7 (input 1.028 V), each from its sampling instant to the next
-.tran 10p 83n
+.tran 50p 83n
 .save v(xadc.tap8) v(q8) v(dev)
 .meas tran peak_low_v max v(dev) from=32n to=42n
 .meas tran peak_high_v max v(dev) from=72n to=82n

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. Each finding below is a failing case they could show, with the fix
+taken into the plan and the bench or run that covers it. R1 to R10 come from that review. S1 and S2
+come from a second reading of the plan, and were checked here by simulation where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Both sense nodes fall in evaluation and rise in precharge, so a plain SR latch returns to 1,1 at
+       every precharge and each dk is lost about 0.2 ns after clk rises, the edge on which the encoder
+       registers it.
+     - high
+     - The SR latch works as an arbiter, and a hold latch behind it keeps dk until the next decision.
+     - ramp bench: dk read 0.25 ns before and after each clk rise (capture_errors) at every corner, and
+       dk held through 50 ns of clk stopped high and 50 ns stopped low (stop_errors). The encoder's
+       input delays will come from the decision bench.
+   * - R2
+     - At slow_cold and 0.9 V the lvt NMOS of the sampler sits at its threshold, and a regular PMOS
+       barely conducts, so a plain transmission gate fails in the middle of the window.
+     - high
+     - The PMOS is a pfet_01v8_lvt with its well on vdd and carries the middle and top of the window;
+       the lvt NMOS carries the bottom.
+     - sampler bench: on-resistance at 0.772, 0.900 and 1.028 V at every corner; ramp bench: settled
+       error of the full-window step.
+   * - R3
+     - A threshold shift tuned for 2.3 mV at tt refers to the input as about 1 mV at slow_cold and over
+       4 mV at fast_hot, outside the 2.0 to 2.5 mV step window.
+     - high
+     - Complementary ratioed legs make the shift a fixed fraction of vdd minus the switching point; the
+       trim bench runs at all three corners from the first cut.
+     - trim bench rows at every corner; linearity_yield once the model exists.
+   * - R4
+     - Comparator 1 works at 0.788 V, where the pair has about half its overdrive at 0.9 V, so its
+       discharge can outlast the 5 ns evaluation at slow_cold and code 0 goes missing.
+     - high
+     - The sense stage is sized on tap 1 at slow_cold.
+     - decision bench on taps 1, 8 and 15; ramp bench at slow_cold.
+   * - R5
+     - A pair sized for the offset budget kicks 3 to 8 fC per gate per edge; every tap is kicked at once,
+       so the ladder recovers with its slowest mode, and the first plan's 250 Ohm segments and 0.5 pF
+       missed both kickback limits.
+     - high
+     - 32 Ohm segments, 2 pF of MOS decoupling a tap, reference driven through 2 Ohm.
+     - kickback bench at every corner, input at both window ends.
+   * - R6
+     - The held input takes the kick of all fifteen comparators, which with 1.35 pF moved it by 64 mV,
+       a converter offset no trim range can absorb.
+     - high
+     - Hold capacitor of 1 to 2 pF, neutralisation of the comparator kick, converter offset budgeted at
+       8 mV at every corner, sampler gain, offset and memory carried by the model.
+     - ramp bench: offset of transition 8 from 0.9 V and the transition_offset row (see S1);
+       model_agreement once the model exists.
+   * - R7
+     - Loads, inverters and latch refer to the input most strongly at fast_hot and 1.62 V, and a
+       30-sample sigma scatters by 13 %.
+     - medium
+     - Offset budget of 4.0 mV at fast_hot and 1.62 V, the pair 3.0 mV of it, sized from the kit's whole
+       mismatch expression.
+     - offset_sigma at all three corners, 30 samples at 1.62 V.
+   * - R8
+     - With loads the converter is about 1,340 devices, so the ramp takes about 21 minutes a corner.
+     - medium
+     - 2 mV ramp steps, kit-inverter loads on dk, one conversion timed in the first cut, agreement by
+       bisection.
+     - CI prints its wall time; the README records one conversion's CPU time.
+   * - R9
+     - The nearest-integer trim rule gives +8 for an offset below -17.3 mV, which four bits read as -8.
+     - medium
+     - Clamp the search to -8 and +7.
+     - Belongs to the model: a known-answer test of the trim-code search comes with it.
+   * - R10
+     - With 1 pF and a 1 kOhm source about a tenth of the previous sample remains at slow_cold.
+     - medium
+     - The model carries the sampler's memory.
+     - Belongs to the model: sampler characterisation in the linearity and agreement benches comes
+       with it; the ramp bench prints the settled error meanwhile.
+   * - S1
+     - Fifteen comparator kicks into a 1 to 2 pF hold capacitor move vhold by tens of mV while each tap
+       moves by about 3 mV. The ramp rows count only missing codes and reversals, so a converter centred
+       far from 0.9 V would still pass them.
+     - high
+     - Kick neutralisation in the comparator, and a row of our own that holds every transition of the
+       ramp within 8 mV of its tap at every corner.
+     - transition_offset row on the ramp bench.
+   * - S2
+     - The power and ramp benches run the converter without the encoder, so the power row misses the
+       encoder's 0.10 mW and the capture of dk by clk is never simulated.
+     - medium
+     - The encoder's synthesised netlist, as kit-cell transistors on the same vdd, goes into the power
+       and ramp benches, and the ramp reads its codes from code[3:0].
+     - Not built yet: the encoder is on the pending list, and the power row is read with that gap
+       stated.
