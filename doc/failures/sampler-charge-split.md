@@ -1,0 +1,14 @@
+# Sampler pedestal moved with input and corner
+
+The first sampler had half-size dummies on the hold side and nothing on the input side, where
+only the 1 kOhm source sat. The sampler bench gave a pedestal of 2.3, 2.8 and 6.1 mV at 0.772,
+0.900 and 1.028 V at tt, and 3.4, 7.3 and 13.3 mV at fast_hot. Most of the channel charge stayed
+on the hold capacitor, and that share changed with corner and edge rate. Larger dummies
+(10/45 and 15/60 against the 20/0.15 and 60/0.35 switch) moved the error but did not keep it
+under 2 mV at all three corners.
+
+We placed a MIM capacitor equal to the hold capacitor on the input side of the switch, so that the
+charge divides evenly, and set the dummies to 0.42 of the switch. The sampler bench then gave
+pedestals within -0.26 to +0.75 mV over the window at tt, slow_cold and fast_hot. The cost is
+slower settling of a step that arrives as tracking starts (59 mV left of 256 mV at tt, against
+28 mV before), because the source must now charge both capacitors.
