@@ -6,7 +6,7 @@ vss vss 0 0
 vclk clksrc 0 pulse({vdd} 0 4.95n 100p 100p 4.9n 10n)
 
 * ON-RESISTANCE OVER THE WINDOW
-* switch held on, 1 mV across it, one point at every tap of the ladder
+* switch held on, 1 mV across it, one point every 16 mV over the window
 .subckt onpoint vdd vss level=0.9
 vlevel low vss {level}
 vhigh high vss {level+1m}

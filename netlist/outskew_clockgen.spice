@@ -1,14 +1,14 @@
 .subckt outskew_clockgen clk phi phib clkc vdd vss
 
 * PHASE SPLITTER
-* the pass gate matches the inverter's delay, so phi and phib fall and rise within 10 ps
+* the pass gate matches the inverter's delay, so phi and phib fall and rise within 5 ps
 xbufn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbufp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpassn clkt vdd clk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpassp clkt vss clk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpassn clkt vdd clk vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpassp clkt vss clk vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * PHI
-* NOR of clkb and clkc. The parallel NMOS make the sampling edge, 75 ps from 90 to 10 percent at tt.
+* NOR of clkb and clkc. The parallel NMOS make the sampling edge, 70 ps from 90 to 10 percent at tt.
 * The series PMOS only start tracking, and wait for clkc to fall.
 xphin1 phi clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphin2 phi clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,12 +18,12 @@ xphip2 phi clkc phitop vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 * PHIB
 * NAND of clkt and inverted clkc. The parallel PMOS make the sampling edge into the larger
 * PMOS gate load, 90 ps from 10 to 90 percent at tt. The series NMOS wait for clkc to fall.
-xclkcinvn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xclkcinvp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkcinvn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkcinvp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphibp1 phib clkt vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xphibp2 phib clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xphibn1 phib clkcb phibbot vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xphibn2 phibbot clkt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xphibn1 phib clkcb phibbot vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xphibn2 phibbot clkt vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * EVALUATE
 * clkc rises only with clk low, phi low and phib high
@@ -38,7 +38,7 @@ xevaln2 evalm1 phin evalm2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xevaln3 evalm2 clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLKC DRIVER
-* 250 fF of fifteen comparator clock inputs and wire, 10 to 90 percent in 0.17 ns at tt
+* 250 fF of fifteen comparator clock inputs and wire, 10 to 90 percent in 0.18 ns at tt
 xclkcn clkc evaln vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xclkcp clkc evaln vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -8,10 +8,10 @@ xswp vin phib vhold vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 
 
 * DUMMIES
 * Both sit on the hold side and turn on as the switch turns off, taking back the hold side's
-* half of the channel charge. 0.42 of the switch rather than half, set in simulation for a flat
+* half of the channel charge. About 0.43 of the switch rather than half, set in simulation for a flat
 * pedestal over the window at every corner.
 xdmn vhold phib vhold vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xdmp vhold phi vhold vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdmp vhold phi vhold vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * HOLD CAPACITOR
 * 1.5 pF

@@ -8,7 +8,7 @@ on the hold capacitor, and that share changed with corner and edge rate. Larger 
 under 2 mV at all three corners.
 
 We placed a MIM capacitor equal to the hold capacitor on the input side of the switch, so that the
-charge divides evenly, and set the dummies to 0.42 of the switch. The sampler bench then gave
-pedestals within -0.26 to +0.75 mV over the window at tt, slow_cold and fast_hot. The cost is
+charge divides evenly, and set the dummies to about 0.43 of the switch. The sampler bench then gave
+pedestals within -0.49 to +0.03 mV over the window at tt, slow_cold and fast_hot. The cost is
 slower settling of a step that arrives as tracking starts (59 mV left of 256 mV at tt, against
 28 mV before), because the source must now charge both capacitors.
