@@ -1,23 +1,23 @@
 .subckt outskew_clockgen clk phi phib clkc vdd vss
 
 * PHASE SPLITTER
-* the pass gate matches the inverter's delay, so phi and phib fall and rise within 5 ps
+* the pass gate matches the inverter's delay, so phi and phib cross mid-rail within 7 ps
 xbufn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbufp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpassn clkt vdd clk vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpassp clkt vss clk vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * PHI
-* NOR of clkb and clkc. The parallel NMOS make the sampling edge, 70 ps from 90 to 10 percent at tt.
+* NOR of clkb and clkc. The parallel NMOS make the sampling edge, 75 ps from 90 to 10 percent at tt.
 * The series PMOS only start tracking, and wait for clkc to fall.
-xphin1 phi clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xphin2 phi clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphin1 phi clkb vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xphin2 phi clkc vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xphip1 phitop clkb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xphip2 phi clkc phitop vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PHIB
 * NAND of clkt and inverted clkc. The parallel PMOS make the sampling edge into the larger
-* PMOS gate load, 90 ps from 10 to 90 percent at tt. The series NMOS wait for clkc to fall.
+* PMOS gate load, 100 ps from 10 to 90 percent at tt. The series NMOS wait for clkc to fall.
 xclkcinvn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclkcinvp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xphibp1 phib clkt vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -27,9 +27,9 @@ xphibn2 phibbot clkt vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 p
 
 * EVALUATE
 * clkc rises only with clk low, phi low and phib high
-* the small phi inverter sets the non-overlap, 0.21 to 0.39 ns over the corners
-xphiinvn phin phi vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xphiinvp phin phi vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* the small phi inverter sets the non-overlap, 0.21 to 0.38 ns over the corners
+xphiinvn phin phi vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xphiinvp phin phi vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xevalp1 evaln clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xevalp2 evaln phin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xevalp3 evaln phib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,11 +7,13 @@ xswn vin phi vhold vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=
 xswp vin phib vhold vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * DUMMIES
-* Both sit on the hold side and turn on as the switch turns off, taking back the hold side's
-* half of the channel charge. About 0.43 of the switch rather than half, set in simulation for a flat
-* pedestal over the window at every corner.
-xdmn vhold phib vhold vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xdmp vhold phi vhold vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* Half-size dummies on both sides, driven by the opposite phases. At the sampling instant each
+* takes back its side's half of the channel charge, and as tracking starts the two give back
+* what the switch's channel needs, so the held value is not disturbed at either edge.
+xdmn vhold phib vhold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdmp vhold phi vhold vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdin vin phib vin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdip vin phi vin vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * HOLD CAPACITOR
 * 1.5 pF

@@ -9,5 +9,5 @@ the gate.
 
 We rebuilt it from nfet_01v8 and pfet_01v8 devices. phi is the NOR of clkb and clkc and phib the
 NAND of clkt and inverted clkc, so the sampling edges come from the gates' parallel devices one
-stage after the phase splitter. The non-overlap is now 0.26 ns at tt, 0.39 ns at slow_cold and 0.21 ns at
-fast_hot, and phi and phib cross mid-rail within 5 ps of each other.
+stage after the phase splitter. The non-overlap is now 0.26 ns at tt, 0.38 ns at slow_cold and 0.21 ns at
+fast_hot, and phi and phib cross mid-rail within 7 ps of each other.

@@ -8,7 +8,12 @@ on the hold capacitor, and that share changed with corner and edge rate. Larger 
 under 2 mV at all three corners.
 
 We placed a MIM capacitor equal to the hold capacitor on the input side of the switch, so that the
-charge divides evenly, and set the dummies to about 0.43 of the switch. The sampler bench then gave
-pedestals within -0.49 to +0.03 mV over the window at tt, slow_cold and fast_hot. The cost is
-slower settling of a step that arrives as tracking starts (59 mV left of 256 mV at tt, against
-28 mV before), because the source must now charge both capacitors.
+charge divides evenly. With hold-side dummies alone, trimmed to 0.43 of the switch, the pedestal
+then stayed within 0.5 mV at 100 MS/s, but a scratch run at 200 MS/s gave -3.1 mV at tt and -5.1 mV
+at fast_hot for 1.028 V. The trim had been hiding the charge that the switch draws as tracking
+starts, which only settles fully in a long track phase. Half-size dummies on both sides of the
+switch return that charge as well. The sampler bench now gives pedestals within -0.41 to -0.04 mV
+at 100 MS/s and -1.17 to -0.09 mV at 200 MS/s over the three corners, with no trimmed size.
+
+The cost is slower settling of a step that arrives as tracking starts (62 mV left of 256 mV at tt,
+against 28 mV before), because the source must now charge both capacitors.
