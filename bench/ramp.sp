@@ -4,9 +4,10 @@ Outskew ramp: 2 mV staircase through the converter, range, full-window step and 
 * SCHEDULE
 * clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. Conversion k is read
 * at that rise, and its input is applied 0.1 ns after the rise before, so it tracks for 4.9 ns.
-* Conversions 0 and 1 warm up at 0.70 V; conversions 2 to 202 climb from 0.70 to 1.10 V.
+* Conversions 0 and 1 warm up at 0.70 V, then nramp conversions climb in 2 mV steps. The tail starts
+* at t0 and holds each level for three conversions, since the sampler keeps part of the last sample.
 .param period=10n nramp=201 vstart=0.70 vstep=2m tedge=100p
-.param tramp_end={(nramp+2)*period-2.9n}
+.param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -22,8 +23,8 @@ vtrim trim 0 0
 * CLOCK
 * Stops are forced while clk is already at the level held, so they add no edge of their own.
 vclkp clkp 0 pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
-vstophigh stophigh 0 pwl(0 0 2067.5n 0 2067.501n 1 2121.5n 1 2121.501n 0)
-vstoplow stoplow 0 pwl(0 0 2142.5n 0 2142.501n 1 2196.5n 1 2196.501n 0)
+vstophigh stophigh 0 pwl(0 0 {t0+117.5n} 0 {t0+117.501n} 1 {t0+171.5n} 1 {t0+171.501n} 0)
+vstoplow stoplow 0 pwl(0 0 {t0+212.5n} 0 {t0+212.501n} 1 {t0+266.5n} 1 {t0+266.501n} 0)
 bclk clksrc 0 v = max(min(v(clkp), {vdd}*(1-v(stoplow))), {vdd}*v(stophigh))
 rclk clksrc clk 50
 
@@ -32,21 +33,25 @@ rclk clksrc clk 50
 .func stairlevel(n) {vstart + vstep*max(0, n-2)}
 .func stairindex(t) {floor((t + 2.9n)/period)}
 .func stairfrac(t) {(t + 2.9n)/period - stairindex(t)}
-vtail tail 0 pwl(0 1.10 2027.1n 1.10 2027.2n 0 2037.1n 0 2037.2n {vdd} 2047.1n {vdd} 2047.2n 0.772
-+ 2057.1n 0.772 2057.2n 1.028 2067.1n 1.028 2067.2n 0.70 2127.1n 0.70 2127.2n 1.028
-+ 2137.1n 1.028 2137.2n 0.70 2150n 0.70 2150.1n 1.028 2197.1n 1.028 2197.2n 0.908
-+ 2207.1n 0.908 2207.2n 0.860)
+vtail tail 0 pwl(0 {vlast} {t0-2.9n} {vlast} {t0-2.8n} 0 {t0+27.1n} 0 {t0+27.2n} {vdd}
++ {t0+57.1n} {vdd} {t0+57.2n} 0.772 {t0+87.1n} 0.772 {t0+87.2n} 1.028 {t0+117.1n} 1.028 {t0+117.2n} 0.70
++ {t0+177.1n} 0.70 {t0+177.2n} 1.028 {t0+207.1n} 1.028 {t0+207.2n} 0.70 {t0+220n} 0.70 {t0+220.1n} 1.028
++ {t0+267.1n} 1.028 {t0+267.2n} 0.860)
 bvin vsrc 0 v = time < tramp_end ?
 + stairlevel(stairindex(time)-1) + (stairlevel(stairindex(time)) - stairlevel(stairindex(time)-1))*min(1, stairfrac(time)*period/tedge)
 + : v(tail)
 rvin vsrc vin 1k
 
 * PHASE MARKER FOR THE POST SCRIPT
-* 0 not judged, 1 ramp, 2 code checked against the sampled input, 3 outputs must hold during a clock stop,
-* 4 as 2 and the settled error of the full-window step taken at its sampling instant
-vphase phase 0 pwl(0 0 22.5n 0 22.501n 1 2032.5n 1 2032.501n 2 2062.5n 2 2062.501n 4 2068.5n 4 2068.501n 3
-+ 2121.5n 3 2121.501n 0 2132.5n 0 2132.501n 2 2138.5n 2 2138.501n 0 2147.5n 0 2147.501n 3 2196.5n 3 2196.501n 2
-+ 2198.5n 2 2198.501n 0 2212.5n 0 2212.501n 2)
+* 0 not judged, 1 ramp, 2 code checked against the sampled input, 3 outputs must hold during a clock
+* stop, 4 first conversion after the full-window step (its error is the sampler's memory), 5 as 2 and
+* the settled error of that step
+vphase phase 0 pwl(0 0 22.5n 0 22.501n 1 {t0+2.5n} 1 {t0+2.501n} 0 {t0+22.5n} 0 {t0+22.501n} 2
++ {t0+28.5n} 2 {t0+28.501n} 0 {t0+52.5n} 0 {t0+52.501n} 2 {t0+58.5n} 2 {t0+58.501n} 0 {t0+82.5n} 0
++ {t0+82.501n} 2 {t0+88.5n} 2 {t0+88.501n} 4 {t0+98.5n} 4 {t0+98.501n} 0 {t0+112.5n} 0 {t0+112.501n}
++ 5 {t0+118.5n} 5 {t0+118.501n} 3 {t0+171.5n} 3 {t0+171.501n} 0 {t0+202.5n} 0 {t0+202.501n} 2
++ {t0+208.5n} 2 {t0+208.501n} 0 {t0+217.5n} 0 {t0+217.501n} 3 {t0+266.5n} 3 {t0+266.501n} 2
++ {t0+268.5n} 2 {t0+268.501n} 0 {t0+292.5n} 0 {t0+292.501n} 2)
 rphase phase 0 1meg
 
 * CONVERTER
@@ -79,7 +84,7 @@ xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 * RUN
 * Output is interpolated onto a 0.25 ns grid, which holds every read instant exactly.
 .options interp
-.tran 0.25n 2218n 0 0.2n
+.tran 0.25n {t0+298n} 0 0.2n
 .save v(clksrc) v(vsrc) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 

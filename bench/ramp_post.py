@@ -13,7 +13,7 @@ HOLD_SAMPLE_PERIOD = 5e-9      # outputs sampled this often during a clock stop
 COLUMNS = ["v(clksrc)", "v(vsrc)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
     [f"v(d{k})" for k in range(1, TRANSITIONS + 1)]
 
-PHASE_IDLE, PHASE_RAMP, PHASE_RANGE, PHASE_HOLD, PHASE_STEP = 0, 1, 2, 3, 4
+PHASE_IDLE, PHASE_RAMP, PHASE_RANGE, PHASE_HOLD, PHASE_STEP, PHASE_SETTLED = 0, 1, 2, 3, 4, 5
 
 
 class RampError(Exception):
@@ -100,16 +100,22 @@ def analyse(table):
 
     ramp_levels, ramp_codes = [], []
     bubbles = capture_errors = range_errors = 0
-    settle_errors = []
+    step_errors, settle_errors = [], []
     for rise in rises:
         if rise + READ_MARGIN > time[-1]:
             continue
         phase = int(round(float(np.interp(rise, time, table["v(phase)"]))))
-        if phase not in (PHASE_RAMP, PHASE_RANGE, PHASE_STEP):
+        if phase not in (PHASE_RAMP, PHASE_RANGE, PHASE_STEP, PHASE_SETTLED):
             continue
         instant, vin = sampled_input(rise)
         if instant is None:
             raise RampError(f"read at {rise * 1e9:.2f} ns has no sampling instant before it")
+        held = float(np.interp(instant, time, table["v(xadc.vhold)"]))
+        if phase == PHASE_STEP:
+            step_errors.append(held - vin)
+            continue
+        if phase == PHASE_SETTLED:
+            settle_errors.append(held - vin)
         early = read_bits(table, rise - READ_MARGIN)
         late = read_bits(table, rise + READ_MARGIN)
         if early is None or late is None or np.any(early != late):
@@ -125,9 +131,6 @@ def analyse(table):
             ramp_codes.append(code)
         elif code != ideal_code(vin):
             range_errors += 1
-        if phase == PHASE_STEP:
-            held = float(np.interp(instant, time, table["v(xadc.vhold)"]))
-            settle_errors.append(held - vin)
 
     stop_errors = 0
     stop_samples = 0
@@ -146,8 +149,8 @@ def analyse(table):
 
     if len(ramp_codes) < 2 * (TRANSITIONS + 1):
         raise RampError(f"only {len(ramp_codes)} ramp conversions were read")
-    if not settle_errors:
-        raise RampError("no full-window step conversion was read")
+    if not step_errors or not settle_errors:
+        raise RampError("the full-window step was not read both after one and after three conversions")
     if stop_samples == 0:
         raise RampError("no clock-stop window was sampled")
 
@@ -176,6 +179,7 @@ def analyse(table):
         "capture_errors": capture_errors,
         "range_errors": range_errors,
         "stop_errors": stop_errors,
+        "step_error_mv": max(abs(error) for error in step_errors) * 1e3,
         "settle_error_mv": max(abs(error) for error in settle_errors) * 1e3,
         "conversions": len(codes),
         "offset_t8_mv": offsets[7] * 1e3,

@@ -100,6 +100,7 @@ def test_range_and_stop_checks(tmp_path):
 def test_settled_error_magnitude(tmp_path):
     figures, _ = run(tmp_path, settle_error=-0.0042)
     assert 4.1 <= figures["settle_error_mv"] <= 4.3
+    assert 4.1 <= figures["step_error_mv"] <= 4.3
 
 
 def test_missing_file_fails(tmp_path):

@@ -10,12 +10,20 @@ DECISION = 3e-9
 VDD = 1.8
 RAMP_START, RAMP_STEP, RAMP_POINTS = 0.70, 0.002, 201
 
-# conversion index: input level and the phase at its read instant, as in bench/ramp.sp
-TAIL = {203: (0.0, 2), 204: (VDD, 2), 205: (0.772, 2), 206: (1.028, 4), 212: (0.70, 0),
-        213: (1.028, 2), 214: (0.70, 0), 220: (0.908, 0), 221: (0.860, 2)}
-STOP_HIGH = (2067.5e-9, 2121.5e-9)
-STOP_LOW = (2142.5e-9, 2196.5e-9)
-HOLD_WINDOWS = [(2068.5e-9, 2121.5e-9), (2147.5e-9, 2196.5e-9)]
+# tail conversions relative to the first one after the ramp: input level and phase at the read, as in bench/ramp.sp
+T0 = (RAMP_POINTS + 2) * PERIOD
+TAIL = {0: (0.0, 0), 1: (0.0, 0), 2: (0.0, 2), 3: (VDD, 0), 4: (VDD, 0), 5: (VDD, 2),
+        6: (0.772, 0), 7: (0.772, 0), 8: (0.772, 2), 9: (1.028, 4), 10: (1.028, 0), 11: (1.028, 5),
+        17: (0.70, 0), 18: (1.028, 0), 19: (1.028, 0), 20: (1.028, 2), 21: (0.70, 2),
+        27: (0.860, 0), 28: (0.860, 0), 29: (0.860, 2)}
+STOP_HIGH = (T0 + 117.5e-9, T0 + 171.5e-9)
+STOP_LOW = (T0 + 212.5e-9, T0 + 266.5e-9)
+HOLD_WINDOWS = [(T0 + 118.5e-9, T0 + 171.5e-9), (T0 + 217.5e-9, T0 + 266.5e-9)]
+MARKS = [(22.5e-9, 1)] + [(T0 + at * 1e-9, mark) for at, mark in
+                          [(2.5, 0), (22.5, 2), (28.5, 0), (52.5, 2), (58.5, 0), (82.5, 2), (88.5, 4), (98.5, 0),
+                           (112.5, 5), (118.5, 3), (171.5, 0), (202.5, 2), (208.5, 0), (217.5, 3), (266.5, 2),
+                           (268.5, 0), (292.5, 2)]]
+STOP = T0 + 298e-9
 
 
 def ideal_bits(vin, shift=0.0):
@@ -26,16 +34,16 @@ def ideal_bits(vin, shift=0.0):
 def schedule():
     """(sampling instant, input, phase at read) for every conversion that is clocked."""
     conversions = []
-    for k in range(222):
+    for k in range(2 + RAMP_POINTS + 30):
         fall = 2e-9 + k * PERIOD
-        if STOP_HIGH[0] < fall < STOP_HIGH[1]:
+        if STOP_HIGH[0] < fall < STOP_HIGH[1] or STOP_LOW[0] < fall < STOP_LOW[1]:
             continue
         if k < 2:
             level, phase = RAMP_START, 0
         elif k < 2 + RAMP_POINTS:
             level, phase = RAMP_START + RAMP_STEP * (k - 2), 1
-        elif k in TAIL:
-            level, phase = TAIL[k]
+        elif k - 2 - RAMP_POINTS in TAIL:
+            level, phase = TAIL[k - 2 - RAMP_POINTS]
         else:
             continue
         conversions.append((fall, level, phase))
@@ -43,18 +51,19 @@ def schedule():
 
 
 def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_column=None):
+    # settle_error: held minus input at every sampling instant
     """Write a sparse piecewise-linear table; the post script interpolates between rows."""
     conversions = schedule()
-    stop = 2218e-9
+    stop = STOP
     times = {0.0, stop}
-    for k in range(222):
+    for k in range(2 + RAMP_POINTS + 30):
         for edge in (2e-9 + k * PERIOD, 7e-9 + k * PERIOD):
             times.update({edge - EDGE / 2, edge + EDGE / 2})
     for fall, _, _ in conversions:
         times.update({fall + DECISION, fall + DECISION + EDGE, fall - 5e-9 + 0.1e-9, fall - 5e-9 + 0.2e-9})
-    for start, end in HOLD_WINDOWS:
-        times.update({start - 1e-12, start + 1e-12, end - 1e-12, end + 1e-12})
-    times.update({22.5e-9 - 1e-12, 22.5e-9 + 1e-12, 2032.5e-9 - 1e-12, 2032.5e-9 + 1e-12})
+    for at, _ in MARKS:
+        times.update({at - 1e-12, at + 1e-12})
+    times.update({T0 + 220e-9, T0 + 220.1e-9})
     time = np.array(sorted(t for t in times if 0 <= t <= stop))
 
     def clock(t):
@@ -78,16 +87,14 @@ def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_
     def input_level(t):
         index = bisect.bisect_right(applied, t) - 1
         level = conversions[index][1] if index >= 0 else RAMP_START
-        if 2150e-9 <= t < 2197.1e-9:
+        if T0 + 220e-9 <= t < T0 + 267.1e-9:
             level = 1.028
         return level
 
     def phase_marker(t):
-        marks = [(22.5, 1), (2032.5, 2), (2062.5, 4), (2068.5, 3), (2121.5, 0), (2132.5, 2), (2138.5, 0),
-                 (2147.5, 3), (2196.5, 2), (2198.5, 0), (2212.5, 2)]
         value = 0
-        for start, mark in marks:
-            if t > start * 1e-9:
+        for start, mark in MARKS:
+            if t > start:
                 value = mark
         return value
 
