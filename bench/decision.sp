@@ -72,6 +72,12 @@ let half = 0
 let level1 = 0
 let level8 = 0
 let level15 = 0
+let t1_rise = 0
+let t8_rise = 0
+let t15_rise = 0
+let t1_fall = 0
+let t8_fall = 0
+let t15_fall = 0
 
 * TRIP POINTS BY BISECTION, ALL TAPS AT ONCE
 run
@@ -132,6 +138,9 @@ let half = supply / 2
 meas tran rise1 trig v(clkc1) val=$&half rise=1 td=10n targ v(dout1) val=$&half rise=1 td=10n
 meas tran rise8 trig v(clkc8) val=$&half rise=1 td=10n targ v(dout8) val=$&half rise=1 td=10n
 meas tran rise15 trig v(clkc15) val=$&half rise=1 td=10n targ v(dout15) val=$&half rise=1 td=10n
+let t1_rise = rise1 * 1e9
+let t8_rise = rise8 * 1e9
+let t15_rise = rise15 * 1e9
 
 * ONE MILLIVOLT BELOW, AFTER A HIGH CYCLE
 let level1 = (low1 + high1) / 2 - 0.001
@@ -150,13 +159,10 @@ let half = supply / 2
 meas tran fall1 trig v(clkc1) val=$&half rise=1 td=10n targ v(dout1) val=$&half fall=1 td=10n
 meas tran fall8 trig v(clkc8) val=$&half rise=1 td=10n targ v(dout8) val=$&half fall=1 td=10n
 meas tran fall15 trig v(clkc15) val=$&half rise=1 td=10n targ v(dout15) val=$&half fall=1 td=10n
-
-let t1_rise = rise1 * 1e9
-let t8_rise = rise8 * 1e9
-let t15_rise = rise15 * 1e9
 let t1_fall = fall1 * 1e9
 let t8_fall = fall8 * 1e9
 let t15_fall = fall15 * 1e9
+
 let worst = t1_rise
 if t8_rise > worst
   let worst = t8_rise

@@ -1,6 +1,7 @@
 .subckt outskew_comparator vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss
 
 * TRIM COMPLEMENT
+* Static levels, minimum devices
 xtbp0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtbn0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtbp1 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -11,32 +12,47 @@ xtbp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SENSE STAGE
-xpairin din vin vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpairref dref vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6.5 um2 lvt pair for 3.0 mV pair sigma, with overdrive left on tap 1 at slow_cold.
+* The clkc switches sit on the drains, so the pair draws nothing in precharge and ends each cycle in the state it began.
+xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.85 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.85 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xswin sin clkc din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswref sref clkc dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpreref sref clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* KICK NEUTRALISATION
+* Opposite-phase dummies take back the charge that the rising drains push into each input.
+xnbp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
 * SENSE NODE LOAD
-xcapin vss sin vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xcapref vss sref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* MOS gate for its 0.3 % um matching, sets the discharge to a few hundred ps at tt
+xcapin vss sin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcapref vss sref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * THRESHOLD INVERTERS
+* The vin side takes the code as it is with trim3 inverted, the vref side the complement.
 xthin sin ain trim0 trim1 trim2 trimb3 vdd vss outskew_trim_inverter
 xthref sref aref trimb0 trimb1 trimb2 trim3 vdd vss outskew_trim_inverter
 
 * HALF-STEP CORRECTION
-xcorin ain sin corin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorinb corin vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorref aref sref corref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorrefb corref vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumin ain sin dumin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xduminb dumin vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumref aref sref dumref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumrefb dumref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A complemented two's complement code reads as -code-1, so each side gets one more bank unit
+* (pull-up on the vin side, pull-down on the vref side) through its own small input device.
+* The disabled copies opposite keep the two sense nodes equally loaded.
+xcorin ain sin corin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorinb corin vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorref aref sref corref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefb corref vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdumin ain sin dumin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xduminb dumin vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdumref aref sref dumref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdumrefb dumref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ARBITER
+* NAND latch, the first rising inverter output locks the other out
 xarpa1 qin ain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xarpb1 qin qref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xarna1 qin ain arsin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -47,6 +63,7 @@ xarna2 qref aref arsref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xarnb2 arsref qin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * HOLD LATCH
+* The arbiter outputs drive the devices next to vss, whose gate load does not depend on the stored state.
 xhlpa1 hold qin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhlpb1 hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhlna1 hold holdb hlsin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,20 +1,24 @@
 .subckt outskew_trim_inverter in out trim0 trim1 trim2 trim3 vdd vss
 
 * INPUT DEVICES
-xpin out in pstarve vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* About 25 times the conductance of the banks below, so the banks set the switching point
+xpin out in pstarve vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PULL-UP BANK
-xpfix pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp0 pstarve trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 pstarve trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 pstarve trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3 pstarve trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A low pin enables a leg. Every leg is the same 0.42/8 unit, so the threshold moves by strength ratios only.
+* Ten fixed units keep the step even over the code range.
+xpfix pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp0 pstarve trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 pstarve trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 pstarve trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 pstarve trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PULL-DOWN BANK
-xnfix nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn0 nstarve trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1 nstarve trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 nstarve trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3 nstarve trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A high pin enables a leg. Units of 0.42/16 match the pull-up units in strength.
+xnfix nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn0 nstarve trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 nstarve trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2 nstarve trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn3 nstarve trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -1,0 +1,46 @@
+outskew comparator kick charge into a floating input and supply power
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vss vss 0 0
+
+* CLOCK
+vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.6n 10n)
+rclk clksrc clkin 50
+xclkbuf clkin vss vss vddc vddc clkc sky130_fd_sc_hd__buf_2
+
+* INPUT HELD ON 133 FF
+* One fifteenth of a 2 pF hold capacitor, fed through 1 MOhm so that the kick stays on the node.
+vinsrc vinsrc 0 dc 0.91
+rin vinsrc vin 1meg
+xhold vin vss sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
+vrefsrc vref 0 0.9
+
+* TRIM CODE 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
+* COMPARATOR AND ITS LOAD
+xdut vin vref clkc t0 t1 t2 t3 dout vdd vss outskew_comparator
+xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
+
+.ic v(vin)=0.91
+.tran 10p 51n uic
+
+* KICK AT THE DECISION
+.meas tran held find v(vin) at=41.05n
+.meas tran tdecide when v(xdut.ain)={vdd/2} rise=1 td=41n
+.meas tran atdecide find v(vin) when v(xdut.ain)={vdd/2} rise=1 td=41n
+.meas tran kick_mv param='1000 * (atdecide - held)'
+.meas tran kick_fc param='133 * (atdecide - held)'
+.meas tran peak min v(vin) from=41n to=46n
+.meas tran peak_mv param='1000 * (peak - held)'
+
+* SUPPLY POWER OVER ONE CYCLE
+.meas tran charge integ i(vdd) from=40.9n to=50.9n
+.meas tran supply find v(vdd) at=1n
+.meas tran power_uw param='-charge * supply / 10n * 1e6'
+.end
