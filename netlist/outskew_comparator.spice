@@ -14,8 +14,8 @@ xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * SENSE STAGE
 * 6.5 um2 lvt pair for 3.0 mV pair sigma, with overdrive left on tap 1 at slow_cold.
 * The clkc switches sit on the drains, so the pair draws nothing in precharge and ends each cycle in the state it began.
-xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.85 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.85 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xswin sin clkc din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswref sref clkc dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
