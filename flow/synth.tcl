@@ -9,8 +9,6 @@ read_liberty -lib $liberty
 synth -top outskew_encoder -flatten
 
 # MAPPING
-# The kit's full adders take over 1 ns a sum at the slow corner, so the ones count is
-# left to ABC as plain gates.
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
