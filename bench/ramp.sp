@@ -5,7 +5,8 @@ Outskew ramp: 2 mV staircase through the converter, range, full-window step and 
 * clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. Conversion k is read
 * at that rise, and its input is applied 0.1 ns after the rise before, so it tracks for 4.9 ns.
 * Conversions 0 and 1 warm up at 0.70 V, then nramp conversions climb in 2 mV steps. The tail starts
-* at t0 and holds each level for three conversions, since the sampler keeps part of the last sample.
+* at t0 and holds each level (vdd, 0 V, 0.772 V, 1.028 V) for three conversions, since the sampler keeps part
+* of the last sample; 0.772 V is reached from below so that the residue stays inside code 0.
 .param period=10n nramp=201 vstart=0.70 vstep=2m tedge=100p
 .param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
 
@@ -33,8 +34,8 @@ rclk clksrc clk 50
 .func stairlevel(n) {vstart + vstep*max(0, n-2)}
 .func stairindex(t) {floor((t + 2.9n)/period)}
 .func stairfrac(t) {(t + 2.9n)/period - stairindex(t)}
-vtail tail 0 pwl(0 {vlast} {t0-2.9n} {vlast} {t0-2.8n} 0 {t0+27.1n} 0 {t0+27.2n} {vdd}
-+ {t0+57.1n} {vdd} {t0+57.2n} 0.772 {t0+87.1n} 0.772 {t0+87.2n} 1.028 {t0+117.1n} 1.028 {t0+117.2n} 0.70
+vtail tail 0 pwl(0 {vlast} {t0-2.9n} {vlast} {t0-2.8n} {vdd} {t0+27.1n} {vdd} {t0+27.2n} 0
++ {t0+57.1n} 0 {t0+57.2n} 0.772 {t0+87.1n} 0.772 {t0+87.2n} 1.028 {t0+117.1n} 1.028 {t0+117.2n} 0.70
 + {t0+177.1n} 0.70 {t0+177.2n} 1.028 {t0+207.1n} 1.028 {t0+207.2n} 0.70 {t0+220n} 0.70 {t0+220.1n} 1.028
 + {t0+267.1n} 1.028 {t0+267.2n} 0.860)
 bvin vsrc 0 v = time < tramp_end ?

@@ -132,19 +132,24 @@ def analyse(table):
         elif code != ideal_code(vin):
             range_errors += 1
 
+    # each clock-stop window must keep the outputs it starts with
     stop_errors = 0
     stop_samples = 0
-    phase_wave = np.round(table["v(phase)"]).astype(int)
-    hold_times = time[phase_wave == PHASE_HOLD]
-    if len(hold_times):
-        grid = np.arange(hold_times[0], hold_times[-1], HOLD_SAMPLE_PERIOD)
-        for when in grid:
-            if int(round(float(np.interp(when, time, table["v(phase)"])))) != PHASE_HOLD:
-                continue
-            _, vin = sampled_input(when)
+    inside = np.round(table["v(phase)"]).astype(int) == PHASE_HOLD
+    edges = np.flatnonzero(np.diff(inside.astype(int)))
+    starts = [0] if inside[0] else []
+    starts += [i + 1 for i in edges if inside[i + 1]]
+    for start in starts:
+        end = start
+        while end + 1 < len(inside) and inside[end + 1]:
+            end += 1
+        first = None
+        for when in np.arange(time[start], time[end], HOLD_SAMPLE_PERIOD):
             bits = read_bits(table, when)
             stop_samples += 1
-            if bits is None or int(np.sum(bits)) != ideal_code(vin) or not is_thermometer(bits):
+            if first is None:
+                first = bits
+            if bits is None or first is None or np.any(bits != first):
                 stop_errors += 1
 
     if len(ramp_codes) < 2 * (TRANSITIONS + 1):

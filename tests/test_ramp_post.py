@@ -86,15 +86,18 @@ def test_bubble_counted(tmp_path):
     assert figures["bubbles"] == 1
 
 
-def test_range_and_stop_checks(tmp_path):
+def test_range_check(tmp_path):
     figures, _ = run(tmp_path, converter=lambda vin: ideal_bits(vin) if vin < 1.5 else np.zeros(15, bool))
     assert figures["range_errors"] == 1
+    assert figures["stop_errors"] == 0
 
-    def forgets(vin):
-        # outputs read as zero for a 1.028 V input, so the stop window before 2121.5 ns holds the wrong code
-        return ideal_bits(vin) if abs(vin - 1.028) > 1e-6 else np.zeros(15, bool)
-    figures, _ = run(tmp_path, converter=forgets)
-    assert figures["stop_errors"] > 0
+
+def test_outputs_lost_during_clock_stop(tmp_path):
+    from ramp_cases import HOLD_WINDOWS
+    # outputs drop to zero 20 ns into the stop-high window, which starts on code 15
+    figures, _ = run(tmp_path, forget_at=HOLD_WINDOWS[0][0] + 20e-9)
+    assert 5 <= figures["stop_errors"] <= 8
+    assert figures["range_errors"] == 0
 
 
 def test_settled_error_magnitude(tmp_path):

@@ -12,7 +12,7 @@ RAMP_START, RAMP_STEP, RAMP_POINTS = 0.70, 0.002, 201
 
 # tail conversions relative to the first one after the ramp: input level and phase at the read, as in bench/ramp.sp
 T0 = (RAMP_POINTS + 2) * PERIOD
-TAIL = {0: (0.0, 0), 1: (0.0, 0), 2: (0.0, 2), 3: (VDD, 0), 4: (VDD, 0), 5: (VDD, 2),
+TAIL = {0: (VDD, 0), 1: (VDD, 0), 2: (VDD, 2), 3: (0.0, 0), 4: (0.0, 0), 5: (0.0, 2),
         6: (0.772, 0), 7: (0.772, 0), 8: (0.772, 2), 9: (1.028, 4), 10: (1.028, 0), 11: (1.028, 5),
         17: (0.70, 0), 18: (1.028, 0), 19: (1.028, 0), 20: (1.028, 2), 21: (0.70, 2),
         27: (0.860, 0), 28: (0.860, 0), 29: (0.860, 2)}
@@ -50,8 +50,9 @@ def schedule():
     return conversions
 
 
-def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_column=None):
+def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_column=None, forget_at=None):
     # settle_error: held minus input at every sampling instant
+    # forget_at: time from which the outputs read zero until the next decision, as a lost hold would
     """Write a sparse piecewise-linear table; the post script interpolates between rows."""
     conversions = schedule()
     stop = STOP
@@ -64,6 +65,8 @@ def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_
     for at, _ in MARKS:
         times.update({at - 1e-12, at + 1e-12})
     times.update({T0 + 220e-9, T0 + 220.1e-9})
+    if forget_at is not None:
+        times.update({forget_at - 1e-12, forget_at})
     time = np.array(sorted(t for t in times if 0 <= t <= stop))
 
     def clock(t):
@@ -100,6 +103,8 @@ def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_
 
     def outputs(t):
         index = bisect.bisect_right(decided, t) - 1
+        if forget_at is not None and forget_at <= t and (index < 0 or decided[index] < forget_at):
+            return np.zeros(15, dtype=bool)
         return converter(conversions[index][1]) if index >= 0 else np.zeros(15, dtype=bool)
 
     names = ["time", "v(clksrc)", "v(vsrc)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
