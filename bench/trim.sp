@@ -47,10 +47,10 @@ let level = 0
 let next = 0
 let size = 0
 while index < 16
-  let low = -0.060
-  let high = 0.060
+  let low = -0.100
+  let high = 0.100
   let step = 0
-  while step < 12
+  while step < 13
     let middle = (low + high) / 2
     let level = 0.9 + middle
     let gain0 = bit0[$&index]

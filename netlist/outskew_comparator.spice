@@ -28,11 +28,6 @@ xnbn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1
 xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* SENSE NODE LOAD
-* MOS gate for its 0.3 % um matching, sets the discharge to a few hundred ps at tt
-xcapin vss sin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcapref vss sref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * THRESHOLD INVERTERS
 * The vin side takes the code as it is with trim3 inverted, the vref side the complement.
 xthin sin ain trim0 trim1 trim2 trimb3 vdd vss outskew_trim_inverter

@@ -1,9 +1,10 @@
 .subckt outskew_trim_inverter in out trim0 trim1 trim2 trim3 vdd vss
 
 * INPUT DEVICES
-* About 25 times the conductance of the banks below, so the banks set the switching point
-xpin out in pstarve vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 25 times the conductance of the banks below, so the banks set the switching point.
+* Drawn at 0.3 um to halve their threshold mismatch, which reaches the input at about a fifth. Their gate also loads the sense node.
+xpin out in pstarve vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PULL-UP BANK
 * A low pin enables a leg. Every leg is the same 0.42/8 unit, so the threshold moves by strength ratios only.
