@@ -13,6 +13,7 @@ xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * SENSE STAGE
 * 6.5 um2 lvt pair for 3.0 mV pair sigma, with overdrive left on tap 1 at slow_cold.
+* L of 2.6 um keeps the discharge near 1 ns at tt, well clear of the kick transient.
 * The clkc switches sit on the drains, so the pair draws nothing in precharge and ends each cycle in the state it began.
 xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
@@ -23,6 +24,7 @@ xpreref sref clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 
 * KICK NEUTRALISATION
 * Opposite-phase dummies take back the charge that the rising drains push into each input.
+* 1.5/0.9 brings the net charge at the decision under 1 fC on a 133 fF input.
 xnbp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58

@@ -8,8 +8,8 @@ xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.5
 
 * PULL-UP BANK
 * A low pin enables a leg. Every leg is the same 0.42/8 unit, so the threshold moves by strength ratios only.
-* Ten fixed units keep the step even over the code range.
-xpfix pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Six fixed units set the step near 2 mV at tt, more would make it more even but smaller.
+xpfix pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp0 pstarve trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp1 pstarve trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2 pstarve trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,7 +17,7 @@ xp3 pstarve trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12
 
 * PULL-DOWN BANK
 * A high pin enables a leg. Units of 0.42/16 match the pull-up units in strength.
-xnfix nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfix nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn0 nstarve trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn1 nstarve trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2 nstarve trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
