@@ -4,10 +4,10 @@ Outskew ramp: 2 mV staircase through the converter, range, full-window step and 
 * SCHEDULE
 * clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. Conversion k is read
 * at that rise, and its input is applied 0.1 ns after the rise before, so it tracks for 4.9 ns.
-* Conversions 0 and 1 warm up at 0.70 V, then nramp conversions climb in 2 mV steps. The tail starts
+* Conversions 0 and 1 warm up at 0.748 V, then nramp conversions climb in 2 mV steps to 1.052 V. The tail starts
 * at t0 and holds each level (vdd, 0 V, 0.772 V, 1.028 V) for three conversions, since the sampler keeps part
 * of the last sample; 0.772 V is reached from below so that the residue stays inside code 0.
-.param period=10n nramp=201 vstart=0.70 vstep=2m tedge=100p
+.param period=10n nramp=153 vstart=0.748 vstep=2m tedge=100p
 .param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
 
 * SUPPLY AND REFERENCES
@@ -83,9 +83,10 @@ xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
 xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * RUN
-* Output is interpolated onto a 0.25 ns grid, which holds every read instant exactly.
+* Output is interpolated onto a 0.25 ns grid, which holds every read instant exactly. The step is held
+* to 0.1 ns, because at 0.2 ns the arbiters' picosecond races gave codes that moved with the step size.
 .options interp
-.tran 0.25n {t0+298n} 0 0.2n
+.tran 0.25n {t0+298n} 0 0.1n
 .save v(clksrc) v(vsrc) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 

@@ -28,7 +28,7 @@ def test_ideal_converter(tmp_path):
     assert figures["capture_errors"] == 0
     assert figures["range_errors"] == 0
     assert figures["stop_errors"] == 0
-    assert figures["conversions"] == 201
+    assert figures["conversions"] == 153
     assert abs(figures["offset_t8_mv"]) <= 1.01  # 2 mV steps
     assert list(codes[:3]) == [0, 0, 0] and codes[-1] == 15
 

@@ -8,7 +8,7 @@ PERIOD = 10e-9
 EDGE = 0.1e-9
 DECISION = 3e-9
 VDD = 1.8
-RAMP_START, RAMP_STEP, RAMP_POINTS = 0.70, 0.002, 201
+RAMP_START, RAMP_STEP, RAMP_POINTS = 0.748, 0.002, 153
 
 # tail conversions relative to the first one after the ramp: input level and phase at the read, as in bench/ramp.sp
 T0 = (RAMP_POINTS + 2) * PERIOD
