@@ -6,7 +6,9 @@ Outskew ramp: 2 mV staircase through the converter, range, full-window step and 
 * at that rise, and its input is applied 0.1 ns after the rise before, so it tracks for 4.9 ns.
 * Conversions 0 and 1 warm up at 0.748 V, then nramp conversions climb in 2 mV steps to 1.052 V. The tail starts
 * at t0 and holds each level (vdd, 0 V, 0.772 V, 1.028 V) for three conversions, since the sampler keeps part
-* of the last sample; 0.772 V is reached from below so that the residue stays inside code 0.
+* of the last sample; 0.772 V is reached from below so that the residue stays inside code 0. The input
+* stays at 0.70 V from the stop with clk high until the stop with clk low, and moves to 1.028 V while clk
+* is held low, when the sampler must not follow it.
 .param period=10n nramp=153 vstart=0.748 vstep=2m tedge=100p
 .param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
 
@@ -36,7 +38,7 @@ rclk clksrc clk 50
 .func stairfrac(t) {(t + 2.9n)/period - stairindex(t)}
 vtail tail 0 pwl(0 {vlast} {t0-2.9n} {vlast} {t0-2.8n} {vdd} {t0+27.1n} {vdd} {t0+27.2n} 0
 + {t0+57.1n} 0 {t0+57.2n} 0.772 {t0+87.1n} 0.772 {t0+87.2n} 1.028 {t0+117.1n} 1.028 {t0+117.2n} 0.70
-+ {t0+177.1n} 0.70 {t0+177.2n} 1.028 {t0+207.1n} 1.028 {t0+207.2n} 0.70 {t0+220n} 0.70 {t0+220.1n} 1.028
++ {t0+220n} 0.70 {t0+220.1n} 1.028
 + {t0+267.1n} 1.028 {t0+267.2n} 0.860)
 bvin vsrc 0 v = time < tramp_end ?
 + stairlevel(stairindex(time)-1) + (stairlevel(stairindex(time)) - stairlevel(stairindex(time)-1))*min(1, stairfrac(time)*period/tedge)
@@ -83,10 +85,9 @@ xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
 xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * RUN
-* Output is interpolated onto a 0.25 ns grid, which holds every read instant exactly. The step is held
-* to 0.1 ns, because at 0.2 ns the arbiters' picosecond races gave codes that moved with the step size.
-.options interp
-.tran 0.25n {t0+298n} 0 0.1n
+* The step is held to 0.1 ns and starts at 20 ps after every clock edge, because with coarser steps the
+* arbiters' picosecond races gave codes that moved with the step size.
+.tran 20p {t0+298n} 0 0.1n
 .save v(clksrc) v(vsrc) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 

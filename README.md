@@ -12,10 +12,10 @@ decision until the next one.
 ```
  vin --1k-- [sampler] --vhold--+-------+-- ... --+
                                |       |         |
- refp --+                   [slice15] [slice8] [slice1] --> d15 ... d1 --> encoder (not built yet)
+ refp --+                   [slice15] [slice8] [slice1] --> d15 ... d1 --> [encoder] --> code[3:0]
         R  tap15 ... tap8 (0.900 V) ... tap1      R
  refn --+-------------------------------------------+
- clk --> [clockgen] --> phi, phib (sampler), clkc (comparators)
+ clk --> [clockgen] --> phi, phib (sampler), clkc (comparators); clk (encoder)
 ```
 
 ## Results
@@ -33,10 +33,48 @@ decision until the next one.
 | outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
+| outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
+| outskew_encoder_cells | netlist/outskew_encoder_cells.spice (generated from the routed encoder by flow/cells_spice.py) | clk rst_n therm0 ... therm14 code0 ... code3 vdd vss |
 
 The trim code of each comparator is two's complement on trimk_3 (sign) to trimk_0, from -8 to +7,
 and 0 is the centre code. A positive code raises the trip point. dk is high when the sample is above
 tap k.
+
+## Design
+
+We follow the plan's architecture; the points below are where the first cut made a choice of its own.
+
+- Sampler. A transmission gate of a 20/0.15 nfet_01v8_lvt and a 60/0.35 pfet_01v8_lvt, with
+  half-size dummies on both sides and a 1.5 pF MIM hold capacitor. An equal MIM capacitor on the
+  input side makes the channel charge divide evenly at every corner, which holds the pedestal
+  within 0.5 mV over the window. The price is memory: with the 1 kOhm source charging 3 pF, about a
+  third of a full-window step remains after one track phase (step_error_mv in the ramp). For the
+  voltage loop this is a first-order filter near 30 MHz; the model will carry it.
+- Clock generator. Built from the kit's regular devices rather than library cells, whose
+  high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
+  and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
+  switched.
+- Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
+  in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
+  into the gates when clkc rises. Each sense node drives a threshold inverter whose pull-up and
+  pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
+  by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
+  output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
+- Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
+  tap carries 2 pF of lvt MOS capacitance.
+- Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
+  majority and counted in a second register, so code[3:0] appears one clock after the decision is
+  registered. The register at the input leaves the whole period to the count.
+
+## Speed
+
+One conversion of the converter deck takes about 7 s of CPU on one ngspice thread at tt (the ramp of
+231 conversions took 27.7 minutes, schematic, `signoff sim ... ramp --corner tt` with the 0.1 ns step
+limit). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 LSB at each end, in 2 mV
+steps, about 183 conversions with its tail, near 21 minutes a corner. That is longer than the 10
+minutes we aimed at: the converter carries about 1,300 devices, and the step must stay at 0.1 ns (see
+doc/failures/ramp-step-size.md). The power bench, which carries the encoder as kit-cell transistors
+too, takes about 10 minutes. The whole `signoff run` took 21.8 minutes of wall time on 8 cores.
 
 ## Tools and set-up
 
