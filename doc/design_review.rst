@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 requirements and the plan alone. Each finding below is a failing case they could show, with the fix
 taken into the plan and the bench or run that covers it. R1 to R10 come from that review. S1 and S2
 come from a second reading of the plan, and were checked here by simulation where the part exists.
+Both held: the ramp at tt showed the held node kicked by about 20 mV as clkc rises, and the first
+power figure had no encoder in it.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +93,14 @@ come from a second reading of the plan, and were checked here by simulation wher
      - high
      - Kick neutralisation in the comparator, and a row of our own that holds every transition of the
        ramp within 8 mV of its tap at every corner.
-     - transition_offset row on the ramp bench.
+     - transition_offset row on the ramp bench. The first cut misses it (9 to 11 mV at the top of the
+       window) and it stands on the pending list.
    * - S2
      - The power and ramp benches run the converter without the encoder, so the power row misses the
        encoder's 0.10 mW and the capture of dk by clk is never simulated.
      - medium
      - The encoder's synthesised netlist, as kit-cell transistors on the same vdd, goes into the power
        and ramp benches, and the ramp reads its codes from code[3:0].
-     - Not built yet: the encoder is on the pending list, and the power row is read with that gap
-       stated.
+     - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
+       reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
+       on the pending list as encoder_in_ramp.

@@ -11,6 +11,7 @@ BEGIN = "<!-- results: written by doc/results_table.py from the run named below 
 END = "<!-- end of results -->"
 TRIM_ROWS = ["trim_step_min", "trim_step_max", "trim_span_negative", "trim_span_positive"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+SOURCES = {"configured": "logic (Icarus, OpenROAD)"}
 
 
 def load(run_folder):
@@ -33,22 +34,30 @@ def limit_text(item_text):
     return ""
 
 
-def rows_table(values, report, run_name):
+def pending_rows():
+    path = os.path.join(ROOT, "signoff", "pending")
+    with open(path) as handle:
+        keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.startswith("outskew:spec:")}
+
+
+def rows_table(values, report, pending):
     items = report["checks"]["spec"]["items"]
-    lines = ["| Row | Limit | Worst | Corner | Status | From | Run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Worst | Corner | Status | From |", "|---|---|---|---|---|---|"]
     for item in items:
         name = item["name"]
         measured = [row for row in values if row["row"] == name]
         status = item["status"]
-        text = item.get("text", "")
+        if status == "fail" and name in pending:
+            status = "fail, pending"
+        text = item.get("text", "").split(" [open:")[0]
         if not measured:
-            lines.append(f"| {name} | | | | {status}: {text} | | |")
+            lines.append(f"| {name} | | | | {status}: {text} | |")
             continue
         worst = text.split(" (")[0] if "(" in text else text
         corner = text.split(") at ")[1].split(";")[0] if ") at " in text else ""
-        source = sorted({row["netlist"] for row in measured})
-        lines.append(f"| {name} | {limit_text(text)} | {worst} | {corner} | {status} | "
-                     f"{', '.join(source)} | {run_name} |")
+        source = sorted({SOURCES.get(row["netlist"], row["netlist"]) for row in measured})
+        lines.append(f"| {name} | {limit_text(text)} | {worst} | {corner} | {status} | {', '.join(source)} |")
     return "\n".join(lines)
 
 
@@ -67,10 +76,13 @@ def trim_table(values):
 def main():
     run_name = sys.argv[1] if len(sys.argv) > 1 else "signoff run signoff/outskew.toml"
     values, report = load(RUN)
+    pending = pending_rows()
+    failed = {item["name"] for item in report["checks"]["spec"]["items"] if item["status"] == "fail"}
+    listed = "every failed row is" if failed <= pending else "not every failed row is"
     block = "\n".join([BEGIN, "",
-                       f"Verdict of that run: SIGNOFF {report['verdict']}. Every figure is from the "
-                       "schematic netlist unless the From column says otherwise.", "",
-                       rows_table(values, report, run_name), "",
+                       f"From the {run_name}, whose verdict was SIGNOFF {report['verdict']}; {listed} on "
+                       f"signoff/pending. Figures come from: {', '.join(sorted({SOURCES.get(row['netlist'], row['netlist']) for row in values}))}.", "",
+                       rows_table(values, report, pending), "",
                        "Trim step and span at each corner (schematic, trim bench):", "",
                        trim_table(values), "", END])
     readme = os.path.join(ROOT, "README.md")

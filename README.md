@@ -21,6 +21,44 @@ decision until the next one.
 ## Results
 
 <!-- results: written by doc/results_table.py from the run named below -->
+
+From the whole signoff run of 2026-12-20 (22.1 min wall on 8 cores), whose verdict was SIGNOFF FAIL; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+
+| Row | Limit | Worst | Corner | Status | From |
+|---|---|---|---|---|---|
+| conversion_tt | at most 0 | 2 | tt | fail, pending | schematic |
+| missing_codes | at most 0 | 0 | tt | pass | schematic |
+| monotonic | at most 0 | 2 | tt | fail, pending | schematic |
+| decision_1mv | at most 4 | 2.6539 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 3.834499 mV | fast_hot vdd=1.62, sigma of 30 samples | pass | schematic |
+| trim_span_negative | at least 15 | 25.0488 mV | tt | pass | schematic |
+| trim_span_positive | at least 15 | 21.0938 mV | tt | pass | schematic |
+| trim_step_min | at least 2 | 1.92871 mV | tt | fail, pending | schematic |
+| trim_step_max | at most 2.5 | 9.30176 mV | fast_hot | fail, pending | schematic |
+| kickback_peak | at most 4 | 2.6003 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.232702 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 0.775019 mW | tt | pass | schematic |
+| linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
+| model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
+| logic_bench | | | | fail, pending: there is no [[bench]] named logic yet | |
+| logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
+| logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
+| transition_offset | at most 8 | 11 mV | tt | fail, pending | schematic |
+| capture | at most 0 | 0 | tt | pass | schematic |
+| clock_stop | at most 0 | 0 | tt | pass | schematic |
+| out_of_window | at most 0 | 0 | tt | pass | schematic |
+| sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
+
+Trim step and span at each corner (schematic, trim bench):
+
+| Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
+|---|---|---|---|---|
+| tt | 1.93 | 5.15 | 25 | 21.1 |
+| slow_cold | 2.44 | 7.59 | 31.2 | 28.7 |
+| fast_hot | 3.86 | 9.3 | 46.2 | 38.2 |
+
 <!-- end of results -->
 
 ## Blocks
@@ -68,19 +106,29 @@ We follow the plan's architecture; the points below are where the first cut made
 
 ## Speed
 
-One conversion of the converter deck takes about 7 s of CPU on one ngspice thread at tt (the ramp of
-231 conversions took 27.7 minutes, schematic, `signoff sim ... ramp --corner tt` with the 0.1 ns step
-limit). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 LSB at each end, in 2 mV
-steps, about 183 conversions with its tail, near 21 minutes a corner. That is longer than the 10
-minutes we aimed at: the converter carries about 1,300 devices, and the step must stay at 0.1 ns (see
-doc/failures/ramp-step-size.md). The power bench, which carries the encoder as kit-cell transistors
-too, takes about 10 minutes. The whole `signoff run` took 21.8 minutes of wall time on 8 cores.
+One conversion of the converter deck takes about 6 s of CPU on one ngspice thread at tt: the ramp
+of 183 conversions took 18.4 minutes (`signoff sim signoff/outskew.toml ramp --corner tt`,
+schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 LSB at each end, in
+2 mV steps, with a tail of 30 conversions for the range checks and the clock stops. That is longer
+than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
+must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
+kit-cell transistors too, took 9.7 minutes at tt. The whole `signoff run` took 22.1 minutes of wall
+time on 8 cores.
+
+## Status
+
+This is the first cut at transistor level. The converter converts at every corner with all 16 codes,
+but the ramp still shows one or two reversals near the top of the window, so conversion_tt and
+monotonic are not met yet, and the transitions sit up to 11 mV below their taps. The trim spans
+reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. Each of these, and every
+part not built yet (layout, model, faults, datasheet), is a row of signoff/pending with its figure,
+and doc/attempts/ records what was tried.
 
 ## Tools and set-up
 
 The project needs ngspice, the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
-sky130_fd_sc_hd), Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on
-these machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every
+sky130_fd_sc_hd), Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy
+and pytest, and `signoff`, the sign-off command installed on these machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failure is on signoff/pending, which CI prints.
 
 Two commands do all the set-up and running on a fresh machine:
