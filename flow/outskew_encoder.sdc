@@ -2,9 +2,11 @@ source /opt/signoff/sdc.tcl
 
 set period_ns 10.0
 
-# Comparator timing from the decision bench, in ns after clk falls. The latest decision is
-# clkc's 0.4 ns plus at most 4.0 ns to decide, and the earliest next decision comes 0.5 ns
-# after the fall. The hold latch keeps therm steady in between.
+# Comparator timing in ns after clk falls. The latest change is the timing plan's bound, clkc's
+# 0.4 ns plus 4.0 ns to decide, above the measured 3.2 ns at slow_cold (clkc 0.57 ns after clk
+# by the clockgen bench, then 2.65 ns by the decision bench). The earliest change is taken at
+# 0.5 ns, under the fastest measured 1.2 ns at fast_hot (clkc 0.32 ns, decision 0.92 ns). The
+# hold latch keeps therm steady in between.
 set decision_latest_ns 4.4
 set decision_earliest_ns 0.5
 
