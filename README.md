@@ -84,10 +84,11 @@ We follow the plan's architecture; the points below are where the first cut made
 
 - Sampler. A transmission gate of a 20/0.15 nfet_01v8_lvt and a 60/0.35 pfet_01v8_lvt, with
   half-size dummies on both sides and a 1.5 pF MIM hold capacitor. An equal MIM capacitor on the
-  input side makes the channel charge divide evenly at every corner, which holds the pedestal
-  within 0.5 mV over the window. The price is memory: with the 1 kOhm source charging 3 pF, about a
-  third of a full-window step remains after one track phase (step_error_mv in the ramp). For the
-  voltage loop this is a first-order filter near 30 MHz; the model will carry it.
+  input side makes the channel charge divide evenly at every corner, which held the pedestal within
+  about 0.5 mV over the window in the sampler bench at all three corners. The price is memory: with
+  the 1 kOhm source charging 3 pF, 31 % (fast_hot) to 45 % (slow_cold) of a full-window step remains
+  after one track phase (step_error_mv of the ramp). For the voltage loop this is a first-order
+  filter of 13 to 19 MHz at 100 MS/s, and the model will carry it.
 - Clock generator. Built from the kit's regular devices rather than library cells, whose
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
@@ -128,13 +129,14 @@ and doc/attempts/ records what was tried.
 
 The project needs ngspice, the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
 sky130_fd_sc_hd), Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy
-and pytest, and `signoff`, the sign-off command installed on these machines. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every
-failure is on signoff/pending, which CI prints.
+and pytest, and `signoff`, the sign-off command installed on these machines. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which
+CI prints.
 
 Two commands do all the set-up and running on a fresh machine:
 
-- `make ramp` runs the converter's ramp at typical and prints its figures; the codes of every
-  conversion are in build/signoff/outskew.sim.ramp/spec/ramp/tt/post.log.
+- `make ramp` runs the converter's ramp at typical and prints its figures and the code of every
+  conversion.
 - `make test` runs `.ci/run`, which installs pytest and NumPy and runs the test command
   `python3 -m pytest -q tests && signoff run signoff/outskew.toml`, then prints signoff/pending
   and its own wall time.
@@ -147,6 +149,8 @@ Two commands do all the set-up and running on a fresh machine:
 |---|---|
 | netlist/ | one SPICE subcircuit a file |
 | bench/ | ngspice decks and the ramp's post script |
+| rtl/, tb/ | the encoder in SystemVerilog, its logic and reset benches for Icarus |
+| flow/ | the encoder's OpenROAD flow: configuration, SDC, run script, figure reader, SPICE writer |
 | signoff/ | configuration, the copied limits (outskew.limits.toml, never edited here) and the pending list |
 | tests/ | pytest tests of the project's own measurements; cases/ holds the inputs they use |
 | doc/ | design review table, design failure notes, attempt records, results-table generator |
