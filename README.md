@@ -114,7 +114,7 @@ schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 L
 than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
 must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
 kit-cell transistors too, took 9.7 minutes at tt. The whole `signoff run` took 22.1 minutes of wall
-time on 8 cores.
+time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes.
 
 ## Status
 
