@@ -1,5 +1,3 @@
-"""Codes and figures of the ramp bench, read from the waveform table that bench/ramp.sp writes."""
-
 import os
 import sys
 

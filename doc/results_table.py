@@ -1,5 +1,3 @@
-"""Writes the results tables of README.md from a whole signoff run's values.csv and report.json."""
-
 import csv
 import json
 import os

@@ -1,5 +1,3 @@
-"""Synthetic waveform tables in the layout that bench/ramp.sp writes, for the ramp post script's tests."""
-
 import bisect
 
 import numpy as np
