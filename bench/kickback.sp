@@ -1,16 +1,6 @@
 Outskew kickback: mid-ladder tap against a quiet twin ladder, input at both window ends
-.include $ROOT/netlist/outskew_adc.spice
-
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-vrefp refp_src 0 1.028
-vrefn refn_src 0 0.772
-rrefp refp_src refp 2
-rrefn refn_src refn 2
-
-* TRIM AT CENTRE CODE
-vtrim trim 0 0
+.include $ROOT/bench/converter.inc
+.include $ROOT/bench/encoder_loads.inc
 
 * CLOCK
 * falls (sampling instant) at 2 ns + k*10 ns, rises at 7 ns + k*10 ns
@@ -21,33 +11,6 @@ rclk clksrc clk 50
 * four conversions at the bottom of the window, then four at the top, applied as each track phase begins
 vsrc vsrc 0 pwl(0 0.772 37.1n 0.772 37.2n 1.028)
 rvin vsrc vin 1k
-
-* CONVERTER
-xadc vin refp refn clk
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ vdd 0 outskew_adc
-
-* ENCODER INPUT LOADS
-* one kit inverter a bit, on its own supply so the power figure stays the converter's
-xload1 d1 0 0 vload vload nc1 sky130_fd_sc_hd__inv_1
-xload2 d2 0 0 vload vload nc2 sky130_fd_sc_hd__inv_1
-xload3 d3 0 0 vload vload nc3 sky130_fd_sc_hd__inv_1
-xload4 d4 0 0 vload vload nc4 sky130_fd_sc_hd__inv_1
-xload5 d5 0 0 vload vload nc5 sky130_fd_sc_hd__inv_1
-xload6 d6 0 0 vload vload nc6 sky130_fd_sc_hd__inv_1
-xload7 d7 0 0 vload vload nc7 sky130_fd_sc_hd__inv_1
-xload8 d8 0 0 vload vload nc8 sky130_fd_sc_hd__inv_1
-xload9 d9 0 0 vload vload nc9 sky130_fd_sc_hd__inv_1
-xload10 d10 0 0 vload vload nc10 sky130_fd_sc_hd__inv_1
-xload11 d11 0 0 vload vload nc11 sky130_fd_sc_hd__inv_1
-xload12 d12 0 0 vload vload nc12 sky130_fd_sc_hd__inv_1
-xload13 d13 0 0 vload vload nc13 sky130_fd_sc_hd__inv_1
-xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
-xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * QUIET TWIN LADDER
 * the same segments with nothing on their taps, fed from the reference sources through their own 2 Ohm

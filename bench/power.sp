@@ -1,15 +1,5 @@
 Outskew power: thirty conversions spread over the window at 100 MS/s, encoder included
-.include $ROOT/netlist/outskew_adc.spice
-
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vrefp refp_src 0 1.028
-vrefn refn_src 0 0.772
-rrefp refp_src refp 2
-rrefn refn_src refn 2
-
-* TRIM AT CENTRE CODE
-vtrim trim 0 0
+.include $ROOT/bench/converter.inc
 
 * CLOCK
 * falls (sampling instant) at 2 ns + k*10 ns, rises at 7 ns + k*10 ns
@@ -24,15 +14,6 @@ rclk clksrc clk 50
 .func frac(t) {(t + 2.9n)/period - index(t)}
 bvin vsrc 0 v = level(index(time)-1) + (level(index(time)) - level(index(time)-1))*min(1, frac(time)*period/tedge)
 rvin vsrc vin 1k
-
-* CONVERTER
-xadc vin refp refn clk
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ vdd 0 outskew_adc
 
 * ENCODER
 * the routed encoder as kit-cell transistors on the converter's own vdd, clocked from the clk pin

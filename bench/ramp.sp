@@ -1,5 +1,6 @@
 Outskew ramp: 2 mV staircase through the converter, range, full-window step and clock stops
-.include $ROOT/netlist/outskew_adc.spice
+.include $ROOT/bench/converter.inc
+.include $ROOT/bench/encoder_loads.inc
 
 * SCHEDULE
 * clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. Conversion k is read
@@ -11,17 +12,6 @@ Outskew ramp: 2 mV staircase through the converter, range, full-window step and 
 * is held low, when the sampler must not follow it.
 .param period=10n nramp=153 vstart=0.748 vstep=2m tedge=100p
 .param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
-
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-vrefp refp_src 0 1.028
-vrefn refn_src 0 0.772
-rrefp refp_src refp 2
-rrefn refn_src refn 2
-
-* TRIM AT CENTRE CODE
-vtrim trim 0 0
 
 * CLOCK
 * Stops are forced while clk is already at the level held, so they add no edge of their own.
@@ -57,44 +47,17 @@ vphase phase 0 pwl(0 0 22.5n 0 22.501n 1 {t0+2.5n} 1 {t0+2.501n} 0 {t0+22.5n} 0 
 + {t0+268.5n} 2 {t0+268.501n} 0 {t0+292.5n} 0 {t0+292.501n} 2)
 rphase phase 0 1meg
 
-* CONVERTER
-xadc vin refp refn clk
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
-+ trim trim trim trim trim trim trim trim trim trim trim trim
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ vdd 0 outskew_adc
-
-* ENCODER INPUT LOADS
-* one kit inverter a bit, near a flip-flop's D pin, on its own supply so the power figure stays the converter's
-xload1 d1 0 0 vload vload nc1 sky130_fd_sc_hd__inv_1
-xload2 d2 0 0 vload vload nc2 sky130_fd_sc_hd__inv_1
-xload3 d3 0 0 vload vload nc3 sky130_fd_sc_hd__inv_1
-xload4 d4 0 0 vload vload nc4 sky130_fd_sc_hd__inv_1
-xload5 d5 0 0 vload vload nc5 sky130_fd_sc_hd__inv_1
-xload6 d6 0 0 vload vload nc6 sky130_fd_sc_hd__inv_1
-xload7 d7 0 0 vload vload nc7 sky130_fd_sc_hd__inv_1
-xload8 d8 0 0 vload vload nc8 sky130_fd_sc_hd__inv_1
-xload9 d9 0 0 vload vload nc9 sky130_fd_sc_hd__inv_1
-xload10 d10 0 0 vload vload nc10 sky130_fd_sc_hd__inv_1
-xload11 d11 0 0 vload vload nc11 sky130_fd_sc_hd__inv_1
-xload12 d12 0 0 vload vload nc12 sky130_fd_sc_hd__inv_1
-xload13 d13 0 0 vload vload nc13 sky130_fd_sc_hd__inv_1
-xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
-xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
-
 * RUN
 * The step is held to 0.1 ns and starts at 20 ps after every clock edge, because with coarser steps the
 * arbiters' picosecond races gave codes that moved with the step size.
 .tran 20p {t0+298n} 0 0.1n
-.save v(clksrc) v(vsrc) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
+.save v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp_data.txt v(clksrc) v(vsrc) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+wrdata ramp_data.txt v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .endc
 .end

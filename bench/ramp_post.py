@@ -6,9 +6,10 @@ import numpy as np
 TAP_BOTTOM = 0.772
 LSB = 0.016
 TRANSITIONS = 15
+SOURCE_OHM = 1e3               # vin is driven through this from vsrc
 READ_MARGIN = 0.25e-9          # d[15:1] read this long before and after clk rises
 HOLD_SAMPLE_PERIOD = 5e-9      # outputs sampled this often during a clock stop
-COLUMNS = ["v(clksrc)", "v(vsrc)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
+COLUMNS = ["v(clksrc)", "v(vsrc)", "v(vin)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
     [f"v(d{k})" for k in range(1, TRANSITIONS + 1)]
 
 PHASE_IDLE, PHASE_RAMP, PHASE_RANGE, PHASE_HOLD, PHASE_STEP, PHASE_SETTLED = 0, 1, 2, 3, 4, 5
@@ -78,6 +79,21 @@ def read_bits(table, when):
 def is_thermometer(bits):
     ones = int(np.sum(bits))
     return bool(np.all(bits[:ones]) and not np.any(bits[ones:]))
+
+
+def mean_input_current(table):
+    """Time average of the current drawn from vsrc through the source resistor during the ramp."""
+    time = table["time"]
+    inside = np.round(table["v(phase)"]).astype(int) == PHASE_RAMP
+    if np.count_nonzero(inside) < 2:
+        raise RampError("the ramp phase holds fewer than two rows")
+    first = np.argmax(inside)
+    last = len(inside) - 1 - np.argmax(inside[::-1])
+    span = slice(first, last + 1)
+    current = (table["v(vsrc)"][span] - table["v(vin)"][span]) / SOURCE_OHM
+    duration = time[last] - time[first]
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time[span]))
+    return float(charge / duration)
 
 
 def analyse(table):
@@ -185,6 +201,7 @@ def analyse(table):
         "step_error_mv": max(abs(error) for error in step_errors) * 1e3,
         "settle_error_mv": max(abs(error) for error in settle_errors) * 1e3,
         "conversions": len(codes),
+        "input_current_ua": mean_input_current(table) * 1e6,
         "offset_t8_mv": offsets[7] * 1e3,
         "transition_offset_mv": float(np.max(np.abs(offsets))) * 1e3,
         "dnl_lsb": float(np.max(np.abs(dnl))),

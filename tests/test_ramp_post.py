@@ -106,6 +106,15 @@ def test_settled_error_magnitude(tmp_path):
     assert 4.1 <= figures["step_error_mv"] <= 4.3
 
 
+def test_mean_input_current_and_sign(tmp_path):
+    figures, _ = run(tmp_path)
+    assert abs(figures["input_current_ua"]) < 1e-6
+    figures, _ = run(tmp_path, input_current=2.5e-6)
+    assert 2.49 <= figures["input_current_ua"] <= 2.51
+    figures, _ = run(tmp_path, input_current=-1.2e-6)
+    assert -1.21 <= figures["input_current_ua"] <= -1.19
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ramp_post.RampError, match="no waveform table"):
         ramp_post.load_table(str(tmp_path / "absent.txt"))

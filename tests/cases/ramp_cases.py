@@ -48,7 +48,8 @@ def schedule():
     return conversions
 
 
-def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_column=None, forget_at=None):
+def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_column=None, forget_at=None,
+               input_current=0.0):
     # settle_error: held minus input at every sampling instant
     # forget_at: time from which the outputs read zero until the next decision, as a lost hold would
     """Write a sparse piecewise-linear table; the post script interpolates between rows."""
@@ -105,7 +106,7 @@ def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_
             return np.zeros(15, dtype=bool)
         return converter(conversions[index][1]) if index >= 0 else np.zeros(15, dtype=bool)
 
-    names = ["time", "v(clksrc)", "v(vsrc)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
+    names = ["time", "v(clksrc)", "v(vsrc)", "v(vin)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
         [f"v(d{k})" for k in range(1, 16)]
     if drop_column:
         names.remove(drop_column)
@@ -113,7 +114,7 @@ def make_table(path, converter=ideal_bits, settle_error=0.0, garble=False, drop_
         handle.write(" ".join(names) + "\n")
         for row, t in enumerate(time):
             vin = input_level(t)
-            values = {"time": t, "v(clksrc)": clock(t), "v(vsrc)": vin, "v(phase)": phase_marker(t),
+            values = {"time": t, "v(clksrc)": clock(t), "v(vsrc)": vin, "v(vin)": vin - 1e3 * input_current, "v(phase)": phase_marker(t),
                       "v(vdd)": VDD, "v(xadc.vhold)": vin + settle_error}
             for k, bit in enumerate(outputs(t), start=1):
                 values[f"v(d{k})"] = VDD if bit else 0.0
