@@ -15,9 +15,4 @@ xseg2 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 xseg3 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 xseg4 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 
-* WIRE ESTIMATES
-* vin and clkc run across the slice, 40 um of met2 each
-cwire_vin vin vss 6f
-cwire_clkc clkc vss 6f
-cwire_tap tap_lo vss 4f
 .ends

@@ -1,0 +1,533 @@
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "outskew_slice.gds")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# DEVICE TABLE
+# name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, centre x from the
+# comparator's centre line. A negative x is the vin side; its partner on the vref side sits at +x
+# and is drawn with drain and source exchanged so that the pair mirrors. Drains face the centre
+# line unless a last field "out" turns them away.
+SENSE_LOW = [
+    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -8.2),
+    ("dum1", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
+    ("xpairin_a", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, -1.835),
+    ("xpairref_a", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, 1.835),
+    ("dum2", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
+    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, 8.2),
+]
+SENSE_HIGH = [
+    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.0),
+    ("xneutin", "nlvt", 1.5, 0.9, 1, "clkb vin clkb vss", 1, -8.6),
+    ("dum3", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
+    ("xpairref_b", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, -1.835, "out"),
+    ("xpairin_b", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, 1.835, "out"),
+    ("dum4", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
+    ("xneutref", "nlvt", 1.5, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
+]
+PRECHARGE = [
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -31.0),
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -29.4),
+    ("xcorinb", "p", 0.42, 8.0, 1, "corin vss vdd vdd", 1, -21.5),
+    ("xcorin", "p", 0.42, 0.32, 1, "ain sin corin vdd", 1, -15.6),
+    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -13.0),
+    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -8.2),
+    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, 8.2),
+    ("xdumref", "p", 0.42, 0.32, 1, "aref sref dumref vdd", 1, 15.6),
+    ("xdumrefb", "p", 0.42, 8.0, 1, "dumref vdd vdd vdd", 1, 21.5),
+    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 29.4),
+    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 31.0),
+]
+LATCH_P = [
+    ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -11.0),
+    ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.4),
+    ("xhlpa1", "p", 0.84, 0.15, 1, "hold qin vdd vdd", 1, -5.9),
+    ("xarpb1", "p", 0.84, 0.15, 1, "qin qref vdd vdd", 1, -3.1),
+    ("xarpa1", "p", 0.84, 0.15, 1, "qin ain vdd vdd", 1, -1.6),
+    ("xarpa2", "p", 0.84, 0.15, 1, "qref aref vdd vdd", 1, 1.6),
+    ("xarpb2", "p", 0.84, 0.15, 1, "qref qin vdd vdd", 1, 3.1),
+    ("xhlpa2", "p", 0.84, 0.15, 1, "holdb qref vdd vdd", 1, 5.9),
+    ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.4),
+]
+LATCH_N = [
+    ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -11.0),
+    ("xhlna1", "n", 0.84, 0.15, 1, "hold holdb hlsin vss", 1, -7.4),
+    ("xhlnb1", "n", 0.84, 0.15, 1, "hlsin qin vss vss", 1, -5.9),
+    ("xarna1", "n", 0.84, 0.15, 1, "qin ain arsin vss", 1, -3.1),
+    ("xarnb1", "n", 0.84, 0.15, 1, "arsin qref vss vss", 1, -1.6),
+    ("xarnb2", "n", 0.84, 0.15, 1, "arsref qin vss vss", 1, 1.6),
+    ("xarna2", "n", 0.84, 0.15, 1, "qref aref arsref vss", 1, 3.1),
+    ("xhlnb2", "n", 0.84, 0.15, 1, "hlsref qref vss vss", 1, 5.9),
+    ("xhlna2", "n", 0.84, 0.15, 1, "holdb hold hlsref vss", 1, 7.4),
+]
+CORRECTION_N = [
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -31.0),
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -29.4),
+    ("xduminb", "n", 0.42, 16.0, 1, "dumin vss vss vss", 1, -18.0),
+    ("xdumin", "n", 0.42, 0.64, 1, "ain sin dumin vss", 1, -8.0),
+    ("xcorref", "n", 0.42, 0.64, 1, "aref sref corref vss", 1, 8.0),
+    ("xcorrefb", "n", 0.42, 16.0, 1, "corref vdd vss vss", 1, 18.0),
+    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 29.4),
+    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, 31.0),
+]
+
+# THRESHOLD INVERTERS
+# Both sides come from one list. The vin side takes the code with trim3 inverted, the vref side
+# the complement, as in the comparator netlist.
+INVERTER_PINS = {
+    "in": ("sin", "sref"), "out": ("ain", "aref"), "pstarve": ("pstarve_in", "pstarve_ref"),
+    "nstarve": ("nstarve_in", "nstarve_ref"), "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"),
+    "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"),
+}
+INVERTER = {
+    "nbank_low": [
+        ("xn3", "n", 0.42, 16.0, 8, "nstarve t3 vss vss", 8, 9.0),
+        ("xn2", "n", 0.42, 16.0, 4, "nstarve t2 vss vss", 4, 26.1),
+    ],
+    "nbank_high": [
+        ("xnfix", "n", 0.42, 16.0, 6, "nstarve vdd vss vss", 6, 9.0),
+        ("xn1", "n", 0.42, 16.0, 2, "nstarve t1 vss vss", 2, 26.1),
+    ],
+    "input_n": [
+        ("xnin", "n", 2.0, 0.3, 2, "out in nstarve vss", 1, 2.0),
+        ("xn0", "n", 0.42, 16.0, 1, "nstarve t0 vss vss", 1, 13.0),
+    ],
+    "input_p": [
+        ("xpin", "p", 2.0, 0.3, 4, "out in pstarve vdd", 2, 2.0),
+        ("xp0", "p", 0.42, 8.0, 1, "pstarve t0 vdd vdd", 1, 9.0),
+        ("xp1", "p", 0.42, 8.0, 2, "pstarve t1 vdd vdd", 2, 18.6),
+    ],
+    "pbank_low": [
+        ("xp3", "p", 0.42, 8.0, 8, "pstarve t3 vdd vdd", 8, 9.0),
+        ("xp2", "p", 0.42, 8.0, 4, "pstarve t2 vdd vdd", 4, 18.6),
+    ],
+    "pbank_high": [
+        ("xpfix", "p", 0.42, 8.0, 6, "pstarve vss vdd vdd", 6, 9.0),
+    ],
+}
+
+
+def inverter_rows(key):
+    rows = []
+    for side, sign in ((0, -1), (1, 1)):
+        for name, kind, w, l, fingers, nets, diff_rows, x in INVERTER[key]:
+            mapped = " ".join(INVERTER_PINS[n][side] if n in INVERTER_PINS else n for n in nets.split())
+            tag = "x1" if side == 0 else "x2"
+            rows.append((tag + name, kind, w, l, fingers, mapped, diff_rows, sign * x))
+    return rows
+
+
+# PLACEMENT
+# Row pairs from the bottom of the comparator up: kind and devices of the lower row (gates face
+# up), then of the upper row (gates face down), with the channel between them.
+COMPARATOR = [
+    ("sense", ("n", SENSE_LOW), ("n", SENSE_HIGH)),
+    ("precharge", ("p", PRECHARGE), ("p", LATCH_P)),
+    ("latch", ("n", LATCH_N), ("n", CORRECTION_N)),
+    ("nbank", ("n", inverter_rows("nbank_low")), ("n", inverter_rows("nbank_high"))),
+    ("inverter", ("n", inverter_rows("input_n")), ("p", inverter_rows("input_p"))),
+    ("pbank", ("p", inverter_rows("pbank_low")), ("p", inverter_rows("pbank_high"))),
+]
+# The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
+# from a tap (LU.2).
+DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo vss vss", 1, 0.0)]),
+              ("n", [("xdec_b", "nlvt", 10.0, 3.0, 4, "vss tap_lo vss vss", 1, 0.0)]))
+
+# SLICE FLOOR PLAN
+LADDER_X = 0.0          # left edge of the ladder column
+CENTRE_X = 72.5         # comparator centre line
+ROW_HALF = 37.4         # comparator rows and rails run over centre +- this
+DECOUPLING_X = 20.0     # centre of the decoupling row above the ladder segment
+STRIPS = 4
+STRIP_W = 5.73
+STRIP_L = 1.0
+STRIP_PITCH = STRIP_W + 1.0
+TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice edges
+
+# WIRES
+# Port lines run the full slice height on met3 so that slices abut. Other ports and every net
+# that spans channels get a met3 trunk at an explicit x (comparator coordinates).
+PORT_LINES = {"vss": -38.2, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
+TRUNKS = {
+    "trim0": -33.2, "trim1": -32.3, "trim2": 32.3, "trim3": 33.2,
+    "trimb0": -30.2, "trimb1": -28.6, "trimb2": 28.6, "trimb3": 30.2,
+    "tap_lo": -35.7,
+    "sin": -10.0, "sref": 10.0, "ain": -4.4, "aref": 4.4,
+    "clkb": -14.5, "dout": -12.2, "holdb": -9.1, "hold": 9.1,
+    "qin": -2.4, "qref": 2.4, "nstarve_in": -17.3, "nstarve_ref": 17.3,
+    "pstarve_in": -6.5, "pstarve_ref": 6.5,
+}
+TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
+PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
+
+# RULE VALUES (um)
+GRID = 0.005
+CONT = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+DIFF_SPACE = 0.27
+ENDCAP = 0.13
+STUB = 0.26             # met1 stub width, wide enough for via1
+TRACK = 0.30            # met2 track width, wide enough for via2
+TRACK_PITCH = 0.50
+TRUNK = 0.37            # met3 trunk width, with via2's wider enclosure on one side
+PAD_GAP = 0.20          # diffusion top to gate contact pad
+PAD = 0.33
+OUTER = 1.10            # row edge to diffusion
+PAIR_GAP = 0.60
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {k: layout.layer(*v) for k, v in list(LAYERS.items())}
+        self.regions = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.regions.setdefault(layer, db.Region()).insert(
+            db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, net, x0, y0, x1, y1):
+        pin = self.layout.layer(*PINS[layer])
+        text = self.layout.layer(*LABELS[layer])
+        self.cell.shapes(pin).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+        self.cell.shapes(text).insert(db.DText(net, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+
+    def close(self, layer, gap):
+        # Implant, well and threshold layers of neighbouring devices merge instead of leaving
+        # a gap under their minimum spacing.
+        half = round(gap * 500)
+        self.regions[layer] = self.regions[layer].sized(half).sized(-half)
+
+    def write(self, path):
+        for layer, region in self.regions.items():
+            self.cell.shapes(self.index[layer]).insert(region.merged())
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+# DEVICES
+
+class Row:
+    """One row of devices with its tap rail; v runs from the outer edge's diffusion line inwards."""
+
+    def __init__(self, canvas, kind, devices, x0, x1, y_origin, direction):
+        self.c = canvas
+        self.kind = kind
+        self.devices = devices
+        self.x0, self.x1 = x0, x1
+        self.origin = y_origin
+        self.dir = direction
+        self.height = max(diff_height(d) for d in devices)
+        self.pad = self.height + PAD_GAP
+        self.inner = self.pad + PAD + 0.10
+        self.rail = "vdd" if kind == "p" else "vss"
+        self.pins = []
+
+    def y(self, v):
+        return self.origin + self.dir * v
+
+    def box(self, layer, x0, v0, x1, v1):
+        self.c.box(layer, x0, self.y(v0), x1, self.y(v1))
+
+    def draw(self, centre):
+        self.draw_rail()
+        for device in self.devices:
+            self.draw_mos(device, centre)
+        well = "nsdm" if self.kind == "n" else "psdm"
+        self.box(well, self.x0, -0.125, self.x1, self.height + 0.125)
+        if self.kind == "p":
+            self.box("nwell", self.x0 - 0.3, -OUTER, self.x1 + 0.3, self.height + 0.30)
+
+    def draw_rail(self):
+        tap0, tap1 = -0.86, -0.45
+        self.box("tap", self.x0, tap0, self.x1, tap1)
+        self.box("psdm" if self.kind == "n" else "nsdm", self.x0 - 0.125, tap0 - 0.125, self.x1 + 0.125, tap1 + 0.125)
+        self.box("li", self.x0, tap0, self.x1, tap1)
+        self.box("met1", self.x0, tap0 - 0.04, self.x1, tap1 + 0.04)
+        middle = (tap0 + tap1) / 2
+        x = self.x0 + 0.2
+        while x < self.x1 - 0.2:
+            self.c.square("licon", x, self.y(middle), CONT)
+            self.c.square("mcon", x, self.y(middle), CONT)
+            x += 0.68
+        self.rail_v = tap1
+
+        # rail to its supply line, which may lie beyond the row's end
+        line = trunk_x(self.rail)
+        self.box("met1", min(self.x0, line - 0.3), tap0 - 0.04, max(self.x1, line + 0.3), tap1 + 0.04)
+        self.c.square("via", line, self.y(middle), 0.15)
+        self.c.square("met2", line, self.y(middle), 0.4)
+        self.c.square("via2", line, self.y(middle), 0.2)
+
+    def draw_mos(self, device, centre):
+        name, kind, w, l, fingers, nets, diff_rows, x = device[:8]
+        outward = len(device) > 8 and device[8] == "out"
+        drain, gate, source, body = nets.split()
+        if body != self.rail or kind[0] != self.kind:
+            sys.exit(f"{name}: a {kind} device with body {body} cannot sit in a {self.kind} row")
+        cols = fingers // diff_rows
+        e = max(0.14, 0.42 - l / 2)          # poly edge to contact centre
+        width = device_width(device)
+        left = centre + x - width / 2
+        mirrored = (x > 0) != outward
+        height = diff_height(device)
+
+        for r in range(diff_rows):
+            v0 = r * (w + DIFF_SPACE)
+            self.box("diff", left, v0, left + width, v0 + w)
+        if kind.endswith("lvt"):
+            self.box("lvtn", left - 0.18, -0.18, left + width + 0.18, height + 0.18)
+
+        # gates and their contact pads
+        # A long gate's pad sits off centre, to the left in a lower row and to the right in an
+        # upper one, so that crossed devices of a quad do not bring their gates down one line.
+        shift = -self.dir * max(0.0, min(0.5, (l - PAD) / 2, l / 2 + e - 0.42))
+        for col in range(cols):
+            gx = left + e + 0.145 + col * (l + 2 * e) + l / 2
+            px = gx + shift
+            self.box("poly", gx - l / 2, -ENDCAP, gx + l / 2, self.pad + PAD)
+            pad = max(l, PAD) if shift == 0 else PAD
+            self.box("poly", px - pad / 2, self.pad, px + pad / 2, self.pad + PAD)
+            self.box("licon", px - CONT / 2, self.pad + 0.08, px + CONT / 2, self.pad + 0.25)
+            self.box("npc", px - pad / 2 - 0.1, self.pad - 0.02, px + pad / 2 + 0.1, self.pad + 0.35)
+            self.box("li", px - CONT / 2, self.pad, px + CONT / 2, self.pad + PAD)
+            self.box("mcon", px - CONT / 2, self.pad + 0.08, px + CONT / 2, self.pad + 0.25)
+            self.pins.append((gate, px, self.pad + 0.02))
+
+        # source and drain strips
+        for gap in range(cols + 1):
+            sx = left + 0.145 + gap * (l + 2 * e)
+            net = (source, drain)[(gap + mirrored) % 2]
+            contacts = []
+            for r in range(diff_rows):
+                v0 = r * (w + DIFF_SPACE)
+                count = max(1, int((w - 0.12 - CONT) / LICON_PITCH) + 1)
+                span = count * LICON_PITCH - (LICON_PITCH - CONT)
+                for k in range(count):
+                    contacts.append(v0 + (w - span) / 2 + k * LICON_PITCH)
+            for v in contacts:
+                self.box("licon", sx - CONT / 2, v, sx + CONT / 2, v + CONT)
+            low, high = contacts[0] - 0.08, contacts[-1] + CONT + 0.08
+            if net == self.rail:
+                self.box("li", sx - CONT / 2, self.rail_v, sx + CONT / 2, high)
+                continue
+            self.box("li", sx - CONT / 2, low, sx + CONT / 2, high)
+            v = low + 0.08
+            while v + CONT <= high - 0.08 + 1e-6:
+                self.box("mcon", sx - CONT / 2, v, sx + CONT / 2, v + CONT)
+                v += MCON_PITCH
+            self.pins.append((net, sx, low + 0.02))
+
+
+def diff_height(device):
+    w, diff_rows = device[2], device[6]
+    return diff_rows * w + (diff_rows - 1) * DIFF_SPACE
+
+
+def device_width(device):
+    l, fingers, diff_rows = device[3], device[4], device[6]
+    cols = fingers // diff_rows
+    e = max(0.14, 0.42 - l / 2)
+    return cols * l + (cols - 1) * 2 * e + 2 * (e + 0.145)
+
+
+# ROUTING
+
+def row_nets(kind, devices):
+    rail = "vdd" if kind == "p" else "vss"
+    nets = set()
+    for device in devices:
+        drain, gate, source, _ = device[5].split()
+        nets.add(gate)
+        nets.update(n for n in (drain, source) if n != rail)
+    return nets
+
+
+def track_order(name, low_nets, high_nets):
+    if name in TRACK_ORDER:
+        return TRACK_ORDER[name]
+
+    # Nets of the lower row only take the lowest tracks and those of the upper row only the
+    # highest, so that stubs from the two rows cross only for nets that both rows use.
+    def rank(net):
+        return (0 if net not in high_nets else 2 if net not in low_nets else 1, net)
+    return sorted(low_nets | high_nets, key=rank)
+
+
+def trunk_x(net):
+    if net in PORT_LINES:
+        return CENTRE_X + PORT_LINES[net]
+    if net in TRUNKS:
+        return CENTRE_X + TRUNKS[net]
+    return None
+
+
+def draw_channel(canvas, name, rows, tracks, y0, trunk_spans):
+    ys = {net: y0 + 0.30 + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(tracks)}
+    stubs = []
+    for row in rows:
+        for net, x, v in row.pins:
+            y_pin = row.y(v)
+            y_end = ys[net] + row.dir * (TRACK / 2 + 0.01)
+            canvas.box("met1", x - STUB / 2, y_pin, x + STUB / 2, y_end)
+            canvas.square("via", x, ys[net], 0.15)
+            stubs.append((net, x, min(y_pin, y_end), max(y_pin, y_end)))
+    for i, (net_a, xa, a0, a1) in enumerate(stubs):
+        for net_b, xb, b0, b1 in stubs[i + 1:]:
+            if net_a != net_b and abs(xa - xb) < STUB + 0.14 and a0 < b1 + 0.14 and b0 < a1 + 0.14:
+                sys.exit(f"channel {name}: stubs of {net_a} and {net_b} collide at x {xa:.3f}")
+
+    for net, y in ys.items():
+        xs = [x for row in rows for n, x, _ in row.pins if n == net]
+        trunk = trunk_x(net)
+        if trunk is not None:
+            xs.append(trunk)
+            canvas.square("via2", trunk, y, 0.2)
+            trunk_spans.setdefault(net, []).append(y)
+        elif len(xs) < 2:
+            sys.exit(f"channel {name}: {net} has one pin and no trunk")
+        canvas.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+
+
+def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
+    for name, low_spec, high_spec in pairs:
+        low = Row(canvas, low_spec[0], low_spec[1], x0, x1, y + OUTER, 1)
+        low.draw(centre)
+        channel_y0 = y + OUTER + low.inner
+        high_nets = row_nets(*high_spec) if high_spec else set()
+        tracks = track_order(name, row_nets(*low_spec), high_nets)
+        channel = 0.30 + len(tracks) * TRACK_PITCH + 0.10
+        rows = [low]
+        if high_spec:
+            high = Row(canvas, high_spec[0], high_spec[1], x0, x1, 0.0, -1)
+            high.origin = channel_y0 + channel + high.inner
+            high.draw(centre)
+            rows.append(high)
+            y = high.origin + OUTER + PAIR_GAP
+        else:
+            y = channel_y0 + channel + PAIR_GAP
+        draw_channel(canvas, name, rows, tracks, channel_y0, trunk_spans)
+    return y
+
+
+# LADDER SEGMENT
+
+def draw_strip(canvas, cx, cy):
+    """One res_high_po strip, current along y, with the kit generator's head geometry."""
+    half = STRIP_W / 2
+    body = STRIP_L / 2
+    end = body + 2.08
+    canvas.box("poly", cx - half, cy - end, cx + half, cy + end)
+    canvas.box("polyres", cx - half, cy - body, cx + half, cy + body)
+    slots = int((STRIP_W - 0.57 + 0.52) / 0.71 + 1e-6)
+    for sign in (-1, 1):
+        for k in range(slots):
+            lx = cx - half + 0.285 + k * 0.71
+            canvas.box("licon", lx, cy + sign * body, lx + 0.19, cy + sign * (end - 0.08))
+        canvas.box("li", cx - half, cy + sign * (body - 0.08), cx + half, cy + sign * end)
+        canvas.box("met1", cx - half + 0.02, cy + sign * (body - 0.025), cx + half - 0.02, cy + sign * (end - 0.06))
+        columns = int((STRIP_W - 0.16 - CONT) / MCON_PITCH) + 1
+        for i in range(columns):
+            for j in range(6):
+                mx = cx - half + 0.08 + i * MCON_PITCH
+                my = cy + sign * (body + 0.01 + j * MCON_PITCH)
+                canvas.box("mcon", mx, my, mx + CONT, my + sign * CONT)
+    return cy - end, cy + end
+
+
+def draw_ladder(canvas, height):
+    x_first = LADDER_X + 7.0
+    cy = 2.0 + 2.08 + STRIP_L / 2
+    centres = [x_first + STRIP_W / 2 + k * STRIP_PITCH for k in range(STRIPS)]
+    for cx in centres:
+        bottom, top = draw_strip(canvas, cx, cy)
+    x_left = centres[0] - STRIP_W / 2
+    x_right = centres[-1] + STRIP_W / 2
+    for layer, grow in (("psdm", 0.11), ("npc", 0.095), ("rpm", 0.20)):
+        canvas.box(layer, x_left - grow, bottom - grow, x_right + grow, top + grow)
+
+    # head bars, and the runs to the slice edges where tap_hi meets the next slice's tap_lo
+    bars = {}
+    heads = {"tap_lo": (bottom + 0.3, cy - STRIP_L / 2 - 0.3), "tap_hi": (cy + STRIP_L / 2 + 0.3, top - 0.3)}
+    for net, edge in (("tap_lo", 0.0), ("tap_hi", height)):
+        bar0, bar1 = heads[net]
+        canvas.box("met1", LADDER_X + TAP_RUN[0], bar0, x_right - 0.02, bar1)
+        vy = bar0 + 0.2
+        while vy + 0.15 <= bar1 - 0.2:
+            vx = LADDER_X + TAP_RUN[0] + 0.2
+            while vx + 0.15 <= LADDER_X + TAP_RUN[1] - 0.2:
+                canvas.box("via", vx, vy, vx + 0.15, vy + 0.15)
+                vx += 0.4
+            vy += 0.4
+        canvas.box("met2", LADDER_X + TAP_RUN[0], min(edge, bar0), LADDER_X + TAP_RUN[1], max(edge, bar1))
+        bars[net] = (bar0, bar1)
+    return bars, top
+
+
+# SLICE
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("outskew_slice")
+    canvas = Canvas(layout, cell)
+    trunk_spans = {}
+
+    x0, x1 = CENTRE_X - ROW_HALF, CENTRE_X + ROW_HALF
+    height = snap(draw_pairs(canvas, COMPARATOR, x0, x1, CENTRE_X, 0.0, trunk_spans))
+    width = snap(x1 + 1.0)
+
+    bars, ladder_top = draw_ladder(canvas, height)
+    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, ladder_top + 1.0, trunk_spans)
+
+    # tap_lo trunk from the ladder's lower head bar
+    tap_x = trunk_x("tap_lo")
+    bar0 = bars["tap_lo"][0]
+    canvas.box("met2", LADDER_X + TAP_RUN[0], bar0, tap_x + 0.2, bar0 + 0.6)
+    canvas.square("via2", tap_x, bar0 + 0.3, 0.2)
+    trunk_spans["tap_lo"].append(bar0 + 0.3)
+
+    # trunks and port lines
+    for net, ys in trunk_spans.items():
+        x = trunk_x(net)
+        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(ys) + 0.2)
+        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        if net in PORT_LABELS:
+            canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
+    for net in ("tap_lo", "tap_hi"):
+        bar0, bar1 = bars[net]
+        canvas.label("met2", net, LADDER_X + TAP_RUN[0], bar0, LADDER_X + TAP_RUN[1], bar1)
+
+    canvas.close("nwell", 1.3)
+    for layer in ("nsdm", "psdm", "lvtn"):
+        canvas.close(layer, 0.4)
+    canvas.box("boundary", 0.0, 0.0, width, height)
+    canvas.write(OUT)
+    print(f"outskew_slice: {width:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
