@@ -1,19 +1,26 @@
 CONFIG := signoff/outskew.toml
 CORNER ?= tt
 
-.PHONY: ramp sim test validate
+.PHONY: gds ramp sim test validate
+
+PYTHON_EXE ?= python3
+
+# slice layout, drawn with klayout.db
+gds:
+	$(PYTHON_EXE) layout/outskew_slice.py
 
 # converter ramp at one corner, with its codes
-ramp:
+ramp: gds
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 	@grep '^codes:' build/signoff/outskew.sim.ramp/spec/ramp/$(CORNER)/post.log
 
 # one bench at one corner: make sim BENCH=trim CORNER=slow_cold
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 validate:
 	signoff validate $(CONFIG)
+	signoff validate signoff/outskew_slice.toml
 
 test:
 	bash .ci/run

@@ -21,12 +21,10 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # and is drawn with drain and source exchanged so that the pair mirrors. Drains face the centre
 # line unless a last field "out" turns them away.
 SENSE_LOW = [
-    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -8.2),
     ("dum1", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
     ("xpairin_a", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, -1.835),
     ("xpairref_a", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, 1.835),
     ("dum2", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
-    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, 8.2),
 ]
 SENSE_HIGH = [
     ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.0),
@@ -37,20 +35,26 @@ SENSE_HIGH = [
     ("dum4", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
     ("xneutref", "nlvt", 1.5, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
 ]
-PRECHARGE = [
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -31.0),
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -29.4),
-    ("xcorinb", "p", 0.42, 8.0, 1, "corin vss vdd vdd", 1, -21.5),
-    ("xcorin", "p", 0.42, 0.32, 1, "ain sin corin vdd", 1, -15.6),
-    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -13.0),
-    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -8.2),
-    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, 8.2),
-    ("xdumref", "p", 0.42, 0.32, 1, "aref sref dumref vdd", 1, 15.6),
-    ("xdumrefb", "p", 0.42, 8.0, 1, "dumref vdd vdd vdd", 1, 21.5),
-    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 29.4),
-    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 31.0),
+SENSE_NODE_N = [
+    ("xduminb", "n", 0.42, 16.0, 1, "dumin vss vss vss", 1, -15.0),
+    ("xdumin", "n", 0.42, 0.64, 1, "ain sin dumin vss", 1, -5.2),
+    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -3.5),
+    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, 3.5),
+    ("xcorref", "n", 0.42, 0.64, 1, "aref sref corref vss", 1, 5.2),
+    ("xcorrefb", "n", 0.42, 16.0, 1, "corref vdd vss vss", 1, 15.0),
+]
+SENSE_NODE_P = [
+    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -17.5),
+    ("xcorinb", "p", 0.42, 8.0, 1, "corin vss vdd vdd", 1, -11.0),
+    ("xcorin", "p", 0.42, 0.32, 1, "ain sin corin vdd", 1, -5.0),
+    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -3.5),
+    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, 3.5),
+    ("xdumref", "p", 0.42, 0.32, 1, "aref sref dumref vdd", 1, 5.0),
+    ("xdumrefb", "p", 0.42, 8.0, 1, "dumref vdd vdd vdd", 1, 11.0),
 ]
 LATCH_P = [
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -31.0),
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -29.4),
     ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -11.0),
     ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.4),
     ("xhlpa1", "p", 0.84, 0.15, 1, "hold qin vdd vdd", 1, -5.9),
@@ -60,25 +64,21 @@ LATCH_P = [
     ("xarpb2", "p", 0.84, 0.15, 1, "qref qin vdd vdd", 1, 3.1),
     ("xhlpa2", "p", 0.84, 0.15, 1, "holdb qref vdd vdd", 1, 5.9),
     ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.4),
+    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 29.4),
+    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 31.0),
 ]
 LATCH_N = [
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -31.0),
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -29.4),
     ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -11.0),
     ("xhlna1", "n", 0.84, 0.15, 1, "hold holdb hlsin vss", 1, -7.4),
     ("xhlnb1", "n", 0.84, 0.15, 1, "hlsin qin vss vss", 1, -5.9),
-    ("xarna1", "n", 0.84, 0.15, 1, "qin ain arsin vss", 1, -3.1),
-    ("xarnb1", "n", 0.84, 0.15, 1, "arsin qref vss vss", 1, -1.6),
-    ("xarnb2", "n", 0.84, 0.15, 1, "arsref qin vss vss", 1, 1.6),
-    ("xarna2", "n", 0.84, 0.15, 1, "qref aref arsref vss", 1, 3.1),
+    ("xarnb1", "n", 0.84, 0.15, 1, "arsin qref vss vss", 1, -3.1),
+    ("xarna1", "n", 0.84, 0.15, 1, "qin ain arsin vss", 1, -1.6),
+    ("xarna2", "n", 0.84, 0.15, 1, "qref aref arsref vss", 1, 1.6),
+    ("xarnb2", "n", 0.84, 0.15, 1, "arsref qin vss vss", 1, 3.1),
     ("xhlnb2", "n", 0.84, 0.15, 1, "hlsref qref vss vss", 1, 5.9),
     ("xhlna2", "n", 0.84, 0.15, 1, "holdb hold hlsref vss", 1, 7.4),
-]
-CORRECTION_N = [
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -31.0),
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -29.4),
-    ("xduminb", "n", 0.42, 16.0, 1, "dumin vss vss vss", 1, -18.0),
-    ("xdumin", "n", 0.42, 0.64, 1, "ain sin dumin vss", 1, -8.0),
-    ("xcorref", "n", 0.42, 0.64, 1, "aref sref corref vss", 1, 8.0),
-    ("xcorrefb", "n", 0.42, 16.0, 1, "corref vdd vss vss", 1, 18.0),
     ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 29.4),
     ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, 31.0),
 ]
@@ -100,14 +100,14 @@ INVERTER = {
         ("xnfix", "n", 0.42, 16.0, 6, "nstarve vdd vss vss", 6, 9.0),
         ("xn1", "n", 0.42, 16.0, 2, "nstarve t1 vss vss", 2, 26.1),
     ],
+    "nbank_sense": [
+        ("xn0", "n", 0.42, 16.0, 1, "nstarve t0 vss vss", 1, 18.5),
+    ],
     "input_n": [
-        ("xnin", "n", 2.0, 0.3, 2, "out in nstarve vss", 1, 2.0),
-        ("xn0", "n", 0.42, 16.0, 1, "nstarve t0 vss vss", 1, 13.0),
+        ("xnin", "n", 2.0, 0.3, 2, "out in nstarve vss", 1, 1.6),
     ],
     "input_p": [
-        ("xpin", "p", 2.0, 0.3, 4, "out in pstarve vdd", 2, 2.0),
-        ("xp0", "p", 0.42, 8.0, 1, "pstarve t0 vdd vdd", 1, 9.0),
-        ("xp1", "p", 0.42, 8.0, 2, "pstarve t1 vdd vdd", 2, 18.6),
+        ("xpin", "p", 2.0, 0.3, 4, "out in pstarve vdd", 2, 1.6),
     ],
     "pbank_low": [
         ("xp3", "p", 0.42, 8.0, 8, "pstarve t3 vdd vdd", 8, 9.0),
@@ -115,6 +115,8 @@ INVERTER = {
     ],
     "pbank_high": [
         ("xpfix", "p", 0.42, 8.0, 6, "pstarve vss vdd vdd", 6, 9.0),
+        ("xp0", "p", 0.42, 8.0, 1, "pstarve t0 vdd vdd", 1, 18.6),
+        ("xp1", "p", 0.42, 8.0, 2, "pstarve t1 vdd vdd", 2, 28.2),
     ],
 }
 
@@ -131,13 +133,14 @@ def inverter_rows(key):
 
 # PLACEMENT
 # Row pairs from the bottom of the comparator up: kind and devices of the lower row (gates face
-# up), then of the upper row (gates face down), with the channel between them.
+# up), then of the upper row (gates face down), with the channel between them. The sense nodes
+# stay within one channel and the inverter outputs reach only the next one, because their wiring
+# capacitance sets the decision time.
 COMPARATOR = [
-    ("sense", ("n", SENSE_LOW), ("n", SENSE_HIGH)),
-    ("precharge", ("p", PRECHARGE), ("p", LATCH_P)),
-    ("latch", ("n", LATCH_N), ("n", CORRECTION_N)),
     ("nbank", ("n", inverter_rows("nbank_low")), ("n", inverter_rows("nbank_high"))),
-    ("inverter", ("n", inverter_rows("input_n")), ("p", inverter_rows("input_p"))),
+    ("sense", ("n", inverter_rows("nbank_sense") + SENSE_LOW), ("n", SENSE_HIGH)),
+    ("sense_node", ("n", inverter_rows("input_n") + SENSE_NODE_N), ("p", inverter_rows("input_p") + SENSE_NODE_P)),
+    ("latch", ("p", LATCH_P), ("n", LATCH_N)),
     ("pbank", ("p", inverter_rows("pbank_low")), ("p", inverter_rows("pbank_high"))),
 ]
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
@@ -163,11 +166,9 @@ PORT_LINES = {"vss": -38.2, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
 TRUNKS = {
     "trim0": -33.2, "trim1": -32.3, "trim2": 32.3, "trim3": 33.2,
     "trimb0": -30.2, "trimb1": -28.6, "trimb2": 28.6, "trimb3": 30.2,
-    "tap_lo": -35.7,
-    "sin": -10.0, "sref": 10.0, "ain": -4.4, "aref": 4.4,
-    "clkb": -14.5, "dout": -12.2, "holdb": -9.1, "hold": 9.1,
-    "qin": -2.4, "qref": 2.4, "nstarve_in": -17.3, "nstarve_ref": 17.3,
-    "pstarve_in": -6.5, "pstarve_ref": 6.5,
+    "tap_lo": -35.7, "dout": -12.2,
+    "din": -7.2, "dref": 7.2, "ain": -4.4, "aref": 4.4, "clkb": -14.5,
+    "nstarve_in": -17.3, "nstarve_ref": 17.3, "pstarve_in": -6.3, "pstarve_ref": 6.3,
 }
 TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
 PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
@@ -393,8 +394,20 @@ def draw_channel(canvas, name, rows, tracks, y0, trunk_spans):
             y_pin = row.y(v)
             y_end = ys[net] + row.dir * (TRACK / 2 + 0.01)
             canvas.box("met1", x - STUB / 2, y_pin, x + STUB / 2, y_end)
-            canvas.square("via", x, ys[net], 0.15)
             stubs.append((net, x, min(y_pin, y_end), max(y_pin, y_end)))
+
+    # Stubs of one net that land closer than a via pitch are bridged on met1 and share one via.
+    for net, y in ys.items():
+        xs = sorted(x for n, x, _, _ in stubs if n == net)
+        groups = []
+        for x in xs:
+            if groups and x - groups[-1][-1] < STUB + 0.14:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            canvas.box("met1", group[0] - STUB / 2, y - STUB / 2 - 0.01, group[-1] + STUB / 2, y + STUB / 2 + 0.01)
+            canvas.square("via", (group[0] + group[-1]) / 2, y, 0.15)
     for i, (net_a, xa, a0, a1) in enumerate(stubs):
         for net_b, xb, b0, b1 in stubs[i + 1:]:
             if net_a != net_b and abs(xa - xb) < STUB + 0.14 and a0 < b1 + 0.14 and b0 < a1 + 0.14:
@@ -513,7 +526,7 @@ def main():
     # trunks and port lines
     for net, ys in trunk_spans.items():
         x = trunk_x(net)
-        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(ys) + 0.2)
+        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
         canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
         if net in PORT_LABELS:
             canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
