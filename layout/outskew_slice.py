@@ -19,7 +19,8 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, centre x from the
 # comparator's centre line. A negative x is the vin side; its partner on the vref side sits at +x
 # and is drawn with drain and source exchanged so that the pair mirrors. Drains face the centre
-# line unless a last field "out" turns them away.
+# line unless a last field "out" turns them away. A series stack lists its gates and lengths from
+# drain to source and is drawn on one diffusion.
 SENSE_LOW = [
     ("dum1", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
     ("xpairin_a", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, -1.835),
@@ -36,51 +37,35 @@ SENSE_HIGH = [
     ("xneutref", "nlvt", 1.5, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
 ]
 SENSE_NODE_N = [
-    ("xduminb", "n", 0.42, 16.0, 1, "dumin vss vss vss", 1, -15.0),
-    ("xdumin", "n", 0.42, 0.64, 1, "ain sin dumin vss", 1, -5.2),
+    ("xdumin,xduminb", "n", 0.42, (0.64, 16.0), 1, "ain sin,vss vss vss", 1, -13.2375),
     ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -3.5),
     ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, 3.5),
-    ("xcorref", "n", 0.42, 0.64, 1, "aref sref corref vss", 1, 5.2),
-    ("xcorrefb", "n", 0.42, 16.0, 1, "corref vdd vss vss", 1, 15.0),
+    ("xcorref,xcorrefb", "n", 0.42, (0.64, 16.0), 1, "aref sref,vdd vss vss", 1, 13.2375),
 ]
 SENSE_NODE_P = [
     ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -17.5),
-    ("xcorinb", "p", 0.42, 8.0, 1, "corin vss vdd vdd", 1, -11.0),
-    ("xcorin", "p", 0.42, 0.32, 1, "ain sin corin vdd", 1, -5.0),
+    ("xcorin,xcorinb", "p", 0.42, (0.32, 8.0), 1, "ain sin,vss vdd vdd", 1, -9.1),
     ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -3.5),
     ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, 3.5),
-    ("xdumref", "p", 0.42, 0.32, 1, "aref sref dumref vdd", 1, 5.0),
-    ("xdumrefb", "p", 0.42, 8.0, 1, "dumref vdd vdd vdd", 1, 11.0),
+    ("xdumref,xdumrefb", "p", 0.42, (0.32, 8.0), 1, "aref sref,vdd vdd vdd", 1, 9.1),
 ]
 LATCH_P = [
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -31.0),
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -29.4),
     ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -11.0),
-    ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.4),
-    ("xhlpa1", "p", 0.84, 0.15, 1, "hold qin vdd vdd", 1, -5.9),
+    ("xhlpa1", "p", 0.84, 0.15, 1, "hold qin vdd vdd", 1, -7.4),
+    ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -5.9),
     ("xarpb1", "p", 0.84, 0.15, 1, "qin qref vdd vdd", 1, -3.1),
     ("xarpa1", "p", 0.84, 0.15, 1, "qin ain vdd vdd", 1, -1.6),
     ("xarpa2", "p", 0.84, 0.15, 1, "qref aref vdd vdd", 1, 1.6),
     ("xarpb2", "p", 0.84, 0.15, 1, "qref qin vdd vdd", 1, 3.1),
-    ("xhlpa2", "p", 0.84, 0.15, 1, "holdb qref vdd vdd", 1, 5.9),
-    ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.4),
-    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 29.4),
-    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 31.0),
+    ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 5.9),
+    ("xhlpa2", "p", 0.84, 0.15, 1, "holdb qref vdd vdd", 1, 7.4),
 ]
 LATCH_N = [
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -31.0),
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -29.4),
     ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -11.0),
-    ("xhlna1", "n", 0.84, 0.15, 1, "hold holdb hlsin vss", 1, -7.4),
-    ("xhlnb1", "n", 0.84, 0.15, 1, "hlsin qin vss vss", 1, -5.9),
-    ("xarnb1", "n", 0.84, 0.15, 1, "arsin qref vss vss", 1, -3.1),
-    ("xarna1", "n", 0.84, 0.15, 1, "qin ain arsin vss", 1, -1.6),
-    ("xarna2", "n", 0.84, 0.15, 1, "qref aref arsref vss", 1, 1.6),
-    ("xarnb2", "n", 0.84, 0.15, 1, "arsref qin vss vss", 1, 3.1),
-    ("xhlnb2", "n", 0.84, 0.15, 1, "hlsref qref vss vss", 1, 5.9),
-    ("xhlna2", "n", 0.84, 0.15, 1, "holdb hold hlsref vss", 1, 7.4),
-    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 29.4),
-    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, 31.0),
+    ("xhlna1,xhlnb1", "n", 0.84, 0.15, 1, "hold holdb,qin vss vss", 1, -6.17),
+    ("xarna1,xarnb1", "n", 0.84, 0.15, 1, "qin ain,qref vss vss", 1, -1.87),
+    ("xarna2,xarnb2", "n", 0.84, 0.15, 1, "qref aref,qin vss vss", 1, 1.87),
+    ("xhlna2,xhlnb2", "n", 0.84, 0.15, 1, "holdb hold,qref vss vss", 1, 6.17),
 ]
 
 # THRESHOLD INVERTERS
@@ -136,12 +121,28 @@ def inverter_rows(key):
 # up), then of the upper row (gates face down), with the channel between them. The sense nodes
 # stay within one channel and the inverter outputs reach only the next one, because their wiring
 # capacitance sets the decision time.
+# Trim complement inverters, beside the banks whose channels carry both trim polarities already
+TRIM_N_LOW = [
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -35.3),
+    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 35.3),
+]
+TRIM_N_HIGH = [
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -35.3),
+    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, 35.3),
+]
+TRIM_P = [
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -26.9),
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -25.3),
+    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 25.3),
+    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 26.9),
+]
+
 COMPARATOR = [
-    ("nbank", ("n", inverter_rows("nbank_low")), ("n", inverter_rows("nbank_high"))),
+    ("nbank", ("n", inverter_rows("nbank_low") + TRIM_N_LOW), ("n", inverter_rows("nbank_high") + TRIM_N_HIGH)),
     ("sense", ("n", inverter_rows("nbank_sense") + SENSE_LOW), ("n", SENSE_HIGH)),
     ("sense_node", ("n", inverter_rows("input_n") + SENSE_NODE_N), ("p", inverter_rows("input_p") + SENSE_NODE_P)),
     ("latch", ("p", LATCH_P), ("n", LATCH_N)),
-    ("pbank", ("p", inverter_rows("pbank_low")), ("p", inverter_rows("pbank_high"))),
+    ("pbank", ("p", inverter_rows("pbank_low") + TRIM_P), ("p", inverter_rows("pbank_high"))),
 ]
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
 # from a tap (LU.2).
@@ -184,6 +185,7 @@ STUB = 0.26             # met1 stub width, wide enough for via1
 TRACK = 0.30            # met2 track width, wide enough for via2
 TRACK_PITCH = 0.50
 TRUNK = 0.37            # met3 trunk width, with via2's wider enclosure on one side
+STACK_GAP = 0.39        # poly to poly over an uncontacted stack node
 PAD_GAP = 0.20          # diffusion top to gate contact pad
 PAD = 0.33
 OUTER = 1.10            # row edge to diffusion
@@ -198,8 +200,9 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.index = {k: layout.layer(*v) for k, v in list(LAYERS.items())}
+        self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
         self.regions = {}
+        self.rails = []
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -282,18 +285,16 @@ class Row:
         self.c.square("via", line, self.y(middle), 0.15)
         self.c.square("met2", line, self.y(middle), 0.4)
         self.c.square("via2", line, self.y(middle), 0.2)
+        self.c.rails.append(self.y(middle))
 
     def draw_mos(self, device, centre):
-        name, kind, w, l, fingers, nets, diff_rows, x = device[:8]
-        outward = len(device) > 8 and device[8] == "out"
-        drain, gate, source, body = nets.split()
+        name, kind, w = device[:3]
+        x, diff_rows = device[7], device[6]
+        drain, gate, source, body = device[5].split()
         if body != self.rail or kind[0] != self.kind:
             sys.exit(f"{name}: a {kind} device with body {body} cannot sit in a {self.kind} row")
-        cols = fingers // diff_rows
-        e = max(0.14, 0.42 - l / 2)          # poly edge to contact centre
-        width = device_width(device)
-        left = centre + x - width / 2
-        mirrored = (x > 0) != outward
+        gates, gaps, width = columns(device)
+        left = snap(centre + x - width / 2)
         height = diff_height(device)
 
         for r in range(diff_rows):
@@ -305,9 +306,10 @@ class Row:
         # gates and their contact pads
         # A long gate's pad sits off centre, to the left in a lower row and to the right in an
         # upper one, so that crossed devices of a quad do not bring their gates down one line.
-        shift = -self.dir * max(0.0, min(0.5, (l - PAD) / 2, l / 2 + e - 0.42))
-        for col in range(cols):
-            gx = left + e + 0.145 + col * (l + 2 * e) + l / 2
+        for offset, l, net in gates:
+            gx = left + offset
+            e = contact_distance(l)
+            shift = -self.dir * min(0.5, l / 2 + e - 0.42) if l >= 1.0 else 0.0
             px = gx + shift
             self.box("poly", gx - l / 2, -ENDCAP, gx + l / 2, self.pad + PAD)
             pad = max(l, PAD) if shift == 0 else PAD
@@ -316,12 +318,11 @@ class Row:
             self.box("npc", px - pad / 2 - 0.1, self.pad - 0.02, px + pad / 2 + 0.1, self.pad + 0.35)
             self.box("li", px - CONT / 2, self.pad, px + CONT / 2, self.pad + PAD)
             self.box("mcon", px - CONT / 2, self.pad + 0.08, px + CONT / 2, self.pad + 0.25)
-            self.pins.append((gate, px, self.pad + 0.02))
+            self.pins.append((net, px, self.pad + 0.02))
 
         # source and drain strips
-        for gap in range(cols + 1):
-            sx = left + 0.145 + gap * (l + 2 * e)
-            net = (source, drain)[(gap + mirrored) % 2]
+        for offset, net in gaps:
+            sx = left + offset
             contacts = []
             for r in range(diff_rows):
                 v0 = r * (w + DIFF_SPACE)
@@ -343,16 +344,60 @@ class Row:
             self.pins.append((net, sx, low + 0.02))
 
 
+def contact_distance(l):
+    """Poly edge to contact centre, so that a gate pad's stub clears its neighbours' stubs."""
+    return max(0.14, 0.42 - l / 2)
+
+
+def columns(device):
+    """Gate columns (offset, L, net) and contacted strips (offset, net) from the diffusion's left
+    edge, and the width. Several gates in the gate field, listed from drain to source, make a
+    series stack on one diffusion with its inner nodes uncontacted."""
+    lengths, fingers, nets, diff_rows, x = device[3], device[4], device[5], device[6], device[7]
+    outward = len(device) > 8 and device[8] == "out"
+    mirrored = (x > 0) != outward
+    drain, gate, source, _ = nets.split()
+    names = gate.split(",")
+    if not isinstance(lengths, tuple):
+        lengths = (lengths,) * len(names)
+    if len(names) > 1:
+        stack = list(zip(names, lengths))
+        if not mirrored:
+            stack.reverse()
+        ends = (drain, source) if mirrored else (source, drain)
+        cols = [(net, l, i == len(stack) - 1) for i, (net, l) in enumerate(stack)]
+        first = ends[0]
+        last_nets = [ends[1]]
+    else:
+        count = fingers // diff_rows
+        cols = [(names[0], lengths[0], True)] * count
+        first = (source, drain)[mirrored]
+        last_nets = [(source, drain)[(k + 1 + mirrored) % 2] for k in range(count)]
+
+    gates, gaps = [], [(0.145, first)]
+    x = 0.145
+    previous = None
+    for i, (net, l, contacted_after) in enumerate(cols):
+        if previous is None or gaps[-1][0] == x:
+            x += contact_distance(l)
+        else:
+            x += STACK_GAP
+        gates.append((x + l / 2, l, net))
+        x += l
+        if contacted_after or len(names) == 1:
+            x += contact_distance(l)
+            gaps.append((x, last_nets[min(i, len(last_nets) - 1)] if len(names) == 1 else last_nets[0]))
+        previous = l
+    return gates, gaps, x + 0.145
+
+
 def diff_height(device):
     w, diff_rows = device[2], device[6]
     return diff_rows * w + (diff_rows - 1) * DIFF_SPACE
 
 
 def device_width(device):
-    l, fingers, diff_rows = device[3], device[4], device[6]
-    cols = fingers // diff_rows
-    e = max(0.14, 0.42 - l / 2)
-    return cols * l + (cols - 1) * 2 * e + 2 * (e + 0.145)
+    return columns(device)[2]
 
 
 # ROUTING
@@ -362,7 +407,7 @@ def row_nets(kind, devices):
     nets = set()
     for device in devices:
         drain, gate, source, _ = device[5].split()
-        nets.add(gate)
+        nets.update(gate.split(","))
         nets.update(n for n in (drain, source) if n != rail)
     return nets
 
@@ -443,6 +488,8 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
         else:
             y = channel_y0 + channel + PAIR_GAP
         draw_channel(canvas, name, rows, tracks, channel_y0, trunk_spans)
+        if os.environ.get("SLICE_TRACKS"):
+            print(name, " ".join(tracks))
     return y
 
 
@@ -514,7 +561,14 @@ def main():
     width = snap(x1 + 1.0)
 
     bars, ladder_top = draw_ladder(canvas, height)
-    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, ladder_top + 1.0, trunk_spans)
+    # The decoupling rows reach the vss line from the left, so their rails must not meet the
+    # comparator's rails there.
+    trial = Canvas(db.Layout(), None)
+    draw_pairs(trial, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, 0.0, {})
+    base = ladder_top + 1.0
+    while any(abs(base + own - other) < 1.2 for own in trial.rails for other in canvas.rails):
+        base += 0.1
+    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, base, trunk_spans)
 
     # tap_lo trunk from the ladder's lower head bar
     tap_x = trunk_x("tap_lo")
@@ -535,7 +589,7 @@ def main():
         canvas.label("met2", net, LADDER_X + TAP_RUN[0], bar0, LADDER_X + TAP_RUN[1], bar1)
 
     canvas.close("nwell", 1.3)
-    for layer in ("nsdm", "psdm", "lvtn"):
+    for layer in ("nsdm", "psdm", "lvtn", "npc"):
         canvas.close(layer, 0.4)
     canvas.box("boundary", 0.0, 0.0, width, height)
     canvas.write(OUT)
