@@ -1,13 +1,17 @@
 CONFIG := signoff/outskew.toml
 CORNER ?= tt
 
-.PHONY: gds ramp sim test validate
+.PHONY: gds png ramp sim test validate
 
 PYTHON_EXE ?= python3
 
 # slice layout, drawn with klayout.db
 gds:
 	$(PYTHON_EXE) layout/outskew_slice.py
+
+# doc/slice-layout.png from the drawn slice
+png: gds
+	klayout -zz -r layout/slice_png.py
 
 # converter ramp at one corner, with its codes
 ramp: gds

@@ -488,7 +488,7 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
         else:
             y = channel_y0 + channel + PAIR_GAP
         draw_channel(canvas, name, rows, tracks, channel_y0, trunk_spans)
-        if os.environ.get("SLICE_TRACKS"):
+        if "--tracks" in sys.argv:
             print(name, " ".join(tracks))
     return y
 

@@ -101,6 +101,18 @@ We follow the plan's architecture; the points below are where the first cut made
   output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
+- Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
+  build/gds/outskew_slice.gds, 110.9 by 79.1 um (doc/slice-layout.png, `make png`). The ladder
+  segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
+  and the decoupling fills the column above them. The comparator is built from row pairs with a
+  routing channel between each pair. The input pair is a 2 by 2 common-centroid quad of half-width
+  devices with a dummy at each end of both rows, and every vin-side device has its vref-side
+  partner mirrored about the centre line. Its devices are a table (name, type, W, L, fingers,
+  nets, diffusion rows, x), each channel gets one met2 track a net, and nets that leave a channel
+  climb on met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run the full
+  height on met3, so slices abut. The slice is DRC clean in KLayout and Magic and matches its
+  netlist (`signoff run signoff/outskew_slice.toml`). Extracted, it does not meet the decision
+  time yet (signoff/pending).
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
@@ -114,16 +126,22 @@ schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 L
 than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
 must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
 kit-cell transistors too, took 9.7 minutes at tt. The whole `signoff run` took 22.1 minutes of wall
-time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes.
+time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes. The slice's own `signoff run` takes
+about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
 
 ## Status
 
 This is the first cut at transistor level. The converter converts at every corner with all 16 codes,
 but the ramp still shows one or two reversals near the top of the window, so conversion_tt and
 monotonic are not met yet, and the transitions sit up to 11 mV below their taps. The trim spans
-reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. Each of these, and every
-part not built yet (layout, model, faults, datasheet), is a row of signoff/pending with its figure,
-and doc/attempts/ records what was tried.
+reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and
+extracted. Its decision time at 1 mV and slow_cold is 2.64 ns on the schematic
+(`signoff sim signoff/outskew_slice.toml decision --corner slow_cold --schematic`), and on the
+extracted slice (`signoff run signoff/outskew_slice.toml`) taps 1 and 8 do not decide within the
+bench's window, because about 10 fF of wiring on the inputs and outputs of the starved threshold
+inverters slows them. Each of these, and every part not built yet (model, the circuit, model and
+logic faults, datasheet), is a row of signoff/pending with its figure, and doc/attempts/ records
+what was tried.
 
 ## Tools and set-up
 
@@ -137,9 +155,9 @@ Two commands do all the set-up and running on a fresh machine:
 
 - `make ramp` runs the converter's ramp at typical and prints its figures and the code of every
   conversion.
-- `make test` runs `.ci/run`, which installs pytest and NumPy and runs the test command
-  `python3 -m pytest -q tests && signoff run signoff/outskew.toml`, then prints signoff/pending
-  and its own wall time.
+- `make test` runs `.ci/run`, which installs pytest and NumPy, runs `python3 -m pytest -q tests`,
+  draws the slice's GDS and runs `signoff run` on signoff/outskew_slice.toml and
+  signoff/outskew.toml, then prints signoff/pending and its own wall time.
 
 `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing.
 
@@ -148,6 +166,7 @@ Two commands do all the set-up and running on a fresh machine:
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a file |
+| layout/ | the klayout.db script that draws the slice, and the script for its picture |
 | bench/ | ngspice decks and the ramp's post script |
 | rtl/, tb/ | the encoder in SystemVerilog, its logic and reset benches for Icarus |
 | flow/ | the encoder's OpenROAD flow: configuration, SDC, run script, figure reader, SPICE writer |
