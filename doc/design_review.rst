@@ -104,3 +104,41 @@ power figure had no encoder in it.
      - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
        reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
        on the pending list as encoder_in_ramp.
+   * - R12
+     - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
+       where I/gm moves by about 20 % from -40 to 125 C.
+     - high
+     - outskew_bias servoes I/gm itself: a replica pair across refn and tap 1 whose drain currents a
+       loop holds at 11 to 9, a ratio of two mirror multipliers.
+     - bias bench: replica current ratio and I/gm, and the loop's phase margin (bias_phase_margin) at
+       every corner.
+   * - R13
+     - With I/gm held the tail current follows mobility, so fast_hot and not slow_cold is the slowest
+       corner for the decision.
+     - high
+     - The pair's W/L of 4 is sized for the decision at fast_hot.
+     - decision bench at every corner and the decision_every_corner row, beside the locked
+       decision_1mv at slow_cold.
+   * - R14
+     - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
+       line would jump by about half the tail's overdrive.
+     - high
+     - Short tails (4/0.25) and 12 pF of decoupling on vbias.
+     - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
+   * - R15
+     - After power-up vbias charges its decoupling from the bias current while the hold latches keep
+       their power-up states.
+     - medium
+     - A start-up injector in outskew_bias; vbias settles about 0.6 us after a 1 us supply ramp, so
+       the first valid codes come some 60 conversions after the supply is up and rst_n must be held
+       that long.
+     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
+   * - L3
+     - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
+       the drains discharged, so late decisions saw another input.
+     - high
+     - With the tailed pair the sense nodes of a comparator near its tap cross half the supply by
+       1.2 ns at tt, before the far comparators' stacks collapse, and larger neutralisation dummies
+       (2.0/0.9) cancel the step at clkc.
+     - held bench: movement of the converter's held node until both threshold edges of the comparator
+       nearest its tap, on taps 1 and 8 (held_drift).

@@ -1,4 +1,4 @@
-.subckt outskew_comparator vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss
+.subckt outskew_comparator vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss
 
 * TRIM COMPLEMENT
 * Static levels, minimum devices
@@ -12,23 +12,28 @@ xtbp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SENSE STAGE
-* 6.5 um2 lvt pair for 3.0 mV pair sigma, with overdrive left on tap 1 at slow_cold.
-* L of 2.6 um keeps the discharge near 1 ns at tt, well clear of the kick transient.
-* The clkc switches sit on the drains, so the pair draws nothing in precharge and ends each cycle in the state it began.
-xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* 3.2 um2 lvt pair for the offset budget. With I/gm held at 80 mV its W/L of 4 sets about 11 uA a side
+* at tt and 7 uA at fast_hot, the slowest corner.
+* The clkc switches stay on the drains, so the pair draws nothing in precharge. A clocked tail would
+* stack a switch under the pair, and tap 1 leaves the tail under 0.1 V at slow_cold.
+xpairin din vin tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.9 ad=1.04 as=0.54 pd=7.78 ps=3.9
+xpairref dref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.9 ad=1.04 as=0.54 pd=7.78 ps=3.9
+* Short tail, so that fifteen of them take little gate charge from vbias when clkc rises. W/L of 16
+* keeps it near saturation on tap 1.
+xtail tail vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswin sin clkc din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswref sref clkc dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpreref sref clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * KICK NEUTRALISATION
-* Opposite-phase dummies take back the charge that the rising drains push into each input.
-* 1.5/0.9 brings the net charge at the decision under 1 fC on a 133 fF input.
+* Opposite-phase dummies take back the channel charge that the pair gives up as clkc rises and its
+* source and drains leave ground. At 2.0/0.9 the converter's held node at tt moves by under 1 mV from
+* the sample to 0.5 ns after clkc rises.
 xnbp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * THRESHOLD INVERTERS
 * The vin side takes the code as it is with trim3 inverted, the vref side the complement.

@@ -1,7 +1,7 @@
-.subckt outskew_slice vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss
+.subckt outskew_slice vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss
 
 * COMPARATOR ON THIS TAP
-xcomp vin tap_lo clkc trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
+xcomp vin tap_lo clkc vbias trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
 
 * TAP DECOUPLING
 * 2.0 pF: 270 um2 of lvt gate at 7.4 fF/um2, in inversion down to 0.772 V at slow_cold
@@ -16,8 +16,9 @@ xseg3 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 xseg4 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 
 * WIRE ESTIMATES
-* vin and clkc run across the slice, 40 um of met2 each
+* vin, clkc and vbias run across the slice, 40 um of met2 each
 cwire_vin vin vss 6f
 cwire_clkc clkc vss 6f
+cwire_vbias vbias vss 6f
 cwire_tap tap_lo vss 4f
 .ends

@@ -67,9 +67,10 @@ Trim step and span at each corner (schematic, trim bench):
 |---|---|---|
 | outskew_sampler | netlist/outskew_sampler.spice | vin vhold phi phib vdd vss |
 | outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
+| outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vdd vss |
 | outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 vdd vss |
-| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss |
-| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
 | outskew_encoder_cells | netlist/outskew_encoder_cells.spice (generated from the routed encoder by flow/cells_spice.py) | clk rst_n therm0 ... therm14 code0 ... code3 vdd vss |
@@ -93,12 +94,19 @@ We follow the plan's architecture; the points below are where the first cut made
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
   switched.
-- Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
-  in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
-  into the gates when clkc rises. Each sense node drives a threshold inverter whose pull-up and
+- Comparator. The lvt input pair (3.6/0.9) has a common source and a 4/0.25 tail whose gate is
+  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Opposite-phase
+  lvt dummies (2.0/0.9) on both inputs take back the channel charge that the pair gives up when clkc
+  rises. Each sense node drives a threshold inverter whose pull-up and
   pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
   by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
   output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
+- Tail bias. outskew_bias holds the pair's I/gm near 80 mV. A replica of the pair and its tail has
+  refn and tap 1 across its gates, and a loop sets vbias so that the replica's two drain currents
+  stand at 11 to 9, the ratio of two PMOS mirror multipliers. The loop has a single gain stage into
+  the line's 12 pF of decoupling, which is also its dominant pole, and a start-up injector that
+  raises the line when no current flows. The replica reads the line through 10 kOhm, where the bias
+  bench opens the loop for its loop gain.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
