@@ -6,7 +6,8 @@ requirements and the plan alone. Each finding below is a failing case they could
 taken into the plan and the bench or run that covers it. R1 to R10 come from that review. S1 and S2
 come from a second reading of the plan, and were checked here by simulation where the part exists.
 Both held: the ramp at tt showed the held node kicked by about 20 mV as clkc rises, and the first
-power figure had no encoder in it.
+power figure had no encoder in it. R11 to R15 come from a review of the revised plan after the first
+cut, and L1 to L4 from schematic runs of the first cut's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -86,24 +87,15 @@ power figure had no encoder in it.
      - The model carries the sampler's memory.
      - Belongs to the model: sampler characterisation in the linearity and agreement benches comes
        with it; the ramp bench prints the settled error meanwhile.
-   * - S1
-     - Fifteen comparator kicks into a 1 to 2 pF hold capacitor move vhold by tens of mV while each tap
-       moves by about 3 mV. The ramp rows count only missing codes and reversals, so a converter centred
-       far from 0.9 V would still pass them.
+   * - R11
+     - A ratioed inverter trim moves the switching point by a step in ln(beta_n/beta_p) that scales with
+       vdd - Vtn - |Vtp|, so even with I/gm held the input-referred step spreads by 2 to 3 times over the
+       corners against a window of 1.17.
      - high
-     - Kick neutralisation in the comparator, and a row of our own that holds every transition of the
-       ramp within 8 mV of its tap at every corner.
-     - transition_offset row on the ramp bench. The first cut misses it (9 to 11 mV at the top of the
-       window) and it stands on the pending list.
-   * - S2
-     - The power and ramp benches run the converter without the encoder, so the power row misses the
-       encoder's 0.10 mW and the capture of dk by clk is never simulated.
-     - medium
-     - The encoder's synthesised netlist, as kit-cell transistors on the same vdd, goes into the power
-       and ramp benches, and the ramp reads its codes from code[3:0].
-     - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
-       reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
-       on the pending list as encoder_in_ramp.
+     - Legs geometric in the code with full-strength input devices, I/gm held by outskew_bias, and, if the
+       steps still miss, a lock that refers seven steps to one LSB of the ladder.
+     - trim_inverter bench (switching point at every code, every corner); trim bench on taps 1, 8 and 15
+       at every corner; attempt records doc/attempts/trim-5.md onwards.
    * - R12
      - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
        where I/gm moves by about 20 % from -40 to 125 C.
@@ -133,6 +125,39 @@ power figure had no encoder in it.
        the first valid codes come some 60 conversions after the supply is up and rst_n must be held
        that long.
      - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
+   * - S1
+     - Fifteen comparator kicks into a 1 to 2 pF hold capacitor move vhold by tens of mV while each tap
+       moves by about 3 mV. The ramp rows count only missing codes and reversals, so a converter centred
+       far from 0.9 V would still pass them.
+     - high
+     - Kick neutralisation in the comparator, and a row of our own that holds every transition of the
+       ramp within 8 mV of its tap at every corner.
+     - transition_offset row on the ramp bench. The first cut misses it (9 to 11 mV at the top of the
+       window) and it stands on the pending list.
+   * - S2
+     - The power and ramp benches run the converter without the encoder, so the power row misses the
+       encoder's 0.10 mW and the capture of dk by clk is never simulated.
+     - medium
+     - The encoder's synthesised netlist, as kit-cell transistors on the same vdd, goes into the power
+       and ramp benches, and the ramp reads its codes from code[3:0].
+     - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
+       reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
+       on the pending list as encoder_in_ramp.
+   * - L1
+     - The trim bench ran on tap 8 alone. On tap 1 the positive span fell below 15 mV at slow_cold, and on
+       tap 15 the step reached 17 mV, because the untailed pair's overdrive follows the tap.
+     - high
+     - Tailed pair with the I/gm loop; trim bench on three taps.
+     - trim bench on taps 1, 8 and 15, worst of the three for each figure, per-tap figures printed beside.
+   * - L2
+     - Comparator 10 read 1 at 0.924 V and 0 at 0.926 and 0.928 V with the held node the same to 0.2 mV,
+       so the arbiter decided the order: 0.5 ns edges from starved inverters and stack nodes that kept the
+       last decision, against 2.3 ps/mV of time gain.
+     - high
+     - Full-strength threshold inverters, two buffer inverters a side into a NAND arbiter whose stack
+       nodes return to vss in precharge, and isolation inverters between the arbiter and the hold latch.
+     - arbiter bench (arbiter_preference, arbiter_memory) at every corner; time gain printed by the
+       decision bench; ramp at every corner.
    * - L3
      - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
        the drains discharged, so late decisions saw another input.
@@ -142,3 +167,9 @@ power figure had no encoder in it.
        (2.0/0.9) cancel the step at clkc.
      - held bench: movement of the converter's held node until both threshold edges of the comparator
        nearest its tap, on taps 1 and 8 (held_drift).
+   * - L4
+     - The comparators' kick charge returns through the sampler as a mean input current from the feedback
+       node, which no figure gave.
+     - medium
+     - The ramp prints the mean current drawn from vin over the window.
+     - ramp bench: input_current_ua at every corner; the datasheet gives it.
