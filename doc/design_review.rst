@@ -89,7 +89,7 @@ cut, and L1 to L4 from schematic runs of the first cut's netlists.
        with it; the ramp bench prints the settled error meanwhile.
    * - R11
      - A ratioed inverter trim moves the switching point by a step in ln(beta_n/beta_p) that scales with
-       vdd - Vtn - |Vtp|, so even with I/gm held the input-referred step spreads by 2 to 3 times over the
+       vdd - Vtn - \|Vtp\|, so even with I/gm held the input-referred step spreads by 2 to 3 times over the
        corners against a window of 1.17.
      - high
      - Legs geometric in the code with full-strength input devices, I/gm held by outskew_bias, and, if the
