@@ -109,7 +109,7 @@ let settled = 1000 * abs(after - before)
 
 * START-UP
 * last time vbias is outside 1 % of its final value, counted from the end of the supply ramp
-let outside = abs(v(vbias) - final) > settleband * final
+let outside = abs(v(vbias) - final) gt settleband * final
 let lastout = vecmax(outside * time)
 let startup = (lastout - rampend) * 1e9
 

@@ -106,7 +106,7 @@ while pass < 2
     meas tran heldsample find v(xadc.vhold) at=$&before
     meas tran heldsettled find v(xadc.vhold) at=$&settle
     meas tran heldend find v(xadc.vhold) at=$&finish
-    let inside = (time >= settle) * (time <= finish)
+    let inside = (time ge settle) * (time le finish)
     let heldhigh = max(vecmax(v(xadc.vhold) * inside + heldsettled * (1 - inside)), heldend)
     let heldlow = min(vecmin(v(xadc.vhold) * inside + heldsettled * (1 - inside)), heldend)
     let latetime = settle + 1.5e-9

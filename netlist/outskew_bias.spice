@@ -36,7 +36,7 @@ xdetect start nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LINE DECOUPLING
-* About 12 pF, 1400 um2 of lvt gate held in inversion by vbias. Each tail takes about 0.6 fC from the
+* About 13.5 pF, 1600 um2 of lvt gate held in inversion by vbias. Each tail takes about 0.7 fC from the
 * line as clkc rises, so fifteen of them lift it by under 1 mV. It is also the loop's dominant pole.
-xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends
