@@ -25,7 +25,7 @@ xhold vin vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 vtrim trim 0 0
 
 * BIAS, LADDER AND SLICES
-xbias refn tap1 vbias vdd vss outskew_bias
+xbias refn tap4 vbias vdd vss outskew_bias
 xbottom1 tap1 refn vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 xbottom2 tap1 refn vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 xbottom3 tap1 refn vss sky130_fd_pr__res_high_po w=5.73 l=1.0
@@ -66,13 +66,15 @@ xload15 d15 vss vss vdd vdd nc15 sky130_fd_sc_hd__inv_1
 
 * LOOP BREAK
 * For the loop gain the replica's sense resistor is opened, the inductor closes the loop at DC only,
-* and the injection capacitor, negligible in the transient, drives the replica's tail gate.
+* and the injection capacitor, negligible in the transient, drives the replica's tail gate. The
+* nodeset steers the loop-gain operating point away from the unpowered solution.
 lbreak vbias xbias.sense 1e9
+.nodeset v(vbias)=0.75
 cinject inject xbias.sense 1e-18
 vinject inject 0 dc 0 ac 1
 
 .tran 20p {tstop} 0 0.2n
-.save v(vbias) v(clkc) v(tap1) v(refn) v(xbias.sense)
+.save v(vbias) v(clkc) v(tap4) v(refn) v(xbias.sense)
 
 .control
 let settleband = 0.01
@@ -97,13 +99,13 @@ meas tran after find v(vbias) at=$&tafter
 meas tran vfinal find v(vbias) at=$&tfinal
 meas tran highest max v(vbias) from=$&tbefore to=$&tafter
 meas tran lowest min v(vbias) from=$&tbefore to=$&tafter
-meas tran lsb find v(tap1) at=$&tfinal
+meas tran span find v(tap4) at=$&tfinal
 meas tran bottom find v(refn) at=$&tfinal
 let final = vfinal
-let ihi = @m.xbias.xrephi.msky130_fd_pr__nfet_01v8_lvt[id]
-let ilo = @m.xbias.xreplo.msky130_fd_pr__nfet_01v8_lvt[id]
+let ihi = @m.xbias.xrephi1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbias.xrephi2.msky130_fd_pr__nfet_01v8_lvt[id]
+let ilo = @m.xbias.xreplo1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbias.xreplo2.msky130_fd_pr__nfet_01v8_lvt[id]
 let ratio = ihi / ilo
-let i_over_gm = 1000 * (lsb - bottom) / ln(ratio)
+let i_over_gm = 1000 * (span - bottom) / ln(ratio)
 let kick = 1000 * max(highest - before, before - lowest)
 let settled = 1000 * abs(after - before)
 

@@ -16,15 +16,16 @@ vshape shape 0 pwl(0 1 9.5n 1 9.6n 0)
 vtrim trim 0 0
 
 * TAIL BIAS
-* on the bottom LSB of the tap 1 ladder, as in the converter
-xbias refn1 tap1 vbias vdd vss outskew_bias
+* across refn and tap 4 of the tap 1 ladder, as in the converter
+xbias refn1 tapfour1 vbias vdd vss outskew_bias
 
 * TAP 1
 * Ladder below and above the slice as Thevenin sources, so its own segment carries the ladder current.
 vrefn1 refn1 0 0.772
 rlow1 refn1 tap1 34
 vrefp1 refp1 0 1.028
-rhigh1 refp1 taphi1 450
+rhigh1 refp1 tapfour1 386
+rfour1 tapfour1 taphi1 64
 rclk1 clksrc clkin1 50
 xclkbuf1 clkin1 vss vss vddc vddc clkc1 sky130_fd_sc_hd__buf_2
 vlevel1 level1 0 dc 0.788

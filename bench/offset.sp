@@ -24,9 +24,9 @@ vt2 t2 0 0
 vt3 t3 0 0
 
 * TAIL BIAS
-* across the bottom LSB of the window, as in the converter
+* across the bottom four LSBs of the window, refn to tap 4, as in the converter
 vbiaslo biaslo 0 0.772
-vbiashi biashi 0 0.788
+vbiashi biashi 0 0.836
 xbias biaslo biashi vbias vdd vss outskew_bias
 
 * COMPARATOR AND ITS LOAD

@@ -108,8 +108,9 @@ power figure had no encoder in it.
      - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
        where I/gm moves by about 20 % from -40 to 125 C.
      - high
-     - outskew_bias servoes I/gm itself: a replica pair across refn and tap 1 whose drain currents a
-       loop holds at 11 to 9, a ratio of two mirror multipliers.
+     - outskew_bias servoes I/gm itself: a replica pair across refn and tap 4 whose drain currents a
+       loop holds at 20 to 9, a ratio of load units. Across one LSB the replica's own offset moved the
+       tail current over a factor of hundreds in a mismatch run (doc/failures/bias-replica-mismatch.md).
      - bias bench: replica current ratio and I/gm, and the loop's phase margin (bias_phase_margin) at
        every corner.
    * - R13
@@ -123,7 +124,7 @@ power figure had no encoder in it.
      - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
        line would jump by about half the tail's overdrive.
      - high
-     - Short tails (4/0.25) and 12 pF of decoupling on vbias.
+     - Short tails (4/0.25) and 13.5 pF of decoupling on vbias.
      - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
    * - R15
      - After power-up vbias charges its decoupling from the bias current while the hold latches keep

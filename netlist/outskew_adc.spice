@@ -22,8 +22,8 @@ xsampler vin vhold phi phib vdd vss outskew_sampler
 xclockgen clk phi phib clkc vdd vss outskew_clockgen
 
 * TAIL BIAS
-* replica across the bottom LSB, refn to tap 1, where the pair has the least headroom
-xbias refn tap1 vbias vdd vss outskew_bias
+* replica across the bottom four LSBs, refn to tap 4, near tap 1 where the pair has the least headroom
+xbias refn tap4 vbias vdd vss outskew_bias
 
 * BOTTOM LADDER SEGMENT
 * same four 5.73/1.0 strips as every slice, 32 Ohm

@@ -102,11 +102,13 @@ We follow the plan's architecture; the points below are where the first cut made
   by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
   output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
 - Tail bias. outskew_bias holds the pair's I/gm near 80 mV. A replica of the pair and its tail has
-  refn and tap 1 across its gates, and a loop sets vbias so that the replica's two drain currents
-  stand at 11 to 9, the ratio of two PMOS mirror multipliers. The loop has a single gain stage into
-  the line's 12 pF of decoupling, which is also its dominant pole, and a start-up injector that
-  raises the line when no current flows. The replica reads the line through 10 kOhm, where the bias
-  bench opens the loop for its loop gain.
+  refn and tap 4 across its gates, and a loop sets vbias so that the replica's two drain currents
+  stand at 20 to 9, a ratio of PMOS load units. Four LSBs rather than one keep the replica's own
+  offset and the mirror's mismatch from moving I/gm by more than a few percent. Each replica device
+  is four copies of the comparator's, for the same current and half the offset. The loop has a
+  single gain stage into the line's 13.5 pF of decoupling, which is also its dominant pole, and a
+  start-up injector that raises the line when no current flows. The replica reads the line through
+  10 kOhm, where the bias bench opens the loop for its loop gain.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
