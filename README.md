@@ -68,6 +68,7 @@ Trim step and span at each corner (schematic, trim bench):
 | outskew_sampler | netlist/outskew_sampler.spice | vin vhold phi phib vdd vss |
 | outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
 | outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 vdd vss |
+| outskew_arbiter | netlist/outskew_arbiter.spice | ain aref dout vdd vss |
 | outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
@@ -95,10 +96,14 @@ We follow the plan's architecture; the points below are where the first cut made
   switched.
 - Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
   in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
-  into the gates when clkc rises. Each sense node drives a threshold inverter whose pull-up and
-  pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
-  by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
-  output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
+  into the gates when clkc rises. Each sense node drives a threshold inverter made only of input
+  devices: 18 fixed pull-down units and 9 fixed pull-up units beside binary legs of 1, 2, 4 and 8
+  units a side, each unit with its own switch between the output and its input device. One trim pin
+  enables a pull-down leg and disables its pull-up twin, so the strength ratio moves by nearly equal
+  factors and the switching point by nearly equal steps. The arbiter block sharpens both edges to
+  about 40 ps, passes the first through a NAND latch whose stack nodes return to vss in every
+  precharge, and reaches the hold latch through two inverters a side, so the race sees the same load
+  whatever is stored.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
