@@ -109,12 +109,13 @@ if lowmax > 0.1 * supply
   let hold_errors = hold_errors + 1
 end
 
-let preference_signed = 1e12 * (interval[0] + interval[1]) / 2
-let memory_signed = 1e12 * (interval[0] - interval[1])
+* Figures are rounded to 0.001 ps, well below the bisection's 0.01 ps.
+let preference_signed = floor(1e15 * (interval[0] + interval[1]) / 2 + 0.5) / 1000
+let memory_signed = floor(1e15 * (interval[0] - interval[1]) + 0.5) / 1000
 let preference = abs(preference_signed)
 let memory = abs(memory_signed)
-let after_high = 1e12 * interval[0]
-let after_low = 1e12 * interval[1]
+let after_high = floor(1e15 * interval[0] + 0.5) / 1000
+let after_low = floor(1e15 * interval[1] + 0.5) / 1000
 let latch_edge = 1e12 * latchrise
 let input_edge = 1e12 * inputrise
 echo "balance_after_high_ps = $&after_high"

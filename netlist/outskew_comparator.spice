@@ -36,14 +36,15 @@ xthin sin ain trim0 trim1 trim2 trimb3 vdd vss outskew_trim_inverter
 xthref sref aref trimb0 trimb1 trimb2 trim3 vdd vss outskew_trim_inverter
 
 * HALF-STEP CORRECTION
-* The complement reads as minus code minus 1, which leaves the centre code one side-step high. One more
-* pull-up unit on the vin side and one more pull-down unit on the vref side, each half a side-step,
-* take it out. Each side also carries the other unit switched off, so both sense nodes see the same load.
+* The complement reads as minus code minus 1, which leaves the centre code one inverter step high. One
+* more pull-up leg unit on the vin side and one more pull-down leg unit on the vref side, each about
+* half an inverter step, take it out. Each side also carries the other unit switched off, so both
+* sense nodes see the same load.
 xcorinp corinp sin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcorinps ain vss corinp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorinn corinn sin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorinn corinn sin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcorinns ain vss corinn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorrefn correfn sref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefn correfn sref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcorrefns aref vdd correfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcorrefp correfp sref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcorrefps aref vdd correfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
