@@ -69,6 +69,7 @@ Trim step and span at each corner (schematic, trim bench):
 | outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
 | outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vdd vss |
 | outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 vdd vss |
+| outskew_arbiter | netlist/outskew_arbiter.spice | ain aref dout vdd vss |
 | outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
@@ -94,21 +95,26 @@ We follow the plan's architecture; the points below are where the first cut made
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
   switched.
-- Comparator. The lvt input pair (3.6/0.9) has a common source and a 4/0.25 tail whose gate is
-  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Opposite-phase
-  lvt dummies (2.0/0.9) on both inputs take back the channel charge that the pair gives up when clkc
-  rises. Each sense node drives a threshold inverter whose pull-up and
-  pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
-  by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
-  output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
+- Comparator. The lvt input pair (5.4/0.6) has a common source and an 8/0.25 tail whose gate is
+  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Its W/L of 9
+  sets the current that I/gm leaves it, and with it the decision time at fast_hot, the slowest
+  corner once I/gm is held. Opposite-phase lvt dummies (2.0/0.9) on both inputs take back the
+  channel charge that the pair gives up when clkc rises. Each sense node drives a threshold inverter
+  made only of input devices: a fixed part of regular units beside lvt binary legs of 1, 2, 4 and 8
+  units a side, each unit with its own switch between the output and its input device. One trim pin
+  enables a pull-down leg and disables its pull-up twin, so the strength ratio moves by nearly equal
+  factors and the switching point by nearly equal steps. The arbiter block sharpens both edges to
+  about 40 ps, passes the first through a NAND latch whose stack nodes return to vss in every
+  precharge, and reaches the hold latch through two inverters a side, so the race sees the same load
+  whatever is stored.
 - Tail bias. outskew_bias holds the pair's I/gm near 80 mV. A replica of the pair and its tail has
   refn and tap 4 across its gates, and a loop sets vbias so that the replica's two drain currents
   stand at 20 to 9, a ratio of PMOS load units. Four LSBs rather than one keep the replica's own
   offset and the mirror's mismatch from moving I/gm by more than a few percent. Each replica device
   is four copies of the comparator's, for the same current and half the offset. The loop has a
-  single gain stage into the line's 13.5 pF of decoupling, which is also its dominant pole, and a
-  start-up injector that raises the line when no current flows. The replica reads the line through
-  10 kOhm, where the bias bench opens the loop for its loop gain.
+  single gain stage into the line's decoupling, which is also its dominant pole, and a start-up
+  injector that raises the line when no current flows. The replica reads the line through 10 kOhm,
+  where the bias bench opens the loop for its loop gain.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
