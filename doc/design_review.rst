@@ -104,3 +104,31 @@ power figure had no encoder in it.
      - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
        reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
        on the pending list as encoder_in_ramp.
+   * - R11
+     - A ratioed inverter trim moves the switching point by a fixed step in the log of the strength
+       ratio, which scales with vdd minus both thresholds, so a 2.3 mV step at tt becomes about 1 mV at
+       slow_cold and 3.6 mV at fast_hot even with I/gm held.
+     - high
+     - Complementary legs of like lvt units against fixed parts of regular devices, which lose more
+       strength at slow_cold than the legs and so make up for the headroom; the lock of the step to the
+       ladder stays in the plan.
+     - trim_inverter bench (step over headroom at every code and corner), trim bench on taps 1, 8 and
+       15 at every corner, doc/attempts/trim-5.md onwards.
+   * - L1
+     - The trim bench ran on tap 8 only, while the untailed pair's overdrive follows the tap: on tap 1
+       the positive span fell below 15 mV at slow_cold and on tap 15 the step reached 17 mV.
+     - high
+     - Tailed pair with the I/gm loop; the trim bench runs on taps 1, 8 and 15 and reports the worst.
+     - trim bench (span and step figures of each tap printed beside the worst).
+   * - L2
+     - 0.5 ns edges from starved inverters and NAND stack nodes that kept the last decision gave the
+       arbiter a preference of 7 to 15 ps against 2.3 ps/mV, so comparators near the top of the window
+       flipped with their own history.
+     - high
+     - Full-strength threshold inverters, an arbiter block that sharpens its inputs to about 40 ps and
+       returns every stack node to vss in precharge, and a hold latch reached through two inverters a
+       side.
+     - arbiter bench: arbiter_preference and arbiter_memory rows (at most 0.5 ps at every corner) and
+       a hold check through 50 ns of stopped clock either way; ramp at every corner. The first cut's
+       arbiter and hold latch read 0.72 ps of memory on the same bench at tt (schematic), against
+       0.01 ps for the new block.

@@ -97,13 +97,15 @@ We follow the plan's architecture; the points below are where the first cut made
 - Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
   in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
   into the gates when clkc rises. Each sense node drives a threshold inverter made only of input
-  devices: 18 fixed pull-down units and 9 fixed pull-up units beside binary legs of 1, 2, 4 and 8
-  units a side, each unit with its own switch between the output and its input device. One trim pin
-  enables a pull-down leg and disables its pull-up twin, so the strength ratio moves by nearly equal
-  factors and the switching point by nearly equal steps. The arbiter block sharpens both edges to
-  about 40 ps, passes the first through a NAND latch whose stack nodes return to vss in every
-  precharge, and reaches the hold latch through two inverters a side, so the race sees the same load
-  whatever is stored.
+  devices: a fixed pull-down of 24 regular units, a fixed pull-up of 4 lvt and 14 regular units, and
+  binary legs of 1, 2, 4 and 8 lvt units a side, each leg unit with its own switch between the output
+  and its input device. One trim pin enables a pull-down leg and disables its pull-up twin, so the
+  strength ratio moves by nearly equal factors and the switching point by nearly equal steps. The
+  regular fixed parts lose more strength at slow_cold than the lvt legs, which makes up for the
+  smaller headroom there, so the step over headroom stays within 8 % over the three corners. The
+  arbiter block sharpens both edges to about 40 ps, passes the first through a NAND latch whose stack
+  nodes return to vss in every precharge, and reaches the hold latch through two inverters a side, so
+  the race sees the same load whatever is stored.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
