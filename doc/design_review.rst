@@ -88,14 +88,15 @@ cut, and L1 to L4 from schematic runs of the first cut's netlists.
      - Belongs to the model: sampler characterisation in the linearity and agreement benches comes
        with it; the ramp bench prints the settled error meanwhile.
    * - R11
-     - A ratioed inverter trim moves the switching point by a step in ln(beta_n/beta_p) that scales with
-       vdd - Vtn - \|Vtp\|, so even with I/gm held the input-referred step spreads by 2 to 3 times over the
-       corners against a window of 1.17.
+     - A ratioed inverter trim moves the switching point by a fixed step in the log of the strength
+       ratio, which scales with vdd minus both thresholds, so a 2.3 mV step at tt becomes about 1 mV at
+       slow_cold and 3.6 mV at fast_hot even with I/gm held.
      - high
-     - Legs geometric in the code with full-strength input devices, I/gm held by outskew_bias, and, if the
-       steps still miss, a lock that refers seven steps to one LSB of the ladder.
-     - trim_inverter bench (switching point at every code, every corner); trim bench on taps 1, 8 and 15
-       at every corner; attempt records doc/attempts/trim-5.md onwards.
+     - Complementary legs of like lvt units against fixed parts of regular devices, which lose more
+       strength at slow_cold than the legs and so make up for the headroom; the lock of the step to the
+       ladder stays in the plan.
+     - trim_inverter bench (step over headroom at every code and corner), trim bench on taps 1, 8 and
+       15 at every corner, doc/attempts/trim-5.md onwards.
    * - R12
      - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
        where I/gm moves by about 20 % from -40 to 125 C.
@@ -151,14 +152,17 @@ cut, and L1 to L4 from schematic runs of the first cut's netlists.
      - Tailed pair with the I/gm loop; trim bench on three taps.
      - trim bench on taps 1, 8 and 15, worst of the three for each figure, per-tap figures printed beside.
    * - L2
-     - Comparator 10 read 1 at 0.924 V and 0 at 0.926 and 0.928 V with the held node the same to 0.2 mV,
-       so the arbiter decided the order: 0.5 ns edges from starved inverters and stack nodes that kept the
-       last decision, against 2.3 ps/mV of time gain.
+     - 0.5 ns edges from starved inverters and NAND stack nodes that kept the last decision gave the
+       arbiter a preference of 7 to 15 ps against 2.3 ps/mV, so comparators near the top of the window
+       flipped with their own history.
      - high
-     - Full-strength threshold inverters, two buffer inverters a side into a NAND arbiter whose stack
-       nodes return to vss in precharge, and isolation inverters between the arbiter and the hold latch.
-     - arbiter bench (arbiter_preference, arbiter_memory) at every corner; time gain printed by the
-       decision bench; ramp at every corner.
+     - Full-strength threshold inverters, an arbiter block that sharpens its inputs to about 40 ps and
+       returns every stack node to vss in precharge, and a hold latch reached through two inverters a
+       side.
+     - arbiter bench: arbiter_preference and arbiter_memory rows (at most 0.5 ps at every corner) and
+       a hold check through 50 ns of stopped clock either way; ramp at every corner. The first cut's
+       arbiter and hold latch read 0.72 ps of memory on the same bench at tt (schematic), against
+       0.01 ps for the new block.
    * - L3
      - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
        the drains discharged, so late decisions saw another input.

@@ -100,10 +100,13 @@ We follow the plan's architecture; the points below are where the first cut made
   sets the current that I/gm leaves it, and with it the decision time at fast_hot, the slowest
   corner once I/gm is held. Opposite-phase lvt dummies (2.0/0.9) on both inputs take back the
   channel charge that the pair gives up when clkc rises. Each sense node drives a threshold inverter
-  made only of input devices: a fixed part of regular units beside lvt binary legs of 1, 2, 4 and 8
-  units a side, each unit with its own switch between the output and its input device. One trim pin
-  enables a pull-down leg and disables its pull-up twin, so the strength ratio moves by nearly equal
-  factors and the switching point by nearly equal steps. The arbiter block sharpens both edges to
+  made only of input devices: a fixed pull-down of 24 regular units, a fixed pull-up of 4 lvt and 14
+  regular units, and binary legs of 1, 2, 4 and 8 lvt units a side, each leg unit with its own switch
+  between the output and its input device. One trim pin enables a pull-down leg and disables its
+  pull-up twin, so the strength ratio moves by nearly equal factors and the switching point by nearly
+  equal steps. The regular fixed parts lose more strength at slow_cold than the lvt legs, which makes
+  up for the smaller headroom there, so the step over headroom stays within 8 % over the three
+  corners (trim_inverter bench). The arbiter block sharpens both edges to
   about 40 ps, passes the first through a NAND latch whose stack nodes return to vss in every
   precharge, and reaches the hold latch through two inverters a side, so the race sees the same load
   whatever is stored.
