@@ -12,15 +12,15 @@ xtbp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SENSE STAGE
-* 3.2 um2 lvt pair for the offset budget. With I/gm held at 80 mV its W/L of 9 sets the current, and
-* so the decision time at fast_hot, the slowest corner (2.8 ns against 4.2 ns at W/L 4).
+* 3.2 um2 lvt pair for the offset budget. With I/gm held at 80 mV its W/L of 16 sets the current, and
+* so the decision time at fast_hot, the slowest corner (4.1 ns at W/L 9 with the present inverters).
 * The clkc switches stay on the drains, so the pair draws nothing in precharge. A clocked tail would
 * stack a switch under the pair, and tap 1 leaves the tail under 0.1 V at slow_cold.
-xpairin din vin tail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xpairref dref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-* Short tail, so that fifteen of them take little gate charge from vbias when clkc rises. W/L of 32
+xpairin din vin tail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xpairref dref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+* Short tail, so that fifteen of them take little gate charge from vbias when clkc rises. W/L of 56
 * keeps it near saturation on tap 1.
-xtail tail vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail vbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xswin sin clkc din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswref sref clkc dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
