@@ -95,10 +95,11 @@ We follow the plan's architecture; the points below are where the first cut made
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
   switched.
-- Comparator. The lvt input pair (5.4/0.6) has a common source and an 8/0.25 tail whose gate is
-  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Its W/L of 9
+- Comparator. The lvt input pair (7.2/0.45) has a common source and a 14/0.25 tail whose gate is
+  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Its W/L of 16
   sets the current that I/gm leaves it, and with it the decision time at fast_hot, the slowest
-  corner once I/gm is held. Opposite-phase lvt dummies (2.0/0.9) on both inputs take back the
+  corner once I/gm is held (4.09 ns at W/L 9 and 2.35 ns at W/L 16 on the decision bench at
+  fast_hot, schematic). Opposite-phase lvt dummies (2.0/0.9) on both inputs take back the
   channel charge that the pair gives up when clkc rises. Each sense node drives a threshold inverter
   made only of input devices: a fixed pull-down of 24 regular units, a fixed pull-up of 4 lvt and 14
   regular units, and binary legs of 1, 2, 4 and 8 lvt units a side, each leg unit with its own switch
@@ -121,17 +122,17 @@ We follow the plan's architecture; the points below are where the first cut made
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 110.9 by 79.1 um (doc/slice-layout.png, `make png`). The ladder
-  segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
-  and the decoupling fills the column above them. The comparator is built from row pairs with a
-  routing channel between each pair. The input pair is a 2 by 2 common-centroid quad of half-width
-  devices with a dummy at each end of both rows, and every vin-side device has its vref-side
-  partner mirrored about the centre line. Its devices are a table (name, type, W, L, fingers,
-  nets, diffusion rows, x), each channel gets one met2 track a net, and nets that leave a channel
-  climb on met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run the full
-  height on met3, so slices abut. The slice is DRC clean in KLayout and Magic and matches its
-  netlist (`signoff run signoff/outskew_slice.toml`). Extracted, it does not meet the decision
-  time yet (signoff/pending).
+  build/gds/outskew_slice.gds (doc/slice-layout.png, `make png`). The ladder segment's four strips
+  sit at the left edge, where tap_hi meets the next slice's tap_lo on met2, and the decoupling fills
+  the column above them. The comparator is built from row pairs with a routing channel between each
+  pair. The input pair is a common-centroid quad with a dummy at each end of both rows, and every
+  vin-side device has its vref-side partner mirrored about the centre line. Its devices are a table
+  (name, type, W, L, fingers, nets, diffusion rows, x), each channel gets one met2 track a net, and
+  nets that leave a channel climb on met3 trunks at x positions listed in the script. vin, clkc,
+  vdd and vss run the full height on met3, so slices abut. The drawing in the repository is that of
+  the first-cut comparator, which was DRC clean in KLayout and Magic and matched its netlist. The
+  tailed comparator is not drawn yet, so the converter's benches run the schematic slice and the
+  slice's own configuration fails LVS until it is (signoff/pending).
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
