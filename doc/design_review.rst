@@ -7,7 +7,11 @@ taken into the plan and the bench or run that covers it. R1 to R10 come from tha
 come from a second reading of the plan, and were checked here by simulation where the part exists.
 Both held: the ramp at tt showed the held node kicked by about 20 mV as clkc rises, and the first
 power figure had no encoder in it. R11 to R15 come from a review of the revised plan after the first
-cut, and L1 to L4 from schematic runs of the first cut's netlists.
+cut, and L1 to L4 from schematic runs of the first cut's netlists. Their fixes were built as a revised
+comparator, which was taken out of the converter again because its threshold inverter broke the
+power and offset rows (doc/attempts/comparator-revision-1.md). Where a cover below names a bench of
+the revision, that bench is not in the repository's present tree and the finding stays open; the
+revision's figures are in the attempt record.
 
 .. list-table::
    :header-rows: 1
@@ -110,14 +114,15 @@ cut, and L1 to L4 from schematic runs of the first cut's netlists.
      - With I/gm held the tail current follows mobility, so fast_hot and not slow_cold is the slowest
        corner for the decision.
      - high
-     - The pair's W/L of 4 is sized for the decision at fast_hot.
+     - The pair's W/L is sized for the decision at fast_hot (16 in the revision, 2.35 ns there).
      - decision bench at every corner and the decision_every_corner row, beside the locked
        decision_1mv at slow_cold.
    * - R14
      - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
        line would jump by about half the tail's overdrive.
      - high
-     - Short tails (4/0.25) and 13.5 pF of decoupling on vbias.
+     - Short tails and decoupling on vbias sized from their gate charge (14/0.25 and 47 pF in the
+       revision).
      - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
    * - R15
      - After power-up vbias charges its decoupling from the bias current while the hold latches keep

@@ -67,11 +67,9 @@ Trim step and span at each corner (schematic, trim bench):
 |---|---|---|
 | outskew_sampler | netlist/outskew_sampler.spice | vin vhold phi phib vdd vss |
 | outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
-| outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vdd vss |
 | outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 vdd vss |
-| outskew_arbiter | netlist/outskew_arbiter.spice | ain aref dout vdd vss |
-| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
-| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
 | outskew_encoder_cells | netlist/outskew_encoder_cells.spice (generated from the routed encoder by flow/cells_spice.py) | clk rst_n therm0 ... therm14 code0 ... code3 vdd vss |
@@ -95,44 +93,27 @@ We follow the plan's architecture; the points below are where the first cut made
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
   switched.
-- Comparator. The lvt input pair (7.2/0.45) has a common source and a 14/0.25 tail whose gate is
-  vbias, and sits under clkc switches on its drains, so it draws nothing in precharge. Its W/L of 16
-  sets the current that I/gm leaves it, and with it the decision time at fast_hot, the slowest
-  corner once I/gm is held (4.09 ns at W/L 9 and 2.35 ns at W/L 16 on the decision bench at
-  fast_hot, schematic). Opposite-phase lvt dummies (2.0/0.9) on both inputs take back the
-  channel charge that the pair gives up when clkc rises. Each sense node drives a threshold inverter
-  made only of input devices: a fixed pull-down of 24 regular units, a fixed pull-up of 4 lvt and 14
-  regular units, and binary legs of 1, 2, 4 and 8 lvt units a side, each leg unit with its own switch
-  between the output and its input device. One trim pin enables a pull-down leg and disables its
-  pull-up twin, so the strength ratio moves by nearly equal factors and the switching point by nearly
-  equal steps. The regular fixed parts lose more strength at slow_cold than the lvt legs, which makes
-  up for the smaller headroom there, so the step over headroom stays within 8 % over the three
-  corners (trim_inverter bench). The arbiter block sharpens both edges to
-  about 40 ps, passes the first through a NAND latch whose stack nodes return to vss in every
-  precharge, and reaches the hold latch through two inverters a side, so the race sees the same load
-  whatever is stored.
-- Tail bias. outskew_bias holds the pair's I/gm near 80 mV. A replica of the pair and its tail has
-  refn and tap 4 across its gates, and a loop sets vbias so that the replica's two drain currents
-  stand at 20 to 9, a ratio of PMOS load units. Four LSBs rather than one keep the replica's own
-  offset and the mirror's mismatch from moving I/gm by more than a few percent. Each replica device
-  is four copies of the comparator's, for the same current and half the offset. The loop has a
-  single gain stage into the line's decoupling, which is also its dominant pole, and a start-up
-  injector that raises the line when no current flows. The replica reads the line through 10 kOhm,
-  where the bias bench opens the loop for its loop gain.
+- Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
+  in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
+  into the gates when clkc rises. Each sense node drives a threshold inverter whose pull-up and
+  pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
+  by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
+  output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds (doc/slice-layout.png, `make png`). The ladder segment's four strips
-  sit at the left edge, where tap_hi meets the next slice's tap_lo on met2, and the decoupling fills
-  the column above them. The comparator is built from row pairs with a routing channel between each
-  pair. The input pair is a common-centroid quad with a dummy at each end of both rows, and every
-  vin-side device has its vref-side partner mirrored about the centre line. Its devices are a table
-  (name, type, W, L, fingers, nets, diffusion rows, x), each channel gets one met2 track a net, and
-  nets that leave a channel climb on met3 trunks at x positions listed in the script. vin, clkc,
-  vdd and vss run the full height on met3, so slices abut. The drawing in the repository is that of
-  the first-cut comparator, which was DRC clean in KLayout and Magic and matched its netlist. The
-  tailed comparator is not drawn yet, so the converter's benches run the schematic slice and the
-  slice's own configuration fails LVS until it is (signoff/pending).
+  build/gds/outskew_slice.gds, 110.9 by 79.1 um (doc/slice-layout.png, `make png`). The ladder
+  segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
+  and the decoupling fills the column above them. The comparator is built from row pairs with a
+  routing channel between each pair. The input pair is a 2 by 2 common-centroid quad of half-width
+  devices with a dummy at each end of both rows, and every vin-side device has its vref-side
+  partner mirrored about the centre line. Its devices are a table (name, type, W, L, fingers, nets,
+  diffusion rows, x), each channel gets one met2 track a net, and nets that leave a channel climb on
+  met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run the full height on
+  met3, so slices abut. The slice's share of the wire estimates (vin, clkc and the tap) sits in
+  outskew_adc, so the slice netlist has no ideal capacitor and matches the drawing. The slice is DRC
+  clean in KLayout and Magic and matches its netlist (`signoff run signoff/outskew_slice.toml`).
+  Extracted, it misses the decision row, so the converter's benches still run the schematic slice.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
@@ -151,17 +132,24 @@ about 4 minutes, most of it the decision bench on the extracted slice at slow_co
 
 ## Status
 
-This is the first cut at transistor level. The converter converts at every corner with all 16 codes,
+The converter is the first cut at transistor level. It converts at every corner with all 16 codes,
 but the ramp still shows one or two reversals near the top of the window, so conversion_tt and
-monotonic are not met yet, and the transitions sit up to 11 mV below their taps. The trim spans
-reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and
-extracted. Its decision time at 1 mV and slow_cold is 2.64 ns on the schematic
-(`signoff sim signoff/outskew_slice.toml decision --corner slow_cold --schematic`), and on the
-extracted slice (`signoff run signoff/outskew_slice.toml`) taps 1 and 8 do not decide within the
-bench's window, because about 10 fF of wiring on the inputs and outputs of the starved threshold
-inverters slows them. Each of these, and every part not built yet (model, the circuit, model and
-logic faults, datasheet), is a row of signoff/pending with its figure, and doc/attempts/ records
-what was tried.
+monotonic are not met, and the transitions sit up to 11 mV below their taps. The trim spans reach
+15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and matches
+its netlist, and its extracted decision time is still too long.
+
+A revised comparator was designed and taken out again before it reached the converter
+(doc/attempts/comparator-revision-1.md). Its tailed pair with the I/gm bias cleared every reversal
+of the ramp at all three corners (transitions within 5, 7 and 9 mV of their taps), and its arbiter
+block showed no preference or memory above 0.01 ps, but its ratioed threshold inverter broke the
+power and offset rows that the first cut meets. The next attempt keeps the tail, the bias and the
+arbiter and gives the inverter a current limit a side.
+
+Each unmet row, and every part not built yet (the comparator revision, the drawn slice in the
+converter, the model, the circuit, model and logic faults, the datasheet), is a row of
+signoff/pending with its figure, and doc/attempts/ records what was tried. The crossed corners of
+the sampler and clock generator are in doc/crossed-corners-frontend.md, and those of the revised
+threshold inverter and arbiter in doc/crossed-corners-threshold.md.
 
 ## Tools and set-up
 

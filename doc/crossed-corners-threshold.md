@@ -1,5 +1,8 @@
 # Crossed corners of the threshold inverter and arbiter
 
+These blocks belong to the revised comparator of doc/attempts/comparator-revision-1.md, which is not
+in the converter yet.
+
 The three signoff corners pair slow devices with cold and a low supply, and fast devices with hot and
 a high supply. We also ran the threshold inverter's DC bench and the arbiter bench once at four
 crossed conditions, outside CI, by overriding the supply or the temperature of a signoff corner. The
@@ -12,8 +15,8 @@ slow runs keep the slow corner's high resistor and capacitor values and the fast
 | ff, 125 C, 1.62 V | `--corner fast_hot --at vdd=1.62` | 0.751 | 0.00877 | 1.07 | 0 | 0.010 | 0 |
 | ff, -40 C, 1.98 V | `--corner fast_hot --at temp=-40` | 0.842 | 0.00785 | 1.06 | 0 | 0.010 | 0 |
 
-Each command is `signoff sim signoff/outskew.toml BENCH` with the options shown, for the
-trim_inverter and arbiter benches, schematic. The mean step over headroom is the trim_inverter
+Each run was `signoff sim` of the trim_inverter or the arbiter bench with the options shown,
+schematic. The mean step over headroom is the trim_inverter
 bench's step_ratio_mean, and the spread in the corner its paired_step_uniformity, the largest over
 the smallest sum of two opposite steps.
 
