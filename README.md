@@ -22,22 +22,22 @@ decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the whole signoff run of 2026-12-20 (22.1 min wall on 8 cores), whose verdict was SIGNOFF FAIL; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+From the whole signoff run of 2026-12-20 on a clean clone (.ci/run 26.8 min wall on 8 cores), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
 | conversion_tt | at most 0 | 2 | tt | fail, pending | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 2 | tt | fail, pending | schematic |
-| decision_1mv | at most 4 | 2.6539 ns | slow_cold | pass | schematic |
+| monotonic | at most 0 | 3 | fast_hot | fail, pending | schematic |
+| decision_1mv | at most 4 | 2.64375 ns | slow_cold | pass | schematic |
 | offset_sigma | at most 5 | 3.834499 mV | fast_hot vdd=1.62, sigma of 30 samples | pass | schematic |
 | trim_span_negative | at least 15 | 25.0488 mV | tt | pass | schematic |
 | trim_span_positive | at least 15 | 21.0938 mV | tt | pass | schematic |
 | trim_step_min | at least 2 | 1.92871 mV | tt | fail, pending | schematic |
 | trim_step_max | at most 2.5 | 9.30176 mV | fast_hot | fail, pending | schematic |
-| kickback_peak | at most 4 | 2.6003 mV | fast_hot | pass | schematic |
-| kickback_settled | at most 0.5 | 0.232702 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 0.775019 mW | tt | pass | schematic |
+| kickback_peak | at most 4 | 2.61534 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.232662 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 0.773543 mW | tt | pass | schematic |
 | linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
 | model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
 | logic_bench | | | | fail, pending: there is no [[bench]] named logic yet | |
@@ -45,7 +45,7 @@ From the whole signoff run of 2026-12-20 (22.1 min wall on 8 cores), whose verdi
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 11 mV | tt | fail, pending | schematic |
+| transition_offset | at most 8 | 13 mV | tt | fail, pending | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
@@ -126,15 +126,15 @@ schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 L
 2 mV steps, with a tail of 30 conversions for the range checks and the clock stops. That is longer
 than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
 must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
-kit-cell transistors too, took 9.7 minutes at tt. The whole `signoff run` took 22.1 minutes of wall
-time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes. The slice's own `signoff run` takes
-about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
+kit-cell transistors too, took 9.7 minutes at tt. `.ci/run` on a clean clone took 26.8 minutes of
+wall time on 8 cores, with other simulations running beside it; the slice's own `signoff run` in it
+took about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
 
 ## Status
 
 The converter is the first cut at transistor level. It converts at every corner with all 16 codes,
-but the ramp still shows one or two reversals near the top of the window, so conversion_tt and
-monotonic are not met, and the transitions sit up to 11 mV below their taps. The trim spans reach
+but the ramp still shows two or three reversals near the top of the window, so conversion_tt and
+monotonic are not met, and the transitions sit up to 13 mV below their taps. The trim spans reach
 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and matches
 its netlist, and its extracted decision time is still too long.
 
