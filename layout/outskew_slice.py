@@ -22,19 +22,19 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # line unless a last field "out" turns them away. A series stack lists its gates and lengths from
 # drain to source and is drawn on one diffusion.
 SENSE_LOW = [
-    ("dum1", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
-    ("xpairin_a", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, -1.835),
-    ("xpairref_a", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, 1.835),
-    ("dum2", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
+    ("xtail_a", "n", 2.0, 0.25, 1, "tail vbias vss vss", 1, -7.0),
+    ("dum1", "nlvt", 1.8, 0.9, 1, "vss vss vss vss", 1, -5.0),
+    ("xpairin_a", "nlvt", 1.8, 0.9, 1, "din vin tail vss", 1, -3.0, "out"),
+    ("xpairref_a", "nlvt", 1.8, 0.9, 1, "dref tap_lo tail vss", 1, -1.0),
+    ("xpairref_b", "nlvt", 1.8, 0.9, 1, "dref tap_lo tail vss", 1, 1.0),
+    ("xpairin_b", "nlvt", 1.8, 0.9, 1, "din vin tail vss", 1, 3.0, "out"),
+    ("dum2", "nlvt", 1.8, 0.9, 1, "vss vss vss vss", 1, 5.0),
+    ("xtail_b", "n", 2.0, 0.25, 1, "tail vbias vss vss", 1, 7.0),
 ]
 SENSE_HIGH = [
     ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.0),
-    ("xneutin", "nlvt", 1.5, 0.9, 1, "clkb vin clkb vss", 1, -8.6),
-    ("dum3", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
-    ("xpairref_b", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, -1.835, "out"),
-    ("xpairin_b", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, 1.835, "out"),
-    ("dum4", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
-    ("xneutref", "nlvt", 1.5, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
+    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -8.6),
+    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
 ]
 SENSE_NODE_N = [
     ("xdumin,xduminb", "n", 0.42, (0.64, 16.0), 1, "ain sin,vss vss vss", 1, -13.2375),
@@ -163,7 +163,7 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 # WIRES
 # Port lines run the full slice height on met3 so that slices abut. Other ports and every net
 # that spans channels get a met3 trunk at an explicit x (comparator coordinates).
-PORT_LINES = {"vss": -38.2, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
+PORT_LINES = {"vss": -38.2, "vbias": -37.4, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
 TRUNKS = {
     "trim0": -33.2, "trim1": -32.3, "trim2": 32.3, "trim3": 33.2,
     "trimb0": -30.2, "trimb1": -28.6, "trimb2": 28.6, "trimb3": 30.2,
@@ -172,7 +172,7 @@ TRUNKS = {
     "nstarve_in": -17.3, "nstarve_ref": 17.3, "pstarve_in": -6.3, "pstarve_ref": 6.3,
 }
 TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
-PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
+PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "vbias", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
 
 # RULE VALUES (um)
 GRID = 0.005
