@@ -6,7 +6,8 @@ requirements and the plan alone. Each finding below is a failing case they could
 taken into the plan and the bench or run that covers it. R1 to R10 come from that review. S1 and S2
 come from a second reading of the plan, and were checked here by simulation where the part exists.
 Both held: the ramp at tt showed the held node kicked by about 20 mV as clkc rises, and the first
-power figure had no encoder in it.
+power figure had no encoder in it. R11 to R15 come from a review of the revised plan after the first
+cut, and L1 to L4 from schematic runs of the first cut's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -86,6 +87,46 @@ power figure had no encoder in it.
      - The model carries the sampler's memory.
      - Belongs to the model: sampler characterisation in the linearity and agreement benches comes
        with it; the ramp bench prints the settled error meanwhile.
+   * - R11
+     - A ratioed inverter trim moves the switching point by a fixed step in the log of the strength
+       ratio, which scales with vdd minus both thresholds, so a 2.3 mV step at tt becomes about 1 mV at
+       slow_cold and 3.6 mV at fast_hot even with I/gm held.
+     - high
+     - Complementary legs of like lvt units against fixed parts of regular devices, which lose more
+       strength at slow_cold than the legs and so make up for the headroom; the lock of the step to the
+       ladder stays in the plan.
+     - trim_inverter bench (step over headroom at every code and corner), trim bench on taps 1, 8 and
+       15 at every corner, doc/attempts/trim-5.md onwards.
+   * - R12
+     - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
+       where I/gm moves by about 20 % from -40 to 125 C.
+     - high
+     - outskew_bias servoes I/gm itself: a replica pair across refn and tap 4 whose drain currents a
+       loop holds at 20 to 9, a ratio of load units. Across one LSB the replica's own offset moved the
+       tail current over a factor of hundreds in a mismatch run (doc/failures/bias-replica-mismatch.md).
+     - bias bench: replica current ratio and I/gm, and the loop's phase margin (bias_phase_margin) at
+       every corner.
+   * - R13
+     - With I/gm held the tail current follows mobility, so fast_hot and not slow_cold is the slowest
+       corner for the decision.
+     - high
+     - The pair's W/L of 4 is sized for the decision at fast_hot.
+     - decision bench at every corner and the decision_every_corner row, beside the locked
+       decision_1mv at slow_cold.
+   * - R14
+     - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
+       line would jump by about half the tail's overdrive.
+     - high
+     - Short tails (4/0.25) and 13.5 pF of decoupling on vbias.
+     - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
+   * - R15
+     - After power-up vbias charges its decoupling from the bias current while the hold latches keep
+       their power-up states.
+     - medium
+     - A start-up injector in outskew_bias; vbias settles about 0.6 us after a 1 us supply ramp, so
+       the first valid codes come some 60 conversions after the supply is up and rst_n must be held
+       that long.
+     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
    * - S1
      - Fifteen comparator kicks into a 1 to 2 pF hold capacitor move vhold by tens of mV while each tap
        moves by about 3 mV. The ramp rows count only missing codes and reversals, so a converter centred
@@ -104,35 +145,24 @@ power figure had no encoder in it.
      - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
        reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
        on the pending list as encoder_in_ramp.
-   * - R12
-     - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
-       where I/gm moves by about 20 % from -40 to 125 C.
+   * - L1
+     - The trim bench ran on tap 8 alone. On tap 1 the positive span fell below 15 mV at slow_cold, and on
+       tap 15 the step reached 17 mV, because the untailed pair's overdrive follows the tap.
      - high
-     - outskew_bias servoes I/gm itself: a replica pair across refn and tap 1 whose drain currents a
-       loop holds at 11 to 9, a ratio of two mirror multipliers.
-     - bias bench: replica current ratio and I/gm, and the loop's phase margin (bias_phase_margin) at
-       every corner.
-   * - R13
-     - With I/gm held the tail current follows mobility, so fast_hot and not slow_cold is the slowest
-       corner for the decision.
+     - Tailed pair with the I/gm loop; trim bench on three taps.
+     - trim bench on taps 1, 8 and 15, worst of the three for each figure, per-tap figures printed beside.
+   * - L2
+     - 0.5 ns edges from starved inverters and NAND stack nodes that kept the last decision gave the
+       arbiter a preference of 7 to 15 ps against 2.3 ps/mV, so comparators near the top of the window
+       flipped with their own history.
      - high
-     - The pair's W/L of 4 is sized for the decision at fast_hot.
-     - decision bench at every corner and the decision_every_corner row, beside the locked
-       decision_1mv at slow_cold.
-   * - R14
-     - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
-       line would jump by about half the tail's overdrive.
-     - high
-     - Short tails (4/0.25) and 12 pF of decoupling on vbias.
-     - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
-   * - R15
-     - After power-up vbias charges its decoupling from the bias current while the hold latches keep
-       their power-up states.
-     - medium
-     - A start-up injector in outskew_bias; vbias settles about 0.6 us after a 1 us supply ramp, so
-       the first valid codes come some 60 conversions after the supply is up and rst_n must be held
-       that long.
-     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
+     - Full-strength threshold inverters, an arbiter block that sharpens its inputs to about 40 ps and
+       returns every stack node to vss in precharge, and a hold latch reached through two inverters a
+       side.
+     - arbiter bench: arbiter_preference and arbiter_memory rows (at most 0.5 ps at every corner) and
+       a hold check through 50 ns of stopped clock either way; ramp at every corner. The first cut's
+       arbiter and hold latch read 0.72 ps of memory on the same bench at tt (schematic), against
+       0.01 ps for the new block.
    * - L3
      - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
        the drains discharged, so late decisions saw another input.
@@ -142,3 +172,9 @@ power figure had no encoder in it.
        (2.0/0.9) cancel the step at clkc.
      - held bench: movement of the converter's held node until both threshold edges of the comparator
        nearest its tap, on taps 1 and 8 (held_drift).
+   * - L4
+     - The comparators' kick charge returns through the sampler as a mean input current from the feedback
+       node, which no figure gave.
+     - medium
+     - The ramp prints the mean current drawn from vin over the window.
+     - ramp bench: input_current_ua at every corner; the datasheet gives it.
