@@ -22,17 +22,17 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # line unless a last field "out" turns them away. A series stack lists its gates and lengths from
 # drain to source and is drawn on one diffusion.
 SENSE = [
-    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -11.0),
-    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -8.6),
-    ("xtail_a", "n", 2.0, 0.25, 1, "tail vbias vss vss", 1, -7.0),
-    ("dum1", "nlvt", 1.8, 0.9, 1, "vss vss vss vss", 1, -5.2),
-    ("xpairin_a", "nlvt", 1.8, 0.9, 1, "din vin tail vss", 1, -3.0, "out"),
-    ("xpairref_a", "nlvt", 1.8, 0.9, 1, "dref tap_lo tail vss", 1, -1.0),
-    ("xpairref_b", "nlvt", 1.8, 0.9, 1, "dref tap_lo tail vss", 1, 1.0),
-    ("xpairin_b", "nlvt", 1.8, 0.9, 1, "din vin tail vss", 1, 3.0, "out"),
-    ("dum2", "nlvt", 1.8, 0.9, 1, "vss vss vss vss", 1, 5.2),
-    ("xtail_b", "n", 2.0, 0.25, 1, "tail vbias vss vss", 1, 7.0),
-    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
+    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.8),
+    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -11.8),
+    ("xtail_a", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, -8.9),
+    ("dum1", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, -5.7),
+    ("xpairin_a", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, -3.45),
+    ("xpairref_a", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, -1.2),
+    ("xpairref_b", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, 1.2, "out"),
+    ("xpairin_b", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, 3.45, "out"),
+    ("dum2", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, 5.7),
+    ("xtail_b", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, 8.9, "out"),
+    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 11.8),
 ]
 
 # THRESHOLD INVERTERS
@@ -46,10 +46,14 @@ INVERTER_PINS = {
     "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"), "cor": ("vss", "vdd"),
 }
 LEGS = {
-    "n": [("cor", 1), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("vdd", 18)],
-    "p": [("cor", 1), ("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), ("vss", 9)],
+    "n": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
+          (None, 24, "regular")],
+    "p": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
+          (None, 4, "lvt"), (None, 14, "regular")],
 }
-UNIT = {"n": (0.42, 0.15, 0.15, False), "p": (0.42, 0.35, 0.15, True)}   # W, L input, L switch, lvt input
+INPUT_L = {("n", "lvt"): 0.15, ("n", "regular"): 0.15, ("p", "lvt"): 0.35, ("p", "regular"): 0.15}
+UNIT_W = 0.42
+SWITCH_L = 0.15
 ARRAY_INNER = 5.6       # input contact of both arrays, either side of the centre line
 ARRAY_FEED = 0.495      # from there to the drain of the clkc switch and precharge device
 SWITCH_X = ARRAY_INNER - ARRAY_FEED - 0.42
@@ -58,7 +62,6 @@ SWITCH_X = ARRAY_INNER - ARRAY_FEED - 0.42
 # The arbiter's input buffers, the clkc switch and the precharge device sit between the centre
 # line and the arrays. The switch and precharge drains take the array's input strap directly.
 INVERTER_N = [
-    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, -34.0),
     ("array", "n", 0),
     ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -SWITCH_X, "out"),
     ("xbinn1", "n", 0.63, 0.15, 1, "ainb ain vss vss", 1, -3.25),
@@ -67,13 +70,8 @@ INVERTER_N = [
     ("xbrefn1", "n", 0.63, 0.15, 1, "arefb aref vss vss", 1, 3.25),
     ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, SWITCH_X, "out"),
     ("array", "n", 1),
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, 33.6),
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, 35.0),
-    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 36.4),
 ]
 INVERTER_P = [
-    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, -29.6),
-    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -28.2),
     ("array", "p", 0),
     ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -SWITCH_X, "out"),
     ("xbinp1", "p", 1.26, 0.15, 1, "ainb ain vdd vdd", 1, -3.25),
@@ -82,15 +80,14 @@ INVERTER_P = [
     ("xbrefp1", "p", 1.26, 0.15, 1, "arefb aref vdd vdd", 1, 3.25),
     ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, SWITCH_X, "out"),
     ("array", "p", 1),
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, 28.2),
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, 29.6),
-    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 31.0),
 ]
 
 # ARBITER ROWS
 # NAND arbiter at the centre line, then the isolation inverters, the hold latch and the output
 # buffer outwards. The pull-down stacks of both latches are drawn on one diffusion.
 ARBITER_P = [
+    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, -15.0),
+    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -13.2),
     ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -10.6),
     ("xhlpa1", "p", 0.84, 0.15, 1, "hold holdin vdd vdd", 1, -9.1),
     ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.6),
@@ -104,8 +101,12 @@ ARBITER_P = [
     ("xisrefp2", "p", 0.84, 0.15, 1, "holdref qrefb vdd vdd", 1, 6.1),
     ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.6),
     ("xhlpa2", "p", 0.84, 0.15, 1, "holdb holdref vdd vdd", 1, 9.1),
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, 12.0),
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, 13.5),
+    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 15.0),
 ]
 ARBITER_N = [
+    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, -15.0),
     ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -10.6),
     ("xhlna1,xhlnb1", "n", 0.84, 0.15, 1, "hold holdb,holdin vss vss", 1, -7.87),
     ("xisinn2", "n", 0.42, 0.15, 1, "holdin qinb vss vss", 1, -6.1),
@@ -115,6 +116,9 @@ ARBITER_N = [
     ("xisrefn1", "n", 0.42, 0.15, 1, "qrefb qref vss vss", 1, 4.6),
     ("xisrefn2", "n", 0.42, 0.15, 1, "holdref qrefb vss vss", 1, 6.1),
     ("xhlna2,xhlnb2", "n", 0.84, 0.15, 1, "holdb hold,holdref vss vss", 1, 7.87),
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, 12.0),
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, 13.5),
+    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 15.0),
 ]
 
 # PLACEMENT
@@ -353,39 +357,43 @@ class Legs:
         sign = -1 if side == 0 else 1
         self.x_inner = sign * ARRAY_INNER
         self.outward = sign
-        self.w, self.l_in, self.l_switch, self.lvt = UNIT[kind]
         self.input = INVERTER_PINS["in"][side]
         self.output = INVERTER_PINS["out"][side]
         self.legs = []
-        for gate, count in LEGS[kind]:
-            self.legs.append((INVERTER_PINS[gate][side] if gate in INVERTER_PINS else gate, count))
+        for gate, count, device in LEGS[kind]:
+            net = INVERTER_PINS[gate][side] if gate in INVERTER_PINS else gate
+            self.legs.append((net, count, INPUT_L[kind, device], device == "lvt"))
+        self.l_trim = self.legs[0][2]
 
         # contacts and gates from the rail edge inwards
         self.rail_contact = LEG_END
         self.gate_in = self.rail_contact + CONT + LEG_RAIL_GAP
-        self.node = self.gate_in + self.l_in + LEG_STRAP_GAP
+        self.node = self.gate_in + self.l_trim + LEG_STRAP_GAP
         self.gate_switch = self.node + CONT + LEG_GAP
-        self.out = self.gate_switch + self.l_switch + LEG_GAP
+        self.out = self.gate_switch + SWITCH_L + LEG_GAP
         self.height = self.out + CONT + LEG_END
 
     def nets(self):
-        return {self.input, self.output} | {net for net, _ in self.legs}
+        return {self.input, self.output} | {net for net, _, _, _ in self.legs if net}
 
     def offsets(self):
-        """Unit centres from the inner contact outwards, and each leg's gate contact."""
-        units, pads = [], []
+        """Unit centres of each leg from the inner contact outwards, and the gap after each leg."""
+        legs, gaps = [], []
         edge = LEG_FIRST
-        for net, count in self.legs:
+        for net, count, l, lvt in self.legs:
+            units = []
             for k in range(count):
-                units.append(edge + self.w / 2)
-                edge += self.w + (DIFF_SPACE if k < count - 1 else 0.0)
-            pads.append(edge + LEG_PAD)
+                units.append(edge + UNIT_W / 2)
+                edge += UNIT_W + (DIFF_SPACE if k < count - 1 else 0.0)
+            legs.append(units)
+            gaps.append(edge)
             edge += LEG_SPACE
-        return units, pads
+        return legs, gaps
 
     def draw(self, row, centre):
-        units, pads = self.offsets()
-        half = self.w / 2
+        legs, gaps = self.offsets()
+        half = UNIT_W / 2
+        every = [u for units in legs for u in units]
 
         def x(offset):
             return centre + self.x_inner + self.outward * offset
@@ -394,50 +402,64 @@ class Legs:
             row.box(layer, min(x(a), x(b)), v0, max(x(a), x(b)), v1)
 
         # units
-        for u in units:
-            box("diff", u - half, u + half, 0.0, self.height)
-            for v in (self.rail_contact, self.node, self.out):
-                box("licon", u - CONT / 2, u + CONT / 2, v, v + CONT)
-            box("li", u - CONT / 2, u + CONT / 2, row.rail_v, self.rail_contact + CONT + 0.08)
-            for v in (self.node, self.out):
-                box("li", u - CONT / 2, u + CONT / 2, v - 0.08, v + CONT + 0.08)
-            box("mcon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
-            box("met1", u - 0.145, u + 0.145, self.out - 0.075, self.out + CONT + 0.075)
-            box("via", u - 0.075, u + 0.075, self.out + 0.01, self.out + 0.16)
-
-        # node bars on li, one a leg, clear of the input strap
-        first = 0
-        for net, count in self.legs:
-            box("li", units[first] - CONT / 2, units[first + count - 1] + CONT / 2, self.node, self.node + CONT)
-            first += count
+        # A switched unit stacks its input device, a node contact, its switch and the output
+        # contact. A fixed unit is the input device alone, its drain strapped up to the output row.
+        for (net, count, l, lvt), units in zip(self.legs, legs):
+            drain = self.node if net else self.gate_in + l + LEG_GAP
+            for u in units:
+                box("diff", u - half, u + half, 0.0, self.height if net else drain + CONT + LEG_END)
+                box("licon", u - CONT / 2, u + CONT / 2, self.rail_contact, self.rail_contact + CONT)
+                box("li", u - CONT / 2, u + CONT / 2, row.rail_v, self.rail_contact + CONT + 0.08)
+                box("licon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
+                box("li", u - CONT / 2, u + CONT / 2, drain - 0.08, drain + CONT + 0.08)
+                if net:
+                    box("licon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
+                    box("li", u - CONT / 2, u + CONT / 2, self.out - 0.08, self.out + CONT + 0.08)
+                    box("mcon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
+                    box("met1", u - 0.145, u + 0.145, self.out - 0.075, self.out + CONT + 0.075)
+                else:
+                    box("mcon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
+                    box("met1", u - 0.145, u + 0.145, drain - 0.06, self.out + CONT + 0.075)
+                box("via", u - 0.075, u + 0.075, self.out + 0.01, self.out + 0.16)
+            if net:
+                # node bar on li, clear of the input strap
+                box("li", units[0] - CONT / 2, units[-1] + CONT / 2, self.node, self.node + CONT)
 
         # output bar
-        box("met2", units[0] - 0.2, units[-1] + 0.2, self.out - 0.075, self.out + CONT + 0.075)
-        row.pins.append((self.output, x(units[0]), self.out - 0.075))
+        box("met2", every[0] - 0.2, every[-1] + 0.2, self.out - 0.075, self.out + CONT + 0.075)
+        row.pins.append((self.output, x(every[0]), self.out - 0.075))
 
         # input line
-        # The met1 strap holds the trimmed legs to one input voltage and runs on to the drain of the
+        # Each leg's gate length runs to its end caps, and a gap between legs takes the shorter one.
+        previous = legs[0][0] - half
+        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
+            box("poly", previous, units[-1] + half + ENDCAP, self.gate_in, self.gate_in + l)
+            previous = gap
+        box("poly", 0.0, legs[0][0], self.gate_in, self.gate_in + self.l_trim)
+
+        # The met1 strap holds the switched legs to one input voltage and runs on to the drain of the
         # clkc switch or precharge device beside the array. The fixed units hang off the line's
         # poly, which delays both sides alike. Contacts sit at the inner end, after the 2-unit leg
-        # and after the last trimmed leg.
-        middle = self.gate_in + self.l_in / 2
-        box("poly", 0.0, units[-1] + half + ENDCAP, self.gate_in, self.gate_in + self.l_in)
-        for offset in (0.0, pads[2], pads[-2]):
+        # and after the last switched leg.
+        switched = [gap for (net, _, _, _), gap in zip(self.legs, gaps) if net]
+        middle = self.gate_in + self.l_trim / 2
+        for offset in (0.0, switched[2] + LEG_PAD, switched[-1] + LEG_PAD):
             self.contact(row, x(offset), middle)
             box("met1", offset - 0.145, offset + 0.145, middle - 0.115, middle + 0.115)
-        box("met1", -ARRAY_FEED - STUB / 2, pads[-2], middle - 0.07, middle + 0.07)
+        box("met1", -ARRAY_FEED - STUB / 2, switched[-1] + LEG_PAD, middle - 0.07, middle + 0.07)
         row.c.joins.setdefault(self.input, []).append((x(-ARRAY_FEED), row.y(middle)))
-        if self.lvt:
-            box("lvtn", units[0] - half - 0.18, units[-1] + half + 0.18, self.gate_in - 0.18, self.gate_in + self.l_in + 0.18)
+        lvt_units = [u for (net, count, l, lvt), units in zip(self.legs, legs) if lvt for u in units]
+        box("lvtn", lvt_units[0] - half - 0.18, lvt_units[-1] + half + 0.18,
+            self.gate_in - 0.18, self.gate_in + self.l_trim + 0.18)
 
         # switch lines, one a leg, each contacted in the gap beyond it
-        middle = self.gate_switch + self.l_switch / 2
-        first = 0
-        for (net, count), pad in zip(self.legs, pads):
-            box("poly", units[first] - half - ENDCAP, pad, self.gate_switch, self.gate_switch + self.l_switch)
-            self.contact(row, x(pad), middle)
-            row.pins.append((net, x(pad), middle - 0.145))
-            first += count
+        middle = self.gate_switch + SWITCH_L / 2
+        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
+            if not net:
+                continue
+            box("poly", units[0] - half - ENDCAP, gap + LEG_PAD, self.gate_switch, self.gate_switch + SWITCH_L)
+            self.contact(row, x(gap + LEG_PAD), middle)
+            row.pins.append((net, x(gap + LEG_PAD), middle - 0.145))
 
     def contact(self, row, px, v):
         row.box("poly", px - PAD / 2, v - PAD / 2, px + PAD / 2, v + PAD / 2)
