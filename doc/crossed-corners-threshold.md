@@ -12,8 +12,8 @@ slow runs keep the slow corner's high resistor and capacitor values and the fast
 | ff, 125 C, 1.62 V | `--corner fast_hot --at vdd=1.62` | 0.751 | 0.00877 | 1.07 | 0 | 0.010 | 0 |
 | ff, -40 C, 1.98 V | `--corner fast_hot --at temp=-40` | 0.842 | 0.00785 | 1.06 | 0 | 0.010 | 0 |
 
-Each command is `signoff sim signoff/outskew.toml BENCH` with the options shown, for the
-trim_inverter and arbiter benches, schematic. The mean step over headroom is the trim_inverter
+Each run was `signoff sim` of the trim_inverter or the arbiter bench with the options shown,
+schematic. The mean step over headroom is the trim_inverter
 bench's step_ratio_mean, and the spread in the corner its paired_step_uniformity, the largest over
 the smallest sum of two opposite steps.
 
