@@ -132,6 +132,15 @@ reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. Each of
 part not built yet (layout, model, faults, datasheet), is a row of signoff/pending with its figure,
 and doc/attempts/ records what was tried.
 
+The threshold inverters with full-strength ratioed legs even out the trim steps and hold the step
+over headroom within 8 % over the corners, but their crowbar current raised the converter's supply
+power at tt to 2.79 mW (power bench, schematic), over the 1.2 mW limit that the first cut met with
+0.775 mW. Their minimum-size units also raised the offset sigma at fast_hot and 1.62 V to at least
+17.6 mV (offset bench, 30 samples, schematic), over the 5 mV limit that the first cut met with
+3.83 mV. The power and offset_sigma rows therefore fail on this design
+(doc/failures/trim-inverter-crowbar.md, doc/failures/trim-inverter-unit-mismatch.md). The ramp and
+kickback benches have not been run with the new inverter and arbiter.
+
 ## Tools and set-up
 
 The project needs ngspice, the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
