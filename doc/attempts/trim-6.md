@@ -47,7 +47,9 @@ step is 1.6 to 2 times tap 1's) and grow towards the positive codes, as the unta
 On tap 8 the stage refers twice the DC ratio to the input as 0.42 V at tt, 0.46 V at slow_cold and
 0.49 V at fast_hot. With the tail, 2.3 mV needs that figure near 0.14 V. Decision times on tap 1 with
 this inverter are 3.46 ns at tt, 3.34 ns at slow_cold and 3.96 ns at fast_hot (decision bench), so a
-larger inverter for more even steps at slow_cold does not fit on this stage.
+larger inverter for more even steps at slow_cold does not fit on this stage. The same inverter
+raises the converter's power to 2.79 mW and the offset sigma to at least 17.6 mV, so it is not yet a
+usable design (doc/failures/trim-inverter-crowbar.md, doc/failures/trim-inverter-unit-mismatch.md).
 
 Run: trim, trim_inverter and decision benches with `signoff sim` at tt, slow_cold and fast_hot,
 schematic.
