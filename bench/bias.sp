@@ -1,6 +1,6 @@
 Outskew tail bias: start-up from a vdd ramp, kick from fifteen clocked slices, replica I/gm, loop phase margin
 
-.param tramp=1u tstop=2u
+.param tramp=1u tstop=1.8u
 
 * SUPPLY, REFERENCES AND CLOCK
 * In the transient vdd ramps from 0 V in 1 us while the clock runs. clkc rises about 1.2 ns after
@@ -67,19 +67,21 @@ xload15 d15 vss vss vdd vdd nc15 sky130_fd_sc_hd__inv_1
 * LOOP BREAK
 * For the loop gain the replica's sense resistor is opened, the inductor closes the loop at DC only,
 * and the injection capacitor, negligible in the transient, drives the replica's tail gate. The
-* nodeset steers the loop-gain operating point away from the unpowered solution.
+* nodeset steers the operating points at the full supply away from the unpowered solution.
 lbreak vbias xbias.sense 1e9
-.nodeset v(vbias)=0.75
+.nodeset v(vbias)=0.75 v(xbias.sense)=0.75 v(xbias.start)=0 v(xbias.nbias)=0.65
++ v(xbias.dlo)={vdd-0.8} v(xbias.dhi)={vdd-0.8}
 cinject inject xbias.sense 1e-18
 vinject inject 0 dc 0 ac 1
 
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 0.5n
 .save v(vbias) v(clkc) v(tap4) v(refn) v(xbias.sense)
 
 .control
 let settleband = 0.01
 let rampend = 1u
-let runend = 2u
+let runend = 1.8u
+let target = 0
 let final = 0
 let ratio = 0
 let i_over_gm = 0
@@ -87,6 +89,12 @@ let kick = 0
 let settled = 0
 let startup = 0
 let margin = 0
+
+* OPERATING POINT AT THE FULL SUPPLY
+* the value vbias must settle to, with clkc low
+op
+let target = v(vbias)
+
 run
 
 * SETTLED LINE AND REPLICA
@@ -110,17 +118,23 @@ let kick = 1000 * max(highest - before, before - lowest)
 let settled = 1000 * abs(after - before)
 
 * START-UP
-* last time vbias is outside 1 % of its final value, counted from the end of the supply ramp
-let outside = abs(v(vbias) - final) gt settleband * final
+* last time vbias is outside 1 % of its operating point, counted from the end of the supply ramp
+let outside = abs(v(vbias) - target) gt settleband * target
 let lastout = vecmax(outside * time)
 let startup = (lastout - rampend) * 1e9
+let offtarget = 1000 * (final - target)
 
 echo "vbias_final_v = $&final"
 echo "replica_ratio = $&ratio"
 echo "i_over_gm_mv = $&i_over_gm"
 echo "kick_mv = $&kick"
 echo "settled_mv = $&settled"
-echo "startup_ns = $&startup"
+echo "vbias_target_v = $&target"
+echo "final_error_mv = $&offtarget"
+* with vbias still outside the band at the end the start-up time is not known, and none is printed
+if lastout lt tbefore
+  echo "startup_ns = $&startup"
+end
 
 * LOOP GAIN
 alter r.xbias.xrsense.rbody resistance = 1e12

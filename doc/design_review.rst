@@ -130,9 +130,9 @@ power figure had no encoder in it.
      - After power-up vbias charges its decoupling from the bias current while the hold latches keep
        their power-up states.
      - medium
-     - A start-up injector in outskew_bias; vbias settles about 0.6 us after a 1 us supply ramp, so
-       the first valid codes come some 60 conversions after the supply is up and rst_n must be held
-       that long.
+     - A start-up injector in outskew_bias. vbias settles within 1 % about 0.4 to 0.5 us after the end
+       of a 1 us supply ramp, so the first valid codes come some 50 conversions after the supply is up.
+       rst_n must be held that long, or outskew_adc needs a ready output.
      - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
    * - L3
      - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
