@@ -47,4 +47,6 @@ budget, the power budget and the span and step rows together; then draw the slic
 
 Run: `signoff sim signoff/outskew.toml ramp|decision|trim|held|arbiter|offset --corner ...`, schematic,
 on the merged netlists. The revision's netlists and benches stand in the repository's history at
-commit 99b1a5a, the last state before they were taken out.
+commit 99b1a5a, the last state before they were taken out. A drawing of the slice with
+the revised comparator (pair 7.2/0.45, tail 14/0.25) stands at commit 5fee697; it was not run
+through signoff here.
