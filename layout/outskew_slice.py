@@ -36,11 +36,12 @@ SENSE = [
 ]
 
 # THRESHOLD INVERTERS
-# Each inverter half is an array of identical unit stacks (input device at the rail, its leg
-# switch above it, output on top), drawn with horizontal gates so that one poly line is the input
-# of every unit. Legs run from the array's inner end outwards: the half-step correction unit, the
-# binary legs and the fixed units. Both sides come from one list. The vin side takes the code with
-# trim3 inverted, the vref side the complement, as in the comparator netlist.
+# Each inverter half is an array of 0.42 um units side by side, drawn with horizontal gates so that
+# one poly line is the input of every unit. Legs run from the array's inner end outwards: the
+# half-step correction unit and the binary legs, whose units stack the input device at the rail
+# under its switch, then the fixed units, which have no switch. Both sides come from one list. The
+# vin side takes the code with trim3 inverted, the vref side the complement, as in the comparator
+# netlist.
 INVERTER_PINS = {
     "in": ("sin", "sref"), "out": ("ain", "aref"), "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"),
     "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"), "cor": ("vss", "vdd"),

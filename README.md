@@ -121,34 +121,35 @@ We follow the plan's architecture; the points below are where the first cut made
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 110.9 by 39.2 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 110.9 by 40.7 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them. The comparator is built from row pairs with a
   routing channel between each pair, and its devices are a table (name, type, W, L, fingers, nets,
   diffusion rows, x) in which every vin-side device has its vref-side partner mirrored about the
-  centre line. The input pair is a one-row common centroid of half-width devices (in, ref, ref,
-  in) with a dummy at each end and half of the tail on either side. Each threshold inverter half is
-  an array of identical unit stacks with horizontal gates, so one poly line is the input of every
-  unit, and a met1 strap holds the trimmed legs to one input voltage. The N and P arrays sit back
-  to back, the clkc switch and precharge drains take the strap directly, and the two straps join
-  over the rails, so the sense nodes enter no channel. Channel tracks on met2 share a level where
-  their spans leave room, nets that leave a channel climb on met3 trunks at x positions listed in
-  the script, and vin, vbias, clkc, vdd and vss run the full height on met3, so slices abut. The
-  slice is DRC clean in KLayout and Magic and matches its netlist. Extracted, it carries 8.5 fF of
-  wiring on each sense node and 14.4 to 14.8 fF on each inverter output. The decision bench on the
-  extracted slice, with the bias block's schematic, gives these times at 1 mV and slow_cold
-  (`signoff run signoff/outskew_slice.toml`):
+  centre line. The input pair is a one-row common centroid of two-finger halves (in, ref, ref, in)
+  with a dummy at each end and half of the tail on either side. Each threshold inverter half is an
+  array of 0.42 um units with horizontal gates, so one poly line is the input of every unit, and a
+  met1 strap holds the switched legs to one input voltage. The N and P arrays sit back to back, the
+  clkc switch and precharge drains take the strap directly, and the two straps join over the rails,
+  so the sense nodes enter no channel. Channel tracks on met2 share a level where their spans leave
+  room, nets that leave a channel climb on met3 trunks at x positions listed in the script, and vin,
+  vbias, clkc, vdd and vss run the full height on met3, so slices abut. The slice is DRC clean in
+  KLayout and Magic and matches its netlist. Extracted, it carries 9.1 fF of wiring on each sense
+  node and 16.0 to 16.2 fF on each inverter output. The decision bench on the extracted slice, with
+  the bias block's schematic, gives these times at 1 mV and slow_cold (`signoff run
+  signoff/outskew_slice.toml`):
 
   | Tap | Rising (ns) | Falling (ns) | Time gain (ps/mV) |
   |---|---|---|---|
-  | 1 | 3.70 | 3.56 | 21.7 |
-  | 8 | 3.03 | 2.89 | 11.9 |
-  | 15 | 2.80 | 2.65 | 8.4 |
+  | 1 | 2.47 | 2.29 | 7.4 |
+  | 8 | 2.23 | 2.04 | 2.5 |
+  | 15 | 2.33 | 2.14 | 0.6 |
 
-  The schematic slice decides in 2.32 ns on the same deck and corner (`signoff sim
-  signoff/outskew_slice.toml decision --corner slow_cold --schematic`). signoff still holds
-  slice_decision_1mv open, because the bench also holds outskew_bias, which has no layout, and a
-  run with a schematic block counts as a schematic run.
+  The schematic slice decides in 1.19 ns on the same deck and corner (`signoff sim
+  signoff/outskew_slice.toml decision --corner slow_cold --schematic`), and the extracted slice in
+  3.62 ns at fast_hot (`signoff sim signoff/outskew_slice.toml decision --corner fast_hot`). signoff
+  still holds slice_decision_1mv open, because the bench also holds outskew_bias, which has no
+  layout, and a run with a schematic block counts as a schematic run.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
@@ -162,9 +163,9 @@ schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 L
 than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
 must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
 kit-cell transistors too, took 9.7 minutes at tt. The whole `signoff run` took 22.1 minutes of wall
-time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes. The slice's own `signoff run` took 11
-minutes once and 22 minutes on a busier shared machine, nearly all of it the decision bench on the
-extracted slice at slow_cold.
+time on 8 cores, and `.ci/run` on a clean clone 20.5 minutes. The slice's own `signoff run` took 19
+minutes on a shared machine, nearly all of it the decision bench on the extracted slice at
+slow_cold.
 
 ## Status
 
@@ -173,7 +174,7 @@ but the ramp still shows one or two reversals near the top of the window, so con
 monotonic are not met yet, and the transitions sit up to 11 mV below their taps. The trim spans
 reach 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice holds the
 tailed comparator with full-strength threshold inverters and is drawn and extracted. It decides at
-1 mV and slow_cold in 3.70 ns on the extracted slice with the bias block's schematic (`signoff run
+1 mV and slow_cold in 2.47 ns on the extracted slice with the bias block's schematic (`signoff run
 signoff/outskew_slice.toml`), but slice_decision_1mv stays open until outskew_bias is drawn,
 because signoff counts a run with a schematic block as a schematic run. Each of these, and every
 part not built yet (model, the circuit, model and logic faults, datasheet), is a row of
