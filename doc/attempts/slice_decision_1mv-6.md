@@ -21,6 +21,9 @@ signoff/outskew_slice.toml decision --corner fast_hot`, extracted slice with the
 schematic; `signoff sim signoff/outskew_slice.toml decision --corner slow_cold --schematic` for the
 schematic figure.
 
+The converter's decision bench (`signoff sim signoff/outskew.toml decision --corner slow_cold`),
+which now takes the drawn slice, gave the same 2.47 ns and met decision_1mv there.
+
 Outcome: within the 4.0 ns limit on the extracted slice at both corners. signoff keeps the row open,
 because the bench also holds outskew_bias, which has no layout, and it counts such a run as a
 schematic run. The row closes once outskew_bias is drawn.
