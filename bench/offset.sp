@@ -23,8 +23,14 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 
+* TAIL BIAS
+* across the bottom four LSBs of the window, refn to tap 4, as in the converter
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vdd vss outskew_bias
+
 * COMPARATOR AND ITS LOAD
-xdut vin vref clkc t0 t1 t2 t3 dout vdd vss outskew_comparator
+xdut vin vref clkc vbias t0 t1 t2 t3 dout vdd vss outskew_comparator
 xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .tran 20p 16n

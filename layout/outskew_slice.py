@@ -21,129 +21,119 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # and is drawn with drain and source exchanged so that the pair mirrors. Drains face the centre
 # line unless a last field "out" turns them away. A series stack lists its gates and lengths from
 # drain to source and is drawn on one diffusion.
-SENSE_LOW = [
-    ("dum1", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
-    ("xpairin_a", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, -1.835),
-    ("xpairref_a", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, 1.835),
-    ("dum2", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
-]
-SENSE_HIGH = [
-    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.0),
-    ("xneutin", "nlvt", 1.5, 0.9, 1, "clkb vin clkb vss", 1, -8.6),
-    ("dum3", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, -5.505),
-    ("xpairref_b", "nlvt", 1.25, 2.6, 1, "dref tap_lo vss vss", 1, -1.835, "out"),
-    ("xpairin_b", "nlvt", 1.25, 2.6, 1, "din vin vss vss", 1, 1.835, "out"),
-    ("dum4", "nlvt", 1.25, 2.6, 1, "vss vss vss vss", 1, 5.505),
-    ("xneutref", "nlvt", 1.5, 0.9, 1, "clkb tap_lo clkb vss", 1, 8.6),
-]
-SENSE_NODE_N = [
-    ("xdumin,xduminb", "n", 0.42, (0.64, 16.0), 1, "ain sin,vss vss vss", 1, -13.2375),
-    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -3.5),
-    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, 3.5),
-    ("xcorref,xcorrefb", "n", 0.42, (0.64, 16.0), 1, "aref sref,vdd vss vss", 1, 13.2375),
-]
-SENSE_NODE_P = [
-    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -17.5),
-    ("xcorin,xcorinb", "p", 0.42, (0.32, 8.0), 1, "ain sin,vss vdd vdd", 1, -9.1),
-    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -3.5),
-    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, 3.5),
-    ("xdumref,xdumrefb", "p", 0.42, (0.32, 8.0), 1, "aref sref,vdd vdd vdd", 1, 9.1),
-]
-LATCH_P = [
-    ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -11.0),
-    ("xhlpa1", "p", 0.84, 0.15, 1, "hold qin vdd vdd", 1, -7.4),
-    ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -5.9),
-    ("xarpb1", "p", 0.84, 0.15, 1, "qin qref vdd vdd", 1, -3.1),
-    ("xarpa1", "p", 0.84, 0.15, 1, "qin ain vdd vdd", 1, -1.6),
-    ("xarpa2", "p", 0.84, 0.15, 1, "qref aref vdd vdd", 1, 1.6),
-    ("xarpb2", "p", 0.84, 0.15, 1, "qref qin vdd vdd", 1, 3.1),
-    ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 5.9),
-    ("xhlpa2", "p", 0.84, 0.15, 1, "holdb qref vdd vdd", 1, 7.4),
-]
-LATCH_N = [
-    ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -11.0),
-    ("xhlna1,xhlnb1", "n", 0.84, 0.15, 1, "hold holdb,qin vss vss", 1, -6.17),
-    ("xarna1,xarnb1", "n", 0.84, 0.15, 1, "qin ain,qref vss vss", 1, -1.87),
-    ("xarna2,xarnb2", "n", 0.84, 0.15, 1, "qref aref,qin vss vss", 1, 1.87),
-    ("xhlna2,xhlnb2", "n", 0.84, 0.15, 1, "holdb hold,qref vss vss", 1, 6.17),
+SENSE = [
+    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.8),
+    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -11.8),
+    ("xtail_a", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, -8.9),
+    ("dum1", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, -5.7),
+    ("xpairin_a", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, -3.45),
+    ("xpairref_a", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, -1.2),
+    ("xpairref_b", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, 1.2, "out"),
+    ("xpairin_b", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, 3.45, "out"),
+    ("dum2", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, 5.7),
+    ("xtail_b", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, 8.9, "out"),
+    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 11.8),
 ]
 
 # THRESHOLD INVERTERS
-# Both sides come from one list. The vin side takes the code with trim3 inverted, the vref side
-# the complement, as in the comparator netlist.
+# Each inverter half is an array of 0.42 um units side by side, drawn with horizontal gates so that
+# one poly line is the input of every unit. Legs run from the array's inner end outwards: the
+# half-step correction unit and the binary legs, whose units stack the input device at the rail
+# under its switch, then the fixed units, which have no switch. Both sides come from one list. The
+# vin side takes the code with trim3 inverted, the vref side the complement, as in the comparator
+# netlist.
 INVERTER_PINS = {
-    "in": ("sin", "sref"), "out": ("ain", "aref"), "pstarve": ("pstarve_in", "pstarve_ref"),
-    "nstarve": ("nstarve_in", "nstarve_ref"), "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"),
-    "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"),
+    "in": ("sin", "sref"), "out": ("ain", "aref"), "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"),
+    "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"), "cor": ("vss", "vdd"),
 }
-INVERTER = {
-    "nbank_low": [
-        ("xn3", "n", 0.42, 16.0, 8, "nstarve t3 vss vss", 8, 9.0),
-        ("xn2", "n", 0.42, 16.0, 4, "nstarve t2 vss vss", 4, 26.1),
-    ],
-    "nbank_high": [
-        ("xnfix", "n", 0.42, 16.0, 6, "nstarve vdd vss vss", 6, 9.0),
-        ("xn1", "n", 0.42, 16.0, 2, "nstarve t1 vss vss", 2, 26.1),
-    ],
-    "nbank_sense": [
-        ("xn0", "n", 0.42, 16.0, 1, "nstarve t0 vss vss", 1, 18.5),
-    ],
-    "input_n": [
-        ("xnin", "n", 2.0, 0.3, 2, "out in nstarve vss", 1, 1.6),
-    ],
-    "input_p": [
-        ("xpin", "p", 2.0, 0.3, 4, "out in pstarve vdd", 2, 1.6),
-    ],
-    "pbank_low": [
-        ("xp3", "p", 0.42, 8.0, 8, "pstarve t3 vdd vdd", 8, 9.0),
-        ("xp2", "p", 0.42, 8.0, 4, "pstarve t2 vdd vdd", 4, 18.6),
-    ],
-    "pbank_high": [
-        ("xpfix", "p", 0.42, 8.0, 6, "pstarve vss vdd vdd", 6, 9.0),
-        ("xp0", "p", 0.42, 8.0, 1, "pstarve t0 vdd vdd", 1, 18.6),
-        ("xp1", "p", 0.42, 8.0, 2, "pstarve t1 vdd vdd", 2, 28.2),
-    ],
+LEGS = {
+    "n": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
+          (None, 24, "regular")],
+    "p": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
+          (None, 4, "lvt"), (None, 14, "regular")],
 }
+INPUT_L = {("n", "lvt"): 0.15, ("n", "regular"): 0.15, ("p", "lvt"): 0.35, ("p", "regular"): 0.15}
+UNIT_W = 0.42
+SWITCH_L = 0.15
+ARRAY_INNER = 5.6       # input contact of both arrays, either side of the centre line
+ARRAY_FEED = 0.495      # from there to the drain of the clkc switch and precharge device
+SWITCH_X = ARRAY_INNER - ARRAY_FEED - 0.42
 
+# INVERTER ROWS
+# The arbiter's input buffers, the clkc switch and the precharge device sit between the centre
+# line and the arrays. The switch and precharge drains take the array's input strap directly.
+INVERTER_N = [
+    ("array", "n", 0),
+    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -SWITCH_X, "out"),
+    ("xbinn1", "n", 0.63, 0.15, 1, "ainb ain vss vss", 1, -3.25),
+    ("xbinn2", "n", 1.26, 0.15, 1, "setin ainb vss vss", 1, -1.82),
+    ("xbrefn2", "n", 1.26, 0.15, 1, "setref arefb vss vss", 1, 1.82),
+    ("xbrefn1", "n", 0.63, 0.15, 1, "arefb aref vss vss", 1, 3.25),
+    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, SWITCH_X, "out"),
+    ("array", "n", 1),
+]
+INVERTER_P = [
+    ("array", "p", 0),
+    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -SWITCH_X, "out"),
+    ("xbinp1", "p", 1.26, 0.15, 1, "ainb ain vdd vdd", 1, -3.25),
+    ("xbinp2", "p", 1.26, 0.15, 2, "setin ainb vdd vdd", 1, -1.4),
+    ("xbrefp2", "p", 1.26, 0.15, 2, "setref arefb vdd vdd", 1, 1.4, "out"),
+    ("xbrefp1", "p", 1.26, 0.15, 1, "arefb aref vdd vdd", 1, 3.25),
+    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, SWITCH_X, "out"),
+    ("array", "p", 1),
+]
 
-def inverter_rows(key):
-    rows = []
-    for side, sign in ((0, -1), (1, 1)):
-        for name, kind, w, l, fingers, nets, diff_rows, x in INVERTER[key]:
-            mapped = " ".join(INVERTER_PINS[n][side] if n in INVERTER_PINS else n for n in nets.split())
-            tag = "x1" if side == 0 else "x2"
-            rows.append((tag + name, kind, w, l, fingers, mapped, diff_rows, sign * x))
-    return rows
-
+# ARBITER ROWS
+# NAND arbiter at the centre line, then the isolation inverters, the hold latch and the output
+# buffer outwards. The pull-down stacks of both latches are drawn on one diffusion.
+ARBITER_P = [
+    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, -15.0),
+    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -13.2),
+    ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -10.6),
+    ("xhlpa1", "p", 0.84, 0.15, 1, "hold holdin vdd vdd", 1, -9.1),
+    ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.6),
+    ("xisinp2", "p", 0.84, 0.15, 1, "holdin qinb vdd vdd", 1, -6.1),
+    ("xisinp1", "p", 0.84, 0.15, 1, "qinb qin vdd vdd", 1, -4.6),
+    ("xarpb1", "p", 1.26, 0.15, 1, "qin qref vdd vdd", 1, -3.05),
+    ("xarpa1", "p", 1.26, 0.15, 1, "qin setin vdd vdd", 1, -1.6),
+    ("xarpa2", "p", 1.26, 0.15, 1, "qref setref vdd vdd", 1, 1.6),
+    ("xarpb2", "p", 1.26, 0.15, 1, "qref qin vdd vdd", 1, 3.05),
+    ("xisrefp1", "p", 0.84, 0.15, 1, "qrefb qref vdd vdd", 1, 4.6),
+    ("xisrefp2", "p", 0.84, 0.15, 1, "holdref qrefb vdd vdd", 1, 6.1),
+    ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.6),
+    ("xhlpa2", "p", 0.84, 0.15, 1, "holdb holdref vdd vdd", 1, 9.1),
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, 12.0),
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, 13.5),
+    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 15.0),
+]
+ARBITER_N = [
+    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, -15.0),
+    ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -10.6),
+    ("xhlna1,xhlnb1", "n", 0.84, 0.15, 1, "hold holdb,holdin vss vss", 1, -7.87),
+    ("xisinn2", "n", 0.42, 0.15, 1, "holdin qinb vss vss", 1, -6.1),
+    ("xisinn1", "n", 0.42, 0.15, 1, "qinb qin vss vss", 1, -4.6),
+    ("xarna1,xarnb1", "n", 1.26, 0.15, 1, "qin setin,qref vss vss", 1, -1.87),
+    ("xarna2,xarnb2", "n", 1.26, 0.15, 1, "qref setref,qin vss vss", 1, 1.87),
+    ("xisrefn1", "n", 0.42, 0.15, 1, "qrefb qref vss vss", 1, 4.6),
+    ("xisrefn2", "n", 0.42, 0.15, 1, "holdref qrefb vss vss", 1, 6.1),
+    ("xhlna2,xhlnb2", "n", 0.84, 0.15, 1, "holdb hold,holdref vss vss", 1, 7.87),
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, 12.0),
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, 13.5),
+    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 15.0),
+]
 
 # PLACEMENT
 # Row pairs from the bottom of the comparator up: kind and devices of the lower row (gates face
-# up), then of the upper row (gates face down), with the channel between them. The sense nodes
-# stay within one channel and the inverter outputs reach only the next one, because their wiring
-# capacitance sets the decision time.
-# Trim complement inverters, beside the banks whose channels carry both trim polarities already
-TRIM_N_LOW = [
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, -35.3),
-    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 35.3),
-]
-TRIM_N_HIGH = [
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, -35.3),
-    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, 35.3),
-]
-TRIM_P = [
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, -26.9),
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, -25.3),
-    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 25.3),
-    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, 26.9),
-]
-
+# up), then of the upper row (gates face down), with the channel between them. The two inverter
+# rows sit back to back, so that the sense nodes join across their rails and never enter a
+# channel, because every femtofarad on them slows the decision by about 70 ps at slow_cold.
 COMPARATOR = [
-    ("nbank", ("n", inverter_rows("nbank_low") + TRIM_N_LOW), ("n", inverter_rows("nbank_high") + TRIM_N_HIGH)),
-    ("sense", ("n", inverter_rows("nbank_sense") + SENSE_LOW), ("n", SENSE_HIGH)),
-    ("sense_node", ("n", inverter_rows("input_n") + SENSE_NODE_N), ("p", inverter_rows("input_p") + SENSE_NODE_P)),
-    ("latch", ("p", LATCH_P), ("n", LATCH_N)),
-    ("pbank", ("p", inverter_rows("pbank_low") + TRIM_P), ("p", inverter_rows("pbank_high"))),
+    ("sense", ("n", SENSE), ("n", INVERTER_N)),
+    ("inverter", ("p", INVERTER_P), None),
+    ("arbiter", ("p", ARBITER_P), ("n", ARBITER_N)),
 ]
+LOCAL_NETS = {"sin", "sref"}     # joined inside the rows, never in a channel
+
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
 # from a tap (LU.2).
 DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo vss vss", 1, 0.0)]),
@@ -163,16 +153,15 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 # WIRES
 # Port lines run the full slice height on met3 so that slices abut. Other ports and every net
 # that spans channels get a met3 trunk at an explicit x (comparator coordinates).
-PORT_LINES = {"vss": -38.2, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
+PORT_LINES = {"vss": -38.2, "vbias": -37.4, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
 TRUNKS = {
-    "trim0": -33.2, "trim1": -32.3, "trim2": 32.3, "trim3": 33.2,
-    "trimb0": -30.2, "trimb1": -28.6, "trimb2": 28.6, "trimb3": 30.2,
-    "tap_lo": -35.7, "dout": -12.2,
-    "din": -7.2, "dref": 7.2, "ain": -4.4, "aref": 4.4, "clkb": -14.5,
-    "nstarve_in": -17.3, "nstarve_ref": 17.3, "pstarve_in": -6.3, "pstarve_ref": 6.3,
+    "trim0": -35.0, "trim1": -34.2, "trim2": 34.2, "trim3": 35.0,
+    "trimb0": 31.7, "trimb1": 32.5, "trimb2": 33.3, "trimb3": -32.5,
+    "tap_lo": -35.7, "dout": -12.0, "clkb": -27.4,
+    "ain": -4.2, "aref": 4.2, "ainb": -2.4, "arefb": 2.4, "setin": -1.0, "setref": 1.0,
 }
 TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
-PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
+PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "vbias", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -184,12 +173,22 @@ ENDCAP = 0.13
 STUB = 0.26             # met1 stub width, wide enough for via1
 TRACK = 0.30            # met2 track width, wide enough for via2
 TRACK_PITCH = 0.50
+TRACK_SPACE = 0.60      # end to end of two tracks on one level, pin to pin
 TRUNK = 0.37            # met3 trunk width, with via2's wider enclosure on one side
 STACK_GAP = 0.39        # poly to poly over an uncontacted stack node
 PAD_GAP = 0.20          # diffusion top to gate contact pad
 PAD = 0.33
 OUTER = 1.10            # row edge to diffusion
 PAIR_GAP = 0.60
+
+# INVERTER UNITS (um)
+LEG_END = 0.06          # diffusion end to contact
+LEG_RAIL_GAP = 0.25     # rail contact to input gate
+LEG_STRAP_GAP = 0.30    # input gate to node contact, keeps the input strap off the node bar
+LEG_GAP = 0.10          # contact to switch gate and back
+LEG_FIRST = 0.45        # inner input contact to the first unit
+LEG_PAD = 0.33          # last unit of a leg to its switch contact
+LEG_SPACE = 0.85        # diffusion gap between legs
 
 
 def snap(v):
@@ -203,6 +202,7 @@ class Canvas:
         self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
         self.regions = {}
         self.rails = []
+        self.joins = {}         # net: points on met1 that a met2 jog joins
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -240,11 +240,11 @@ class Row:
     def __init__(self, canvas, kind, devices, x0, x1, y_origin, direction):
         self.c = canvas
         self.kind = kind
-        self.devices = devices
+        self.devices = [Legs(d[1], d[2]) if d[0] == "array" else d for d in devices]
         self.x0, self.x1 = x0, x1
         self.origin = y_origin
         self.dir = direction
-        self.height = max(diff_height(d) for d in devices)
+        self.height = max(d.height if isinstance(d, Legs) else diff_height(d) for d in self.devices)
         self.pad = self.height + PAD_GAP
         self.inner = self.pad + PAD + 0.10
         self.rail = "vdd" if kind == "p" else "vss"
@@ -259,7 +259,10 @@ class Row:
     def draw(self, centre):
         self.draw_rail()
         for device in self.devices:
-            self.draw_mos(device, centre)
+            if isinstance(device, Legs):
+                device.draw(self, centre)
+            else:
+                self.draw_mos(device, centre)
         well = "nsdm" if self.kind == "n" else "psdm"
         self.box(well, self.x0, -0.125, self.x1, self.height + 0.125)
         if self.kind == "p":
@@ -341,7 +344,130 @@ class Row:
             while v + CONT <= high - 0.08 + 1e-6:
                 self.box("mcon", sx - CONT / 2, v, sx + CONT / 2, v + CONT)
                 v += MCON_PITCH
+            if net in LOCAL_NETS:
+                self.box("met1", sx - STUB / 2, low + 0.02, sx + STUB / 2, high - 0.02)
+                continue
             self.pins.append((net, sx, low + 0.02))
+
+
+class Legs:
+    """One threshold inverter half: unit stacks side by side, gates horizontal, output on met2."""
+
+    def __init__(self, kind, side):
+        self.kind = kind
+        sign = -1 if side == 0 else 1
+        self.x_inner = sign * ARRAY_INNER
+        self.outward = sign
+        self.input = INVERTER_PINS["in"][side]
+        self.output = INVERTER_PINS["out"][side]
+        self.legs = []
+        for gate, count, device in LEGS[kind]:
+            net = INVERTER_PINS[gate][side] if gate in INVERTER_PINS else gate
+            self.legs.append((net, count, INPUT_L[kind, device], device == "lvt"))
+        self.l_trim = self.legs[0][2]
+
+        # contacts and gates from the rail edge inwards
+        self.rail_contact = LEG_END
+        self.gate_in = self.rail_contact + CONT + LEG_RAIL_GAP
+        self.node = self.gate_in + self.l_trim + LEG_STRAP_GAP
+        self.gate_switch = self.node + CONT + LEG_GAP
+        self.out = self.gate_switch + SWITCH_L + LEG_GAP
+        self.height = self.out + CONT + LEG_END
+
+    def nets(self):
+        return {self.input, self.output} | {net for net, _, _, _ in self.legs if net}
+
+    def offsets(self):
+        """Unit centres of each leg from the inner contact outwards, and the gap after each leg."""
+        legs, gaps = [], []
+        edge = LEG_FIRST
+        for net, count, l, lvt in self.legs:
+            units = []
+            for k in range(count):
+                units.append(edge + UNIT_W / 2)
+                edge += UNIT_W + (DIFF_SPACE if k < count - 1 else 0.0)
+            legs.append(units)
+            gaps.append(edge)
+            edge += LEG_SPACE
+        return legs, gaps
+
+    def draw(self, row, centre):
+        legs, gaps = self.offsets()
+        half = UNIT_W / 2
+        every = [u for units in legs for u in units]
+
+        def x(offset):
+            return centre + self.x_inner + self.outward * offset
+
+        def box(layer, a, b, v0, v1):
+            row.box(layer, min(x(a), x(b)), v0, max(x(a), x(b)), v1)
+
+        # units
+        # A switched unit stacks its input device, a node contact, its switch and the output
+        # contact. A fixed unit is the input device alone, its drain strapped up to the output row.
+        for (net, count, l, lvt), units in zip(self.legs, legs):
+            drain = self.node if net else self.gate_in + l + LEG_GAP
+            for u in units:
+                box("diff", u - half, u + half, 0.0, self.height if net else drain + CONT + LEG_END)
+                box("licon", u - CONT / 2, u + CONT / 2, self.rail_contact, self.rail_contact + CONT)
+                box("li", u - CONT / 2, u + CONT / 2, row.rail_v, self.rail_contact + CONT + 0.08)
+                box("licon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
+                box("li", u - CONT / 2, u + CONT / 2, drain - 0.08, drain + CONT + 0.08)
+                if net:
+                    box("licon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
+                    box("li", u - CONT / 2, u + CONT / 2, self.out - 0.08, self.out + CONT + 0.08)
+                    box("mcon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
+                    box("met1", u - 0.145, u + 0.145, self.out - 0.075, self.out + CONT + 0.075)
+                else:
+                    box("mcon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
+                    box("met1", u - 0.145, u + 0.145, drain - 0.06, self.out + CONT + 0.075)
+                box("via", u - 0.075, u + 0.075, self.out + 0.01, self.out + 0.16)
+            if net:
+                # node bar on li, clear of the input strap
+                box("li", units[0] - CONT / 2, units[-1] + CONT / 2, self.node, self.node + CONT)
+
+        # output bar
+        box("met2", every[0] - 0.2, every[-1] + 0.2, self.out - 0.075, self.out + CONT + 0.075)
+        row.pins.append((self.output, x(every[0]), self.out - 0.075))
+
+        # input line
+        # Each leg's gate length runs to its end caps, and a gap between legs takes the shorter one.
+        previous = legs[0][0] - half
+        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
+            box("poly", previous, units[-1] + half + ENDCAP, self.gate_in, self.gate_in + l)
+            previous = gap
+        box("poly", 0.0, legs[0][0], self.gate_in, self.gate_in + self.l_trim)
+
+        # The met1 strap holds the switched legs to one input voltage and runs on to the drain of the
+        # clkc switch or precharge device beside the array. The fixed units hang off the line's
+        # poly, which delays both sides alike. Contacts sit at the inner end, after the 2-unit leg
+        # and after the last switched leg.
+        switched = [gap for (net, _, _, _), gap in zip(self.legs, gaps) if net]
+        middle = self.gate_in + self.l_trim / 2
+        for offset in (0.0, switched[2] + LEG_PAD, switched[-1] + LEG_PAD):
+            self.contact(row, x(offset), middle)
+            box("met1", offset - 0.145, offset + 0.145, middle - 0.115, middle + 0.115)
+        box("met1", -ARRAY_FEED - STUB / 2, switched[-1] + LEG_PAD, middle - 0.07, middle + 0.07)
+        row.c.joins.setdefault(self.input, []).append((x(-ARRAY_FEED), row.y(middle)))
+        lvt_units = [u for (net, count, l, lvt), units in zip(self.legs, legs) if lvt for u in units]
+        box("lvtn", lvt_units[0] - half - 0.18, lvt_units[-1] + half + 0.18,
+            self.gate_in - 0.18, self.gate_in + self.l_trim + 0.18)
+
+        # switch lines, one a leg, each contacted in the gap beyond it
+        middle = self.gate_switch + SWITCH_L / 2
+        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
+            if not net:
+                continue
+            box("poly", units[0] - half - ENDCAP, gap + LEG_PAD, self.gate_switch, self.gate_switch + SWITCH_L)
+            self.contact(row, x(gap + LEG_PAD), middle)
+            row.pins.append((net, x(gap + LEG_PAD), middle - 0.145))
+
+    def contact(self, row, px, v):
+        row.box("poly", px - PAD / 2, v - PAD / 2, px + PAD / 2, v + PAD / 2)
+        row.box("npc", px - CONT / 2 - 0.1, v - CONT / 2 - 0.1, px + CONT / 2 + 0.1, v + CONT / 2 + 0.1)
+        for layer in ("licon", "mcon"):
+            row.box(layer, px - CONT / 2, v - CONT / 2, px + CONT / 2, v + CONT / 2)
+        row.box("li", px - CONT / 2, v - CONT / 2 - 0.08, px + CONT / 2, v + CONT / 2 + 0.08)
 
 
 def contact_distance(l):
@@ -406,10 +532,13 @@ def row_nets(kind, devices):
     rail = "vdd" if kind == "p" else "vss"
     nets = set()
     for device in devices:
+        if device[0] == "array":
+            nets.update(Legs(device[1], device[2]).nets())
+            continue
         drain, gate, source, _ = device[5].split()
         nets.update(gate.split(","))
         nets.update(n for n in (drain, source) if n != rail)
-    return nets
+    return nets - LOCAL_NETS
 
 
 def track_order(name, low_nets, high_nets):
@@ -423,6 +552,21 @@ def track_order(name, low_nets, high_nets):
     return sorted(low_nets | high_nets, key=rank)
 
 
+def pack_tracks(order, spans, high_only):
+    """Track levels from the bottom. Nets share a level where their spans leave room between
+    them, and each net sits above every net before it in the order whose span it overlaps."""
+    level = {}
+    lower = 0
+    for net in order:
+        a, b = spans[net]
+        overlaps = [level[n] for n in level if spans[n][0] < b + TRACK_SPACE and a < spans[n][1] + TRACK_SPACE]
+        if net in high_only and not lower:
+            lower = max(level.values(), default=0)
+        floor = lower if net in high_only else 0
+        level[net] = max([floor] + [k + 1 for k in overlaps])
+    return level
+
+
 def trunk_x(net):
     if net in PORT_LINES:
         return CENTRE_X + PORT_LINES[net]
@@ -431,8 +575,8 @@ def trunk_x(net):
     return None
 
 
-def draw_channel(canvas, name, rows, tracks, y0, trunk_spans):
-    ys = {net: y0 + 0.30 + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(tracks)}
+def draw_channel(canvas, name, rows, levels, y0, trunk_spans):
+    ys = {net: y0 + 0.30 + TRACK / 2 + k * TRACK_PITCH for net, k in levels.items()}
     stubs = []
     for row in rows:
         for net, x, v in row.pins:
@@ -465,9 +609,21 @@ def draw_channel(canvas, name, rows, tracks, y0, trunk_spans):
             xs.append(trunk)
             canvas.square("via2", trunk, y, 0.2)
             trunk_spans.setdefault(net, []).append(y)
+            if net in ("vss", "vdd"):
+                canvas.rails.append(y)
         elif len(xs) < 2:
             sys.exit(f"channel {name}: {net} has one pin and no trunk")
         canvas.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+
+
+def net_spans(rows, nets):
+    spans = {}
+    for net in nets:
+        xs = [x for row in rows for n, x, _ in row.pins if n == net]
+        if trunk_x(net) is not None:
+            xs.append(trunk_x(net))
+        spans[net] = (min(xs), max(xs))
+    return spans
 
 
 def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
@@ -475,9 +631,17 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
         low = Row(canvas, low_spec[0], low_spec[1], x0, x1, y + OUTER, 1)
         low.draw(centre)
         channel_y0 = y + OUTER + low.inner
+        low_nets = row_nets(*low_spec)
         high_nets = row_nets(*high_spec) if high_spec else set()
-        tracks = track_order(name, row_nets(*low_spec), high_nets)
-        channel = 0.30 + len(tracks) * TRACK_PITCH + 0.10
+        rows = [low]
+        if high_spec:
+            # the upper row's pins, to size the channel before the row is placed
+            trial = Row(Canvas(db.Layout(), None), high_spec[0], high_spec[1], x0, x1, 0.0, -1)
+            trial.draw(centre)
+            rows.append(trial)
+        levels = pack_tracks(track_order(name, low_nets, high_nets), net_spans(rows, low_nets | high_nets),
+                             high_nets - low_nets)
+        channel = 0.30 + (max(levels.values()) + 1) * TRACK_PITCH + 0.10
         rows = [low]
         if high_spec:
             high = Row(canvas, high_spec[0], high_spec[1], x0, x1, 0.0, -1)
@@ -487,9 +651,9 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
             y = high.origin + OUTER + PAIR_GAP
         else:
             y = channel_y0 + channel + PAIR_GAP
-        draw_channel(canvas, name, rows, tracks, channel_y0, trunk_spans)
+        draw_channel(canvas, name, rows, levels, channel_y0, trunk_spans)
         if "--tracks" in sys.argv:
-            print(name, " ".join(tracks))
+            print(name, "; ".join(" ".join(sorted(n for n in levels if levels[n] == k)) for k in range(max(levels.values()) + 1)))
     return y
 
 
@@ -562,7 +726,7 @@ def main():
 
     bars, ladder_top = draw_ladder(canvas, height)
     # The decoupling rows reach the vss line from the left, so their rails must not meet the
-    # comparator's rails there.
+    # comparator's rails or vss tracks there.
     trial = Canvas(db.Layout(), None)
     draw_pairs(trial, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, 0.0, {})
     base = ladder_top + 1.0
@@ -587,6 +751,16 @@ def main():
     for net in ("tap_lo", "tap_hi"):
         bar0, bar1 = bars[net]
         canvas.label("met2", net, LADDER_X + TAP_RUN[0], bar0, LADDER_X + TAP_RUN[1], bar1)
+
+    # sense node jogs across the back-to-back inverter rails
+    for net, points in canvas.joins.items():
+        (xa, ya), (xb, yb) = sorted(points, key=lambda p: p[1])
+        if abs(xa - xb) > 1e-6:
+            sys.exit(f"{net}: jog ends at x {xa:.3f} and {xb:.3f}")
+        for y in (ya, yb):
+            canvas.box("met1", xa - 0.13, y - 0.16, xa + 0.13, y + 0.16)
+            canvas.square("via", xa, y, 0.15)
+        canvas.box("met2", xa - 0.13, ya - 0.16, xa + 0.13, yb + 0.16)
 
     canvas.close("nwell", 1.3)
     for layer in ("nsdm", "psdm", "lvtn", "npc"):

@@ -1,4 +1,4 @@
-.subckt outskew_comparator vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss
+.subckt outskew_comparator vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss
 
 * TRIM COMPLEMENT
 * Static levels, minimum devices
@@ -12,65 +12,48 @@ xtbp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SENSE STAGE
-* 6.5 um2 lvt pair for 3.0 mV pair sigma, with overdrive left on tap 1 at slow_cold.
-* L of 2.6 um keeps the discharge near 1 ns at tt, well clear of the kick transient.
-* The clkc switches sit on the drains, so the pair draws nothing in precharge and ends each cycle in the state it began.
-xpairin din vin vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xpairref dref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2.6 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* 3.2 um2 lvt pair for the offset budget. With I/gm held at 80 mV its W/L of 16 sets the current, and
+* so the decision time at fast_hot, the slowest corner (4.1 ns at W/L 9 with the present inverters).
+* The clkc switches stay on the drains, so the pair draws nothing in precharge. A clocked tail would
+* stack a switch under the pair, and tap 1 leaves the tail under 0.1 V at slow_cold.
+xpairin din vin tail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xpairref dref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+* Short tail, so that fifteen of them take little gate charge from vbias when clkc rises. W/L of 56
+* keeps it near saturation on tap 1.
+xtail tail vbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xswin sin clkc din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswref sref clkc dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpreref sref clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * KICK NEUTRALISATION
-* Opposite-phase dummies take back the charge that the rising drains push into each input.
-* 1.5/0.9 brings the net charge at the decision under 1 fC on a 133 fF input.
+* Opposite-phase dummies take back the channel charge that the pair gives up as clkc rises and its
+* source and drains leave ground. At 2.0/0.9 the converter's held node at tt moves by under 1 mV from
+* the sample to 0.5 ns after clkc rises.
 xnbp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.9 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xneutin clkb vin clkb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xneutref clkb vref clkb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * THRESHOLD INVERTERS
-* The vin side takes the code as it is with trim3 inverted, the vref side the complement.
+* The vin side takes the code with trim3 inverted (code plus 8), the vref side its complement (7 minus code).
 xthin sin ain trim0 trim1 trim2 trimb3 vdd vss outskew_trim_inverter
 xthref sref aref trimb0 trimb1 trimb2 trim3 vdd vss outskew_trim_inverter
 
 * HALF-STEP CORRECTION
-* A complemented two's complement code reads as -code-1, so each side gets one more bank unit
-* (pull-up on the vin side, pull-down on the vref side) through its own small input device.
-* The disabled copies opposite keep the two sense nodes equally loaded.
-xcorin ain sin corin vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorinb corin vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorref aref sref corref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcorrefb corref vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumin ain sin dumin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xduminb dumin vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumref aref sref dumref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumrefb dumref vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The complement reads as minus code minus 1, which leaves the centre code one inverter step high. One
+* more pull-up leg unit on the vin side and one more pull-down leg unit on the vref side, each about
+* half an inverter step, take it out. Each side also carries the other unit switched off, so both
+* sense nodes see the same load.
+xcorinp corinp sin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorinps ain vss corinp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorinn corinn sin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorinns ain vss corinn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefn correfn sref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefns aref vdd correfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefp correfp sref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcorrefps aref vdd correfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ARBITER
-* NAND latch, the first rising inverter output locks the other out
-xarpa1 qin ain vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarpb1 qin qref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarna1 qin ain arsin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarnb1 arsin qref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarpa2 qref aref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarpb2 qref qin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarna2 qref aref arsref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarnb2 arsref qin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* HOLD LATCH
-* The arbiter outputs drive the devices next to vss, whose gate load does not depend on the stored state.
-xhlpa1 hold qin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlpb1 hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlna1 hold holdb hlsin vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlnb1 hlsin qin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlpa2 holdb qref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlpb2 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlna2 holdb hold hlsref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhlnb2 hlsref qref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* OUTPUT BUFFER
-xobp dout holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xobn dout holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* ARBITER, HOLD LATCH AND OUTPUT BUFFER
+xarbiter ain aref dout vdd vss outskew_arbiter
 .ends

@@ -1,25 +1,34 @@
 .subckt outskew_trim_inverter in out trim0 trim1 trim2 trim3 vdd vss
 
-* INPUT DEVICES
-* About 25 times the conductance of the banks below, so the banks set the switching point.
-* Drawn at 0.3 um to halve their threshold mismatch, which reaches the input at about a fifth. Their gate also loads the sense node.
-xpin out in pstarve vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnin out in nstarve vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PULL-DOWN
+* The binary legs are 1, 2, 4 and 8 lvt units of 0.42/0.15, each unit with its own switch, so they stand
+* exactly in the ratio of their unit counts. A high pin enables a leg. Each switch sits between the
+* output and its input device, so a disabled leg keeps no charge that it could hand to the output.
+* The fixed part is regular devices on purpose. At slow_cold they lose more strength than the lvt legs,
+* so each leg moves the switching point further there, which offsets the smaller headroom. 24 units
+* keep adjacent steps of the two inverters together within about 10 % at tt and fast_hot.
+xnfix out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=24 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn0 n0 in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn0s out trim0 n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn1s out trim1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2 n2 in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2s out trim2 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn3 n3 in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn3s out trim3 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* PULL-UP BANK
-* A low pin enables a leg. Every leg is the same 0.42/8 unit, so the threshold moves by strength ratios only.
-* Six fixed units set the step near 2 mV at tt, more would make it more even but smaller.
-xpfix pstarve vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp0 pstarve trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 pstarve trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 pstarve trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3 pstarve trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* PULL-DOWN BANK
-* A high pin enables a leg. Units of 0.42/16 match the pull-up units in strength.
-xnfix nstarve vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn0 nstarve trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1 nstarve trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2 nstarve trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3 nstarve trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PULL-UP
+* The same pins drive these switches, so a pull-up leg is enabled exactly when its pull-down twin is not.
+* The regular part of the fixed pull-up is weak at slow_cold and strong at fast_hot, which holds the
+* switching point near 0.8 to 0.85 V and adds to the compensation above.
+xpfix out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpreg out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp0 p0 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp0s out trim0 p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 p1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1s out trim1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 p2 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2s out trim2 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 p3 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3s out trim3 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -1,0 +1,134 @@
+Outskew held node during evaluation: drift of vhold while comparators near their taps decide
+.include $ROOT/netlist/outskew_adc.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vrefp refp_src 0 1.028
+vrefn refn_src 0 0.772
+rrefp refp_src refp 2
+rrefn refn_src refn 2
+
+* TRIM AT CENTRE CODE
+vtrim trim 0 0
+
+* CLOCK
+* falls (sampling instant) at 2 ns + k*10 ns, rises at 7 ns + k*10 ns
+vclk clksrc 0 pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
+
+* INPUT
+* 4 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
+* and near tap 1 in the second, the slowest comparator
+vcentre centre 0 dc 0.9
+vstep vsrc centre pulse(4m -4m 7.1n 100p 100p 9.9n 20n)
+rvin vsrc vin 1k
+
+* CONVERTER
+xadc vin refp refn clk
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim
++ trim trim trim trim trim trim trim trim trim trim trim trim
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ vdd 0 outskew_adc
+
+* ENCODER INPUT LOADS
+xload1 d1 0 0 vload vload nc1 sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vload vload nc2 sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vload vload nc3 sky130_fd_sc_hd__inv_1
+xload4 d4 0 0 vload vload nc4 sky130_fd_sc_hd__inv_1
+xload5 d5 0 0 vload vload nc5 sky130_fd_sc_hd__inv_1
+xload6 d6 0 0 vload vload nc6 sky130_fd_sc_hd__inv_1
+xload7 d7 0 0 vload vload nc7 sky130_fd_sc_hd__inv_1
+xload8 d8 0 0 vload vload nc8 sky130_fd_sc_hd__inv_1
+xload9 d9 0 0 vload vload nc9 sky130_fd_sc_hd__inv_1
+xload10 d10 0 0 vload vload nc10 sky130_fd_sc_hd__inv_1
+xload11 d11 0 0 vload vload nc11 sky130_fd_sc_hd__inv_1
+xload12 d12 0 0 vload vload nc12 sky130_fd_sc_hd__inv_1
+xload13 d13 0 0 vload vload nc13 sky130_fd_sc_hd__inv_1
+xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
+xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
+
+* RUN
+* In each run the conversions sampled at 22 ns (input above the tap) and 32 ns (below) are judged from
+* 0.5 ns after clkc rises until the comparator on that tap has passed both threshold edges, taken where
+* its sense nodes cross half the supply.
+.tran 20p 40n 0 0.1n
+.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.xslice8.xcomp.sin) v(xadc.xslice8.xcomp.sref)
++ v(xadc.xslice1.xcomp.sin) v(xadc.xslice1.xcomp.sref)
+
+.control
+let drift = vector(4)
+let kick = vector(4)
+let window = vector(4)
+let late = vector(4)
+let index = 0
+let pass = 0
+let start = 0
+let half = 0
+let settle = 0
+let before = 0
+let finish = 0
+let latetime = 0
+let edgein = 0
+let edgeref = 0
+compose sampling values 22 32
+while pass < 2
+  if pass = 1
+    reset
+    alter vcentre dc = 0.788
+  end
+  run
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  let index = 0
+  while index < 2
+    let start = sampling[$&index] * 1e-9
+    meas tran tclkc when v(xadc.clkc)=$&half rise=1 td=$&start
+    let settle = tclkc + 0.5e-9
+    let before = tclkc - 0.1e-9
+    if pass = 0
+      meas tran edge8in when v(xadc.xslice8.xcomp.sin)=$&half fall=1 td=$&start
+      meas tran edge8ref when v(xadc.xslice8.xcomp.sref)=$&half fall=1 td=$&start
+      let edgein = edge8in
+      let edgeref = edge8ref
+    else
+      meas tran edge1in when v(xadc.xslice1.xcomp.sin)=$&half fall=1 td=$&start
+      meas tran edge1ref when v(xadc.xslice1.xcomp.sref)=$&half fall=1 td=$&start
+      let edgein = edge1in
+      let edgeref = edge1ref
+    end
+    let finish = edgein
+    if edgeref > finish
+      let finish = edgeref
+    end
+    meas tran heldsample find v(xadc.vhold) at=$&before
+    meas tran heldsettled find v(xadc.vhold) at=$&settle
+    meas tran heldend find v(xadc.vhold) at=$&finish
+    let inside = (time ge settle) * (time le finish)
+    let heldhigh = max(vecmax(v(xadc.vhold) * inside + heldsettled * (1 - inside)), heldend)
+    let heldlow = min(vecmin(v(xadc.vhold) * inside + heldsettled * (1 - inside)), heldend)
+    let latetime = settle + 1.5e-9
+    meas tran heldlate find v(xadc.vhold) at=$&latetime
+    let slot = 2 * pass + index
+    let drift[$&slot] = 1000 * max(heldhigh - heldsettled, heldsettled - heldlow)
+    let kick[$&slot] = 1000 * (heldsettled - heldsample)
+    let window[$&slot] = (finish - tclkc) * 1e9
+    let late[$&slot] = 1000 * (heldlate - heldsettled)
+    let index = index + 1
+  end
+  let pass = pass + 1
+end
+
+* WORST OF FOUR CONVERSIONS
+let worstdrift = vecmax(drift)
+let worstkick = vecmax(abs(kick))
+let worstlate = vecmax(abs(late))
+let longest = vecmax(window)
+echo "held_kick_mv = $&worstkick"
+echo "held_window_ns = $&longest"
+echo "held_drift_mv = $&worstdrift"
+echo "held_drift_2ns_mv = $&worstlate"
+.endc
+.end

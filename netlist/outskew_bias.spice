@@ -1,0 +1,91 @@
+.subckt outskew_bias ref_lo ref_hi vbias vdd vss
+
+* REPLICA PAIR AND TAIL
+* Each replica device is four copies of the comparator's 7.2/0.45, two in parallel over two in series,
+* with the same W/L and current and four times the area. The replica's own offset moves I/gm for every
+* comparator at once, so it is halved this way at no cost in current.
+xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
+xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
+xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
+xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
+xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* SENSE RESISTOR
+* The replica's tail reads the line through 10 kOhm, which keeps the comparators' kick out of the
+* replica. It is also the point where the bias bench opens the loop.
+xrsense vbias sense vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* RATIO LOADS
+* ref_hi is tap 4, four LSBs (64 mV) above ref_lo. Across one LSB the replica's offset and the
+* mirror's mismatch moved the tail current from 0.1 to 75 uA over 30 mismatch samples at tt.
+* The low side is a diode of 9 units. The high side has 19 units mirrored from it and one diode of
+* its own, so the loop settles where the high side carries 20/9 (2.22) of the low side's current,
+* which puts I/gm near 80 mV. The set point is moved by the number of units on each side alone.
+* The diode on the high side sets the gain at dhi, and with it the second pole, away from the
+* replica's output resistance. Units of 5/1 sit near weak inversion, and they are separate
+* instances because copies made with m share one mismatch draw.
+xloadlo1 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo2 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo3 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo4 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo5 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo6 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo7 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo8 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo9 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi1 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi2 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi3 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi4 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi5 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi6 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi7 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi8 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi9 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi10 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi11 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi12 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi13 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi14 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi15 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi16 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi17 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi18 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi19 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadhi20 dhi dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* OUTPUT STAGE
+* Three units each, at the loads' current density, so dhi settles at dlo and the replica's drains
+* match. The sink takes a third of the low side's current through the branch and its mirror, which
+* sets how fast the line can be pulled down after the start-up overshoot.
+xbranch1 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbranch2 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbranch3 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbias1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbias2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbias3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive1 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive2 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive3 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink1 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink3 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* START-UP
+* With no current anywhere nbias rests at ground, the weak pull-up lifts start, and the injector
+* raises the line until the replica conducts. Once the branch carries current the detector holds
+* start near ground and the injector is off. The pull-up draws about 0.4 uA from then on, and the
+* detector is an lvt device so that it wins at any current the loop can settle to.
+xstartup start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdetect start nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LINE DECOUPLING
+* About 47 pF, 5600 um2 of lvt gate held in inversion by vbias. Each 14/0.25 tail takes about 2.5 fC
+* from the line as clkc rises, so fifteen of them lift it by under 1 mV. It is also the loop's dominant pole.
+xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends
