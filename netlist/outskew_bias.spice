@@ -1,18 +1,18 @@
 .subckt outskew_bias ref_lo ref_hi vbias vdd vss
 
 * REPLICA PAIR AND TAIL
-* Each replica device is four copies of the comparator's 7.2/0.45, two in parallel over two in series,
+* Each replica device is four copies of the comparator's 5.4/0.6, two in parallel over two in series,
 * with the same W/L and current and four times the area. The replica's own offset moves I/gm for every
 * comparator at once, so it is halved this way at no cost in current.
-xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
-xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
-xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
-xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
-xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
-xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=2.09 pd=15.0 ps=15.0
-xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
-xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.45 ad=2.09 as=1.04 pd=15.0 ps=7.49
-xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
+xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
+xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
+xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
+xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SENSE RESISTOR
 * The replica's tail reads the line through 10 kOhm, which keeps the comparators' kick out of the
@@ -85,7 +85,7 @@ xdetect start nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LINE DECOUPLING
-* About 47 pF, 5600 um2 of lvt gate held in inversion by vbias. Each 14/0.25 tail takes about 2.5 fC
+* About 27 pF, 3200 um2 of lvt gate held in inversion by vbias. Each 8/0.25 tail takes about 1.4 fC
 * from the line as clkc rises, so fifteen of them lift it by under 1 mV. It is also the loop's dominant pole.
-xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends
