@@ -6,29 +6,36 @@ vss vss 0 0
 vhigh high 0 {vdd}
 vlow low 0 0
 
+* LIMIT BIAS
+* vbias from the tail bias on the bottom four LSBs, pbias from the comparator's reference and diode
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vdd vss outskew_bias
+xpref pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ONE INVERTER A CODE
-* Input tied to output, so each settles at its own switching point. Pin code k enables the pull-down
-* legs of k and the pull-up legs of 15 minus k.
-x0 m0 m0 low low low low vdd vss outskew_trim_inverter
-x1 m1 m1 high low low low vdd vss outskew_trim_inverter
-x2 m2 m2 low high low low vdd vss outskew_trim_inverter
-x3 m3 m3 high high low low vdd vss outskew_trim_inverter
-x4 m4 m4 low low high low vdd vss outskew_trim_inverter
-x5 m5 m5 high low high low vdd vss outskew_trim_inverter
-x6 m6 m6 low high high low vdd vss outskew_trim_inverter
-x7 m7 m7 high high high low vdd vss outskew_trim_inverter
-x8 m8 m8 low low low high vdd vss outskew_trim_inverter
-x9 m9 m9 high low low high vdd vss outskew_trim_inverter
-x10 m10 m10 low high low high vdd vss outskew_trim_inverter
-x11 m11 m11 high high low high vdd vss outskew_trim_inverter
-x12 m12 m12 low low high high vdd vss outskew_trim_inverter
-x13 m13 m13 high low high high vdd vss outskew_trim_inverter
-x14 m14 m14 low high high high vdd vss outskew_trim_inverter
-x15 m15 m15 high high high high vdd vss outskew_trim_inverter
+* Input tied to output, so each settles at its own switching point. Pin code k enables the legs of
+* 15 minus k.
+x0 m0 m0 low low low low pbias vdd vss outskew_trim_inverter
+x1 m1 m1 high low low low pbias vdd vss outskew_trim_inverter
+x2 m2 m2 low high low low pbias vdd vss outskew_trim_inverter
+x3 m3 m3 high high low low pbias vdd vss outskew_trim_inverter
+x4 m4 m4 low low high low pbias vdd vss outskew_trim_inverter
+x5 m5 m5 high low high low pbias vdd vss outskew_trim_inverter
+x6 m6 m6 low high high low pbias vdd vss outskew_trim_inverter
+x7 m7 m7 high high high low pbias vdd vss outskew_trim_inverter
+x8 m8 m8 low low low high pbias vdd vss outskew_trim_inverter
+x9 m9 m9 high low low high pbias vdd vss outskew_trim_inverter
+x10 m10 m10 low high low high pbias vdd vss outskew_trim_inverter
+x11 m11 m11 high high low high pbias vdd vss outskew_trim_inverter
+x12 m12 m12 low low high high pbias vdd vss outskew_trim_inverter
+x13 m13 m13 high low high high pbias vdd vss outskew_trim_inverter
+x14 m14 m14 low high high high pbias vdd vss outskew_trim_inverter
+x15 m15 m15 high high high high pbias vdd vss outskew_trim_inverter
 
 .control
 op
-let supply = v(vdd)
 let point = vector(16)
 let point[0] = v(m0)
 let point[1] = v(m1)
@@ -47,27 +54,14 @@ let point[13] = v(m13)
 let point[14] = v(m14)
 let point[15] = v(m15)
 
-* STEP OVER HEADROOM
-* delta is the fall of the switching point from code k to k + 1, and the headroom is vdd less the
-* mean of the two switching points.
-let ratio = vector(15)
+* STEPS
+* The switching point falls as the pin code rises and legs drop out.
+let step = vector(15)
 let index = 0
 let next = 0
 while index < 15
   let next = index + 1
-  let ratio[$&index] = (point[$&index] - point[$&next]) / (supply - (point[$&index] + point[$&next]) / 2)
-  let index = index + 1
-end
-
-* COMPARATOR STEPS
-* The vin side runs at pin code k and the vref side at 15 minus k, so a comparator step is the sum of
-* step k on one side and step 14 minus k on the other.
-let paired = vector(15)
-let other = 0
-let index = 0
-while index < 15
-  let other = 14 - index
-  let paired[$&index] = ratio[$&index] + ratio[$&other]
+  let step[$&index] = 1000 * (point[$&index] - point[$&next])
   let index = index + 1
 end
 
@@ -77,23 +71,11 @@ while index < 16
   echo "switching_point_$&index = $&value"
   let index = index + 1
 end
-let index = 0
-while index < 15
-  let value = ratio[$&index]
-  echo "step_ratio_$&index = $&value"
-  let index = index + 1
-end
-let ratio_min = vecmin(ratio)
-let ratio_max = vecmax(ratio)
-let ratio_mean = mean(ratio)
-let uniformity = ratio_max / ratio_min
-let paired_uniformity = vecmax(paired) / vecmin(paired)
+let step_min = vecmin(step)
+let step_max = vecmax(step)
 let centre = point[8]
 echo "switching_point_v = $&centre"
-echo "step_ratio_min = $&ratio_min"
-echo "step_ratio_max = $&ratio_max"
-echo "step_ratio_mean = $&ratio_mean"
-echo "step_uniformity = $&uniformity"
-echo "paired_step_uniformity = $&paired_uniformity"
+echo "inverter_step_min_mv = $&step_min"
+echo "inverter_step_max_mv = $&step_max"
 .endc
 .end
