@@ -22,65 +22,68 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 # line unless a last field "out" turns them away. A series stack lists its gates and lengths from
 # drain to source and is drawn on one diffusion.
 SENSE = [
-    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -13.8),
-    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -11.8),
-    ("xtail_a", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, -8.9),
-    ("dum1", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, -5.7),
-    ("xpairin_a", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, -3.45),
-    ("xpairref_a", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, -1.2),
-    ("xpairref_b", "nlvt", 1.8, 0.45, 2, "dref tap_lo tail vss", 1, 1.2, "out"),
-    ("xpairin_b", "nlvt", 1.8, 0.45, 2, "din vin tail vss", 1, 3.45, "out"),
-    ("dum2", "nlvt", 1.8, 0.45, 2, "vss vss vss vss", 1, 5.7),
-    ("xtail_b", "n", 1.75, 0.25, 4, "tail vbias vss vss", 1, 8.9, "out"),
-    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 11.8),
+    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -12.3),
+    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -10.4),
+    ("xtail_a", "n", 2.0, 0.25, 2, "tail vbias vss vss", 1, -8.25),
+    ("dum1", "nlvt", 1.35, 0.6, 2, "vss vss vss vss", 1, -5.8),
+    ("xpairin_a", "nlvt", 1.35, 0.6, 2, "din vin tail vss", 1, -3.48),
+    ("xpairref_a", "nlvt", 1.35, 0.6, 2, "dref tap_lo tail vss", 1, -1.16),
+    ("xpairref_b", "nlvt", 1.35, 0.6, 2, "dref tap_lo tail vss", 1, 1.16, "out"),
+    ("xpairin_b", "nlvt", 1.35, 0.6, 2, "din vin tail vss", 1, 3.48, "out"),
+    ("dum2", "nlvt", 1.35, 0.6, 2, "vss vss vss vss", 1, 5.8),
+    ("xtail_b", "n", 2.0, 0.25, 2, "tail vbias vss vss", 1, 8.25, "out"),
+    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 10.4),
+    ("xpref", "n", 0.42, 2.0, 1, "pbias vbias vss vss", 1, 13.1),
 ]
 
 # THRESHOLD INVERTERS
-# Each inverter half is an array of 0.42 um units side by side, drawn with horizontal gates so that
-# one poly line is the input of every unit. Legs run from the array's inner end outwards: the
-# half-step correction unit and the binary legs, whose units stack the input device at the rail
-# under its switch, then the fixed units, which have no switch. Both sides come from one list. The
-# vin side takes the code with trim3 inverted, the vref side the complement, as in the comparator
-# netlist.
+# The pull-up limit of each inverter is an array of 0.42/2 units side by side on one horizontal
+# pbias line. A switched unit stacks its switch above it on the same diffusion, and the units of a
+# leg share the node between them, so each leg matches the netlist's units and its one switch
+# written with m. Legs run from the array's inner end outwards, the fixed units last.
 INVERTER_PINS = {
-    "in": ("sin", "sref"), "out": ("ain", "aref"), "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"),
-    "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"), "cor": ("vss", "vdd"),
+    "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"), "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"),
+    "starve": ("starvein", "starveref"),
 }
-LEGS = {
-    "n": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
-          (None, 24, "regular")],
-    "p": [("cor", 1, "lvt"), ("t0", 1, "lvt"), ("t1", 2, "lvt"), ("t2", 4, "lvt"), ("t3", 8, "lvt"),
-          (None, 4, "lvt"), (None, 14, "regular")],
-}
-INPUT_L = {("n", "lvt"): 0.15, ("n", "regular"): 0.15, ("p", "lvt"): 0.35, ("p", "regular"): 0.15}
+LIMIT_LEGS = [("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), (None, 6)]     # switch pin, units
 UNIT_W = 0.42
+UNIT_L = 2.0
 SWITCH_L = 0.15
-ARRAY_INNER = 5.6       # input contact of both arrays, either side of the centre line
-ARRAY_FEED = 0.495      # from there to the drain of the clkc switch and precharge device
-SWITCH_X = ARRAY_INNER - ARRAY_FEED - 0.42
+ARRAY_INNER = 10.75     # pbias contact of both arrays, either side of the centre line
+SWITCH_X = 4.685        # clkc switch and precharge device
 
 # INVERTER ROWS
-# The arbiter's input buffers, the clkc switch and the precharge device sit between the centre
-# line and the arrays. The switch and precharge drains take the array's input strap directly.
+# The N row holds the clkc switches and the cascoded pull-downs, the P row the precharge devices,
+# the inverters' input devices, the centre units and the limit arrays. The arbiter's input buffers
+# sit between them and the centre line. pbias is mirrored from the sense row's reference by the
+# diode, and its decoupling device takes the diode's place on the vin side.
 INVERTER_N = [
-    ("array", "n", 0),
+    ("xnin", "nlvt", 2.0, 2.0, 1, "cascin sin vss vss", 1, -8.4),
+    ("xncas", "n", 0.84, 0.15, 1, "ain vdd cascin vss", 1, -6.1),
     ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -SWITCH_X, "out"),
     ("xbinn1", "n", 0.63, 0.15, 1, "ainb ain vss vss", 1, -3.25),
     ("xbinn2", "n", 1.26, 0.15, 1, "setin ainb vss vss", 1, -1.82),
     ("xbrefn2", "n", 1.26, 0.15, 1, "setref arefb vss vss", 1, 1.82),
     ("xbrefn1", "n", 0.63, 0.15, 1, "arefb aref vss vss", 1, 3.25),
     ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, SWITCH_X, "out"),
-    ("array", "n", 1),
+    ("xncas", "n", 0.84, 0.15, 1, "aref vdd cascref vss", 1, 6.1),
+    ("xnin", "nlvt", 2.0, 2.0, 1, "cascref sref vss vss", 1, 8.4),
 ]
 INVERTER_P = [
-    ("array", "p", 0),
+    ("xpdec", "p", 1.0, 1.0, 1, "vdd pbias vdd vdd", 1, -29.5),
+    ("array", 0),
+    ("xpin", "p", 0.84, 0.15, 1, "ain sin starvein vdd", 1, -9.7),
+    ("xceninp,xceninu", "p", 0.42, (0.15, 2.0), 1, "ain sin,pbias vdd vdd", 1, -7.2),
     ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -SWITCH_X, "out"),
     ("xbinp1", "p", 1.26, 0.15, 1, "ainb ain vdd vdd", 1, -3.25),
     ("xbinp2", "p", 1.26, 0.15, 2, "setin ainb vdd vdd", 1, -1.4),
     ("xbrefp2", "p", 1.26, 0.15, 2, "setref arefb vdd vdd", 1, 1.4, "out"),
     ("xbrefp1", "p", 1.26, 0.15, 1, "arefb aref vdd vdd", 1, 3.25),
     ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, SWITCH_X, "out"),
-    ("array", "p", 1),
+    ("xcenrefp,xcenrefu", "p", 0.42, (0.15, 2.0), 1, "aref sref,vdd vdd vdd", 1, 7.2),
+    ("xpin", "p", 0.84, 0.15, 1, "aref sref starveref vdd", 1, 9.7),
+    ("array", 1),
+    ("xpdiode", "p", 0.42, 2.0, 1, "pbias pbias vdd vdd", 1, 29.5),
 ]
 
 # ARBITER ROWS
@@ -125,14 +128,13 @@ ARBITER_N = [
 # PLACEMENT
 # Row pairs from the bottom of the comparator up: kind and devices of the lower row (gates face
 # up), then of the upper row (gates face down), with the channel between them. The two inverter
-# rows sit back to back, so that the sense nodes join across their rails and never enter a
-# channel, because every femtofarad on them slows the decision by about 70 ps at slow_cold.
+# rows sit back to back, so that the sense nodes and the inverter outputs cross between their
+# channels on short trunks beside the centre line.
 COMPARATOR = [
     ("sense", ("n", SENSE), ("n", INVERTER_N)),
     ("inverter", ("p", INVERTER_P), None),
     ("arbiter", ("p", ARBITER_P), ("n", ARBITER_N)),
 ]
-LOCAL_NETS = {"sin", "sref"}     # joined inside the rows, never in a channel
 
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
 # from a tap (LU.2).
@@ -159,6 +161,7 @@ TRUNKS = {
     "trimb0": 31.7, "trimb1": 32.5, "trimb2": 33.3, "trimb3": -32.5,
     "tap_lo": -35.7, "dout": -12.0, "clkb": -27.4,
     "ain": -4.2, "aref": 4.2, "ainb": -2.4, "arefb": 2.4, "setin": -1.0, "setref": 1.0,
+    "sin": -5.6, "sref": 5.6, "pbias": 14.0,
 }
 TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
 PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "vbias", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
@@ -181,12 +184,11 @@ PAD = 0.33
 OUTER = 1.10            # row edge to diffusion
 PAIR_GAP = 0.60
 
-# INVERTER UNITS (um)
+# LIMIT UNITS (um)
 LEG_END = 0.06          # diffusion end to contact
-LEG_RAIL_GAP = 0.25     # rail contact to input gate
-LEG_STRAP_GAP = 0.30    # input gate to node contact, keeps the input strap off the node bar
-LEG_GAP = 0.10          # contact to switch gate and back
-LEG_FIRST = 0.45        # inner input contact to the first unit
+LEG_RAIL_GAP = 0.25     # rail contact to unit gate
+LEG_GAP = 0.10          # gate to contact
+LEG_FIRST = 0.45        # pbias contact to the first unit
 LEG_PAD = 0.33          # last unit of a leg to its switch contact
 LEG_SPACE = 0.85        # diffusion gap between legs
 
@@ -202,7 +204,6 @@ class Canvas:
         self.index = {k: layout.layer(*v) for k, v in LAYERS.items()}
         self.regions = {}
         self.rails = []
-        self.joins = {}         # net: points on met1 that a met2 jog joins
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -240,11 +241,11 @@ class Row:
     def __init__(self, canvas, kind, devices, x0, x1, y_origin, direction):
         self.c = canvas
         self.kind = kind
-        self.devices = [Legs(d[1], d[2]) if d[0] == "array" else d for d in devices]
+        self.devices = [LimitArray(d[1]) if d[0] == "array" else d for d in devices]
         self.x0, self.x1 = x0, x1
         self.origin = y_origin
         self.dir = direction
-        self.height = max(d.height if isinstance(d, Legs) else diff_height(d) for d in self.devices)
+        self.height = max(d.height if isinstance(d, LimitArray) else diff_height(d) for d in self.devices)
         self.pad = self.height + PAD_GAP
         self.inner = self.pad + PAD + 0.10
         self.rail = "vdd" if kind == "p" else "vss"
@@ -259,7 +260,7 @@ class Row:
     def draw(self, centre):
         self.draw_rail()
         for device in self.devices:
-            if isinstance(device, Legs):
+            if isinstance(device, LimitArray):
                 device.draw(self, centre)
             else:
                 self.draw_mos(device, centre)
@@ -344,44 +345,35 @@ class Row:
             while v + CONT <= high - 0.08 + 1e-6:
                 self.box("mcon", sx - CONT / 2, v, sx + CONT / 2, v + CONT)
                 v += MCON_PITCH
-            if net in LOCAL_NETS:
-                self.box("met1", sx - STUB / 2, low + 0.02, sx + STUB / 2, high - 0.02)
-                continue
             self.pins.append((net, sx, low + 0.02))
 
 
-class Legs:
-    """One threshold inverter half: unit stacks side by side, gates horizontal, output on met2."""
+class LimitArray:
+    """One inverter's pull-up limit: units side by side, gates horizontal, starve on met2."""
 
-    def __init__(self, kind, side):
-        self.kind = kind
+    def __init__(self, side):
         sign = -1 if side == 0 else 1
         self.x_inner = sign * ARRAY_INNER
         self.outward = sign
-        self.input = INVERTER_PINS["in"][side]
-        self.output = INVERTER_PINS["out"][side]
-        self.legs = []
-        for gate, count, device in LEGS[kind]:
-            net = INVERTER_PINS[gate][side] if gate in INVERTER_PINS else gate
-            self.legs.append((net, count, INPUT_L[kind, device], device == "lvt"))
-        self.l_trim = self.legs[0][2]
+        self.output = INVERTER_PINS["starve"][side]
+        self.legs = [(INVERTER_PINS[pin][side] if pin else None, count) for pin, count in LIMIT_LEGS]
 
         # contacts and gates from the rail edge inwards
         self.rail_contact = LEG_END
-        self.gate_in = self.rail_contact + CONT + LEG_RAIL_GAP
-        self.node = self.gate_in + self.l_trim + LEG_STRAP_GAP
+        self.gate_unit = self.rail_contact + CONT + LEG_RAIL_GAP
+        self.node = self.gate_unit + UNIT_L + LEG_GAP
         self.gate_switch = self.node + CONT + LEG_GAP
         self.out = self.gate_switch + SWITCH_L + LEG_GAP
         self.height = self.out + CONT + LEG_END
 
     def nets(self):
-        return {self.input, self.output} | {net for net, _, _, _ in self.legs if net}
+        return {"pbias", self.output} | {net for net, _ in self.legs if net}
 
     def offsets(self):
         """Unit centres of each leg from the inner contact outwards, and the gap after each leg."""
         legs, gaps = [], []
         edge = LEG_FIRST
-        for net, count, l, lvt in self.legs:
+        for net, count in self.legs:
             units = []
             for k in range(count):
                 units.append(edge + UNIT_W / 2)
@@ -403,59 +395,41 @@ class Legs:
             row.box(layer, min(x(a), x(b)), v0, max(x(a), x(b)), v1)
 
         # units
-        # A switched unit stacks its input device, a node contact, its switch and the output
-        # contact. A fixed unit is the input device alone, its drain strapped up to the output row.
-        for (net, count, l, lvt), units in zip(self.legs, legs):
-            drain = self.node if net else self.gate_in + l + LEG_GAP
+        # A switched unit stacks the unit, a node contact, its switch and the starve contact. A fixed
+        # unit is the unit alone, its drain strapped up to the starve bar.
+        for (net, count), units in zip(self.legs, legs):
             for u in units:
-                box("diff", u - half, u + half, 0.0, self.height if net else drain + CONT + LEG_END)
+                box("diff", u - half, u + half, 0.0, self.height if net else self.node + CONT + LEG_END)
                 box("licon", u - CONT / 2, u + CONT / 2, self.rail_contact, self.rail_contact + CONT)
                 box("li", u - CONT / 2, u + CONT / 2, row.rail_v, self.rail_contact + CONT + 0.08)
-                box("licon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
-                box("li", u - CONT / 2, u + CONT / 2, drain - 0.08, drain + CONT + 0.08)
+                box("licon", u - CONT / 2, u + CONT / 2, self.node, self.node + CONT)
+                box("li", u - CONT / 2, u + CONT / 2, self.node - 0.08, self.node + CONT + 0.08)
                 if net:
                     box("licon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
                     box("li", u - CONT / 2, u + CONT / 2, self.out - 0.08, self.out + CONT + 0.08)
                     box("mcon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
                     box("met1", u - 0.145, u + 0.145, self.out - 0.075, self.out + CONT + 0.075)
                 else:
-                    box("mcon", u - CONT / 2, u + CONT / 2, drain, drain + CONT)
-                    box("met1", u - 0.145, u + 0.145, drain - 0.06, self.out + CONT + 0.075)
+                    box("mcon", u - CONT / 2, u + CONT / 2, self.node, self.node + CONT)
+                    box("met1", u - 0.145, u + 0.145, self.node - 0.06, self.out + CONT + 0.075)
                 box("via", u - 0.075, u + 0.075, self.out + 0.01, self.out + 0.16)
             if net:
-                # node bar on li, clear of the input strap
+                # node bar on li, shared by the units of one leg
                 box("li", units[0] - CONT / 2, units[-1] + CONT / 2, self.node, self.node + CONT)
 
-        # output bar
+        # starve bar
         box("met2", every[0] - 0.2, every[-1] + 0.2, self.out - 0.075, self.out + CONT + 0.075)
         row.pins.append((self.output, x(every[0]), self.out - 0.075))
 
-        # input line
-        # Each leg's gate length runs to its end caps, and a gap between legs takes the shorter one.
-        previous = legs[0][0] - half
-        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
-            box("poly", previous, units[-1] + half + ENDCAP, self.gate_in, self.gate_in + l)
-            previous = gap
-        box("poly", 0.0, legs[0][0], self.gate_in, self.gate_in + self.l_trim)
-
-        # The met1 strap holds the switched legs to one input voltage and runs on to the drain of the
-        # clkc switch or precharge device beside the array. The fixed units hang off the line's
-        # poly, which delays both sides alike. Contacts sit at the inner end, after the 2-unit leg
-        # and after the last switched leg.
-        switched = [gap for (net, _, _, _), gap in zip(self.legs, gaps) if net]
-        middle = self.gate_in + self.l_trim / 2
-        for offset in (0.0, switched[2] + LEG_PAD, switched[-1] + LEG_PAD):
-            self.contact(row, x(offset), middle)
-            box("met1", offset - 0.145, offset + 0.145, middle - 0.115, middle + 0.115)
-        box("met1", -ARRAY_FEED - STUB / 2, switched[-1] + LEG_PAD, middle - 0.07, middle + 0.07)
-        row.c.joins.setdefault(self.input, []).append((x(-ARRAY_FEED), row.y(middle)))
-        lvt_units = [u for (net, count, l, lvt), units in zip(self.legs, legs) if lvt for u in units]
-        box("lvtn", lvt_units[0] - half - 0.18, lvt_units[-1] + half + 0.18,
-            self.gate_in - 0.18, self.gate_in + self.l_trim + 0.18)
+        # pbias line, contacted at the inner end
+        middle = self.gate_unit + UNIT_L / 2
+        box("poly", 0.0, every[-1] + half + ENDCAP, self.gate_unit, self.gate_unit + UNIT_L)
+        self.contact(row, x(0.0), middle)
+        row.pins.append(("pbias", x(0.0), middle - 0.145))
 
         # switch lines, one a leg, each contacted in the gap beyond it
         middle = self.gate_switch + SWITCH_L / 2
-        for (net, count, l, lvt), units, gap in zip(self.legs, legs, gaps):
+        for (net, count), units, gap in zip(self.legs, legs, gaps):
             if not net:
                 continue
             box("poly", units[0] - half - ENDCAP, gap + LEG_PAD, self.gate_switch, self.gate_switch + SWITCH_L)
@@ -533,12 +507,12 @@ def row_nets(kind, devices):
     nets = set()
     for device in devices:
         if device[0] == "array":
-            nets.update(Legs(device[1], device[2]).nets())
+            nets.update(LimitArray(device[1]).nets())
             continue
         drain, gate, source, _ = device[5].split()
         nets.update(gate.split(","))
         nets.update(n for n in (drain, source) if n != rail)
-    return nets - LOCAL_NETS
+    return nets
 
 
 def track_order(name, low_nets, high_nets):
@@ -751,16 +725,6 @@ def main():
     for net in ("tap_lo", "tap_hi"):
         bar0, bar1 = bars[net]
         canvas.label("met2", net, LADDER_X + TAP_RUN[0], bar0, LADDER_X + TAP_RUN[1], bar1)
-
-    # sense node jogs across the back-to-back inverter rails
-    for net, points in canvas.joins.items():
-        (xa, ya), (xb, yb) = sorted(points, key=lambda p: p[1])
-        if abs(xa - xb) > 1e-6:
-            sys.exit(f"{net}: jog ends at x {xa:.3f} and {xb:.3f}")
-        for y in (ya, yb):
-            canvas.box("met1", xa - 0.13, y - 0.16, xa + 0.13, y + 0.16)
-            canvas.square("via", xa, y, 0.15)
-        canvas.box("met2", xa - 0.13, ya - 0.16, xa + 0.13, yb + 0.16)
 
     canvas.close("nwell", 1.3)
     for layer in ("nsdm", "psdm", "lvtn", "npc"):

@@ -102,18 +102,21 @@ We follow the plan's architecture; the points below are where the first cut made
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 110.9 by 79.1 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 110.9 by 41.9 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them. The comparator is built from row pairs with a
   routing channel between each pair. The input pair is a 2 by 2 common-centroid quad of half-width
-  devices with a dummy at each end of both rows, and every vin-side device has its vref-side
-  partner mirrored about the centre line. Its devices are a table (name, type, W, L, fingers, nets,
-  diffusion rows, x), each channel gets one met2 track a net, and nets that leave a channel climb on
-  met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run the full height on
-  met3, so slices abut. The slice's share of the wire estimates (vin, clkc and the tap) sits in
-  outskew_adc, so the slice netlist has no ideal capacitor and matches the drawing. The slice is DRC
-  clean in KLayout and Magic and matches its netlist (`signoff run signoff/outskew_slice.toml`).
-  Extracted, it misses the decision row, so the converter's benches still run the schematic slice.
+  devices with a dummy at each end, and every vin-side device has its vref-side partner mirrored
+  about the centre line. Each threshold inverter's pull-up limit is an array of 0.42/2 units on one
+  pbias line, with each leg's switch stacked on its units. Its devices are a table (name, type, W,
+  L, fingers, nets, diffusion rows, x), each channel gets one met2 track a net, and nets that leave
+  a channel climb on met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run
+  the full height on met3, so slices abut. The slice's share of the wire estimates (vin, clkc and
+  the tap) sits in outskew_adc, so the slice netlist has no ideal capacitor and matches the
+  drawing. The slice is DRC clean in KLayout and Magic and matches its netlist. On the decision
+  bench at slow_cold the extracted slice decides a 1 mV input in 3.66 ns (`signoff run
+  signoff/outskew_slice.toml`), and the schematic slice in 1.71 ns (`signoff sim`, same bench and
+  corner). outskew_bias is schematic in both runs.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
@@ -136,7 +139,8 @@ The converter is the first cut at transistor level. It converts at every corner 
 but the ramp still shows two or three reversals near the top of the window, so conversion_tt and
 monotonic are not met, and the transitions sit up to 13 mV below their taps. The trim spans reach
 15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and matches
-its netlist, and its extracted decision time is still too long.
+its netlist, and its extracted decision time meets the limit, with outskew_bias still schematic in
+its bench.
 
 A revised comparator was designed and taken out again before it reached the converter
 (doc/attempts/comparator-revision-1.md). Its tailed pair with the I/gm bias cleared every reversal
