@@ -1,27 +1,46 @@
 # Crossed corners of the threshold inverter and arbiter
 
-These blocks belong to the revised comparator of doc/attempts/comparator-revision-1.md, which is not
-in the converter yet.
-
 The three signoff corners pair slow devices with cold and a low supply, and fast devices with hot and
-a high supply. We also ran the threshold inverter's DC bench and the arbiter bench once at four
-crossed conditions, outside CI, by overriding the supply or the temperature of a signoff corner. The
-slow runs keep the slow corner's high resistor and capacitor values and the fast runs the low ones.
+a high supply. We ran the threshold inverter's DC bench (trim_inverter) and the arbiter bench once at
+the crossed conditions below, outside CI. The crossed corners were added as extra corners in a scratch
+configuration that includes signoff/outskew.toml. All runs are schematic.
 
-| Condition | Command | Switching point at code 0 (V) | Mean step over headroom | Comparator step spread in the corner | Arbiter preference (ps) | Arbiter memory (ps) | Hold errors |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C, 1.98 V | `--corner slow_cold --at vdd=1.98` | 0.893 | 0.00699 | 1.07 | 0.001 | 0.009 | 0 |
-| ss, 125 C, 1.62 V | `--corner slow_cold --at temp=125` | 0.796 | 0.00813 | 1.09 | 0 | 0.010 | 0 |
-| ff, 125 C, 1.62 V | `--corner fast_hot --at vdd=1.62` | 0.751 | 0.00877 | 1.07 | 0 | 0.010 | 0 |
-| ff, -40 C, 1.98 V | `--corner fast_hot --at temp=-40` | 0.842 | 0.00785 | 1.06 | 0 | 0.010 | 0 |
+## Threshold inverter (pull-up limit, six fixed units)
 
-Each run was `signoff sim` of the trim_inverter or the arbiter bench with the options shown,
-schematic. The mean step over headroom is the trim_inverter
-bench's step_ratio_mean, and the spread in the corner its paired_step_uniformity, the largest over
-the smallest sum of two opposite steps.
+The switching point is that of an inverter with its input tied to its output, with vbias from
+outskew_bias and pbias from the comparator's reference and diode. The steps are the falls of the
+switching point from one pin code to the next, over all fifteen.
 
-Nothing failed. Both arbiter figures stay at the bisection's 0.01 ps resolution and under the 0.5 ps
-of the arbiter rows, and the edges into the NAND latch take 27 to 47 ps. The mean step over headroom
-lies between 0.00699 and 0.00877 at these conditions, against 0.00790 to 0.00855 at the signoff
-corners. The switching point falls to 0.751 V at ff, 125 C and 1.62 V, where the sense node must
-fall furthest; the decision and trim benches were not run at the crossed conditions.
+| Condition | Process, temp, vdd, passives | Switching point at code 8 (V) | Smallest step (mV) | Largest step (mV) |
+|---|---|---|---|---|
+| tt | tt, 27 C, 1.80 V | 0.727 | 2.64 | 13.1 |
+| slow_cold | ss, -40 C, 1.62 V, high | 0.639 | 0.44 | 2.74 |
+| fast_hot | ff, 125 C, 1.98 V, low | 0.709 | 10.4 | 19.2 |
+| ss, -40 C, 1.98 V | high | 0.766 | 1.80 | 9.21 |
+| ss, 125 C, 1.62 V | high | 0.659 | 3.34 | 14.6 |
+| ff, 125 C, 1.62 V | low | 0.683 | 4.49 | 18.1 |
+| ff, -40 C, 1.98 V | low | 0.792 | 2.63 | 13.8 |
+| ss, -40 C, 1.62 V, passives low | low | 0.639 | 0.44 | 2.74 |
+| ff, 125 C, 1.98 V, passives high | high | 0.709 | 10.4 | 19.2 |
+
+Nothing stops working at the crossings: the switching point stays between 0.64 and 0.79 V and moves
+the same way with the code everywhere. The inverter's own step spreads by a factor of about six from
+slow_cold to fast_hot, which is the DC side of the step spread recorded in doc/attempts/trim-7.md.
+The passives do not bear on this bench, which holds no resistor or capacitor of the kit outside the
+bias's sense resistor, so the crossed-passive rows repeat the signoff corners.
+
+## Arbiter
+
+The arbiter block is unchanged since these runs. Each was `signoff sim` of the arbiter bench with the
+supply or the temperature of a signoff corner overridden.
+
+| Condition | Command | Arbiter preference (ps) | Arbiter memory (ps) | Hold errors |
+|---|---|---|---|---|
+| ss, -40 C, 1.98 V | `--corner slow_cold --at vdd=1.98` | 0.001 | 0.009 | 0 |
+| ss, 125 C, 1.62 V | `--corner slow_cold --at temp=125` | 0 | 0.010 | 0 |
+| ff, 125 C, 1.62 V | `--corner fast_hot --at vdd=1.62` | 0 | 0.010 | 0 |
+| ff, -40 C, 1.98 V | `--corner fast_hot --at temp=-40` | 0 | 0.010 | 0 |
+
+Both arbiter figures stay at the bisection's 0.01 ps resolution, under the 0.5 ps of the arbiter
+rows, and the edges into the NAND latch take 27 to 47 ps. The decision and trim benches were not run
+at the crossed conditions.
