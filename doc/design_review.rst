@@ -7,11 +7,11 @@ taken into the plan and the bench or run that covers it. R1 to R10 come from tha
 come from a second reading of the plan, and were checked here by simulation where the part exists.
 Both held: the ramp at tt showed the held node kicked by about 20 mV as clkc rises, and the first
 power figure had no encoder in it. R11 to R15 come from a review of the revised plan after the first
-cut, and L1 to L4 from schematic runs of the first cut's netlists. Their fixes were built as a revised
-comparator, which was taken out of the converter again because its threshold inverter broke the
-power and offset rows (doc/attempts/comparator-revision-1.md). Where a cover below names a bench of
-the revision, that bench is not in the repository's present tree and the finding stays open; the
-revision's figures are in the attempt record.
+cut, and L1 to L4 from schematic runs of the first cut's netlists. Their fixes are built into the
+revised comparator (tailed pair, outskew_bias, arbiter block) with a threshold inverter whose pull-up
+current is limited by a mirror of the tail current (doc/attempts/trim-7.md). That inverter takes a
+pbias port in place of the ratioed legs' direct supply, a change to the plan's port list of
+outskew_trim_inverter that R16 records.
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +96,10 @@ revision's figures are in the attempt record.
        ratio, which scales with vdd minus both thresholds, so a 2.3 mV step at tt becomes about 1 mV at
        slow_cold and 3.6 mV at fast_hot even with I/gm held.
      - high
-     - Complementary legs of like lvt units against fixed parts of regular devices, which lose more
-       strength at slow_cold than the legs and so make up for the headroom; the lock of the step to the
-       ladder stays in the plan.
-     - trim_inverter bench (step over headroom at every code and corner), trim bench on taps 1, 8 and
+     - Tried in attempts 5 and 6 with complementary ratioed legs, then replaced by a pull-up limit
+       that follows the tail current (attempt 7); the lock of the step to the ladder stays in the plan.
+       The steps still follow the tap and the corner, and the trim step rows stay open.
+     - trim_inverter bench (switching point at every code and corner), trim bench on taps 1, 8 and
        15 at every corner, doc/attempts/trim-5.md onwards.
    * - R12
      - An overdrive servo does not hold I/gm: on tap 1 at slow_cold the pair is in moderate inversion,
@@ -114,15 +114,15 @@ revision's figures are in the attempt record.
      - With I/gm held the tail current follows mobility, so fast_hot and not slow_cold is the slowest
        corner for the decision.
      - high
-     - The pair's W/L is sized for the decision at fast_hot (16 in the revision, 2.35 ns there).
+     - The pair's W/L is sized between the decision at fast_hot and the time gain at slow_cold (9,
+       with 5.4/0.6 and an 8/0.25 tail; 3.32 ns at fast_hot on the schematic slice).
      - decision bench at every corner and the decision_every_corner row, beside the locked
        decision_1mv at slow_cold.
    * - R14
      - When clkc rises every tail leaves triode at once and takes gate charge from vbias, so a bare
        line would jump by about half the tail's overdrive.
      - high
-     - Short tails and decoupling on vbias sized from their gate charge (14/0.25 and 47 pF in the
-       revision).
+     - Short tails and decoupling on vbias sized from their gate charge (8/0.25 and 27 pF).
      - bias bench with fifteen clocked slices: kick on vbias (bias_kick) and its settled error.
    * - R15
      - After power-up vbias charges its decoupling from the bias current while the hold latches keep
@@ -132,6 +132,17 @@ revision's figures are in the attempt record.
        the first valid codes come some 60 conversions after the supply is up and rst_n must be held
        that long.
      - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
+   * - R16
+     - A ratioed threshold inverter with the step window's resolution needs about seventy minimum units
+       on each sense node, which drew 102 uW of crowbar current a comparator and put 50 fF on each
+       sense node, so the converter took 2.79 mW against the 1.2 mW power row.
+     - high
+     - The inverter limits its pull-up current with 0.42/2 units mirrored from the tail current, through
+       a pbias line made in each comparator from vbias. Its ports become in, out, trim0 to trim3, pbias,
+       vdd and vss. The rising output edge is now set by the limit, about 10 uA, which the extracted
+       slice's wiring slows (doc/attempts/trim-7.md).
+     - power bench at tt (power row); decision bench at every corner on the extracted slice
+       (decision_every_corner).
    * - S1
      - Fifteen comparator kicks into a 1 to 2 pF hold capacitor move vhold by tens of mV while each tap
        moves by about 3 mV. The ramp rows count only missing codes and reversals, so a converter centred
@@ -161,9 +172,10 @@ revision's figures are in the attempt record.
        arbiter a preference of 7 to 15 ps against 2.3 ps/mV, so comparators near the top of the window
        flipped with their own history.
      - high
-     - Full-strength threshold inverters, an arbiter block that sharpens its inputs to about 40 ps and
-       returns every stack node to vss in precharge, and a hold latch reached through two inverters a
-       side.
+     - An arbiter block that sharpens its inputs to about 40 ps and returns every stack node to vss in
+       precharge, and a hold latch reached through two inverters a side. The threshold inverters' own
+       rising edges are slow again, set by the pull-up limit, so the block's input buffers carry the
+       sharpening.
      - arbiter bench: arbiter_preference and arbiter_memory rows (at most 0.5 ps at every corner) and
        a hold check through 50 ns of stopped clock either way; ramp at every corner. The first cut's
        arbiter and hold latch read 0.72 ps of memory on the same bench at tt (schematic), against
