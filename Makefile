@@ -1,7 +1,7 @@
 CONFIG := signoff/outskew.toml
 CORNER ?= tt
 
-.PHONY: gds png ramp sim test validate
+.PHONY: encoder-netlist gds png ramp sim test validate
 
 PYTHON_EXE ?= python3
 
@@ -12,6 +12,11 @@ gds:
 # doc/slice-layout.png from the drawn slice
 png: gds
 	klayout -zz -r layout/slice_png.py
+
+# routed encoder as kit cells for the power bench, written by OpenROAD at the end of the flow
+encoder-netlist:
+	bash flow/run.sh
+	cp build/flow/results/sky130hd/outskew_encoder/base/6_final.cdl netlist/outskew_encoder_cells.spice
 
 # converter ramp at one corner, with its codes
 ramp: gds

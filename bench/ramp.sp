@@ -1,10 +1,11 @@
-Outskew ramp: 2 mV staircase through the converter, range, full-window step and clock stops
+Outskew ramp: 2 mV staircase through the converter and its encoder, range, full-window step and clock stops
 .include $ROOT/bench/converter.inc
 .include $ROOT/bench/encoder_loads.inc
 
 * SCHEDULE
-* clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. Conversion k is read
-* at that rise, and its input is applied 0.1 ns after the rise before, so it tracks for 4.9 ns.
+* clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. The encoder captures
+* conversion k's dk at that rise and gives its code after the next one. Its input is applied 0.1 ns after
+* the rise before, so it tracks for 4.9 ns. rst_n is released at 10 ns, ahead of the first capture.
 * Conversions 0 and 1 warm up at 0.748 V, then nramp conversions climb in 2 mV steps to 1.052 V. The tail starts
 * at t0 and holds each level (vdd, 0 V, 0.772 V, 1.028 V) for three conversions, since the sampler keeps part
 * of the last sample; 0.772 V is reached from below so that the residue stays inside code 0. The input
@@ -44,20 +45,49 @@ vphase phase 0 pwl(0 0 22.5n 0 22.501n 1 {t0+2.5n} 1 {t0+2.501n} 0 {t0+22.5n} 0 
 + {t0+82.501n} 2 {t0+88.5n} 2 {t0+88.501n} 4 {t0+98.5n} 4 {t0+98.501n} 0 {t0+112.5n} 0 {t0+112.501n}
 + 5 {t0+118.5n} 5 {t0+118.501n} 3 {t0+171.5n} 3 {t0+171.501n} 0 {t0+202.5n} 0 {t0+202.501n} 2
 + {t0+208.5n} 2 {t0+208.501n} 0 {t0+217.5n} 0 {t0+217.501n} 3 {t0+266.5n} 3 {t0+266.501n} 2
-+ {t0+268.5n} 2 {t0+268.501n} 0 {t0+292.5n} 0 {t0+292.501n} 2)
++ {t0+268.5n} 2 {t0+268.501n} 0 {t0+292.5n} 0 {t0+292.501n} 2 {t0+298.5n} 2 {t0+298.501n} 0)
 rphase phase 0 1meg
+
+* ENCODER
+* The RTL runs in Icarus behind bridges that switch at vdd/2. The encoder sees clk after the routed clock
+* tree's latency at the fast corner (0.21 ns) and each dk after the input register's setup time at the slow
+* corner (0.31 ns), so a decision that would miss setup at any corner shows in the code. Hold is left to the
+* capture check on dk.
+vrstn rstn 0 pwl(0 0 10n 0 10.1n {vdd})
+aclk [clk] [clk_d] clock_bridge
+.model clock_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.21n fall_delay=0.21n
+arstn [rstn] [rstn_d] reset_bridge
+.model reset_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+atherm [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1]
++ [therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d
++ therm3_d therm2_d therm1_d therm0_d] therm_bridge
+.model therm_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.31n fall_delay=0.31n
+
+* Ports go to Icarus in the module's order, buses from the most significant bit.
+aencoder [clk_d rstn_d therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
++ therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d] [code3_d code2_d code1_d code0_d] encoder_rtl
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["outskew_encoder.vvp"] delay=0.3n
+acode [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n
 
 * RUN
 * The step is held to 0.1 ns and starts at 20 ps after every clock edge, because with coarser steps the
-* arbiters' picosecond races gave codes that moved with the step size.
-.tran 20p {t0+298n} 0 0.1n
+* arbiters' picosecond races gave codes that moved with the step size. The run ends one conversion after
+* the last read, when its code has come out of the encoder.
+.tran 20p {t0+310n} 0 0.1n
 .save v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
-+ v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(code0) v(code1) v(code2) v(code3)
 
 .control
+* Icarus compiles the encoder into this run's folder. encoder_cosim.f gives it a 1 ps time precision,
+* because the RTL sets no timescale and the co-simulation advances Icarus in precision steps. XSPICE would
+* lower trtol to 1 for the bridges, so xtrtol restores the step control that the converter's figures were
+* taken with.
+shell iverilog -g2012 -c $ROOT/bench/encoder_cosim.f -s outskew_encoder -o outskew_encoder.vvp $ROOT/rtl/outskew_encoder.sv
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp_data.txt v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+wrdata ramp_data.txt v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(code0) v(code1) v(code2) v(code3)
 .endc
 .end

@@ -7,10 +7,17 @@ TAP_BOTTOM = 0.772
 LSB = 0.016
 TRANSITIONS = 15
 SOURCE_OHM = 1e3               # vin is driven through this from vsrc
+CODE_BITS = 4
 READ_MARGIN = 0.25e-9          # d[15:1] read this long before and after clk rises
+CODE_READ_DELAY = 2.5e-9       # code read this long after the rise that follows the capture
 HOLD_SAMPLE_PERIOD = 5e-9      # outputs sampled this often during a clock stop
 COLUMNS = ["v(clksrc)", "v(vsrc)", "v(vin)", "v(phase)", "v(vdd)", "v(xadc.vhold)"] + \
-    [f"v(d{k})" for k in range(1, TRANSITIONS + 1)]
+    [f"v(d{k})" for k in range(1, TRANSITIONS + 1)] + [f"v(code{bit})" for bit in range(CODE_BITS)]
+
+# Lines that ngspice or Icarus print when the encoder's co-simulation did not start, after which
+# code[3:0] would sit at zero without an error.
+COSIM_FAILURES = ["Unable to open input file", "mismatched XSPICE/co-simulator", "d_cosim failed",
+                  "Cannot open shared library", "Icarus shim failed"]
 
 PHASE_IDLE, PHASE_RAMP, PHASE_RANGE, PHASE_HOLD, PHASE_STEP, PHASE_SETTLED = 0, 1, 2, 3, 4, 5
 
@@ -76,6 +83,31 @@ def read_bits(table, when):
     return levels > 0.5 * vdd
 
 
+def read_code(table, when):
+    """Encoder output at one instant; None where any bit sits between 10% and 90% of vdd."""
+    vdd = np.interp(when, table["time"], table["v(vdd)"])
+    levels = np.array([np.interp(when, table["time"], table[f"v(code{bit})"]) for bit in range(CODE_BITS)])
+    if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        return None
+    return int(sum(1 << bit for bit in range(CODE_BITS) if levels[bit] > 0.5 * vdd))
+
+
+def corrected_count(bits):
+    """Ones left after each bit takes the majority of itself and its neighbours, d0 high and d16 low."""
+    padded = np.concatenate([[True], bits, [False]]).astype(int)
+    return int(np.sum(padded[:-2] + padded[1:-1] + padded[2:] >= 2))
+
+
+def check_log(path):
+    if not os.path.isfile(path):
+        raise RampError(f"no simulation log at {path}")
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            for failure in COSIM_FAILURES:
+                if failure in line:
+                    raise RampError(f"{path}:{number}: the encoder's co-simulation failed: {line.strip()}")
+
+
 def is_thermometer(bits):
     ones = int(np.sum(bits))
     return bool(np.all(bits[:ones]) and not np.any(bits[ones:]))
@@ -113,9 +145,9 @@ def analyse(table):
         return instant, float(np.interp(instant, time, table["v(vsrc)"]))
 
     ramp_levels, ramp_codes = [], []
-    bubbles = capture_errors = range_errors = 0
+    bubbles = capture_errors = range_errors = encoder_errors = unknown_codes = 0
     step_errors, settle_errors = [], []
-    for rise in rises:
+    for index, rise in enumerate(rises):
         if rise + READ_MARGIN > time[-1]:
             continue
         phase = int(round(float(np.interp(rise, time, table["v(phase)"]))))
@@ -132,14 +164,22 @@ def analyse(table):
             settle_errors.append(held - vin)
         early = read_bits(table, rise - READ_MARGIN)
         late = read_bits(table, rise + READ_MARGIN)
-        if early is None or late is None or np.any(early != late):
+        captured = early is not None and late is not None and not np.any(early != late)
+        if not captured:
             capture_errors += 1
-        if early is None:
+        if early is not None and not is_thermometer(early):
+            bubbles += 1
+
+        # the encoder registers dk at this rise and gives the code after the next one
+        if index + 1 >= len(rises) or rises[index + 1] + CODE_READ_DELAY > time[-1]:
+            raise RampError(f"the code of the conversion read at {rise * 1e9:.2f} ns comes after the table ends")
+        code = read_code(table, rises[index + 1] + CODE_READ_DELAY)
+        if code is None:
+            unknown_codes += 1
             code = -1
-        else:
-            code = int(np.sum(early))
-            if not is_thermometer(early):
-                bubbles += 1
+        if captured and code != corrected_count(early):
+            encoder_errors += 1
+
         if phase == PHASE_RAMP:
             ramp_levels.append(vin)
             ramp_codes.append(code)
@@ -195,6 +235,8 @@ def analyse(table):
         "missing_codes": missing,
         "reversals": reversals,
         "bubbles": bubbles,
+        "encoder_errors": encoder_errors,
+        "unknown_codes": unknown_codes,
         "capture_errors": capture_errors,
         "range_errors": range_errors,
         "stop_errors": stop_errors,
@@ -218,6 +260,7 @@ def main():
         print("ramp_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
+        check_log(os.path.join(folder, "run.log"))
         figures, codes = analyse(load_table(os.path.join(folder, "ramp_data.txt")))
     except RampError as error:
         print(f"ramp_post: {error}", file=sys.stderr)

@@ -147,9 +147,10 @@ revision's figures are in the attempt record.
      - medium
      - The encoder's synthesised netlist, as kit-cell transistors on the same vdd, goes into the power
        and ramp benches, and the ramp reads its codes from code[3:0].
-     - The power bench carries the routed encoder as kit-cell transistors on vdd. The ramp still
-       reads d[15:1] at clk rising, because the encoder doubles the ramp's CPU time; that part stands
-       on the pending list as encoder_in_ramp.
+     - The power bench carries the routed encoder as kit-cell transistors on vdd, as OpenROAD writes
+       it. The ramp runs the encoder's RTL in Icarus behind bridges at vdd/2 at every corner and takes
+       its figures from code[3:0], and the encoder_in_loop row holds every code to the dk that clk
+       captured.
    * - L1
      - The trim bench ran on tap 8 alone. On tap 1 the positive span fell below 15 mV at slow_cold, and on
        tap 15 the step reached 17 mV, because the untailed pair's overdrive follows the tap.

@@ -7,7 +7,8 @@ foreach corner $::env(CORNERS) {
 }
 close $report
 
-# NETLIST WITH EVERY CELL
-# The stock netlist leaves out physical-only cells, so one with them is written too and the
-# SPICE generator can say what it drops.
-write_verilog $::env(RESULTS_DIR)/6_final_cells.v
+# SPICE NETLIST
+# The routed encoder as kit cells in the kit's pin order, with its supplies, for the converter's
+# transistor-level benches. Fill cells hold no devices and are left out.
+write_cdl -masters $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+  $::env(RESULTS_DIR)/6_final.cdl

@@ -18,4 +18,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$wo
 }
 echo "flow_run_s = $(( $(date +%s) - start ))"
 
+cdl="$work/results/sky130hd/outskew_encoder/base/6_final.cdl"
+[ -s "$cdl" ] || { echo "flow: no SPICE netlist of the routed encoder at $cdl" >&2; exit 1; }
+
 python3 flow/flow_figures.py "$work" outskew_encoder

@@ -3,8 +3,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 case "${1:-}" in
-  logic) bench=tb/outskew_encoder_tb.sv; figure=failures ;;
-  reset) bench=tb/outskew_encoder_reset_tb.sv; figure=unknown_outputs ;;
+  logic) sources=(model/outskew_model.sv tb/outskew_encoder_tb.sv); figure=failures ;;
+  reset) sources=(tb/outskew_encoder_reset_tb.sv); figure=unknown_outputs ;;
   *) echo "usage: tb/run.sh logic|reset" >&2; exit 2 ;;
 esac
 
@@ -13,7 +13,7 @@ mkdir -p "$work"
 image="$work/$1.vvp"
 log="$work/$1.out"
 
-iverilog -g2012 -Wall -Wno-timescale -o "$image" rtl/outskew_encoder.sv "$bench"
+iverilog -g2012 -Wall -Wno-timescale -o "$image" rtl/outskew_encoder.sv "${sources[@]}"
 vvp -n "$image" | tee "$log"
 
 # a bench that stopped early leaves no figure on its last line

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 import ramp_post  # noqa: E402
-from ramp_cases import ideal_bits, make_table  # noqa: E402
+from ramp_cases import PERIOD, ideal_bits, make_table  # noqa: E402
 
 
 def run(tmp_path, **case):
@@ -28,6 +28,8 @@ def test_ideal_converter(tmp_path):
     assert figures["capture_errors"] == 0
     assert figures["range_errors"] == 0
     assert figures["stop_errors"] == 0
+    assert figures["encoder_errors"] == 0
+    assert figures["unknown_codes"] == 0
     assert figures["conversions"] == 153
     assert abs(figures["offset_t8_mv"]) <= 1.01  # 2 mV steps
     assert list(codes[:3]) == [0, 0, 0] and codes[-1] == 15
@@ -76,14 +78,56 @@ def test_missing_code_and_reversal(tmp_path):
     assert figures["code_errors"] == 1
 
 
-def test_bubble_counted(tmp_path):
+def test_bubble_counted_and_corrected(tmp_path):
+    # a bubble far from the boundary is counted on dk and removed by the encoder
     def bubble(vin):
         bits = ideal_bits(vin)
         if abs(vin - 0.950) < 1e-6:
             bits[3] = False
         return bits
-    figures, _ = run(tmp_path, converter=bubble)
+    figures, codes = run(tmp_path, converter=bubble)
     assert figures["bubbles"] == 1
+    assert figures["reversals"] == 0
+    assert figures["encoder_errors"] == 0
+    assert codes[(950 - 748) // 2] == 11
+
+
+def test_codes_come_from_the_encoder(tmp_path):
+    # dk are ideal, and an encoder that gives 8 for nine ones leaves code 9 missing
+    def no_code_9(bits):
+        ones = int(np.sum(bits))
+        return 8 if ones == 9 else ones
+    figures, _ = run(tmp_path, encoder=no_code_9)
+    assert figures["bubbles"] == 0
+    assert figures["capture_errors"] == 0
+    assert figures["missing_codes"] == 1
+    assert figures["reversals"] == 0
+    assert figures["encoder_errors"] == 8  # 16 mV of 2 mV steps
+
+    # an encoder that gives 15 for nothing at 0 V fails the range check
+    def stuck_high(bits):
+        return 15 if not np.any(bits) else int(np.sum(bits))
+    figures, _ = run(tmp_path, encoder=stuck_high)
+    assert figures["range_errors"] == 4  # judged at 0 V, 0.772 V and twice at 0.70 V
+    assert figures["missing_codes"] == 1
+
+
+def test_code_one_clock_late(tmp_path):
+    # every transition shows one 2 mV step later, and each change of code disagrees with its dk
+    figures, _ = run(tmp_path)
+    late, _ = run(tmp_path, extra_latency=1)
+    assert 1.99 <= late["offset_t8_mv"] - figures["offset_t8_mv"] <= 2.01
+    assert late["encoder_errors"] >= 15
+    assert figures["encoder_errors"] == 0
+
+
+def test_unknown_code(tmp_path):
+    # code[0] sits mid-rail for the read of ramp conversion 50, whose code appears 15.6 ns after its fall
+    fall = 2e-9 + 52 * PERIOD
+    figures, codes = run(tmp_path, unknown_code_at=fall + 16e-9)
+    assert figures["unknown_codes"] == 1
+    assert figures["encoder_errors"] == 1
+    assert codes[50] == -1
 
 
 def test_range_check(tmp_path):
@@ -134,7 +178,36 @@ def test_missing_column_fails(tmp_path):
         ramp_post.load_table(str(path))
 
 
+def test_missing_code_column_fails(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    make_table(str(path), drop_column="v(code2)")
+    with pytest.raises(ramp_post.RampError, match="columns missing: v\\(code2\\)"):
+        ramp_post.load_table(str(path))
+
+
+def test_failed_cosimulation_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run at tt\nDoing analysis at TEMP = 27.000000\n")
+    ramp_post.check_log(str(log))
+    log.write_text("outskew_encoder.vvp: Unable to open input file.\nDoing analysis at TEMP = 27.000000\n")
+    with pytest.raises(ramp_post.RampError, match="run.log:1: the encoder's co-simulation failed"):
+        ramp_post.check_log(str(log))
+    log.write_text("Instance: aencoder   Message: Warning: mismatched XSPICE/co-simulator input counts: 17/0.\n")
+    with pytest.raises(ramp_post.RampError, match="co-simulation failed"):
+        ramp_post.check_log(str(log))
+    with pytest.raises(ramp_post.RampError, match="no simulation log"):
+        ramp_post.check_log(str(tmp_path / "absent.log"))
+
+
 def test_main_exits_nonzero_without_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     assert ramp_post.main() == 1
     assert "no waveform table" in capsys.readouterr().err
+
+
+def test_main_exits_nonzero_without_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    make_table(str(tmp_path / "ramp_data.txt"))
+    assert ramp_post.main() == 1
+    assert "no simulation log" in capsys.readouterr().err

@@ -72,7 +72,7 @@ Trim step and span at each corner (schematic, trim bench):
 | outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
-| outskew_encoder_cells | netlist/outskew_encoder_cells.spice (generated from the routed encoder by flow/cells_spice.py) | clk rst_n therm0 ... therm14 code0 ... code3 vdd vss |
+| outskew_encoder (routed cells) | netlist/outskew_encoder_cells.spice (written by OpenROAD at the end of the flow, `make encoder-netlist`) | clk code[0] ... code[3] rst_n therm[0] therm[10] ... therm[14] therm[1] ... therm[9] VSS VDD |
 
 The trim code of each comparator is two's complement on trimk_3 (sign) to trimk_0, from -8 to +7,
 and 0 is the centre code. A positive code raises the trip point. dk is high when the sample is above
@@ -117,6 +117,27 @@ We follow the plan's architecture; the points below are where the first cut made
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
+- Encoder in the converter's runs. The ramp co-simulates the encoder's RTL with Icarus through
+  ngspice's d_cosim, behind adc_bridge and dac_bridge models that switch at vdd/2, and takes its
+  figures from code[3:0]. The bridges hand the encoder clk 0.21 ns late (the routed clock tree's
+  latency at the fast corner) and each dk 0.31 ns late (the input register's setup time at the slow
+  corner), so a decision too late for setup at any corner shows in the code. The dk keep their kit
+  inverter loads, and the capture and clock-stop checks still read dk. The power bench carries the
+  routed encoder as kit-cell transistors on vdd instead, so its power counts.
+- Encoder netlist. OpenROAD's write_cdl, called at the end of the flow, writes the routed encoder as
+  a subcircuit of kit cells in the kit's SPICE pin order with VSS and VDD, and ngspice reads it as it
+  stands. Yosys's write_spice does not serve: from the routed Verilog it orders each cell's pins as
+  the Liberty file lists them, not as the kit's subcircuits do, and leaves out VPWR, VGND, VPB and
+  VNB, which that netlist does not carry. The subcircuit keeps OpenROAD's name (outskew_encoder) and
+  its port order, which the power bench follows.
+- Logic bench. tb/outskew_encoder_tb.sv puts the encoder behind the real-number model. With reset
+  held, it finds each of the model's fifteen transition levels by bisection on a held input. It then
+  drives noise-free ramps from 0.70 to 1.10 V and back in 0.25 mV steps, the rails, and 3,000 random
+  levels held for 1 to 20 conversions with reset asserted once between them, and ends with every
+  thermometer code, every single bubble and 20,000 random words driven on therm directly. Every code
+  must equal the bubble-corrected count of the therm that was registered, and lie within the codes
+  that the model's transitions give over the inputs of the last 12 samples widened by 2 mV, which
+  covers the sampler's memory and a comparator that resolves at random near its trip point.
 
 ## Speed
 
@@ -153,7 +174,7 @@ threshold inverter and arbiter in doc/crossed-corners-threshold.md.
 
 ## Tools and set-up
 
-The project needs ngspice, the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
+The project needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
 sky130_fd_sc_hd), Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy
 and pytest, and `signoff`, the sign-off command installed on these machines. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which
@@ -167,7 +188,8 @@ Two commands do all the set-up and running on a fresh machine:
   draws the slice's GDS and runs `signoff run` on signoff/outskew_slice.toml and
   signoff/outskew.toml, then prints signoff/pending and its own wall time.
 
-`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing.
+`make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing, and
+`make encoder-netlist` runs the flow and copies the routed encoder's SPICE netlist into netlist/.
 
 ## Layout of the repository
 
@@ -177,7 +199,7 @@ Two commands do all the set-up and running on a fresh machine:
 | layout/ | the klayout.db script that draws the slice, and the script for its picture |
 | bench/ | ngspice decks and the ramp's post script |
 | rtl/, tb/ | the encoder in SystemVerilog, its logic and reset benches for Icarus |
-| flow/ | the encoder's OpenROAD flow: configuration, SDC, run script, figure reader, SPICE writer |
+| flow/ | the encoder's OpenROAD flow: configuration, SDC, run script, figure reader |
 | signoff/ | configuration, the copied limits (outskew.limits.toml, never edited here) and the pending list |
 | tests/ | pytest tests of the project's own measurements; cases/ holds the inputs they use |
 | doc/ | design review table, design failure notes, attempt records, results-table generator |
