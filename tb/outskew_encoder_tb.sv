@@ -2,13 +2,17 @@
 
 module outskew_encoder_tb;
 
+  // Comparators 10 and 11 keep trim code 0 with offsets of +9 and -8 mV, so their trip points cross
+  // by 1 mV and the model's own therm carries a bubble there.
+  parameter MODEL_PARAMETERS = "tests/cases/logic_model_parameters.txt";
+
   localparam real PERIOD_NS = 10.0;
   localparam real VDD = 1.8;
   localparam real SEARCH_LOW = 0.6;            // every transition must lie between these
   localparam real SEARCH_HIGH = 1.2;
   localparam int  BISECTIONS = 22;
-  localparam real GUARD = 0.002;               // V either side of a transition where both codes pass
-  localparam int  SETTLE = 12;                 // conversions that the held input can remember
+  localparam int  SETTLE = 12;                 // samples that the held input is taken to remember
+  localparam real GUARD = 0.0005;              // V for older samples and the bisection's resolution
   localparam real RAMP_LOW = 0.70;
   localparam real RAMP_HIGH = 1.10;
   localparam real RAMP_STEP = 0.00025;
@@ -28,7 +32,7 @@ module outskew_encoder_tb;
   logic [14:0] therm;
   logic [3:0]  code;
 
-  outskew_model model (.clk(clk), .vin(vin), .therm(model_therm));
+  outskew_model #(.PARAMETERS(MODEL_PARAMETERS)) model (.clk(clk), .vin(vin), .therm(model_therm));
   assign therm = drive_pattern ? pattern : model_therm;
   outskew_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
 

@@ -130,14 +130,16 @@ We follow the plan's architecture; the points below are where the first cut made
   the Liberty file lists them, not as the kit's subcircuits do, and leaves out VPWR, VGND, VPB and
   VNB, which that netlist does not carry. The subcircuit keeps OpenROAD's name (outskew_encoder) and
   its port order, which the power bench follows.
-- Logic bench. tb/outskew_encoder_tb.sv puts the encoder behind the real-number model. With reset
-  held, it finds each of the model's fifteen transition levels by bisection on a held input. It then
-  drives noise-free ramps from 0.70 to 1.10 V and back in 0.25 mV steps, the rails, and 3,000 random
-  levels held for 1 to 20 conversions with reset asserted once between them, and ends with every
-  thermometer code, every single bubble and 20,000 random words driven on therm directly. Every code
-  must equal the bubble-corrected count of the therm that was registered, and lie within the codes
-  that the model's transitions give over the inputs of the last 12 samples widened by 2 mV, which
-  covers the sampler's memory and a comparator that resolves at random near its trip point.
+- Logic bench. tb/outskew_encoder_tb.sv puts the encoder behind the real-number model, which reads
+  tests/cases/logic_model_parameters.txt: a sampler with 38 % memory, trimmed comparators, and
+  comparators 10 and 11 left at trim code 0 with trip points crossed by 1 mV, so the model's own
+  therm carries a bubble. With reset held, the bench finds each comparator's transition level by
+  bisection on a held input. It then drives noise-free ramps from 0.70 to 1.10 V and back in
+  0.25 mV steps, the rails, and 3,000 random levels held for 1 to 20 conversions with reset asserted
+  once between them, and ends with every thermometer code, every single bubble and 20,000 random
+  words driven on therm directly. Every code must equal the bubble-corrected count of the therm that
+  was registered, and lie within the codes that the transitions give over the inputs of the last 12
+  samples, widened by 0.5 mV, because the held input keeps part of earlier samples.
 
 ## Speed
 
