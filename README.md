@@ -67,9 +67,11 @@ Trim step and span at each corner (schematic, trim bench):
 |---|---|---|
 | outskew_sampler | netlist/outskew_sampler.spice | vin vhold phi phib vdd vss |
 | outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
-| outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 vdd vss |
-| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc trim0 trim1 trim2 trim3 dout vdd vss |
-| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vdd vss |
+| outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 pbias vdd vss |
+| outskew_arbiter | netlist/outskew_arbiter.spice | ain aref dout vdd vss |
+| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
 | outskew_encoder (routed cells) | netlist/outskew_encoder_cells.spice (written by OpenROAD at the end of the flow, `make encoder-netlist`) | clk code[0] ... code[3] rst_n therm[0] therm[10] ... therm[14] therm[1] ... therm[9] VSS VDD |
@@ -93,12 +95,17 @@ We follow the plan's architecture; the points below are where the first cut made
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
   switched.
-- Comparator. The lvt input pair (2.5/2.6) sits under clkc switches on its drains, so it draws nothing
-  in precharge. Opposite-phase lvt dummies on both inputs take back the charge that the drains push
-  into the gates when clkc rises. Each sense node drives a threshold inverter whose pull-up and
-  pull-down are banks of identical long devices, six always on and binary legs of 1, 2, 4 and 8 set
-  by the trim code, complementary on the two sides. A NAND arbiter passes the first rising inverter
-  output, and a NAND hold latch keeps the decision through precharge and through a stopped clock.
+- Comparator. The lvt input pair (5.4/0.6) has an 8/0.25 tail on vbias and sits under clkc switches
+  on its drains, so it draws nothing in precharge. Opposite-phase lvt dummies (2.0/0.9) on both
+  inputs take back the charge that the drains push into the gates when clkc rises. outskew_bias holds
+  the pair's I/gm near 80 mV with a replica pair across refn and tap 4, whose drain currents a loop
+  holds at 20 to 9, and 27 pF of lvt gate on vbias. Each sense node drives a threshold inverter whose
+  cascoded lvt pull-down (2/2) holds the output low until the sense node falls to where its current
+  drops below the pull-up's limit. The limit is made of 0.42/2 PMOS units mirrored from the tail
+  current through a pbias line that each comparator makes from vbias: six fixed units and binary legs
+  of 1, 2, 4 and 8, complementary on the two sides. The arbiter block sharpens both edges with two
+  inverters a side, passes the first through a NAND latch whose stack nodes return to vss in every
+  precharge, and keeps the decision in a NAND hold latch through precharge and a stopped clock.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
