@@ -165,25 +165,26 @@ took about 4 minutes, most of it the decision bench on the extracted slice at sl
 
 ## Status
 
-The converter is the first cut at transistor level. It converts at every corner with all 16 codes,
-but the ramp still shows two or three reversals near the top of the window, so conversion_tt and
-monotonic are not met, and the transitions sit up to 13 mV below their taps. The trim spans reach
-15 mV everywhere while the steps do not stay within 2.0 to 2.5 mV. The slice is drawn and matches
-its netlist, and its extracted decision time meets the limit, with outskew_bias still schematic in
-its bench.
+The converter carries the revised comparator: a tailed lvt pair whose I/gm outskew_bias holds, a
+threshold inverter with a pull-up limit that follows the tail current, and the arbiter block. Its
+schematic runs meet the power, kickback and decision rows at every corner. The inverter misses
+offset_sigma at tt and slow_cold (5.01 and 6.68 mV at 1.62 V, 4.57 mV at fast_hot), and its trim
+steps follow the tap and the corner (doc/attempts/comparator-revision-2.md, doc/attempts/trim-7.md).
+The results table above still holds the first cut's clean-clone run, because the revision's whole
+run had not finished when this was written; signoff/pending gives the revision's figures.
 
-A revised comparator was designed and taken out again before it reached the converter
-(doc/attempts/comparator-revision-1.md). Its tailed pair with the I/gm bias cleared every reversal
-of the ramp at all three corners (transitions within 5, 7 and 9 mV of their taps), and its arbiter
-block showed no preference or memory above 0.01 ps, but its ratioed threshold inverter broke the
-power and offset rows that the first cut meets. The next attempt keeps the tail, the bias and the
-arbiter and gives the inverter a current limit a side.
+The slice is drawn for the revised comparator (110.9 by 41.9 um) and matches its netlist, and its
+extracted decision time at slow_cold meets the limit with outskew_bias still schematic in its bench.
+The converter's benches take the schematic slice, because fifteen extracted slices make one
+conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The ramp reads its
+codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs around the
+real-number model (model/outskew_model.sv). The model's characterisation and its linearity and
+agreement benches are not in the configuration yet.
 
-Each unmet row, and every part not built yet (the comparator revision, the drawn slice in the
-converter, the model, the circuit, model and logic faults, the datasheet), is a row of
-signoff/pending with its figure, and doc/attempts/ records what was tried. The crossed corners of
-the sampler and clock generator are in doc/crossed-corners-frontend.md, and those of the revised
-threshold inverter and arbiter in doc/crossed-corners-threshold.md.
+Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and
+doc/attempts/ records what was tried. The crossed corners of the sampler and clock generator are in
+doc/crossed-corners-frontend.md, and those of the threshold inverter and arbiter in
+doc/crossed-corners-threshold.md. The bias block's crossed corners have not been run.
 
 ## Tools and set-up
 
