@@ -84,13 +84,16 @@ revision's figures are in the attempt record.
      - The nearest-integer trim rule gives +8 for an offset below -17.3 mV, which four bits read as -8.
      - medium
      - Clamp the search to -8 and +7.
-     - Belongs to the model: a known-answer test of the trim-code search comes with it.
+     - tests/test_trim.py: known codes, and offsets of 17.6 and 40 mV either way, which clamp to +7
+       and -8. The linearity and agreement benches take their codes from that search.
    * - R10
      - With 1 pF and a 1 kOhm source about a tenth of the previous sample remains at slow_cold.
      - medium
      - The model carries the sampler's memory.
-     - Belongs to the model: sampler characterisation in the linearity and agreement benches comes
-       with it; the ramp bench prints the settled error meanwhile.
+     - agreement bench: gain, offset and memory of the sampler from settled conversions and one step
+       of the transistor converter at each corner, carried by the model (sampler_memory). The
+       linearity bench runs the model with an ideal sampler, because end-point DNL and INL of settled
+       transitions do not depend on a linear sampler.
    * - R11
      - A ratioed inverter trim moves the switching point by a fixed step in the log of the strength
        ratio, which scales with vdd minus both thresholds, so a 2.3 mV step at tt becomes about 1 mV at

@@ -114,6 +114,12 @@ We follow the plan's architecture; the points below are where the first cut made
   outskew_adc, so the slice netlist has no ideal capacitor and matches the drawing. The slice is DRC
   clean in KLayout and Magic and matches its netlist (`signoff run signoff/outskew_slice.toml`).
   Extracted, it misses the decision row, so the converter's benches still run the schematic slice.
+- Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
+  sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
+  time. The linearity and agreement benches write its parameter file from transistor runs at the
+  corner being modelled, as the model notes in doc/ describe. The fifteen comparators are
+  characterised together in one ngspice process a corner, whose transient is paused after every
+  conversion to move each comparator's own input and trim code.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
@@ -175,9 +181,10 @@ Two commands do all the set-up and running on a fresh machine:
 |---|---|
 | netlist/ | one SPICE subcircuit a file |
 | layout/ | the klayout.db script that draws the slice, and the script for its picture |
-| bench/ | ngspice decks and the ramp's post script |
+| bench/ | ngspice decks, the ramp's post script and the model's command benches |
+| model/ | the real-number model, its testbench, and the characterisation decks and scripts |
 | rtl/, tb/ | the encoder in SystemVerilog, its logic and reset benches for Icarus |
 | flow/ | the encoder's OpenROAD flow: configuration, SDC, run script, figure reader, SPICE writer |
 | signoff/ | configuration, the copied limits (outskew.limits.toml, never edited here) and the pending list |
-| tests/ | pytest tests of the project's own measurements; cases/ holds the inputs they use |
-| doc/ | design review table, design failure notes, attempt records, results-table generator |
+| tests/ | pytest tests of the project's own measurements; cases/ holds the inputs they use, fixtures/ the signoff headers |
+| doc/ | design review table, model notes, design failure notes, attempt records, results-table generator |
