@@ -29,6 +29,7 @@ STEP_LIMITS = (-0.001, 0.020)   # per code, every corner's step and a code bound
 STEP_CYCLES = 6
 LEAD = 0.020                    # the cycle before a timed decision sits this far on the other side
 OVERDRIVE = 0.001               # decision times at 1 mV beyond the trip point's bracket
+WIDE_OVERDRIVE = 0.003          # and at 3 mV where the output did not change at 1 mV
 
 
 # SIMULATOR
@@ -239,17 +240,19 @@ def characterise(array, codes, folder, name):
     trimmed = (below + above) / 2
 
     # DECISION TIMES
-    # A lead cycle on one side, then 1 mV beyond the bracket on the other side, then 1 mV beyond it on
-    # the first side, so that the input is at least 1 mV from wherever in the bracket the trip point
-    # is. Odd comparators rise first and even ones fall first, which keeps half of the fifteen on each
-    # side in every cycle as in a bisection. With all fifteen deciding alike, the kick on the shared
-    # ladder moved the upper comparators' trip points by more than 1 mV at slow_cold.
+    # A lead cycle on one side, then 1 mV beyond the bracket on the other side and 1 mV beyond it on
+    # the first side, then the same at 3 mV. Odd comparators rise first and even ones fall first, which
+    # keeps half of the fifteen on each side in every cycle as in a bisection. At slow_cold the other
+    # comparators' decisions moved a trip point by more than 1 mV, and a comparator that then kept its
+    # output at 1 mV is timed at 3 mV.
     odd = np.arange(COMPARATORS) % 2 == 0
     array.convert(np.where(odd, below - LEAD, above + LEAD), codes)
-    first = array.cycle
-    array.convert(np.where(odd, above + OVERDRIVE, below - OVERDRIVE), codes)
-    second = array.cycle
-    array.convert(np.where(odd, below - OVERDRIVE, above + OVERDRIVE), codes)
+    timed = []
+    for overdrive in (OVERDRIVE, WIDE_OVERDRIVE):
+        for first_side in (True, False):
+            rising = odd == first_side
+            timed.append((array.cycle, rising))
+            array.convert(np.where(rising, above + overdrive, below - overdrive), codes)
 
     # OFFSET AND STEP
     # The step comes from the trip point at a second code, the centre code where one is applied.
@@ -262,12 +265,13 @@ def characterise(array, codes, folder, name):
 
     table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
     outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]
-    first_rise = decision_times(table, array.vdd, array.fall_time(first), True, outputs)
-    first_fall = decision_times(table, array.vdd, array.fall_time(first), False, outputs)
-    second_rise = decision_times(table, array.vdd, array.fall_time(second), True, outputs)
-    second_fall = decision_times(table, array.vdd, array.fall_time(second), False, outputs)
-    rise = np.where(odd, first_rise, second_rise)
-    fall = np.where(odd, second_fall, first_fall)
+    rise = np.full(COMPARATORS, math.inf)
+    fall = np.full(COMPARATORS, math.inf)
+    for cycle, rising in timed:
+        for direction, found in ((True, rise), (False, fall)):
+            delays = decision_times(table, array.vdd, array.fall_time(cycle), direction, outputs)
+            wanted = (rising == direction) & np.isinf(found)
+            found[wanted] = delays[wanted]
     return {"taps": taps, "codes": codes, "trimmed": trimmed, "offsets": centre_trip - taps,
             "steps": steps, "decision": np.maximum(rise, fall), "rise": rise, "fall": fall,
             "cycles": array.cycle}

@@ -21,8 +21,9 @@ TRIP_ERROR = SEARCH_HALF_WIDTH / 2 ** TRIP_CYCLES + 1e-9   # half a bracket
 class FakeArray:
     """Fifteen comparators with trip = tap + offset + code * step, deciding delay after clk falls."""
 
-    def __init__(self, offsets, steps, delays):
+    def __init__(self, offsets, steps, delays, hysteresis=None):
         self.offsets, self.steps, self.delays = np.array(offsets), np.array(steps), np.array(delays)
+        self.hysteresis = np.zeros(15) if hysteresis is None else np.array(hysteresis)
         self.taps = None
         self.vdd = VDD
         self.cycle = 0
@@ -33,7 +34,11 @@ class FakeArray:
 
     def convert(self, levels, codes):
         self.taps = TAPS.copy()
-        above = np.asarray(levels) > TAPS + self.offsets + np.asarray(codes) * self.steps
+        trips = TAPS + self.offsets + np.asarray(codes) * self.steps
+        if self.history:
+            # a trip point that moves away from the last decision
+            trips = trips + np.where(self.history[-1], -1, 1) * self.hysteresis
+        above = np.asarray(levels) > trips
         self.history.append(above)
         self.cycle += 1
         return above
@@ -118,6 +123,14 @@ def test_characterise_known_answer():
     assert result["steps"] == pytest.approx(steps, abs=0.0015)
     assert result["decision"][[0, 7, 14]] == pytest.approx(delays[[0, 7, 14]], abs=20e-12)
     assert math.isinf(result["decision"][4])
+
+
+def test_decision_time_falls_back_to_three_millivolts():
+    hysteresis = np.zeros(15)
+    hysteresis[8] = 0.0016                # more than 1 mV beyond the bracket, less than 3 mV
+    array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15, hysteresis)
+    result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
+    assert result["decision"] == pytest.approx(np.full(15, 2e-9), abs=20e-12)
 
 
 def test_characterise_refuses_codes_outside_four_bits():
