@@ -29,7 +29,7 @@ STEP_LIMITS = (-0.001, 0.020)   # per code, every corner's step and a code bound
 STEP_CYCLES = 6
 LEAD = 0.020                    # the cycle before a timed decision sits this far on the other side
 OVERDRIVE = 0.001               # decision times at 1 mV beyond the trip point's bracket
-WIDE_OVERDRIVE = 0.003          # and at 3 mV where the output did not change at 1 mV
+WIDE_OVERDRIVE = 0.003          # and at 3 mV
 
 
 # SIMULATOR
@@ -243,15 +243,15 @@ def characterise(array, codes, folder, name):
     # A lead cycle on one side, then 1 mV beyond the bracket on the other side and 1 mV beyond it on
     # the first side, then the same at 3 mV. Odd comparators rise first and even ones fall first, which
     # keeps half of the fifteen on each side in every cycle as in a bisection. At slow_cold the other
-    # comparators' decisions moved a trip point by more than 1 mV, and a comparator that then kept its
-    # output at 1 mV is timed at 3 mV.
+    # comparators' decisions moved some trip points by 1 to 3 mV, so every edge of these four cycles
+    # is timed, whichever way it goes, and the slowest is the decision time.
     odd = np.arange(COMPARATORS) % 2 == 0
     array.convert(np.where(odd, below - LEAD, above + LEAD), codes)
     timed = []
     for overdrive in (OVERDRIVE, WIDE_OVERDRIVE):
         for first_side in (True, False):
             rising = odd == first_side
-            timed.append((array.cycle, rising))
+            timed.append(array.cycle)
             array.convert(np.where(rising, above + overdrive, below - overdrive), codes)
 
     # OFFSET AND STEP
@@ -265,16 +265,12 @@ def characterise(array, codes, folder, name):
 
     table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
     outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]
-    rise = np.full(COMPARATORS, math.inf)
-    fall = np.full(COMPARATORS, math.inf)
-    for cycle, rising in timed:
-        for direction, found in ((True, rise), (False, fall)):
-            delays = decision_times(table, array.vdd, array.fall_time(cycle), direction, outputs)
-            wanted = (rising == direction) & np.isinf(found)
-            found[wanted] = delays[wanted]
+    edges = np.array([decision_times(table, array.vdd, array.fall_time(cycle), direction, outputs)
+                      for cycle in timed for direction in (True, False)])
+    seen = np.where(np.isfinite(edges), edges, -math.inf).max(axis=0)
+    decision = np.where(np.isfinite(seen), seen, math.inf)
     return {"taps": taps, "codes": codes, "trimmed": trimmed, "offsets": centre_trip - taps,
-            "steps": steps, "decision": np.maximum(rise, fall), "rise": rise, "fall": fall,
-            "cycles": array.cycle}
+            "steps": steps, "decision": decision, "cycles": array.cycle}
 
 
 def open_array(folder, name, header, netlist):

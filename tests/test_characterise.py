@@ -125,12 +125,22 @@ def test_characterise_known_answer():
     assert math.isinf(result["decision"][4])
 
 
-def test_decision_time_falls_back_to_three_millivolts():
+def test_decision_time_taken_from_any_edge_of_the_timed_cycles():
     hysteresis = np.zeros(15)
     hysteresis[8] = 0.0016                # more than 1 mV beyond the bracket, less than 3 mV
+    hysteresis[11] = 0.0026               # flips only at 3 mV
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15, hysteresis)
     result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
     assert result["decision"] == pytest.approx(np.full(15, 2e-9), abs=20e-12)
+
+
+def test_comparator_that_never_changes_is_undecided():
+    delays = [2e-9] * 15
+    delays[3] = math.inf                  # never reaches a rail within the cycle
+    array = FakeArray(np.zeros(15), [0.0025] * 15, delays)
+    result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
+    assert math.isinf(result["decision"][3])
+    assert np.all(np.isfinite(np.delete(result["decision"], 3)))
 
 
 def test_characterise_refuses_codes_outside_four_bits():
