@@ -21,8 +21,11 @@ Figures (schematic unless named, `signoff sim` or the whole `signoff run signoff
 | decision at 1 mV, fast_hot | 3.32 ns schematic; the extracted slice did not decide within the bench's window |
 | time gain at slow_cold | 7.1, 3.4 and 2.2 ps/mV on taps 1, 8 and 15 |
 | time gain at fast_hot | 24.1, 19.9 and 16.2 ps/mV on taps 1, 8 and 15 |
-| offset sigma at 1.62 V, 30 samples | 5.01 mV at tt, 6.68 mV at slow_cold (27 samples read while the run went on) |
-| kickback at tt | 3.07 mV peak, 0.28 mV at the next sample |
+| offset sigma at 1.62 V, 30 samples | 5.01 mV at tt, 6.68 mV at slow_cold (27 samples read while the run went on), 4.57 mV at fast_hot |
+| kickback | 3.07, 2.97 and 2.74 mV peak, at most 0.36 mV at the next sample, over the three corners |
+| converter power at tt (power bench, with the encoder's cells) | 1.10 mW |
+| decision at 1 mV, tt | 1.95 ns schematic |
+| ramp at tt, slow_cold, fast_hot (encoder in the run) | 4, 5 and 0 reversals, no missing code, transitions within 5, 9 and 7 mV of their taps |
 | trim | middle steps of 2.2 to 4.3 mV at tt on the three taps, up to 11 mV on tap 15 at slow_cold (trim-7) |
 
 Outcome: the power figure is back within the budget, but offset_sigma misses at 1.62 V. One code
