@@ -169,6 +169,11 @@ kit-cell transistors too, took 9.7 minutes at tt. `.ci/run` on a clean clone too
 wall time on 8 cores, with other simulations running beside it; the slice's own `signoff run` in it
 took about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
 
+The revised converter is slower. In one whole `signoff run signoff/outskew.toml` on 8 cores, with
+other simulations beside it, the ramp took about 85 minutes a corner and the trim bench about 70,
+so `.ci/run` now runs well past its 45-minute aim. The model's linearity and agreement benches,
+which are not registered yet, would add about 450 CPU minutes (doc/model.md).
+
 ## Status
 
 The converter carries the revised comparator: a tailed lvt pair whose I/gm outskew_bias holds, a
