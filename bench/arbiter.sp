@@ -23,11 +23,19 @@ bsref srefsrc 0 v = vdd*(1 - step(time, 2n + first, tfall) - step(time, 8n + lea
 rsin sinsrc sin 1k
 rsref srefsrc sref 1k
 
+* LIMIT BIAS
+* vbias from the tail bias on the bottom four LSBs, pbias from the comparator's reference and diode
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vdd vss outskew_bias
+xpref pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * THRESHOLD INVERTERS AT ONE CODE
 vcode0 code0 0 0
 vcode3 code3 0 {vdd}
-xthin sin ain code0 code0 code0 code3 vdd vss outskew_trim_inverter
-xthref sref aref code0 code0 code0 code3 vdd vss outskew_trim_inverter
+xthin sin ain code0 code0 code0 code3 pbias vdd vss outskew_trim_inverter
+xthref sref aref code0 code0 code0 code3 pbias vdd vss outskew_trim_inverter
 
 * ARBITER AND ITS LOAD
 xdut ain aref dout vdd vss outskew_arbiter
