@@ -5,13 +5,14 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-# slice layout, drawn with klayout.db
+# slice and bias layouts, drawn with klayout.db
 gds:
 	$(PYTHON_EXE) layout/outskew_slice.py
+	$(PYTHON_EXE) layout/outskew_bias.py
 
-# doc/slice-layout.png from the drawn slice
+# doc/slice-layout.png and doc/bias-layout.png from the drawn blocks
 png: gds
-	klayout -zz -r layout/slice_png.py
+	klayout -zz -r layout/layout_png.py
 
 # routed encoder as kit cells for the power bench, written by OpenROAD at the end of the flow
 encoder-netlist:

@@ -1,0 +1,127 @@
+import os
+
+import klayout.db as db
+
+from rows import CONT, TRUNK, Canvas, Wiring, device_width, draw_pairs, draw_strip, snap
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "outskew_bias.gds")
+
+# DEVICE TABLES
+# name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, as in the slice's tables.
+# Positions are packed from the left by place() below. Units that the netlist writes as separate
+# instances of one size and nets are drawn as fingers of one device.
+REPLICA = [
+    ("xrephi3", "nlvt", 5.4, 0.6, 2, "midhi ref_hi rtail vss", 1),
+    ("xrephi1", "nlvt", 5.4, 0.6, 2, "dhi ref_hi midhi vss", 1),
+    ("xreptail", "n", 4.0, 0.25, 2, "rtail sense vss vss", 1),
+    ("xreplo1", "nlvt", 5.4, 0.6, 2, "dlo ref_lo midlo vss", 1),
+    ("xreplo3", "nlvt", 5.4, 0.6, 2, "midlo ref_lo rtail vss", 1),
+]
+OUTPUT_N = [
+    ("xnbias", "n", 1.0, 2.0, 3, "nbias nbias vss vss", 1),
+    ("xsink", "n", 1.0, 2.0, 3, "vbias nbias vss vss", 1),
+    ("xdetect", "nlvt", 4.0, 0.5, 1, "start nbias vss vss", 1),
+    ("xinject", "n", 1.0, 0.5, 1, "vdd start vbias vss", 1),
+]
+# The 5/1 units stand as two diffusion rows of 2.5 um, which keeps the row low. The twenty high-side
+# units sit either side of the nine low-side diodes.
+LOADS = [
+    ("xdrive", "p", 2.5, 1.0, 6, "vbias dhi vdd vdd", 2),
+    ("xloadhi_a", "p", 2.5, 1.0, 20, "dhi dlo vdd vdd", 2),
+    ("xloadlo", "p", 2.5, 1.0, 18, "dlo dlo vdd vdd", 2),
+    ("xloadhi_b", "p", 2.5, 1.0, 18, "dhi dlo vdd vdd", 2),
+    ("xloadhi20", "p", 2.5, 1.0, 2, "dhi dhi vdd vdd", 2),
+    ("xbranch", "p", 2.5, 1.0, 6, "nbias dlo vdd vdd", 2),
+    ("xstartup", "p", 0.42, 20.0, 1, "start vss vdd vdd", 1),
+]
+# 32 fingers of 10/10 lvt gate, eight a row, so that no diffusion lies more than 15 um from a tap
+DECOUPLING = [("xdecouple", "nlvt", 10.0, 10.0, 8, "vss vbias vss vss", 1)]
+
+# FLOOR PLAN
+ROW_X0 = 14.0           # left end of the device rows
+DEVICE_GAP = 0.9        # diffusion to diffusion between devices of one row
+SENSE_X = 2.0           # centre of the sense resistor
+SENSE_W = 0.35
+SENSE_L = 10.0
+
+# WIRES
+# Every net that leaves its channel climbs to a met3 line in the bus left of the rows. Ports run
+# the block's full height.
+PORT_LINES = {"vss": 12.8, "vdd": 12.0, "vbias": 11.2, "ref_lo": 10.4, "ref_hi": 9.6}
+TRUNKS = {"dhi": 8.8, "dlo": 8.0, "nbias": 7.2, "start": 6.4, "sense": 5.6}
+WIRING = Wiring(0.0, PORT_LINES, TRUNKS)
+
+
+def place(devices):
+    """The row's devices with centre x packed from ROW_X0, and the row's right end."""
+    placed = []
+    x = ROW_X0
+    for device in devices:
+        width = device_width(device + (0.0,))
+        placed.append(device + (snap(x + width / 2),))
+        x += width + DEVICE_GAP
+    return placed, x
+
+
+def draw_resistor(canvas, base, trunk_spans):
+    """The sense resistor upright beside the bus, vbias head below and sense head above."""
+    cy = base + 2.08 + SENSE_L / 2
+    bottom, top = draw_strip(canvas, SENSE_X, cy, SENSE_W, SENSE_L)
+    half = SENSE_W / 2
+    for layer, grow in (("psdm", 0.11), ("npc", 0.095)):
+        canvas.box(layer, SENSE_X - half - grow, bottom - grow, SENSE_X + half + grow, top + grow)
+    # rpm is at least 1.27 um wide (rpm.1a)
+    canvas.box("rpm", SENSE_X - 0.64, bottom - 0.20, SENSE_X + 0.64, top + 0.20)
+
+    # each head's met1 down to met2, then across to its line
+    for net, y in (("vbias", bottom + 1.0), ("sense", top - 1.0)):
+        canvas.square("via", SENSE_X, y, 0.15)
+        canvas.box("met2", SENSE_X - 0.16, y - 0.16, WIRING.trunk_x(net) + 0.2, y + 0.16)
+        canvas.square("via2", WIRING.trunk_x(net), y, 0.2)
+        trunk_spans.setdefault(net, []).append(y)
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("outskew_bias")
+    canvas = Canvas(layout, cell, WIRING)
+    trunk_spans = {}
+
+    rows = {}
+    ends = []
+    for name, devices in (("replica", REPLICA), ("output", OUTPUT_N), ("loads", LOADS), ("decoupling", DECOUPLING)):
+        rows[name], end = place(devices)
+        ends.append(end)
+    x1 = snap(max(ends))
+    pairs = [
+        ("replica", ("n", rows["replica"]), ("n", rows["output"])),
+        ("loads", ("p", rows["loads"]), None),
+        ("decoupling_a", ("n", rows["decoupling"]), ("n", rows["decoupling"])),
+        ("decoupling_b", ("n", rows["decoupling"]), ("n", rows["decoupling"])),
+    ]
+    height = snap(draw_pairs(canvas, pairs, ROW_X0 - 0.5, x1, 0.0, 0.0, trunk_spans))
+    resistor_top = draw_resistor(canvas, 2.0, trunk_spans)
+    height = max(height, snap(resistor_top + 2.0))
+    width = snap(x1 + 1.0)
+
+    # lines and trunks
+    for net, ys in trunk_spans.items():
+        x = WIRING.trunk_x(net)
+        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
+        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        if net in PORT_LINES:
+            canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
+
+    canvas.close("nwell", 1.3)
+    for layer in ("nsdm", "psdm", "lvtn", "npc"):
+        canvas.close(layer, 0.4)
+    canvas.box("boundary", 0.0, 0.0, width, height)
+    canvas.write(OUT)
+    print(f"outskew_bias: {width:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
