@@ -1,5 +1,10 @@
 .include $ROOT/netlist/outskew_adc.spice
 
+* SOLVER
+* A 45-conversion ramp at tt took 576 s of CPU with KLU and 835 s with the default sparse solver,
+* with the same fifteen decisions in every conversion and held values within 0.08 mV.
+.options klu
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrefp refp_src 0 1.028

@@ -1,5 +1,6 @@
 Outskew held node during evaluation: drift of vhold while comparators near their taps decide
 .include $ROOT/netlist/outskew_adc.spice
+.options klu
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

@@ -120,10 +120,16 @@ We follow the plan's architecture; the points below are where the first cut made
   a channel climb on met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run
   the full height on met3, so slices abut. The slice's share of the wire estimates (vin, clkc and
   the tap) sits in outskew_adc, so the slice netlist has no ideal capacitor and matches the
-  drawing. The slice is DRC clean in KLayout and Magic and matches its netlist. On the decision
-  bench at slow_cold the extracted slice decides a 1 mV input in 3.66 ns (`signoff run
-  signoff/outskew_slice.toml`), and the schematic slice in 1.71 ns (`signoff sim`, same bench and
-  corner). outskew_bias is schematic in both runs.
+  drawing. The slice is DRC clean in KLayout and Magic and matches its netlist.
+- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 98.4 by
+  80.3 um (doc/bias-layout.png), from the same row and channel code as the slice (layout/rows.py).
+  The replica pair and its tail form the bottom row, the output and start-up NMOS the row above,
+  the 5/1 PMOS units one row with the nine low-side diodes between the high-side units, and the
+  27 pF of lvt gate four rows of eight 10/10 fingers. The 0.35/10 sense resistor stands beside a
+  bus of met3 lines that every net leaving its channel climbs to. It is DRC clean in KLayout and
+  Magic and matches its netlist. On the decision bench at slow_cold, with the slice and the bias
+  both extracted, a 1 mV input is decided in 3.61 ns (`signoff run signoff/outskew_slice.toml`),
+  against 1.71 ns for the schematic slice (`signoff sim`, same bench and corner).
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
   time. The linearity and agreement benches (not yet in the configuration) write its parameter file from
