@@ -34,7 +34,8 @@ def main():
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
             found = search_codes(array)
-            result = characterise(array, found["codes"], folder, name)
+            start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
+            result = characterise(array, found["codes"], folder, name, start, found["gain"])
         finally:
             array.session.close()
     else:
@@ -59,11 +60,11 @@ def main():
     if not finite:
         raise CharacterisationError(f"no comparator decided within the cycle at {name}")
     window = max(SHORTEST_WINDOW, float(np.median(finite)))
-    predicted = sorted(result["taps"] + result["offsets"] + result["codes"] * result["steps"])
+    predicted = result["taps"] + result["offsets"] + result["codes"] * result["steps"]
     converter = open_converter(folder, f"{name}_converter", bench["header"], bench["netlist"],
                                result["codes"], window)
     try:
-        measured = measure(converter, predicted)
+        measured = measure(converter, predicted, result["gain"], result["edge_offset"])
     finally:
         converter.session.close()
     converted = cpu_seconds()
@@ -80,7 +81,10 @@ def main():
     print("model transitions (V): " + " ".join(f"{value:.5f}" for value in levels))
     print("transistor transitions (V): " + " ".join(f"{(low + high) / 2:.5f}" for low, high in measured["transitions"]))
     print("gaps (mV): " + " ".join(f"{1e3 * gap:.2f}" for gap in gaps))
-    print(f"cpu: comparators {characterised:.0f} s, converter {converted - characterised:.0f} s "
+    print(f"{name} time gains (ps/mV): " + " ".join(f"{1e9 * value:.1f}" for value in result["gain"]))
+    print(f"{name} trip less edge-time zero (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["edge_offset"]))
+    print(f"cpu: comparators {characterised:.0f} s ({result['cycles']} conversions in the last deck), "
+          f"converter {converted - characterised:.0f} s "
           f"({measured['conversions']} conversions), total {cpu_seconds():.0f} s")
     print(f"sampler_gain = {measured['gain']:.5f}")
     print(f"sampler_offset_mv = {1e3 * measured['offset']:.3f}")

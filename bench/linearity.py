@@ -38,6 +38,7 @@ def main():
     finally:
         array.session.close()
     searched = cpu_seconds()
+    typical_conversions = array.cycle
 
     # OFFSETS, STEPS AND DECISION TIMES AT THIS CORNER
     name = bench["corner"]
@@ -61,14 +62,16 @@ def main():
     print(f"{name} residuals (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["trimmed"] - result["taps"]))
     print(f"{name} steps (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["steps"]))
     print(f"{name} decisions (ns): " + " ".join(f"{1e9 * value:.2f}" for value in result["decision"]))
+    print(f"{name} time gains (ps/mV): " + " ".join(f"{1e9 * value:.1f}" for value in result["gain"]))
+    print(f"{name} trip less edge-time zero (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["edge_offset"]))
     print("transitions (V): " + " ".join(f"{value:.5f}" for value in levels))
     undecided = [k + 1 for k in range(15) if not math.isfinite(result["decision"][k])]
     if undecided:
         print("comparators that did not decide 1 mV within the cycle, random in the model: "
               + " ".join(map(str, undecided)))
     finite = [value for value in result["decision"] if math.isfinite(value)]
-    print(f"cpu: tt search {searched:.0f} s, {name} {characterised - searched:.0f} s, "
-          f"total {cpu_seconds():.0f} s")
+    print(f"cpu: tt search {searched:.0f} s ({typical_conversions} conversions), "
+          f"{name} {characterised - searched:.0f} s ({result['cycles']} conversions), total {cpu_seconds():.0f} s")
     print(f"tt_offset_max_mv = {1e3 * np.max(np.abs(found['offsets'])):.3f}")
     print(f"residual_max_mv = {1e3 * np.max(np.abs(result['trimmed'] - result['taps'])):.3f}")
     if finite:

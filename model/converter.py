@@ -3,7 +3,8 @@ import os
 
 import numpy as np
 
-from characterise import COMPARATORS, FIRST_FALL, LSB, OPTIONS, PERIOD, READ_AFTER, CharacterisationError
+from characterise import (COMPARATORS, FIRST_FALL, LINEAR_RANGE, LSB, OPTIONS, PERIOD, READ_AFTER,
+                           CharacterisationError, edge_nodes, edge_skews)
 from ngspice_pipe import Ngspice
 from trim import code_bits
 
@@ -17,14 +18,19 @@ SETTLE_PERIODS = 5
 HELD_FROM = 0.5e-9              # the held node is averaged from clk falling plus this
 
 # SEARCH
-WINDOW = 0.008                  # first probes within half an LSB of the model's transition
+# Each transition is first probed just below and just above its best estimate, which is the
+# model's transition until a conversion has put that comparator's edge-time difference within
+# LINEAR_RANGE of its zero. Probes that miss fall back to halving.
+WINDOW = 0.008                  # halving starts within half an LSB of the estimate
 RESOLUTION = 0.002              # each transition is bracketed to 2 mV, and judged at the far end
+CLOSE = 0.4 * RESOLUTION        # first probes this far to either side of the estimate
 MAX_CONVERSIONS = 80
 INPUT_RANGE = (0.70, 1.10)
 
 
 def write_deck(folder, name, header, netlist):
-    saves = " ".join(["v(clk)", "v(xadc.vhold)"] + [f"v(d{k})" for k in range(1, COMPARATORS + 1)])
+    saves = " ".join(["v(clk)", "v(xadc.vhold)"] + [f"v(d{k})" for k in range(1, COMPARATORS + 1)] +
+                     edge_nodes("xadc.xslice{k}.xcomp"))
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as deck:
         deck.write(f"outskew converter, {name}\n")
@@ -53,6 +59,7 @@ class Converter:
         self.held = []              # average held node of every conversion
         self.counts = []            # ones among d1 to d15 of every conversion
         self.levels = []
+        self.skews = []             # edge-time differences of every conversion
 
     def read_time(self, period):
         return FIRST_FALL + period * PERIOD + READ_AFTER
@@ -90,6 +97,7 @@ class Converter:
         self.held.append(values[0])
         self.counts.append(int(sum(value > self.vdd / 2 for value in values[1:])))
         self.levels.append(level)
+        self.skews.append(edge_skews(self.session, "xadc.xslice{k}.xcomp", fall, self.vdd))
         return values[0], self.counts[-1]
 
 
@@ -131,13 +139,45 @@ def brackets(held, counts):
     return result
 
 
-def next_target(bounds, predicted):
-    """Held value to probe next: the lowest transition still wider than RESOLUTION, or None."""
-    for (low, high), guess in zip(bounds, predicted):
+def estimates(held, skews, gain, edge_offset, predicted):
+    """Held value of each transition from the nearest edge-time difference of its comparator, else predicted.
+
+    predicted, gain and edge_offset are in comparator order.
+
+    A comparator's zero is held - skew / gain, and its trip point lies edge_offset above that zero,
+    both from the characterisation at this corner. Only differences within LINEAR_RANGE of the zero
+    are used.
+    """
+    result = np.array(predicted, dtype=float)
+    nearest = np.full(COMPARATORS, math.inf)
+    for value, row in zip(held, skews):
+        for k in range(COMPARATORS):
+            if not (math.isfinite(row[k]) and math.isfinite(gain[k]) and gain[k] > 0):
+                continue
+            distance = abs(row[k] / gain[k])
+            if distance <= LINEAR_RANGE and distance < nearest[k]:
+                nearest[k] = distance
+                result[k] = value - row[k] / gain[k] + (edge_offset[k] if math.isfinite(edge_offset[k]) else 0.0)
+    # transition k is the k-th trip point from the bottom
+    return np.sort(result)
+
+
+def next_target(bounds, guesses, tried):
+    """Held value to probe next for the lowest transition still wider than RESOLUTION, or None.
+
+    tried maps each (transition, side) already probed close to its estimate to the estimate then,
+    and is added to. A side is probed again once the estimate has moved by half of CLOSE.
+    """
+    for k, ((low, high), guess) in enumerate(zip(bounds, guesses)):
         if low is not None and high is not None and high - low <= RESOLUTION:
             continue
         floor = -math.inf if low is None else low
         ceiling = math.inf if high is None else high
+        for side, target in ((-1, guess - CLOSE), (1, guess + CLOSE)):
+            earlier = tried.get((k, side))
+            if (earlier is None or abs(guess - earlier) > CLOSE / 2) and floor < target < ceiling:
+                tried[(k, side)] = guess
+                return target
         start, stop = max(floor, guess - WINDOW), min(ceiling, guess + WINDOW)
         if ceiling - floor > 2 * WINDOW and start < stop:
             return (start + stop) / 2
@@ -171,8 +211,12 @@ def input_level(held, levels, settled):
     return levels[index] + slope * (held - settled[index])
 
 
-def measure(converter, predicted):
-    """Sampler figures and the fifteen transitions of the converter, each as an input bracket."""
+def measure(converter, predicted, time_gain, edge_offset):
+    """Sampler figures and the fifteen transitions of the converter, each as an input bracket.
+
+    predicted holds the model's trip points, and time_gain and edge_offset the time gains and the trip
+    points less their edge-time zeros, all in comparator order.
+    """
     settled = []
     for index, level in enumerate(SAMPLER_LEVELS):
         held, _ = converter.convert(level, settle=SETTLE_PERIODS if index else 0)
@@ -181,8 +225,10 @@ def measure(converter, predicted):
     held_after, _ = converter.convert(SAMPLER_LEVELS[0])
     memory = memory_share(settled[-1], settled[0], held_after)
 
+    tried = {}
     while len(converter.held) < MAX_CONVERSIONS:
-        target = next_target(brackets(converter.held, converter.counts), predicted)
+        guesses = estimates(converter.held, converter.skews, time_gain, edge_offset, predicted)
+        target = next_target(brackets(converter.held, converter.counts), guesses, tried)
         if target is None:
             break
         converter.convert(level_for(target, converter.held[-1], memory, SAMPLER_LEVELS, settled))

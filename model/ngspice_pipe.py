@@ -27,7 +27,7 @@ class Ngspice:
             stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("echo loaded")
 
-    def command(self, text):
+    def command(self, text, allowed=None):
         self.log.write(f">>> {text}\n")
         try:
             self.process.stdin.write(f"{text}\necho {MARKER}\n")
@@ -48,6 +48,8 @@ class Ngspice:
         for line in lines:
             if re.match(r"^ngspice \d+ ->", line):
                 continue
+            if allowed is not None and allowed.search(line):
+                continue
             if FAULTS.search(line):
                 raise SimulationError(f"ngspice, on '{text}': {line.strip()}")
         return lines
@@ -65,6 +67,22 @@ class Ngspice:
                     raise SimulationError(f"ngspice printed '{line.strip()}', which is not a number")
         if len(found) != len(expressions):
             raise SimulationError(f"asked for {len(expressions)} values, ngspice printed {len(found)}")
+        return found
+
+    def measure(self, name, statement):
+        """Value of one measure, or None where ngspice reports it as failed (no such crossing)."""
+        failed = re.compile(rf"(?i)(measure\s+{re.escape(name)}\b.*out of interval|{re.escape(statement)}\s+failed!)")
+        lines = self.command(f"meas tran {name} {statement}", allowed=failed)
+        found = None
+        for line in lines:
+            match = re.match(rf"^{re.escape(name)}\s+=\s+(\S+)\s*$", line.strip())
+            if match:
+                try:
+                    found = float(match.group(1))
+                except ValueError:
+                    raise SimulationError(f"ngspice printed '{line.strip()}', which is not a number")
+        if found is None and not any(failed.search(line) for line in lines):
+            raise SimulationError(f"measure {name} printed neither a value nor a failure")
         return found
 
     def close(self):

@@ -9,25 +9,34 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
-from characterise import (FIRST_FALL, PERIOD, SEARCH_HALF_WIDTH, STEP_CYCLES, STEP_LIMITS, TRIP_CYCLES,  # noqa: E402
-                          CharacterisationError, bisect, characterise as run_corner, search_codes, step_code,
-                          step_window)
+from characterise import (FIRST_FALL, MAX_PROBES, PERIOD, RESOLUTION, SEARCH_HALF_WIDTH, STEP_LIMITS,  # noqa: E402
+                          CharacterisationError, characterise as run_corner, edge_zero, next_probe, search,
+                          search_codes, step_code, step_window)
 
 TAPS = 0.772 + 0.016 * np.arange(1, 16)
 VDD = 1.62
-TRIP_ERROR = SEARCH_HALF_WIDTH / 2 ** TRIP_CYCLES + 1e-9   # half a bracket
+TRIP_ERROR = RESOLUTION / 2 + 1e-9      # half a bracket
+GAIN = 17e-9                            # s/V, 17 ps/mV as at tt
+# trip point less the zero of the edge-time difference, of either sign as measured at tt
+EDGE_OFFSETS = 0.0013 * np.sin(np.arange(15))
 
 
 class FakeArray:
-    """Fifteen comparators with trip = tap + offset + code * step, deciding delay after clk falls."""
+    """Fifteen comparators with trip = tap + offset + code * step, deciding delay after clk falls.
 
-    def __init__(self, offsets, steps, delays, hysteresis=None):
+    The edge-time difference rises through zero EDGE_OFFSETS below the trip point, by gain a volt.
+    """
+
+    def __init__(self, offsets, steps, delays, hysteresis=None, gains=None, edge_offsets=None):
         self.offsets, self.steps, self.delays = np.array(offsets), np.array(steps), np.array(delays)
         self.hysteresis = np.zeros(15) if hysteresis is None else np.array(hysteresis)
+        self.gains = np.full(15, GAIN) if gains is None else np.array(gains, dtype=float)
+        self.edge_offsets = EDGE_OFFSETS if edge_offsets is None else np.array(edge_offsets, dtype=float)
         self.taps = None
         self.vdd = VDD
         self.cycle = 0
         self.history = []
+        self.skews = None
 
     def fall_time(self, cycle):
         return FIRST_FALL + cycle * PERIOD
@@ -39,6 +48,7 @@ class FakeArray:
             # a trip point that moves away from the last decision
             trips = trips + np.where(self.history[-1], -1, 1) * self.hysteresis
         above = np.asarray(levels) > trips
+        self.skews = self.gains * (np.asarray(levels) - trips + self.edge_offsets)
         self.history.append(above)
         self.cycle += 1
         return above
@@ -73,22 +83,87 @@ def test_step_window_in_both_directions():
     assert smallest < 0 < largest
 
 
-def test_bisect_finds_known_trip_points():
+def test_edge_zero_of_a_known_line_in_either_order():
+    points = [(0.890, GAIN * -0.010), (0.905, GAIN * 0.005), (0.8995, GAIN * -0.0005)]
+    for order in (points, points[::-1]):
+        zero, gain, fitted = edge_zero(order, 5e-9)
+        assert zero == pytest.approx(0.900, abs=1e-7)
+        assert gain == pytest.approx(GAIN, rel=1e-6)
+        assert fitted
+
+
+def test_edge_zero_of_one_probe_takes_the_gain_given():
+    zero, gain, fitted = edge_zero([(0.910, 170e-12)], GAIN)
+    assert zero == pytest.approx(0.900) and gain == GAIN and not fitted
+    assert edge_zero([(0.910, math.nan)], GAIN) == (None, GAIN, False)
+
+
+def test_edge_zero_ignores_a_falling_secant():
+    # a swapped sign gives no line, only the last probe with the gain given
+    zero, gain, fitted = edge_zero([(0.890, 0.17e-9), (0.910, -0.17e-9)], GAIN)
+    assert not fitted and gain == GAIN
+
+
+def test_next_probe_steps_away_from_the_anchor_towards_the_trip_point():
+    assert next_probe(0.890, 0.910, 0.900, 0.00075) == pytest.approx(0.900)
+    # the anchor read below, so the trip point lies above it
+    assert next_probe(0.900, 0.910, 0.900, 0.00075) == pytest.approx(0.90075)
+    assert next_probe(0.890, 0.900, 0.900, 0.0015) == pytest.approx(0.8985)
+    # a step past the other end halves the bracket
+    assert next_probe(0.900, 0.902, 0.900, 0.003) == pytest.approx(0.901)
+    assert next_probe(0.898, 0.900, 0.9005, 0.003) == pytest.approx(0.899)
+
+
+def test_search_finds_known_trip_points_in_fewer_conversions_than_halving():
     offsets = np.linspace(-0.010, 0.012, 15)
     array = FakeArray(offsets, [0.0025] * 15, [2e-9] * 15)
-    low, high = bisect(array, np.zeros(15, dtype=int), TAPS - 0.024, TAPS + 0.024, 8, "test")
+    codes = np.zeros(15, dtype=int)
+    low, high, gain, found = search(array, codes, TAPS - 0.032, TAPS + 0.032, TAPS, "test")
     assert np.all(low <= TAPS + offsets) and np.all(high >= TAPS + offsets)
-    assert high - low == pytest.approx(np.full(15, 0.048 / 2 ** 8))
+    assert np.all(high - low <= RESOLUTION)
+    # halving 64 mV to 0.75 mV takes seven conversions
+    assert array.cycle <= 6
+    assert gain == pytest.approx(np.full(15, GAIN), rel=0.01)
+    assert found == pytest.approx(EDGE_OFFSETS, abs=RESOLUTION / 2 + 1e-6)
+
+    # a second search with the gain of the first, as at a second code
+    before = array.cycle
+    codes = np.full(15, 3)
+    low, high, _, _ = search(array, codes, TAPS - 0.032, TAPS + 0.032, TAPS + offsets, "second", gain)
+    assert np.all(low <= TAPS + offsets + 0.0075) and np.all(high >= TAPS + offsets + 0.0075)
+    assert array.cycle - before <= 5
 
 
-@pytest.mark.parametrize("offset, side", [(0.030, "above the search range for comparators \\[3\\] and below it for \\[\\]"),
-                                          (-0.030, "above the search range for comparators \\[\\] and below it for \\[3\\]")])
-def test_bisect_reports_trip_points_outside_the_range(offset, side):
+def test_window_that_the_decisions_leave_is_widened_towards_them():
+    # trip points 4 mV above and below their edge-time zeros
+    offsets = np.linspace(-0.010, 0.012, 15)
+    edge_offsets = np.where(np.arange(15) % 2, 0.004, -0.004)
+    array = FakeArray(offsets, [0.0025] * 15, [2e-9] * 15, edge_offsets=edge_offsets)
+    low, high, _, found = search(array, np.zeros(15, dtype=int), TAPS - 0.032, TAPS + 0.032, TAPS, "test")
+    assert np.all(low <= TAPS + offsets) and np.all(high >= TAPS + offsets)
+    assert found == pytest.approx(edge_offsets, abs=RESOLUTION / 2 + 1e-6)
+    assert array.cycle <= 9
+
+
+@pytest.mark.parametrize("gains", [np.full(15, -GAIN), np.full(15, math.nan), np.full(15, 40 * GAIN)])
+def test_search_keeps_its_bracket_when_the_edge_times_mislead(gains):
+    # a swapped sign, no edges at all, or a gain far from the first guess
+    offsets = np.linspace(-0.020, 0.020, 15)
+    array = FakeArray(offsets, [0.0025] * 15, [2e-9] * 15, gains=gains)
+    low, high, _, _ = search(array, np.zeros(15, dtype=int), TAPS - 0.032, TAPS + 0.032, TAPS, "test")
+    assert np.all(low <= TAPS + offsets) and np.all(high >= TAPS + offsets)
+    assert np.all(high - low <= RESOLUTION)
+    assert array.cycle <= MAX_PROBES
+
+
+@pytest.mark.parametrize("offset, side", [(0.040, "above the search range for comparators \\[3\\] and below it for \\[\\]"),
+                                          (-0.040, "above the search range for comparators \\[\\] and below it for \\[3\\]")])
+def test_search_reports_trip_points_outside_the_range(offset, side):
     offsets = np.zeros(15)
     offsets[2] = offset
     array = FakeArray(offsets, [0.0025] * 15, [2e-9] * 15)
     with pytest.raises(CharacterisationError, match=side):
-        bisect(array, np.zeros(15, dtype=int), TAPS - 0.024, TAPS + 0.024, 6, "test")
+        search(array, np.zeros(15, dtype=int), TAPS - 0.032, TAPS + 0.032, TAPS, "test")
 
 
 def test_search_codes_known_answer():
@@ -100,8 +175,7 @@ def test_search_codes_known_answer():
     found = search_codes(array)
     assert found["offsets"] == pytest.approx(offsets, abs=TRIP_ERROR)
     # both brackets, over at least two codes
-    step_error = (TRIP_ERROR + (STEP_LIMITS[1] - STEP_LIMITS[0]) / 2 ** STEP_CYCLES) / 2
-    assert found["steps"] == pytest.approx(steps, abs=step_error)
+    assert found["steps"] == pytest.approx(steps, abs=TRIP_ERROR)
     codes = np.zeros(15, dtype=int)
     codes[0], codes[5], codes[9], codes[14] = 3, -1, 7, -8
     assert list(found["codes"]) == list(codes)
@@ -128,7 +202,7 @@ def test_characterise_known_answer():
 def test_decision_time_taken_from_any_edge_of_the_timed_cycles():
     hysteresis = np.zeros(15)
     hysteresis[8] = 0.0016                # more than 1 mV beyond the bracket, less than 3 mV
-    hysteresis[11] = 0.0026               # flips only at 3 mV
+    hysteresis[11] = 0.0013               # flips only at 3 mV
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15, hysteresis)
     result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
     assert result["decision"] == pytest.approx(np.full(15, 2e-9), abs=20e-12)

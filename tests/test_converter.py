@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -9,20 +10,23 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import converter  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
-from converter import (brackets, input_level, largest_gap, level_for, measure, memory_share,  # noqa: E402
-                       next_target, sampler_fit)
+from converter import (brackets, estimates, input_level, largest_gap, level_for, measure,  # noqa: E402
+                       memory_share, next_target, sampler_fit)
 
 LSB = 0.016
 TAPS = np.array([0.772 + LSB * k for k in range(1, 16)])
+GAIN = np.full(15, 17e-9)               # s/V
+EDGE_OFFSETS = 0.0012 * np.cos(np.arange(15))
 
 
 class FakeConverter:
     """A converter whose held node is offset + gain * vin once settled, with a one-pole memory."""
 
-    def __init__(self, thresholds, gain=0.98, offset=0.004, memory=0.4, bend=0.0):
+    def __init__(self, thresholds, gain=0.98, offset=0.004, memory=0.4, bend=0.0, skew_gain=GAIN):
         self.thresholds = np.sort(thresholds)
         self.gain, self.offset, self.memory, self.bend = gain, offset, memory, bend
-        self.held, self.counts, self.levels = [], [], []
+        self.skew_gain = np.asarray(skew_gain)
+        self.held, self.counts, self.levels, self.skews = [], [], [], []
 
     def settled(self, level):
         return self.offset + self.gain * level + self.bend * (level - 0.9) ** 2
@@ -35,6 +39,7 @@ class FakeConverter:
         else:
             value = target
         self.held.append(value)
+        self.skews.append(self.skew_gain * (value - self.thresholds + EDGE_OFFSETS))
         self.counts.append(int(np.sum(value > self.thresholds)))
         self.levels.append(level)
         return value, self.counts[-1]
@@ -75,16 +80,41 @@ def test_crossed_bounds_are_put_in_order():
     assert found[1] == (0.80, 0.81)
 
 
-def test_next_target_starts_near_the_prediction_and_bisects():
-    predicted = list(TAPS)
+def test_next_target_probes_either_side_of_the_estimate_then_halves():
+    guesses = list(TAPS)
+    tried = {}
     bounds = [(None, None)] * 15
-    assert next_target(bounds, predicted) == pytest.approx(TAPS[0])
+    assert next_target(bounds, guesses, tried) == pytest.approx(TAPS[0] - converter.CLOSE)
+    assert next_target(bounds, guesses, tried) == pytest.approx(TAPS[0] + converter.CLOSE)
+    # both tried and still open: halving within the window
     bounds = [(TAPS[0] - 0.002, TAPS[0] + 0.004)] + [(None, None)] * 14
-    assert next_target(bounds, predicted) == pytest.approx(TAPS[0] + 0.001)
+    assert next_target(bounds, guesses, tried) == pytest.approx(TAPS[0] + 0.001)
     # resolved ones are skipped in order
     bounds = [(TAPS[0], TAPS[0] + 0.0005)] + [(TAPS[1] - 0.002, None)] + [(None, None)] * 13
-    assert next_target(bounds, predicted) == pytest.approx(TAPS[1] + (converter.WINDOW - 0.002) / 2)
-    assert next_target([(0.0, 0.0005)] * 15, predicted) is None
+    assert next_target(bounds, guesses, tried) == pytest.approx(TAPS[1] - converter.CLOSE)
+    assert next_target([(0.0, 0.0005)] * 15, guesses, tried) is None
+    # an estimate that has moved is probed again
+    guesses[0] += 0.003
+    bounds = [(TAPS[0] - 0.002, TAPS[0] + 0.004)] + [(None, None)] * 14
+    assert next_target(bounds, guesses, tried) == pytest.approx(guesses[0] - converter.CLOSE)
+
+
+def test_estimates_take_the_nearest_edge_time_difference():
+    predicted = TAPS + 0.003
+    held = [TAPS[2] - 0.010, TAPS[2] + 0.002, TAPS[2] + 0.030]
+    skews = [GAIN * (value - TAPS + EDGE_OFFSETS) for value in held]
+    for order in (slice(None), slice(None, None, -1)):
+        found = estimates(held[order], skews[order], GAIN, EDGE_OFFSETS, predicted)
+        # comparators 2 and 3 lie within 12 mV of a probe, 4 lies 14 mV from one, and 1 and 7 further
+        assert found[1:3] == pytest.approx(TAPS[1:3], abs=1e-9)
+        assert found[[0, 3, 6]] == pytest.approx(predicted[[0, 3, 6]])
+
+
+def test_estimates_are_put_in_transition_order():
+    predicted = TAPS.copy()
+    predicted[[3, 4]] = predicted[[4, 3]]
+    found = estimates([], [], GAIN, EDGE_OFFSETS, predicted)
+    assert list(found) == pytest.approx(list(TAPS))
 
 
 def test_level_for_undoes_gain_offset_and_memory():
@@ -108,8 +138,9 @@ def test_input_level_interpolates_and_extrapolates():
 def test_search_finds_the_transitions_of_a_known_converter(memory):
     thresholds = TAPS + np.linspace(-0.003, 0.005, 15)
     fake = FakeConverter(thresholds, memory=memory, bend=0.05)
-    found = measure(fake, list(TAPS))
-    assert found["conversions"] <= converter.MAX_CONVERSIONS
+    found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
+    # six sampler conversions, then two a transition and a few that miss
+    assert found["conversions"] <= 6 + 2 * 15 + 9
     assert found["gain"] == pytest.approx(0.98, abs=0.01)
     assert found["memory"] == pytest.approx(memory, abs=0.01)
     for (low, high), threshold in zip(found["transitions"], np.sort(thresholds)):
@@ -122,15 +153,24 @@ def test_search_follows_a_transition_far_from_its_prediction():
     thresholds = TAPS.copy()
     thresholds[6] += 0.013                  # 13 mV above the model's guess
     fake = FakeConverter(thresholds, memory=0.3)
-    found = measure(fake, list(TAPS))
+    found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
     low, high = found["transitions"][6]
     assert fake.settled((low + high) / 2) == pytest.approx(thresholds[6], abs=converter.RESOLUTION / 2 + 1e-5)
+
+
+@pytest.mark.parametrize("skew_gain", [-GAIN, np.full(15, math.nan)])
+def test_search_without_useful_edge_times_still_brackets(skew_gain):
+    thresholds = TAPS + np.linspace(-0.003, 0.005, 15)
+    fake = FakeConverter(thresholds, memory=0.3, skew_gain=skew_gain)
+    found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
+    for (low, high), threshold in zip(found["transitions"], thresholds):
+        assert fake.settled(low) <= threshold + 1e-9 and fake.settled(high) >= threshold - 1e-9
 
 
 def test_unbracketed_transition_fails(monkeypatch):
     monkeypatch.setattr(converter, "MAX_CONVERSIONS", 8)
     with pytest.raises(CharacterisationError, match="not bracketed"):
-        measure(FakeConverter(TAPS), list(TAPS))
+        measure(FakeConverter(TAPS), TAPS, GAIN, EDGE_OFFSETS)
 
 
 def test_largest_gap_takes_the_far_end_of_each_bracket_in_both_orders():

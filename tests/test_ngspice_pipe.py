@@ -58,3 +58,22 @@ def test_ended_process_is_an_error(session):
     session.process.wait()
     with pytest.raises(SimulationError):
         session.command("op")
+
+
+def test_measure_known_crossing_and_a_missing_one(session):
+    session.command("stop when time > 5n")
+    session.command("tran 10p 20n 0 0.1n")
+    session.command("delete all")
+    session.command("alter v1 dc = 1")
+    session.command("stop when time > 15n")
+    session.command("resume")
+    # the source steps at the first step after 5 ns, and 1k with 1p crosses half after RC ln 2
+    rising = session.measure("half", "when v(b)=0.5 rise=1 from=4n to=15n")
+    assert rising == pytest.approx(5e-9 + 0.693e-9, abs=0.05e-9)
+    assert session.measure("never", "when v(b)=0.5 fall=1 from=4n to=15n") is None
+
+
+def test_measure_of_an_unknown_node_is_an_error(session):
+    session.command("tran 10p 20n")
+    with pytest.raises(SimulationError):
+        session.measure("nowhere", "when v(nowhere)=0.5 rise=1 from=1n to=15n")

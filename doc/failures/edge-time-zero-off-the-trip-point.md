@@ -1,0 +1,19 @@
+# Edge-time zero off the trip point
+
+The searches of the characterisation were meant to end where a secant on the time difference
+t(aref) - t(ain) between the two threshold inverters' edges stopped moving. In a deck of fifteen
+slices at tt (schematic, mismatch seeds 1 and 2, trim at centre code), the difference rose by
+13 to 24 ps a millivolt and stayed within 1 to 4 ps of a straight line over 10 mV either side of the
+trip point. Its zero, however, was not where the arbiter's decision changed. Against brackets of
+1 mV from bisection, the trip points lay between 1.35 mV below and 1.29 mV above the zeros, and
+differently for every comparator. A search that stopped on the secant would therefore have put some
+trip points more than 1 mV from where the comparator decides.
+
+The offset is the arbiter's own offset in time, together with the different slopes of the two
+inverter edges at half the supply, where the difference is read. Both carry mismatch.
+
+The searches now use the zero only to place their probes. Every trip point still ends between two
+decisions no more than 0.75 mV apart, and each probe's decision narrows that bracket, so a poor
+zero costs conversions and never moves a result. The offset of each trip point from its zero is
+kept from the first search at a corner, and the next search there aims at the zero plus that
+offset.
