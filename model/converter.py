@@ -142,11 +142,9 @@ def brackets(held, counts):
 def estimates(held, skews, gain, edge_offset, predicted):
     """Held value of each transition from the nearest edge-time difference of its comparator, else predicted.
 
-    predicted, gain and edge_offset are in comparator order.
-
     A comparator's zero is held - skew / gain, and its trip point lies edge_offset above that zero,
     both from the characterisation at this corner. Only differences within LINEAR_RANGE of the zero
-    are used.
+    are used. predicted, gain and edge_offset are in comparator order.
     """
     result = np.array(predicted, dtype=float)
     nearest = np.full(COMPARATORS, math.inf)

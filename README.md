@@ -126,8 +126,8 @@ We follow the plan's architecture; the points below are where the first cut made
   corner). outskew_bias is schematic in both runs.
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
-  time. The linearity and agreement benches (not yet in the configuration) write its parameter file from
-  transistor runs at the corner being modelled, as doc/model.md describes. The fifteen comparators are
+  time. The linearity and agreement benches write its parameter file from transistor runs at the
+  corner being modelled, as doc/model.md describes. The fifteen comparators are
   characterised together in one ngspice process a corner, whose transient is paused after every
   conversion to move each comparator's own input and trim code.
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
@@ -171,8 +171,9 @@ took about 4 minutes, most of it the decision bench on the extracted slice at sl
 
 The revised converter is slower. In one whole `signoff run signoff/outskew.toml` on 8 cores, with
 other simulations beside it, the ramp took about 85 minutes a corner and the trim bench about 70,
-so `.ci/run` now runs well past its 45-minute aim. The model's linearity and agreement benches,
-which are not registered yet, would add about 450 CPU minutes (doc/model.md).
+so `.ci/run` now runs well past its 45-minute aim. The model's linearity and agreement benches are
+registered and add about 8 CPU minutes a linearity sample (240 for the row's 30 samples) and about
+20 a corner for agreement, and the bottom-segment fault reruns agreement at every corner (doc/model.md).
 
 ## Status
 
@@ -189,8 +190,8 @@ extracted decision time at slow_cold meets the limit with outskew_bias still sch
 The converter's benches take the schematic slice, because fifteen extracted slices make one
 conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The ramp reads its
 codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs around the
-real-number model (model/outskew_model.sv). The model's characterisation and its linearity and
-agreement benches are not in the configuration yet.
+real-number model (model/outskew_model.sv). The model's linearity and agreement benches are in the
+configuration, and neither row is met yet (doc/model.md).
 
 Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and
 doc/attempts/ records what was tried. The crossed corners of the sampler and clock generator are in
