@@ -33,10 +33,11 @@ OVERDRIVE = 0.001               # decision times at 1 mV beyond the trip point's
 WIDE_OVERDRIVE = 0.003          # and at 3 mV
 
 # EDGE-TIME DIFFERENCE
-# t(aref) - t(ain) rises by 2 to 24 ps a millivolt through the trip point and is straight within
+# t(aref) - t(ain) rises by 1 to 24 ps a millivolt through the trip point and is straight within
 # about 15 mV of it at tt. Its zero is not the trip point, because the arbiter and the two inverter
-# edges have their own offsets, which put the decision up to 1.4 mV to either side of the zero at tt.
-# The zero therefore only places the probes, and only decisions bound a trip point.
+# edges have their own offsets, which put the decision up to 1.4 mV to either side of the zero at tt
+# and up to 10.6 mV at slow_cold, and which change with the trim code. The zero therefore only
+# places the probes, and only decisions bound a trip point.
 NOMINAL_GAIN = 15e-9            # s/V, the first estimate of a search without an earlier one
 LINEAR_RANGE = 0.012            # probes this close to the zero are fitted with a straight line
 SPREAD = 0.0005                 # least spread of the fitted probes
@@ -337,7 +338,6 @@ def search_codes(array):
     offsets = trip - taps
     measured = np.array([step_code(offset) for offset in offsets])
     low, high = step_window(trip, centre, measured)
-    # the offset from the zero changes with the code, by 4 mV over five codes on one comparator
     low, high, _, _ = search(array, measured, low, high, trip + measured * NOMINAL_STEP,
                              "tt trip point at the step code", gain, step_resolution(centre, measured))
     steps = ((low + high) / 2 - trip) / measured

@@ -62,21 +62,21 @@ process serves a corner. A single transient runs at the converter's 10 ns period
 the next conversion are set. The tap voltages are read at the operating point of the same run.
 
 Every search brackets the trip points of all fifteen comparators at once, each between two
-decisions no more than 0.75 mV apart. Each probe's decision narrows its comparator's bracket, so a
+decisions no more than 0.75 mV apart (wider at a second code, as below). Each probe's decision narrows its comparator's bracket, so a
 search can never leave it. Where the next probe goes comes from the time difference t(aref) - t(ain)
 between the edges of the two threshold inverters, which each conversion reads at half the supply.
-It rises by 13 to 24 ps a millivolt at tt and is straight within about 10 mV of the trip point, but
-its zero lies up to 1.4 mV to either side of the decision (failure note "Edge-time zero off the
-trip point"), so it places probes and decides nothing.
+It rises by 10 to 24 ps a millivolt at tt and by 1 to 16 at slow_cold, and at tt it is straight
+within about 10 mV of the trip point. Its zero lies up to 1.4 mV to either side of the decision at
+tt and up to 10.6 mV at slow_cold (failure note "Edge-time zero off the trip point"), so it places
+probes and decides nothing.
 
 - The first probe is at the tap, or at the trip point expected from an earlier search. Its time
-  difference and a gain of 15 ps/mV give the second. From then on a line fitted to the probes within
-  12 mV gives the zero, and the probes halve the bracket inside a window of 1.5 mV either side of it.
-  A window that the decisions leave is widened twice over, and after three widenings the whole
-  bracket is halved.
-- A later search in the same deck takes the gain and, for each comparator, the offset of its trip
-  point from its zero, and starts with a window of 0.6 mV either side of the zero plus that offset.
-  These searches usually close in three conversions.
+  difference and a gain of 15 ps/mV give the second. Once a line fitted to the probes within 12 mV
+  gives the zero (or one probe and the gain of an earlier search in the same deck do), the zero is
+  probed. The probes then step away from it towards the trip point, 1.5 mV first and twice as far
+  each time, until the bracket is narrower than the step, and the bracket is then halved.
+- The search at a second code, which gives the step, ends at 0.33 mV a code of shift where that is
+  wider than 0.75 mV, so a step is known to 0.16 mV as it was from six halvings of the step window.
 - At tt, each trip point at the centre code is searched within 32 mV of its tap, and then again at
   a code near the one that will be used and at least two from the centre, which gives the step. The
   trim code is the nearest integer to minus offset over step, clamped to -8 and +7, since +8 would
@@ -140,39 +140,96 @@ in 16 mV LSB.
 
 ## Results
 
-Both benches ran on the schematic slice with `signoff sim` on a configuration that includes
-signoff/outskew.toml and nothing else. Neither row is met.
+Both benches ran on the schematic slice with `signoff sim signoff/outskew.toml`, one bench at a
+time, while other simulations kept the machine loaded (load average 9 to 12 on eight cores).
+Neither row is met.
 
 | Bench | Run | Figures | From |
 |---|---|---|---|
-| linearity | slow_cold, seeds 1 and 2 (`--samples 2`) | dnl_lsb 1.45 and 0.94, inl_lsb 1.33 and 0.84, within 0 and 0 | model from schematic characterisation |
-| agreement | tt, no mismatch | error_lsb 0.68, sampler_gain 0.987, sampler_offset_mv 12.8, sampler_memory 0.30, sampler_fit_mv 1.2, 69 conversions | model against the schematic converter |
+| linearity | `linearity --corner slow_cold --samples 3` | within 1, 1 and 0, dnl_lsb 0.35, 0.49 and 4.41, inl_lsb 0.49, 0.46 and 4.41 | model from schematic characterisation |
+| agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
+| agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
 
-In linearity the trim codes found at tt left trimmed trip points 3 to 17.5 mV from their taps at
-slow_cold, because the steps and the centre-code trip points move with the corner. Every comparator
-decided within 1.95 ns at slow_cold, so none was random in the model. In agreement every
-comparator took code -1 at tt, and the model's transitions lie 3.4 mV (transition 1) to 10.9 mV
-(transition 15) above the converter's. The converter's held node rises about 20 mV just after clk
-falls and then falls 40 to 53 mV during evaluation, which one held value does not describe. Both are
-written up with the design failure notes.
+The three linearity samples give a yield of 0.67 against 0.9. In seeds 1 and 2 the trim codes found
+at tt left trimmed trip points up to 4.7 and 9.1 mV from their taps at slow_cold, and both were
+within 0.5 LSB with little margin. In seed 3 comparator 13 followed its own last decision by more
+than 3 mV, so no decision time was measured, the model drew its bit at random and DNL and INL came
+out at 4.4 LSB. In agreement at tt every comparator took code 0, and the model's transitions lie
+2.5 mV (transition 1) to 12.8 mV (transition 14) above the converter's, and at slow_cold 8.6 mV to
+31.3 mV (transition 15), because one held value does not describe the held node's movement during
+evaluation. All three are written up with the design failure notes.
+
+### Search against halving
+
+On seed 1 at tt, trim at the centre code, one deck ran the earlier characterisation's halving (a
+conversion at the taps, then six halvings of 64 mV) and then the present search, from the taps
+again after a lead 20 mV below (scratch bench on `signoff sim ... --corner tt --samples 2`, seed 1).
+Halving took seven conversions and left brackets of 1 mV. The search took six and left brackets of
+0.23 to 0.75 mV. The middles of the two brackets differed by 0.62 mV at most (comparator 5) and by
+0.27 mV on average, within the sum of the two half-brackets (0.875 mV) for every comparator.
+
+### Planted fault
+
+tests/faults/bottom_segment_narrow_strips.patch draws the four strips of the converter's bottom
+ladder segment 1.43 um wide, so the segment is about 125 Ohm (four 501 Ohm strips, from an
+operating point of one strip at tt) in place of 32 Ohm. The model's comparators are characterised
+on their own ladder and do not see it. The agreement bench ran at tt on a copy of the tree with the
+patch applied (`signoff sim signoff/outskew.toml agreement --corner tt` in the copy).
+
+| Run | error_lsb | Widest bracket | Conversions |
+|---|---|---|---|
+| clean, tt | 0.80 | 2.04 mV | 52 |
+| patched, tt | 5.79 | 58.2 mV | 80 |
+
+With the patch the converter's transition 1 moved up by 37 mV, as tap 1 did, and the upper
+transitions crowded together. The model's transitions moved too (23 mV at transition 1), because
+the sampler offset that it takes from the same converter rose from 23.6 to 39.2 mV. The converter's
+search stopped at its limit of 80 conversions with transitions 12 to 15 still in one 58 mV
+bracket, judged at its far end. Transitions 1 to 11 were bracketed to 2 mV, and transition
+11 alone lies 33 mV (2.1 LSB) from the model's. The row is not met on the clean design either, so
+signoff cannot show this fault turning a passing row into a failing one until model_agreement
+passes.
 
 ## CPU time
 
-From the benches' own cpu lines, on one thread each, while the machine ran other simulations on all
-eight cores.
+From the benches' own cpu lines, each on one thread of the loaded machine.
 
-| Bench | Part | CPU time |
-|---|---|---|
-| linearity | tt search (set-up, operating point, 13 conversions) | 270 to 300 s a sample |
-| linearity | slow_cold characterisation (18 conversions) | 380 to 405 s a sample |
-| linearity | one sample | 11 min, so about 330 min for the 30 samples of the row |
-| agreement | comparators at tt (31 conversions in one process) | 590 s |
-| agreement | converter (69 conversions and 20 held periods) | 1610 s |
-| agreement | tt | 37 min, and about 5 min more at the other corners, which search at tt in a second process |
+| Bench | Part | Conversions | CPU time |
+|---|---|---|---|
+| linearity | tt search | 11 to 12 | 150 to 186 s |
+| linearity | slow_cold characterisation | 21 to 22 | 321 to 347 s |
+| linearity | one sample | 32 to 34 | 471 to 533 s, so about 250 min for the row's 30 samples |
+| agreement | comparators at tt (one deck) | 22 | 305 s |
+| agreement | converter at tt | 52 and 20 held periods | 837 s |
+| agreement | tt | | 1141 s (19 min) |
+| agreement | comparators at slow_cold (tt search in its own deck, then one deck at slow_cold) | 10 and 24 | 503 s |
+| agreement | converter at slow_cold | 77 and 20 held periods | 1105 s |
+| agreement | slow_cold | | 1608 s (27 min) |
 
-A conversion of the fifteen slices costs about 20 s of CPU at reltol 3e-4 on this machine, and about
-two thirds of that at the default reltol, which scatters the trip points. The linearity row alone is
-therefore well above the 60 CPU minutes planned for it.
+Before this, on the ratioed inverter and with the sparse solver, a linearity sample took 11 min
+(31 conversions) and agreement 37 min at tt (31 and 69 conversions). Both benches are still far
+above what `.ci/run` can carry within its 45-minute aim: the linearity row's 30 samples take about
+250 CPU minutes, agreement 19 to 27 a corner, and the planted fault reruns agreement at every
+corner.
+
+Where the time goes, from ngspice's own counts in a deck of fifteen slices at tt:
+
+- Reading the deck and expanding the kit's subcircuits takes 9 to 11 s, once for each deck (two a
+  linearity sample, two or three an agreement corner).
+- The operating point took 25 s with the sparse solver and under 2 s with KLU.
+- A conversion is about 200 accepted time points and 1,000 Newton iterations. With KLU it took
+  about 12 s, of which 77 % went to evaluating the devices, 8 % to factoring and 3 % to solving.
+  With the sparse solver it took 23 to 26 s.
+- Pausing, altering the sources and reading the outputs and edge times costs under 0.1 s a
+  conversion.
+
+reltol and the 0.1 ns step limit were left as they are, because looser settings scatter the trip
+points by millivolts (failure note "Trip points scattered at the converter decks' step limit"). The
+conversions themselves are the cost. The search saves two conversions of the seven a halving takes
+at tt, but at slow_cold the trip points lay up to 10.6 mV from the edge-time zeros, and for some
+comparators the zero from the probe at the tap fell on the wrong side of the decision, which sent
+the next probes to halving. The searches there took as many conversions as halving or more. The
+lower cost comes from KLU.
 
 ## Open points
 
@@ -181,3 +238,9 @@ therefore well above the 60 CPU minutes planned for it.
 - The trim is modelled as linear in the code. Only the trip point at the applied code is exact.
 - The transistor converter is read through its held node, so the agreement figure assumes that a
   comparator's decision depends on the held node's mean over the window above.
+- The converter's search needed 77 of its 80 conversions at slow_cold, where the transitions lie up
+  to 31 mV from the model's, and ran out with the planted fault. A transition left wider than 2 mV is
+  judged at the far end of its bracket and printed as bracket_max_mv.
+- When the zero from the first probe of a search falls outside the bracket that the probe leaves,
+  the search halves the whole bracket. At slow_cold that cost some comparators two or three
+  conversions that a probe just inside the bracket would have saved.

@@ -14,6 +14,7 @@ inverter edges at half the supply, where the difference is read. Both carry mism
 
 The searches now use the zero only to place their probes. Every trip point still ends between two
 decisions no more than 0.75 mV apart, and each probe's decision narrows that bracket, so a poor
-zero costs conversions and never moves a result. The offset of each trip point from its zero is
-kept from the first search at a corner, and the next search there aims at the zero plus that
-offset.
+zero costs conversions and never moves a result. The offset also changes with the trim code (by
+4 mV over five codes on one comparator at tt) and with the corner (up to 10.6 mV at slow_cold), so
+it is not carried from one search to the next. Only the transistor converter's search, at the
+codes and corner of the characterisation, aims at the zero plus the offset found there.
