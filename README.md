@@ -172,8 +172,9 @@ took about 4 minutes, most of it the decision bench on the extracted slice at sl
 The revised converter is slower. In one whole `signoff run signoff/outskew.toml` on 8 cores, with
 other simulations beside it, the ramp took about 85 minutes a corner and the trim bench about 70,
 so `.ci/run` now runs well past its 45-minute aim. The model's linearity and agreement benches are
-registered and add about 8 CPU minutes a linearity sample (240 for the row's 30 samples) and about
-20 a corner for agreement, and the bottom-segment fault reruns agreement at every corner (doc/model.md).
+registered and add about 8 CPU minutes a linearity sample (about 250 for the row's 30 samples) and
+19 to 28 a corner for agreement, and the bottom-segment fault reruns agreement at every corner
+(doc/model.md).
 
 ## Status
 

@@ -62,13 +62,13 @@ process serves a corner. A single transient runs at the converter's 10 ns period
 the next conversion are set. The tap voltages are read at the operating point of the same run.
 
 Every search brackets the trip points of all fifteen comparators at once, each between two
-decisions no more than 0.75 mV apart (wider at a second code, as below). Each probe's decision narrows its comparator's bracket, so a
-search can never leave it. Where the next probe goes comes from the time difference t(aref) - t(ain)
-between the edges of the two threshold inverters, which each conversion reads at half the supply.
-It rises by 10 to 24 ps a millivolt at tt and by 1 to 16 at slow_cold, and at tt it is straight
-within about 10 mV of the trip point. Its zero lies up to 1.4 mV to either side of the decision at
-tt and up to 10.6 mV at slow_cold (failure note "Edge-time zero off the trip point"), so it places
-probes and decides nothing.
+decisions no more than 0.75 mV apart (wider at a second code, as below). Each probe's decision
+narrows its comparator's bracket, so a search can never leave it. Where the next probe goes comes
+from the time difference t(aref) - t(ain) between the edges of the two threshold inverters, which
+each conversion reads at half the supply. It rises by 10 to 24 ps a millivolt at tt, 1 to 16 at
+slow_cold and 15 to 33 at fast_hot, and at tt it is straight within about 10 mV of the trip point.
+Its zero lies up to 1.4 mV to either side of the decision at tt and up to 10.6 mV at slow_cold
+(failure note "Edge-time zero off the trip point"), so it places probes and decides nothing.
 
 - The first probe is at the tap, or at the trip point expected from an earlier search. Its time
   difference and a gain of 15 ps/mV give the second. Once a line fitted to the probes within 12 mV
@@ -149,14 +149,15 @@ Neither row is met.
 | linearity | `linearity --corner slow_cold --samples 3` | within 1, 1 and 0, dnl_lsb 0.35, 0.49 and 4.41, inl_lsb 0.49, 0.46 and 4.41 | model from schematic characterisation |
 | agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
 | agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
+| agreement | `agreement --corner fast_hot` | error_lsb 0.58, sampler_gain 0.967, sampler_offset_mv 32.2, sampler_memory 0.27, sampler_fit_mv 1.6, 60 conversions | model against the schematic converter |
 
 The three linearity samples give a yield of 0.67 against 0.9. In seeds 1 and 2 the trim codes found
 at tt left trimmed trip points up to 4.7 and 9.1 mV from their taps at slow_cold, and both were
 within 0.5 LSB with little margin. In seed 3 comparator 13 followed its own last decision by more
 than 3 mV, so no decision time was measured, the model drew its bit at random and DNL and INL came
 out at 4.4 LSB. In agreement at tt every comparator took code 0, and the model's transitions lie
-2.5 mV (transition 1) to 12.8 mV (transition 14) above the converter's, and at slow_cold 8.6 mV to
-31.3 mV (transition 15), because one held value does not describe the held node's movement during
+2.5 mV (transition 1) to 12.8 mV (transition 14) above the converter's, at slow_cold 8.6 mV to
+31.3 mV (transition 15) and at fast_hot 1.6 mV to 9.2 mV (transition 15), because one held value does not describe the held node's movement during
 evaluation. All three are written up with the design failure notes.
 
 ### Search against halving
@@ -205,11 +206,14 @@ From the benches' own cpu lines, each on one thread of the loaded machine.
 | agreement | comparators at slow_cold (tt search in its own deck, then one deck at slow_cold) | 10 and 24 | 503 s |
 | agreement | converter at slow_cold | 77 and 20 held periods | 1105 s |
 | agreement | slow_cold | | 1608 s (27 min) |
+| agreement | comparators at fast_hot (tt search in its own deck, then one deck at fast_hot) | 10 and 19 | 443 s |
+| agreement | converter at fast_hot | 60 and 20 held periods | 1210 s |
+| agreement | fast_hot | | 1654 s (28 min) |
 
 Before this, on the ratioed inverter and with the sparse solver, a linearity sample took 11 min
 (31 conversions) and agreement 37 min at tt (31 and 69 conversions). Both benches are still far
 above what `.ci/run` can carry within its 45-minute aim: the linearity row's 30 samples take about
-250 CPU minutes, agreement 19 to 27 a corner, and the planted fault reruns agreement at every
+250 CPU minutes, agreement 19 to 28 a corner, and the planted fault reruns agreement at every
 corner.
 
 Where the time goes, from ngspice's own counts in a deck of fifteen slices at tt:
