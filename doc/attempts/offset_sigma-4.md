@@ -21,4 +21,4 @@ buffers' thresholds are not the main source either. Samples 4 and 8 stand out in
 (attempts 3 and 4), which points at a device that neither change touched: the input pair, the drain
 switches or the threshold inverters' pull-down and input devices. The change was not taken into the
 netlists. With four attempts on record and no source isolated, the row stays open at its best
-30-sample figures, 5.01 mV at tt, 6.68 mV at slow_cold and 4.57 mV at fast_hot.
+30-sample figures, 5.01 mV at tt, 6.51 mV at slow_cold and 4.57 mV at fast_hot in the last whole run.
