@@ -7,8 +7,8 @@ Rows: conversion_tt, monotonic and transition_offset.
 We ran a copy of the ramp bench that also saved the held node, vbias and, for every comparator, sin,
 sref, ain, aref and its tap (not committed), with `signoff sim` at tt on main's netlists,
 schematic. Its figures match the whole run's: 4 reversals, no missing code, transition offset
-5 mV (transitions 1 and 2 at +1 mV, 3 to 7 at -1 mV, 8 to 11 at -3 mV and 12 to 14 at -5 mV), INL
-0.31 LSB.
+5 mV (transitions 1 and 2 at +1 mV, 3 to 7 at -1 mV, 8 to 11 and 15 at -3 mV, 12 to 14 at
+-5 mV), INL 0.31 LSB.
 
 The four reversals are on comparators 2, 7, 8 and 12, each a single flip within a few millivolts
 below its tap:
@@ -28,20 +28,20 @@ Two effects meet there.
   the tap (doc/attempts/held_drift-1.md), so the vin side starts fast and ends slow. Near the trip
   point the discharge's early and late parts pull the two threshold edges opposite ways.
 - The threshold edges that reach the arbiter are then a few tens of picoseconds apart, and at the
-  ramp's step settings the simulator does not keep their order through the arbiter's input
+  ramp's integration settings the simulator does not keep their order through the arbiter's input
   buffers. A replay of comparator 8's steps (a 13-conversion staircase from 0.884 V, same netlists,
-  step limit 0.1 ns as in the ramp) turned ain and aref 45 ps apart into setin and setref 6 ps
-  apart, 17 ps into 2.4 ps and -37 ps into -5 ps, while 177 ps stayed 195 ps, and comparator 8
-  flipped at -1.4 mV where the ramp had flipped it at -3.4 mV. The same replay with the step
-  limited to 20 ps and reltol at 1e-4 kept the order through the buffers (19 ps became 22 ps, -9 ps
-  became -6 ps) and switched comparator 8 once, between -5.4 and -3.4 mV, with no flip.
+  step limit 0.1 ns and default reltol as in the ramp) turned ain and aref 45 ps apart into setin
+  and setref 6 ps apart, 17 ps into 2.4 ps and -37 ps into -5 ps, while 177 ps stayed 195 ps, and
+  comparator 8 flipped at -1.4 mV where the ramp had flipped it at -3.4 mV. The same replay with
+  reltol at 1e-4 kept the order through the buffers (19 ps became 22 ps, -9 ps became -6 ps) and
+  switched comparator 8 once, between -5.4 and -3.4 mV, with no flip. It did so with the 0.1 ns
+  step limit and with a 20 ps limit alike, within 0.2 ps.
 
-Comparator 8's reversal at tt is therefore an integration error of the ramp's step limit on edges
-that the held node's fall has brought close together, not a decision of the circuit. The other
-three show the same pattern (a single flip a few millivolts below the tap, threshold edges within
-about 45 ps), but only comparator 8 was replayed. The held node's fall
-stays real and sets the transition offsets (comparator 8 switches about 4.4 mV below its tap in the
-fine replay).
+Comparator 8's reversal at tt is therefore an integration error of the ramp's default reltol on
+edges that the held node's fall has brought close together, not a decision of the circuit. The
+other three show the same pattern (a single flip a few millivolts below the tap, threshold edges
+within about 45 ps), but only comparator 8 was replayed. The held node's fall stays real and sets
+the transition offsets (comparator 8 switches about 4.4 mV below its tap in the finer replay).
 
 Runs: the saved-node ramp and the replays are decks that were not committed, run with `signoff sim`
 at tt on a scratch configuration, schematic.
@@ -85,7 +85,7 @@ Other rows on the same copy (`signoff sim signoff/outskew.toml BENCH --corner CO
 Not adopted, and netlist/ stays as on main. The change passes the tests we set for adoption (held
 bench better at all three corners, fewer reversals at tt, the met rows met), but:
 
-- the fall in reversals from 4 to 2 is within what the step limit's error alone produces, as the
+- the fall in reversals from 4 to 2 is within what the integration error alone produces, as the
   replay above shows, so it is no evidence that the circuit orders its decisions better;
 - the sampler keeps much more of the previous sample. The settled error after the full-window step
   grew from 3.8 to 17.3 mV (over 1 LSB) and the mean input current from 0.23 to 0.41 uA, against a
@@ -93,7 +93,7 @@ bench better at all three corners, fewer reversals at tt, the met rows met), but
 - held_drift still misses at fast_hot (2.19 mV), and the ramp was run at tt only, so slow_cold and
   fast_hot reversals on these netlists are not known.
 
-Next: run the ramp, or at least the replay of each reversal, with a step limit that resolves the
-arbiter's buffered edges (doc/failures/arbiter-edges-step-limit.md) before judging reversals
-again, and look for a change that keeps the drains and tails still until the decision rather than
-one that adds capacitance.
+Next: run the ramp, or at least the replay of each reversal, with reltol at 1e-4
+(doc/failures/arbiter-edges-reltol.md, doc/failures/trip-point-step-tolerance.md) before judging
+reversals again, and look for a change that keeps the drains and tails still until the decision
+rather than one that adds capacitance.

@@ -28,8 +28,8 @@ The movement has three parts:
 - Inside the bench's window the drains of the comparators far below the input fall with their
   sense nodes once these pass below the drain switch's source, and couple through the gate-drain
   overlap (a few femtofarads a pair). The tails of the comparators far above the input drop by
-  about 0.1 V when their reference side empties, and couple through the gate-source capacitance. At fast_hot
-  the window is 1.3 ns long at tap 1, which is why that corner reads worst.
+  about 0.1 V when their reference side empties, and couple through the gate-source capacitance.
+  At fast_hot the window is 1.3 ns long at tap 1, which is why that corner reads worst.
 
 The bench closes its window where the sense nodes of the comparator on the tap cross half the
 supply. The threshold inverters of that comparator switch 0.6 to 1.0 ns later, and there the held

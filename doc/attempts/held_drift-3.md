@@ -26,11 +26,11 @@ The same copy gave 3.33 ns at fast_hot (limit 4.0), kickback of 3.02 mV peak and
 tt, and 1.12 mW at tt (power bench), so the met rows stay met. Its ramp at tt is in
 doc/attempts/conversion-4.md.
 
-Outcome: held_drift is met at tt and slow_cold and missed at fast_hot by 0.19 mV. The change was not
-adopted (conversion-4.md gives the reasons: the sampler's memory and input current, and reversals
-that the ramp's step limit alone can move). netlist/ stays as on main. The change, if it is wanted
-later, is two more 27.2 by 27.2 um MIM units in outskew_sampler (one on vhold, one on vin) and xnbn
-in outskew_comparator at w=2 l=0.15.
+Outcome: held_drift is met at tt and slow_cold and missed at fast_hot by 0.19 mV. The change was
+not adopted (conversion-4.md gives the reasons: the sampler's memory and input current, and
+reversals that the ramp's integration error alone can move). netlist/ stays as on main. The change,
+if it is wanted later, is two more 27.2 by 27.2 um MIM units in outskew_sampler (one on vhold, one
+on vin) and xnbn in outskew_comparator at w=2 l=0.15.
 
 A fourth lever was weighed and not tried for lack of time: a node that rises as the drains fall
 (for example each threshold inverter's output through a small dummy on the held node) returns its

@@ -14,6 +14,6 @@ switch's source level. The tails of the comparators far above the input fall by 
 reference side empties, through the gate-source capacitance.
 
 Fix tried: a 3.0 pF hold capacitor halves the movement (doc/attempts/held_drift-1.md), and a
-stronger clkb pull-down moves the dummies' charge earlier (held_drift-3.md). Neither removes the
-return, which needs a node that rises as the drains fall, or drains that stay still until the
-decision.
+stronger clkb pull-down, meant to bring the dummies' charge earlier, helps only at fast_hot
+(held_drift-3.md). Neither removes the return, which needs a node that rises as the drains fall, or
+drains and tails that stay still until the decision.
