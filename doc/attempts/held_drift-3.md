@@ -20,11 +20,10 @@ the tree with these netlists):
 The clkb pull-down alone, with 1.5 pF, read 3.03 mV at tt. The step at 0.5 ns (held_kick_mv) was
 0.52, 7.97 and 7.64 mV on main and 0.20, 4.81 and 4.59 mV here.
 
-Decision bench, `signoff sim signoff/outskew.toml decision --corner slow_cold` on the same copy:
-1.71 ns (limit 4.0), as on main.
-The same copy gave 3.33 ns at fast_hot (limit 4.0), kickback of 3.02 mV peak and 0.29 mV settled at
-tt, and 1.12 mW at tt (power bench), so the met rows stay met. Its ramp at tt is in
-doc/attempts/conversion-4.md.
+The decision, kickback and power benches on the same copy (`signoff sim signoff/outskew.toml BENCH
+--corner CORNER`) gave 1.71 ns at slow_cold and 3.33 ns at fast_hot (limit 4.0, 1.71 and 3.32 ns on
+main), kickback of 3.02 mV peak and 0.29 mV settled at tt, and 1.12 mW at tt, so the met rows stay
+met. Its ramp at tt is in doc/attempts/conversion-4.md.
 
 Outcome: held_drift is met at tt and slow_cold and missed at fast_hot by 0.19 mV. The change was
 not adopted (conversion-4.md gives the reasons: the sampler's memory and input current, and
