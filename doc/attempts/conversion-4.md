@@ -35,10 +35,10 @@ Two effects meet there.
   comparator 8 flipped at -1.4 mV where the ramp had flipped it at -3.4 mV. The same replay with
   reltol at 1e-4 kept the order through the buffers (19 ps became 22 ps, -9 ps became -6 ps) and
   switched comparator 8 once, between -5.4 and -3.4 mV, with no flip. It did so with the 0.1 ns
-  step limit and with a 20 ps limit alike, within 0.2 ps.
+  step limit and with a 20 ps limit alike, within 0.2 ps, and so did the replay with 20 ps steps at
+  the default reltol.
 
-Comparator 8's reversal at tt is therefore an integration error of the ramp's default reltol on
-edges that the held node's fall has brought close together, not a decision of the circuit. The
+Comparator 8's reversal at tt is therefore an integration error of the ramp's settings on edges that the held node's fall has brought close together, not a decision of the circuit. The
 other three show the same pattern (a single flip a few millivolts below the tap, threshold edges
 within about 45 ps), but only comparator 8 was replayed. The held node's fall stays real and sets
 the transition offsets (comparator 8 switches about 4.4 mV below its tap in the finer replay).
@@ -93,7 +93,7 @@ bench better at all three corners, fewer reversals at tt, the met rows met), but
 - held_drift still misses at fast_hot (2.19 mV), and the ramp was run at tt only, so slow_cold and
   fast_hot reversals on these netlists are not known.
 
-Next: run the ramp, or at least the replay of each reversal, with reltol at 1e-4
+Next: run the ramp, or at least the replay of each reversal, with reltol at 1e-4 or 20 ps steps
 (doc/failures/arbiter-edges-reltol.md, doc/failures/trip-point-step-tolerance.md) before judging
 reversals again, and look for a change that keeps the drains and tails still until the decision
 rather than one that adds capacitance.

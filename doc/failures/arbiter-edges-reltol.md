@@ -1,4 +1,4 @@
-# Ramp reversals from the default reltol
+# Ramp reversals from the integration settings
 
 The ramp still runs at the default reltol with 0.1 ns steps, which
 doc/failures/trip-point-step-tolerance.md already found to scatter trip points by a few millivolts.
@@ -6,9 +6,9 @@ Comparator 8's reversal at tt comes from the same error, and the other three loo
 sharpens each threshold edge through two inverters into edges of about 50 ps. In a replay of
 comparator 8's ramp steps at tt with the ramp's settings, threshold edges 17 to 45 ps apart reached
 the arbiter's latch 2 to 6 ps apart, and the comparator flipped once below its tap. With reltol at
-1e-4 the same steps kept their order through the buffers and the comparator switched once, cleanly,
-whether the step was limited to 0.1 ns or to 20 ps.
+1e-4 (at a 0.1 ns or a 20 ps step limit), or with the step limited to 20 ps at the default reltol,
+the same steps kept their order through the buffers and the comparator switched once, cleanly.
 
-Fix: judge reversals only from a converter deck at reltol 1e-4 (or 3e-4, as the model's decks use,
-once that is checked on these edges). The ramp bench was not changed here, and its CPU time with the
+Fix: judge reversals only from a converter deck at reltol 1e-4 or with 20 ps steps (3e-4, as the
+model's decks use, is not checked on these edges yet). The ramp bench was not changed here, and its CPU time with the
 finer setting has not been measured on the whole ramp.
