@@ -38,9 +38,10 @@ Two effects meet there.
   step limit and with a 20 ps limit alike, within 0.2 ps, and so did the replay with 20 ps steps at
   the default reltol.
 
-Comparator 8's reversal at tt is therefore an integration error of the ramp's settings on edges that the held node's fall has brought close together, not a decision of the circuit. The
-other three show the same pattern (a single flip a few millivolts below the tap, threshold edges
-within about 45 ps), but only comparator 8 was replayed. The held node's fall stays real and sets
+Comparator 8's reversal at tt is therefore an integration error of the ramp's settings on edges
+that the held node's fall has brought close together, not a decision of the circuit. The other
+three show the same pattern (a single flip a few millivolts below the tap, threshold edges within
+about 45 ps), but only comparator 8 was replayed. The held node's fall stays real and sets
 the transition offsets (comparator 8 switches about 4.4 mV below its tap in the finer replay).
 
 Runs: the saved-node ramp and the replays are decks that were not committed, run with `signoff sim`

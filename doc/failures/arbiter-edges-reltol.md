@@ -10,5 +10,5 @@ the arbiter's latch 2 to 6 ps apart, and the comparator flipped once below its t
 the same steps kept their order through the buffers and the comparator switched once, cleanly.
 
 Fix: judge reversals only from a converter deck at reltol 1e-4 or with 20 ps steps (3e-4, as the
-model's decks use, is not checked on these edges yet). The ramp bench was not changed here, and its CPU time with the
-finer setting has not been measured on the whole ramp.
+model's decks use, is not checked on these edges yet). The ramp bench was not changed here, and its
+CPU time with the finer setting has not been measured on the whole ramp.
