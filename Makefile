@@ -1,7 +1,7 @@
 CONFIG := signoff/outskew.toml
 CORNER ?= tt
 
-.PHONY: encoder-netlist gds png ramp sim test validate
+.PHONY: datasheet encoder-netlist gds noise plots png power-blocks ramp sim test validate
 
 PYTHON_EXE ?= python3
 
@@ -26,6 +26,26 @@ ramp: gds
 # one bench at one corner: make sim BENCH=trim CORNER=slow_cold
 sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# DATASHEET
+# Figures that only the datasheet quotes, at tt, outside the sign-off configuration. RUN names the run
+# folder that the tables and plots are read from; the plots need matplotlib (python3 -m pip install matplotlib).
+RUN ?= build/signoff/outskew
+SHEET_CONFIG := bench/datasheet.toml
+
+power-blocks:
+	signoff sim $(SHEET_CONFIG) power_blocks --corner tt --out build/power_blocks
+
+noise:
+	signoff sim $(SHEET_CONFIG) noise --corner tt --out build/noise
+
+datasheet:
+	python3 doc/datasheet_tables.py --run $(RUN)
+
+plots:
+	python3 doc/plots.py ramp $(RUN)
+	python3 doc/plots.py trim $(RUN)
+	python3 doc/plots.py linearity $(RUN)
 
 validate:
 	signoff validate $(CONFIG)

@@ -1,0 +1,140 @@
+# Outskew datasheet
+
+Outskew is a 4-bit windowed flash ADC on SKY130 for the digital voltage loop of a buck controller. It samples the feedback node at 100 MS/s and converts it against a 0.9 V target over a window of plus or minus 128 mV, so one LSB is 16 mV. It runs from a 1.62 to 1.98 V supply and from -40 to 125 C.
+
+The converter contains a transmission-gate sampler, a res_high_po ladder from refn (0.772 V) to refp (1.028 V) with fifteen taps 16 mV apart, and fifteen time-domain comparators, one on each tap. Each comparator discharges two precharged nodes through a tailed input pair, so the input difference becomes a difference in discharge time. Two threshold inverters pick up the falling edges, and an SR latch working as an arbiter passes the first one. A hold latch keeps the decision through precharge. A shared bias holds the input pair's I/gm across corners. The fifteen outputs go to a synthesised encoder that removes single bubbles and gives a registered 4-bit code.
+
+![Drawn slice](slice-layout.png)
+
+The drawn slice above holds one comparator, the decoupling of its tap and the ladder segment up to the next tap. Fifteen slices abut into the ladder.
+
+## Pins
+
+The analog top level is the SPICE subcircuit outskew_adc. Its ports are listed in SPICE order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | input | Feedback node, converted over 0.772 to 1.028 V. The benches drive it through 1 kOhm. |
+| refp, refn | input | Ladder ends, 1.028 V and 0.772 V from a buffered reference. The 512 Ohm ladder draws about 0.5 mA from the reference, which is not counted in the power figures. |
+| clk | input | Conversion clock, 100 MHz. The falling edge is the sampling instant, and clk high is the track phase. |
+| trimK_0 to trimK_3 | input | Static trim code of comparator K (K = 1 to 15), bit 3 is the sign. |
+| d1 to d15 | output | Comparator decisions. dk is high when the sample is above tap k, and it is held until the next decision. |
+| vdd, vss | supply | 1.62 to 1.98 V, and ground. |
+
+The encoder is the SystemVerilog module outskew_encoder. It is synthesised and routed with the kit's standard cells and shares vdd.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | Same clock as the converter. Registers on the rising edge. |
+| rst_n | input | Asynchronous reset, active low, clears code[3:0]. |
+| therm[14:0] | input | therm[k-1] is dk. |
+| code[3:0] | output | Number of ones in the captured outputs after bubble correction. |
+
+Tap k sits at 0.772 V + k x 16 mV, so tap 8 is the 0.9 V target. An input below tap 1 gives code 0 and an input above tap 15 gives code 15, down to 0 V and up to vdd.
+
+## Trim code
+
+Each comparator has its own 4-bit offset trim, in two's complement from -8 to +7. Code 0 is the centre code. A positive code raises the trip point.
+
+| Code | trimK_3 | trimK_2 | trimK_1 | trimK_0 |
+|---|---|---|---|---|
+| -8 | 1 | 0 | 0 | 0 |
+| -1 | 1 | 1 | 1 | 1 |
+| 0 | 0 | 0 | 0 | 0 |
+| +1 | 0 | 0 | 0 | 1 |
+| +7 | 0 | 1 | 1 | 1 |
+
+The code that cancels a measured offset is the nearest integer to minus the offset over the step, clamped to -8 and +7. The codes are static. A conversion during a change of code may be wrong.
+
+## Timing
+
+The clock falls at the sampling instant. The comparators evaluate while clk is low and precharge while it is high, when the sampler tracks the next input.
+
+| Event | Time from clk falling |
+|---|---|
+| Sampling instant, sampler opens | clock generator delay (table below) |
+| clkc rises, comparators start to discharge | after the non-overlap, below |
+| Decision at 1 mV from the trip point | at most 4 ns after clkc rises, at every corner |
+| clk rises, the encoder registers d1 to d15, comparators precharge | 5 ns (half a period) |
+| clk rises again, the encoder registers the code | 15 ns |
+| code[3:0] valid | 15 ns plus the encoder's clock-to-code delay |
+
+The decision is registered on the first rising edge after its sampling instant, and the code comes out one clock later, so the latency is one and a half periods plus the encoder's clock-to-code delay. The encoder needs its input register ahead of the logic because the latest decisions settle only about 0.6 ns before the capturing edge at the slow corner.
+
+<!-- timing: written by doc/datasheet_tables.py -->
+<!-- end of timing -->
+
+<!-- latency: written by doc/datasheet_tables.py -->
+<!-- end of latency -->
+
+## Results
+
+Every row of the specification and of the project's own design review is listed with its limit, its worst figure and the corner where that occurred. The last column says whether the figure comes from the schematic, the extracted slice or the model.
+
+<!-- results: written by doc/datasheet_tables.py -->
+<!-- end of results -->
+
+## Trim step and span by tap
+
+The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. The spans are measured from the centre code to the end codes, and the steps are between adjacent codes. The specification asks for at least 15 mV of span each way in steps of 2 to 2.5 mV.
+
+<!-- trim: written by doc/datasheet_tables.py -->
+<!-- end of trim -->
+
+![Trip point against trim code](trim-trip-points.png)
+
+## Transfer curve
+
+The ramp bench steps the input through the window in 2 mV steps, one conversion a step, with every trim code at the centre code.
+
+![Ramp transfer curve](ramp-transfer.png)
+
+DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold. That bench is not yet part of the sign-off configuration and no run of it exists in this tree, so the plot (doc/linearity.png, `make plots`) has not been made.
+
+## Power by block
+
+The power row counts everything drawn from vdd at tt, 1.8 V and 100 MS/s, with the ladder current from the reference excluded. The split below comes from a copy of the power bench with each block on its own supply source. Its sum should match the power bench's figure, which is a check that the copy follows the converter.
+
+<!-- power by block: written by doc/datasheet_tables.py -->
+<!-- end of power by block -->
+
+## Input current
+
+The fifteen comparators kick the held node in every evaluation, and the sampler returns that charge to vin when it tracks. The feedback node therefore sees a mean input current, which is measured over the ramp through the window as the current in the 1 kOhm source resistor. A positive figure flows into vin.
+
+<!-- input current: written by doc/datasheet_tables.py -->
+<!-- end of input current -->
+
+## Sampler memory
+
+The sampler does not settle fully in its 5 ns track phase through the 1 kOhm source, so each held value keeps a fraction a of the one before:
+
+    held[n] = (1 - a) settled[n] + a held[n-1]
+
+For the voltage loop this is a first-order low-pass filter in the sampled domain, H(z) = (1 - a) / (1 - a z^-1). Its gain at DC is exactly 1, so the memory causes no static error. Its pole is at z = a, an equivalent continuous pole at -ln(a) fs / 2 pi. At frequencies well below fs it acts as an added delay of a / (1 - a) sampling periods, which adds to the converter's latency in the loop's phase budget.
+
+We take a from the ramp's full-window step from 0.772 to 1.028 V. If d1 and d2 are the changes of the held node over the first two sampling instants after the step, a = d2 / d1, independent of the sampler's pedestal and of where the held node started. The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which covers the crossover of a buck voltage loop sampled at this rate.
+
+<!-- sampler memory: written by doc/datasheet_tables.py -->
+<!-- end of sampler memory -->
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is estimated from a .noise analysis of the sense stage frozen in its integration phase. The deck (bench/noise.sp) holds the input pair, its tail and the clkc switches at the operating point where both sense nodes sit at mid-swing, with the kit bias driving the tail. It takes the differential current into the sense nodes as the output and refers it to the input.
+
+The integration time is measured in the same deck on a whole comparator at tap 8, from clkc rising to its sense node reaching mid-swing. An integration over a time T has a noise bandwidth of 1/(2T), so the input-referred density is integrated from 1 kHz to that frequency. Noise below 1 kHz shows up as slow offset drift, which the trim does not follow. The same deck checks that the kit's res_high_po makes thermal noise in .noise, by comparing a resistor strip's measured density with 4kTR. The MOS devices' noise is the whole of the sense stage's figure, since the controlled source that forms the output is noiseless.
+
+<!-- noise: written by doc/datasheet_tables.py -->
+<!-- end of noise -->
+
+## Regenerating this sheet
+
+The marked sections are written by doc/datasheet_tables.py, and the plots by doc/plots.py. Both read a signoff run folder, by default the whole run in build/signoff/outskew. The power split and the noise estimate come from benches that gate nothing and live in bench/datasheet.toml.
+
+```
+signoff run signoff/outskew.toml
+make power-blocks noise
+make datasheet plots
+```
+
+Figures from a bench run on its own are regenerated the same way, naming its folder (for example `python3 doc/datasheet_tables.py --ramp build/ramp_tt --trim build/trim_tt`).
