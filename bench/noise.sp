@@ -48,48 +48,57 @@ xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 * POLY RESISTOR CHECK
 * a res_high_po strip fed by a noiseless current source, to show that the kit's resistor is noisy
-iprobe 0 probe dc 1u
+iprobe 0 probe dc 1u ac 1
 xprobe probe 0 vss sky130_fd_pr__res_high_po w=0.35 l=10
 btemper celsius 0 v = temper
 
-.control
-let boltzmann = 1.380649e-23
+.tran 10p 6n
 
-* INTEGRATION TIME
-tran 10p 6n
+.control
+* Vectors belong to the plot that is current when they are made, so results that later analyses need
+* are kept as variables.
+run
 let half = v(vdd)[0] / 2
 meas tran clkc_rise when v(clkc)=$&half rise=1
 meas tran sense_fall when v(xdut.sin)=$&half fall=1
-let integration_ns = (sense_fall - clkc_rise) * 1e9
-let band = 1 / (2 * (sense_fall - clkc_rise))
+let integration = (sense_fall - clkc_rise) * 1e9
+let bandwidth = 1 / (2 * (sense_fall - clkc_rise))
+let bandwidth_mhz = bandwidth / 1e6
+set integration_ns = $&integration
+set band = $&bandwidth
+set band_mhz = $&bandwidth_mhz
 
 * OPERATING POINT
 op
-let pair_current_ua = abs(i(vsin)) * 1e6
-let probe_ohm = v(probe) / 1u
+let current = abs(i(vsin)) * 1e6
+let resistance = v(probe) / 1u
 let kelvin = v(celsius) + 273.15
+set pair_current_ua = $&current
+set probe_ohm = $&resistance
+set kelvin = $&kelvin
 
 * NOISE OF THE SENSE STAGE
 * from 1 kHz, below which a trim found once sees the pair's flicker as offset
-noise v(diffout) vnoisein dec 20 1k $&band
+noise v(diffout) vnoisein dec 20 1k $band
 setplot noise2
-let noise_uv_rms = inoise_total * 1e6
+let total = inoise_total * 1e6
+set noise_uv_rms = $&total
 setplot noise1
-let density_top_nv = inoise_spectrum[length(inoise_spectrum) - 1] * 1e9
+let top = inoise_spectrum[length(inoise_spectrum) - 1] * 1e9
+set density_top_nv = $&top
 
 * POLY RESISTOR
 noise v(probe) iprobe dec 10 1meg 10meg
 setplot noise3
-let thermal = sqrt(4 * boltzmann * kelvin * probe_ohm)
-let poly_noise_ratio = onoise_spectrum[0] / thermal
+let ratio = onoise_spectrum[0] / sqrt(4 * 1.380649e-23 * $kelvin * $probe_ohm)
+set poly_noise_ratio = $&ratio
 
-echo "integration_ns = $&integration_ns"
-let band_mhz = band / 1e6
-echo "band_mhz = $&band_mhz"
-echo "pair_current_ua = $&pair_current_ua"
-echo "noise_uv_rms = $&noise_uv_rms"
-echo "density_top_nv = $&density_top_nv"
-echo "probe_ohm = $&probe_ohm"
-echo "poly_noise_ratio = $&poly_noise_ratio"
+echo "integration_ns = $integration_ns"
+echo "band_mhz = $band_mhz"
+echo "pair_current_ua = $pair_current_ua"
+echo "noise_uv_rms = $noise_uv_rms"
+echo "density_top_nv = $density_top_nv"
+echo "probe_ohm = $probe_ohm"
+echo "poly_noise_ratio = $poly_noise_ratio"
 .endc
 .end

@@ -19,6 +19,7 @@ except ImportError:
 
 LSB_MV = 16.0
 TAP_BOTTOM_V = 0.772
+SEARCH_WINDOW_MV = 100.0       # the trim bench bisects within this distance of the tap
 
 
 def caption(figure, text):
@@ -63,13 +64,16 @@ def plot_trim(run, corner, output):
     for tap in sheet_data.TRIM_TAPS:
         axes.plot(sheet_data.TRIM_CODES, trips[tap], "o-", markersize=3, label=f"tap {tap}")
     axes.axhspan(-15, 15, color="0.9", zorder=0)
+    for edge in (-SEARCH_WINDOW_MV, SEARCH_WINDOW_MV):
+        axes.axhline(edge, color="0.5", linestyle=":", linewidth=1)
     axes.set_xlabel("trim code")
     axes.set_ylabel("trip point from the tap (mV)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title(f"Trip point against trim code, {corner}", fontsize=10)
-    caption(figure, f"{relative(folder)}, schematic comparator; grey band is the plus or minus 15 mV span")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, f"{relative(folder)}, schematic comparator. Grey: the 15 mV span each way.\n"
+                    "Dotted: the bench's search window, where a point is a bound and not a trip point.")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(output)
 
 

@@ -55,10 +55,13 @@ def trip_table(path):
         raise SheetError(f"no log at {path}")
     with open(path, errors="replace") as handle:
         lines = handle.read().splitlines()
-    header = ["Index"] + [f"trip{tap}" for tap in TRIM_TAPS]
-    starts = [number for number, line in enumerate(lines) if line.split() == header]
+    names = [f"trip{tap}" for tap in TRIM_TAPS]
+    starts = [number for number, line in enumerate(lines)
+              if line.split()[:1] == ["Index"] and all(name in line.split() for name in names)]
     if not starts:
-        raise SheetError(f"{path}: no table headed '{' '.join(header)}'")
+        raise SheetError(f"{path}: no table headed 'Index' with columns {' '.join(names)}")
+    header = lines[starts[-1]].split()
+    columns = [header.index(name) for name in names]
     rows = {}
     for number in range(starts[-1] + 1, len(lines)):
         fields = lines[number].split()
@@ -69,7 +72,7 @@ def trip_table(path):
         if len(fields) != len(header):
             raise SheetError(f"{path}:{number + 1}: {len(fields)} fields, the table has {len(header)}")
         try:
-            rows[int(fields[0])] = [float(field) for field in fields[1:]]
+            rows[int(fields[0])] = [float(fields[column]) for column in columns]
         except ValueError:
             raise SheetError(f"{path}:{number + 1}: not a number in '{lines[number].strip()}'")
         if len(rows) == len(TRIM_CODES):
@@ -135,8 +138,9 @@ def transfer_curve(table, codes):
 def memory_coefficient(table):
     """a of held[n] = (1 - a) settled[n] + a held[n-1], from the first full-window step inside the window.
 
-    With d1 and d2 the changes of the held node over the two sampling instants after the step,
-    d2 / d1 = a, whatever the held value before the step and the settled value after it.
+    The held node is read at the sampling instant before the step (h0) and at the first and third after
+    it (h1, h3). For the first-order recursion (h1 - h3) / (h0 - h3) = a (1 + a) / (1 + a + a^2),
+    whatever the sampler's gain and pedestal, and that is solved for a.
     """
     time = table["time"]
     _, falls = sampling_instants(table)
@@ -144,19 +148,27 @@ def memory_coefficient(table):
     held = np.interp(falls, time, table["v(xadc.vhold)"])
     inside = (inputs >= WINDOW[0] - LEVEL_MATCH_V) & (inputs <= WINDOW[1] + LEVEL_MATCH_V)
     for n in range(1, len(falls) - 2):
-        if not (inside[n - 1] and inside[n]) or abs(inputs[n] - inputs[n - 1]) < STEP_MIN_V:
+        step = inputs[n] - inputs[n - 1]
+        if not (inside[n - 1] and inside[n]) or abs(step) < STEP_MIN_V:
             continue
         if max(abs(inputs[n + 1] - inputs[n]), abs(inputs[n + 2] - inputs[n])) > LEVEL_MATCH_V:
             continue
-        first = held[n] - held[n - 1]
-        second = held[n + 1] - held[n]
-        if abs(first) < 0.5 * abs(inputs[n] - inputs[n - 1]):
-            raise SheetError(f"held node moved {first * 1e3:.1f} mV for a {abs(inputs[n] - inputs[n - 1]) * 1e3:.0f} mV "
+        before, first, third = held[n - 1], held[n], held[n + 2]
+        if abs(third - before) < 0.5 * abs(step):
+            raise SheetError(f"held node moved {(third - before) * 1e3:.1f} mV for a {abs(step) * 1e3:.0f} mV "
                              f"step at {falls[n] * 1e9:.1f} ns")
-        coefficient = second / first
-        if not 0 <= coefficient < 1:
-            raise SheetError(f"memory coefficient {coefficient:.4f} at {falls[n] * 1e9:.1f} ns is outside 0 to 1")
-        return float(coefficient), float(falls[n])
+        ratio = (first - third) / (before - third)
+        if not 0 <= ratio < 2 / 3:
+            raise SheetError(f"held node at {falls[n] * 1e9:.1f} ns is {ratio:.4f} of the step from its final "
+                             "value, which no first-order memory gives")
+        low, high = 0.0, 1.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            if middle * (1 + middle) / (1 + middle + middle ** 2) < ratio:
+                low = middle
+            else:
+                high = middle
+        return float((low + high) / 2), float(falls[n])
     raise SheetError("no full-window step held for three sampling instants inside the window")
 
 

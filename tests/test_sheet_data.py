@@ -61,6 +61,14 @@ def test_trip_table_known_answer(tmp_path):
     assert trips[15][15] == pytest.approx(21.5)
 
 
+def test_trip_table_with_a_scale_column(tmp_path):
+    text = trip_log(known_trips()).replace("Index   trip1", "Index   time            trip1")
+    lines = [line.replace("\t", "\t1.0e-09\t", 1) if line[:1].isdigit() else line for line in text.splitlines()]
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines))
+    assert sheet_data.trip_table(str(path))[15][15] == pytest.approx(21.5)
+
+
 def test_trip_table_short_garbled_or_absent(tmp_path):
     path = tmp_path / "run.log"
     text = trip_log(known_trips())
@@ -71,7 +79,7 @@ def test_trip_table_short_garbled_or_absent(tmp_path):
     with pytest.raises(sheet_data.SheetError):
         sheet_data.trip_table(str(path))
     path.write_text("span_negative_tap1_mv = 30.1\n")
-    with pytest.raises(sheet_data.SheetError, match="no table"):
+    with pytest.raises(sheet_data.SheetError, match="no table headed"):
         sheet_data.trip_table(str(path))
 
 

@@ -113,7 +113,9 @@ The sampler does not settle fully in its 5 ns track phase through the 1 kOhm sou
 
 For the voltage loop this is a first-order low-pass filter in the sampled domain, H(z) = (1 - a) / (1 - a z^-1). Its gain at DC is exactly 1, so the memory causes no static error. Its pole is at z = a, an equivalent continuous pole at -ln(a) fs / 2 pi. At frequencies well below fs it acts as an added delay of a / (1 - a) sampling periods, which adds to the converter's latency in the loop's phase budget.
 
-We take a from the ramp's full-window step from 0.772 to 1.028 V. If d1 and d2 are the changes of the held node over the first two sampling instants after the step, a = d2 / d1, independent of the sampler's pedestal and of where the held node started. The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which covers the crossover of a buck voltage loop sampled at this rate.
+We take a from the ramp's full-window step from 0.772 to 1.028 V. The held node is read at the sampling instant before the step and at the first and third after it. For the recursion above, the first reading's distance from the third, over the step from the third, is a(1 + a)/(1 + a + a^2), whatever the sampler's gain and pedestal, and that is solved for a. The 1 kOhm source and the sampler's input capacitance form part of the measured memory. On the tt ramp the first sample after a step lagged by more than the later ones decayed, because the input node itself settles through the source, so the first-order fit is the pessimistic one for later samples.
+
+The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which covers the crossover of a buck voltage loop sampled at this rate.
 
 <!-- sampler memory: written by doc/datasheet_tables.py -->
 <!-- end of sampler memory -->
@@ -122,7 +124,7 @@ We take a from the ramp's full-window step from 0.772 to 1.028 V. If d1 and d2 a
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is estimated from a .noise analysis of the sense stage frozen in its integration phase. The deck (bench/noise.sp) holds the input pair, its tail and the clkc switches at the operating point where both sense nodes sit at mid-swing, with the kit bias driving the tail. It takes the differential current into the sense nodes as the output and refers it to the input.
 
-The integration time is measured in the same deck on a whole comparator at tap 8, from clkc rising to its sense node reaching mid-swing. An integration over a time T has a noise bandwidth of 1/(2T), so the input-referred density is integrated from 1 kHz to that frequency. Noise below 1 kHz shows up as slow offset drift, which the trim does not follow. The same deck checks that the kit's res_high_po makes thermal noise in .noise, by comparing a resistor strip's measured density with 4kTR. The MOS devices' noise is the whole of the sense stage's figure, since the controlled source that forms the output is noiseless.
+The integration time is measured in the same deck on a whole comparator at tap 8, from clkc rising to its sense node reaching mid-swing. An integration over a time T has a noise bandwidth of 1/(2T), so the input-referred density is integrated from 1 kHz to that frequency. Noise below 1 kHz shows up as slow offset drift, which the trim does not follow. The same deck checks that the kit's res_high_po makes thermal noise in .noise, by comparing a resistor strip's measured density with 4kTR. The sense stage's figure comes from its MOS devices, because the controlled source that forms the output is noiseless and the bias reaches the pair only as a common-mode current.
 
 <!-- noise: written by doc/datasheet_tables.py -->
 <!-- end of noise -->
