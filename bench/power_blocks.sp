@@ -82,25 +82,36 @@ xencoder clk code0 code1 code2 code3 rstn d1 d11 d12 d13 d14 d15 d2 d3 d4 d5 d6 
 + outskew_encoder
 
 * RUN
+* Measures are made in the control block. With .meas lines in the netlist as well, ngspice in batch mode
+* ran the transient a second time after the block, and that pass failed the param measures.
 .tran 20p 323n 0 0.2n
-.save i(vsampler) i(vclockgen) i(vbiasgen) i(vslices) i(vencoder) v(clk) v(code0) v(code1) v(code2) v(code3)
-.meas tran sampler_a avg i(vsampler) from=22n to=322n
-.meas tran clockgen_a avg i(vclockgen) from=22n to=322n
-.meas tran bias_a avg i(vbiasgen) from=22n to=322n
-.meas tran slices_a avg i(vslices) from=22n to=322n
-.meas tran encoder_a avg i(vencoder) from=22n to=322n
-.meas tran sampler_mw param='-sampler_a*vdd*1e3'
-.meas tran clockgen_mw param='-clockgen_a*vdd*1e3'
-.meas tran bias_mw param='-bias_a*vdd*1e3'
-.meas tran slices_mw param='-slices_a*vdd*1e3'
-.meas tran encoder_mw param='-encoder_a*vdd*1e3'
-.meas tran total_mw param='sampler_mw + clockgen_mw + bias_mw + slices_mw + encoder_mw'
+.save i(vsampler) i(vclockgen) i(vbiasgen) i(vslices) i(vencoder) v(vdd_slices) v(clk) v(code0) v(code1)
++ v(code2) v(code3)
 
-* The code bits go to a table, from which doc/sheet_data.py takes the encoder's clock-to-code delay.
 .control
 set wr_singlescale
 set wr_vecnames
 run
+let supply = v(vdd_slices)[0]
+meas tran sampler_a avg i(vsampler) from=22n to=322n
+meas tran clockgen_a avg i(vclockgen) from=22n to=322n
+meas tran bias_a avg i(vbiasgen) from=22n to=322n
+meas tran slices_a avg i(vslices) from=22n to=322n
+meas tran encoder_a avg i(vencoder) from=22n to=322n
+let sampler_mw = -sampler_a * supply * 1e3
+let clockgen_mw = -clockgen_a * supply * 1e3
+let bias_mw = -bias_a * supply * 1e3
+let slices_mw = -slices_a * supply * 1e3
+let encoder_mw = -encoder_a * supply * 1e3
+let total_mw = sampler_mw + clockgen_mw + bias_mw + slices_mw + encoder_mw
+echo "sampler_mw = $&sampler_mw"
+echo "clockgen_mw = $&clockgen_mw"
+echo "bias_mw = $&bias_mw"
+echo "slices_mw = $&slices_mw"
+echo "encoder_mw = $&encoder_mw"
+echo "total_mw = $&total_mw"
+
+* The code bits go to a table, from which doc/sheet_data.py takes the encoder's clock-to-code delay.
 wrdata power_blocks_codes.txt v(clk) v(code0) v(code1) v(code2) v(code3)
 .endc
 .end

@@ -90,20 +90,21 @@ def input_current_section(run):
 def memory_section(run):
     lines = [f"From the held node of the ramp's full-window step (0.772 to 1.028 V) in {relative(run)} "
              "(schematic converter, ramp bench).", "",
-             "| Corner | a | Equivalent pole (MHz) | " +
+             "| Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | " +
              " | ".join(f"Gain, phase at {frequency / 1e6:g} MHz" for frequency in LOOP_FREQUENCIES_HZ) + " |",
-             "|---|---|---|" + "---|" * len(LOOP_FREQUENCIES_HZ)]
+             "|---|---|---|---|" + "---|" * len(LOOP_FREQUENCIES_HZ)]
     found = 0
     for corner in CORNERS:
         folder = bench_folder(run, "ramp", corner)
         if not os.path.isdir(folder):
-            lines.append(f"| {corner} | not run | | " + "| " * len(LOOP_FREQUENCIES_HZ))
+            lines.append(f"| {corner} | " + " | ".join(["not run"] + [""] * (2 + len(LOOP_FREQUENCIES_HZ))) + " |")
             continue
         table = sheet_data.ramp_post.load_table(os.path.join(folder, "ramp_data.txt"))
         coefficient, _ = sheet_data.memory_coefficient(table)
         pole, points = sheet_data.memory_response(coefficient, RATE_HZ, LOOP_FREQUENCIES_HZ)
         cells = [f"{gain:.4f}, {phase:.2f} deg" for _, gain, phase in points]
-        lines.append(f"| {corner} | {coefficient:.4f} | {pole / 1e6:.1f} | " + " | ".join(cells) + " |")
+        delay_ns = coefficient / (1 - coefficient) * 1e9 / RATE_HZ
+        lines.append(f"| {corner} | {coefficient:.4f} | {pole / 1e6:.1f} | {delay_ns:.2f} | " + " | ".join(cells) + " |")
         found += 1
     if not found:
         raise sheet_data.SheetError(f"no ramp bench folder under {run}")
@@ -137,7 +138,7 @@ def timing_section(clockgen_run, decision_run):
     return lines
 
 
-def power_section(folder):
+def power_section(folder, power_folder):
     log = os.path.join(folder, "run.log")
     if not os.path.isdir(folder):
         return [f"Not run: no power_blocks folder at {relative(folder)} (`make power-blocks`)."]
@@ -148,6 +149,12 @@ def power_section(folder):
     for block, label in BLOCKS:
         lines.append(f"| {label} | {figures[block + '_mw']:.4f} |")
     lines.append(f"| Sum | {figures['total_mw']:.4f} |")
+    lines.append("")
+    if os.path.isdir(power_folder):
+        whole = sheet_data.read_figures(os.path.join(power_folder, "run.log"), ["supply_mw"])["supply_mw"]
+        lines.append(f"The power bench gave {whole:.4f} mW in {relative(power_folder)}.")
+    else:
+        lines.append(f"The power bench has not been run in {relative(power_folder)}, so the sum is not checked.")
     return lines
 
 
@@ -196,6 +203,7 @@ def main():
     parser.add_argument("--trim", help="run folder holding spec/trim/CORNER (default: --run)")
     parser.add_argument("--clockgen", help="run folder holding spec/clockgen/CORNER (default: --run)")
     parser.add_argument("--decision", help="run folder holding spec/decision/CORNER (default: --run)")
+    parser.add_argument("--power", help="run folder holding spec/power/tt (default: --run)")
     parser.add_argument("--blocks", default=os.path.join(ROOT, "build", "power_blocks"),
                         help="run folder of make power-blocks")
     parser.add_argument("--noise", default=os.path.join(ROOT, "build", "noise"), help="run folder of make noise")
@@ -212,7 +220,8 @@ def main():
         text = replace(text, "sampler memory", memory_section(ramp))
         text = replace(text, "timing", timing_section(arguments.clockgen or arguments.run,
                                                       arguments.decision or arguments.run))
-        text = replace(text, "power by block", power_section(bench_folder(arguments.blocks, "power_blocks", "tt")))
+        text = replace(text, "power by block", power_section(bench_folder(arguments.blocks, "power_blocks", "tt"),
+                                                             bench_folder(arguments.power or arguments.run, "power", "tt")))
         text = replace(text, "latency", latency_section(bench_folder(arguments.blocks, "power_blocks", "tt")))
         text = replace(text, "noise", noise_section(bench_folder(arguments.noise, "noise", "tt")))
     except (sheet_data.SheetError, sheet_data.ramp_post.RampError) as error:

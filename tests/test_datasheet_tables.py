@@ -45,12 +45,16 @@ def test_power_rows_and_garbled(tmp_path):
     folder = str(tmp_path / "spec" / "power_blocks" / "tt")
     write_log(folder, "sampler_mw = 0.001\nclockgen_mw = 0.25\nbias_mw = 0.04\nslices_mw = 0.6\n"
                       "encoder_mw = 0.1\ntotal_mw = 0.991\n")
-    lines = datasheet_tables.power_section(folder)
+    power = str(tmp_path / "spec" / "power" / "tt")
+    lines = datasheet_tables.power_section(folder, power)
     assert "| Fifteen slices | 0.6000 |" in lines
     assert "| Sum | 0.9910 |" in lines
+    assert "not checked" in lines[-1]
+    write_log(power, "supply_a = -5.5e-04\nsupply_mw = 0.992\n")
+    assert "0.9920 mW" in datasheet_tables.power_section(folder, power)[-1]
     write_log(folder, "sampler_mw = 0.001\nclockgen_mw = 0.25\nbias_mw = 0.04\nslices_mw = failed\n")
     with pytest.raises(sheet_data.SheetError):
-        datasheet_tables.power_section(folder)
+        datasheet_tables.power_section(folder, power)
 
 
 def test_markers_must_exist():

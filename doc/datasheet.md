@@ -71,12 +71,14 @@ The decision is registered on the first rising edge after its sampling instant, 
 
 Every row of the specification and of the project's own design review is listed with its limit, its worst figure and the corner where that occurred. The last column says whether the figure comes from the schematic, the extracted slice or the model.
 
+Rows not yet met read "fail, pending", and their reasons stand on the project's pending list (signoff/pending).
+
 <!-- results: written by doc/datasheet_tables.py -->
 <!-- end of results -->
 
 ## Trim step and span by tap
 
-The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. The spans are measured from the centre code to the end codes, and the steps are between adjacent codes. The specification asks for at least 15 mV of span each way in steps of 2 to 2.5 mV.
+The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. The spans are measured from the centre code to the end codes, and the steps are between adjacent codes. The specification asks for at least 15 mV of span each way in steps of 2 to 2.5 mV. The bench bisects within 100 mV of the tap, so a trip point on that bound (and a span or end step taken from it) is a lower limit rather than a measurement.
 
 <!-- trim: written by doc/datasheet_tables.py -->
 <!-- end of trim -->
