@@ -13,7 +13,7 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 RATE_HZ = 100e6
 LOOP_FREQUENCIES_HZ = [100e3, 300e3, 1e6, 3e6, 10e6]
 TRIM_FIGURES = ["span_negative", "span_positive", "step_min", "step_max"]
-BLOCKS = [("sampler", "Sampler (its well and gate drive only)"), ("clockgen", "Clock generator and clkc tree"),
+BLOCKS = [("sampler", "Sampler, the n-well of its PMOS devices"), ("clockgen", "Clock generator and clkc tree"),
           ("bias", "Tail bias"), ("slices", "Fifteen slices"), ("encoder", "Encoder cells")]
 NOISE_FIGURES = ["integration_ns", "band_mhz", "pair_current_ua", "noise_uv_rms", "density_top_nv",
                  "probe_ohm", "poly_noise_ratio"]

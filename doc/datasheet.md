@@ -59,12 +59,25 @@ The clock falls at the sampling instant. The comparators evaluate while clk is l
 | clk rises again, the encoder registers the code | 15 ns |
 | code[3:0] valid | 15 ns plus the encoder's clock-to-code delay |
 
-The decision is registered on the first rising edge after its sampling instant, and the code comes out one clock later, so the latency is one and a half periods plus the encoder's clock-to-code delay. The encoder needs its input register ahead of the logic because the latest decisions settle only about 0.6 ns before the capturing edge at the slow corner.
+The decision is registered on the first rising edge after its sampling instant, and the code comes out one clock later, so the latency is one and a half periods plus the encoder's clock-to-code delay.
 
 <!-- timing: written by doc/datasheet_tables.py -->
+
+From the clockgen bench in build/clockgen_tt and the decision bench in build/decision_tt (schematic).
+
+| Event | tt (ns) | slow_cold (ns) | fast_hot (ns) |
+|---|---|---|---|
+| phi falls, sampler opens | 0.136 | not run | not run |
+| clkc rises after phi falls, evaluation starts | 0.259 | not run | not run |
+| decision at 1 mV, after clkc rises, worst tap and sign | 1.953 | not run | not run |
+| clkc falls after clk rises, precharge | 0.264 | not run | not run |
+
 <!-- end of timing -->
 
 <!-- latency: written by doc/datasheet_tables.py -->
+
+The longest delay from a clk rise to a change of code[3:0] was 0.532 ns over 26 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.53 ns after the sampling instant at 100 MS/s.
+
 <!-- end of latency -->
 
 ## Results
@@ -74,6 +87,9 @@ Every row of the specification and of the project's own design review is listed 
 Rows not yet met read "fail, pending", and their reasons stand on the project's pending list (signoff/pending).
 
 <!-- results: written by doc/datasheet_tables.py -->
+
+No whole run was found at build/signoff/outskew, so this table is empty until `signoff run signoff/outskew.toml` has been made and this script run again.
+
 <!-- end of results -->
 
 ## Trim step and span by tap
@@ -81,6 +97,17 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. The spans are measured from the centre code to the end codes, and the steps are between adjacent codes. The specification asks for at least 15 mV of span each way in steps of 2 to 2.5 mV. The bench bisects within 100 mV of the tap, so a trip point on that bound (and a span or end step taken from it) is a lower limit rather than a measurement.
 
 <!-- trim: written by doc/datasheet_tables.py -->
+
+From the trim bench's logs in build/trim_tt (schematic comparator, trim bench).
+
+| Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
+|---|---|---|---|---|---|
+| tt | 1 | 51.37 | 41.97 | 2.20 | 21.04 |
+| tt | 8 | 90.19 | 73.02 | 2.71 | 44.87 |
+| tt | 15 | 98.19 | 101.78 | 3.49 | 46.22 |
+| slow_cold | all | not run | not run | not run | not run |
+| fast_hot | all | not run | not run | not run | not run |
+
 <!-- end of trim -->
 
 ![Trip point against trim code](trim-trip-points.png)
@@ -95,9 +122,23 @@ DNL and INL after trim over the 30 mismatch instances come from the model's line
 
 ## Power by block
 
-The power row counts everything drawn from vdd at tt, 1.8 V and 100 MS/s, with the ladder current from the reference excluded. The split below comes from a copy of the power bench with each block on its own supply source. Its sum should match the power bench's figure, which is a check that the copy follows the converter.
+The power row counts everything drawn from vdd at tt, 1.8 V and 100 MS/s, with the ladder current from the reference excluded. The split below comes from a copy of the power bench with each block on its own supply source. Its sum should match the power bench's figure, which is a check that the copy follows the converter. The sampler's gates are driven by the clock generator, so its own figure is only the n-well current of its PMOS devices, and a negative figure is current returned to the supply.
 
 <!-- power by block: written by doc/datasheet_tables.py -->
+
+From `make power-blocks` in build/power_blocks/spec/power_blocks/tt (schematic converter with the routed encoder's cells, tt, 30 conversions).
+
+| Block | Power (mW) |
+|---|---|
+| Sampler, the n-well of its PMOS devices | -0.0002 |
+| Clock generator and clkc tree | 0.2111 |
+| Tail bias | 0.1039 |
+| Fifteen slices | 0.7129 |
+| Encoder cells | 0.0752 |
+| Sum | 1.1030 |
+
+The power bench gave 1.1028 mW in build/power_tt/spec/power/tt.
+
 <!-- end of power by block -->
 
 ## Input current
@@ -105,6 +146,15 @@ The power row counts everything drawn from vdd at tt, 1.8 V and 100 MS/s, with t
 The fifteen comparators kick the held node in every evaluation, and the sampler returns that charge to vin when it tracks. The feedback node therefore sees a mean input current, which is measured over the ramp through the window as the current in the 1 kOhm source resistor. A positive figure flows into vin.
 
 <!-- input current: written by doc/datasheet_tables.py -->
+
+From the ramp's post logs in build/ramp_tt (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
+
+| Corner | Mean current from vin (uA) |
+|---|---|
+| tt | 0.232 |
+| slow_cold | not run |
+| fast_hot | not run |
+
 <!-- end of input current -->
 
 ## Sampler memory
@@ -120,6 +170,15 @@ We take a from the ramp's full-window step from 0.772 to 1.028 V. The held node 
 The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which covers the crossover of a buck voltage loop sampled at this rate.
 
 <!-- sampler memory: written by doc/datasheet_tables.py -->
+
+From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/ramp_tt (schematic converter, ramp bench).
+
+| Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | Gain, phase at 0.1 MHz | Gain, phase at 0.3 MHz | Gain, phase at 1 MHz | Gain, phase at 3 MHz | Gain, phase at 10 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3175 | 18.3 | 4.65 | 1.0000, -0.17 deg | 0.9999, -0.50 deg | 0.9987, -1.67 deg | 0.9881, -4.94 deg | 0.8908, -14.09 deg |
+| slow_cold | not run |  |  |  |  |  |  |  |
+| fast_hot | not run |  |  |  |  |  |  |  |
+
 <!-- end of sampler memory -->
 
 ## Noise
@@ -129,6 +188,18 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 The integration time is measured in the same deck on a whole comparator at tap 8, from clkc rising to its sense node reaching mid-swing. An integration over a time T has a noise bandwidth of 1/(2T), so the input-referred density is integrated from 1 kHz to that frequency. Noise below 1 kHz shows up as slow offset drift, which the trim does not follow. The same deck checks that the kit's res_high_po makes thermal noise in .noise, by comparing a resistor strip's measured density with 4kTR. The sense stage's figure comes from its MOS devices, because the controlled source that forms the output is noiseless and the bias reaches the pair only as a common-mode current.
 
 <!-- noise: written by doc/datasheet_tables.py -->
+
+From `make noise` in build/noise/spec/noise/tt (schematic sense stage, tt). This is an estimate.
+
+| Quantity | Value |
+|---|---|
+| Integration time, clkc rising to the sense node at mid-swing | 0.699 ns |
+| Noise bandwidth, 1/(2 T) | 715.6 MHz |
+| Current in each input device, mid-integration | 26.23 uA |
+| Input-referred density at the top of the band | 13.50 nV/rtHz |
+| Input-referred noise, 1 kHz to the band edge | 360.1 uV rms |
+| res_high_po check: measured over 4kTR density, at 10.9 kOhm | 1.000 |
+
 <!-- end of noise -->
 
 ## Regenerating this sheet
@@ -141,4 +212,17 @@ make power-blocks noise
 make datasheet plots
 ```
 
-Figures from a bench run on its own are regenerated the same way, naming its folder (for example `python3 doc/datasheet_tables.py --ramp build/ramp_tt --trim build/trim_tt`).
+Figures from a bench run on its own are regenerated the same way, naming its folder. No whole run had been made in this tree when the sheet was last written, so the results table is empty and every other section and plot names the single-bench run at tt that it was read from. Those were made with:
+
+```
+signoff sim signoff/outskew.toml ramp --corner tt --out build/ramp_tt
+signoff sim signoff/outskew.toml trim --corner tt --out build/trim_tt
+signoff sim signoff/outskew.toml clockgen --corner tt --out build/clockgen_tt
+signoff sim signoff/outskew.toml decision --corner tt --out build/decision_tt
+signoff sim signoff/outskew.toml power --corner tt --out build/power_tt
+make power-blocks noise
+python3 doc/datasheet_tables.py --ramp build/ramp_tt --trim build/trim_tt --clockgen build/clockgen_tt \
+    --decision build/decision_tt --power build/power_tt
+python3 doc/plots.py ramp build/ramp_tt
+python3 doc/plots.py trim build/trim_tt
+```
