@@ -1,0 +1,228 @@
+# Outskew datasheet
+
+Outskew is a 4-bit windowed flash ADC on SKY130 for the digital voltage loop of a buck controller. It samples the feedback node at 100 MS/s and converts it against a 0.9 V target over a window of plus or minus 128 mV, so one LSB is 16 mV. It runs from a 1.62 to 1.98 V supply and from -40 to 125 C.
+
+The converter contains a transmission-gate sampler, a res_high_po ladder from refn (0.772 V) to refp (1.028 V) with fifteen taps 16 mV apart, and fifteen time-domain comparators, one on each tap. Each comparator discharges two precharged nodes through a tailed input pair, so the input difference becomes a difference in discharge time. Two threshold inverters pick up the falling edges, and an SR latch working as an arbiter passes the first one. A hold latch keeps the decision through precharge. A shared bias holds the input pair's I/gm across corners. The fifteen outputs go to a synthesised encoder that removes single bubbles and gives a registered 4-bit code.
+
+![Drawn slice](slice-layout.png)
+
+The drawn slice above holds one comparator, the decoupling of its tap and the ladder segment up to the next tap. Fifteen slices abut into the ladder.
+
+## Pins
+
+The analog top level is the SPICE subcircuit outskew_adc. Its ports are listed in SPICE order.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | input | Feedback node, converted over 0.772 to 1.028 V. The benches drive it through 1 kOhm. |
+| refp, refn | input | Ladder ends, 1.028 V and 0.772 V from a buffered reference. The 512 Ohm ladder draws about 0.5 mA from the reference, which is not counted in the power figures. |
+| clk | input | Conversion clock, 100 MHz. The falling edge is the sampling instant, and clk high is the track phase. |
+| trimK_0 to trimK_3 | input | Static trim code of comparator K (K = 1 to 15), bit 3 is the sign. |
+| d1 to d15 | output | Comparator decisions. dk is high when the sample is above tap k, and it is held until the next decision. |
+| vdd, vss | supply | 1.62 to 1.98 V, and ground. |
+
+The encoder is the SystemVerilog module outskew_encoder. It is synthesised and routed with the kit's standard cells and shares vdd.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | Same clock as the converter. Registers on the rising edge. |
+| rst_n | input | Asynchronous reset, active low, clears code[3:0]. |
+| therm[14:0] | input | therm[k-1] is dk. |
+| code[3:0] | output | Number of ones in the captured outputs after bubble correction. |
+
+Tap k sits at 0.772 V + k x 16 mV, so tap 8 is the 0.9 V target. An input below tap 1 gives code 0 and an input above tap 15 gives code 15, down to 0 V and up to vdd.
+
+## Trim code
+
+Each comparator has its own 4-bit offset trim, in two's complement from -8 to +7. Code 0 is the centre code. A positive code raises the trip point.
+
+| Code | trimK_3 | trimK_2 | trimK_1 | trimK_0 |
+|---|---|---|---|---|
+| -8 | 1 | 0 | 0 | 0 |
+| -1 | 1 | 1 | 1 | 1 |
+| 0 | 0 | 0 | 0 | 0 |
+| +1 | 0 | 0 | 0 | 1 |
+| +7 | 0 | 1 | 1 | 1 |
+
+The code that cancels a measured offset is the nearest integer to minus the offset over the step, clamped to -8 and +7. The codes are static. A conversion during a change of code may be wrong.
+
+## Timing
+
+The clock falls at the sampling instant. The comparators evaluate while clk is low and precharge while it is high, when the sampler tracks the next input.
+
+| Event | Time from clk falling |
+|---|---|
+| Sampling instant, sampler opens | clock generator delay (table below) |
+| clkc rises, comparators start to discharge | after the non-overlap, below |
+| Decision at 1 mV from the trip point | at most 4 ns after clkc rises, at every corner |
+| clk rises, the encoder registers d1 to d15, comparators precharge | 5 ns (half a period) |
+| clk rises again, the encoder registers the code | 15 ns |
+| code[3:0] valid | 15 ns plus the encoder's clock-to-code delay |
+
+The decision is registered on the first rising edge after its sampling instant, and the code comes out one clock later, so the latency is one and a half periods plus the encoder's clock-to-code delay.
+
+<!-- timing: written by doc/datasheet_tables.py -->
+
+From the clockgen bench in build/clockgen_tt and the decision bench in build/decision_tt (schematic).
+
+| Event | tt (ns) | slow_cold (ns) | fast_hot (ns) |
+|---|---|---|---|
+| phi falls, sampler opens | 0.136 | not run | not run |
+| clkc rises after phi falls, evaluation starts | 0.259 | not run | not run |
+| decision at 1 mV, after clkc rises, worst tap and sign | 1.953 | not run | not run |
+| clkc falls after clk rises, precharge | 0.264 | not run | not run |
+
+<!-- end of timing -->
+
+<!-- latency: written by doc/datasheet_tables.py -->
+
+The longest delay from a clk rise to a change of code[3:0] was 0.532 ns over 26 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.53 ns after the sampling instant at 100 MS/s.
+
+<!-- end of latency -->
+
+## Results
+
+Every row of the specification and of the project's own design review is listed with its limit, its worst figure and the corner where that occurred. The last column says whether the figure comes from the schematic, the extracted slice or the model.
+
+Rows not yet met read "fail, pending", and their reasons stand on the project's pending list (signoff/pending).
+
+<!-- results: written by doc/datasheet_tables.py -->
+
+No whole run was found at build/signoff/outskew, so this table is empty until `signoff run signoff/outskew.toml` has been made and this script run again.
+
+<!-- end of results -->
+
+## Trim step and span by tap
+
+The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. The spans are measured from the centre code to the end codes, and the steps are between adjacent codes. The specification asks for at least 15 mV of span each way in steps of 2 to 2.5 mV. The bench bisects within 100 mV of the tap, so a trip point on that bound (and a span or end step taken from it) is a lower limit rather than a measurement.
+
+<!-- trim: written by doc/datasheet_tables.py -->
+
+From the trim bench's logs in build/trim_tt (schematic comparator, trim bench).
+
+| Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
+|---|---|---|---|---|---|
+| tt | 1 | 51.37 | 41.97 | 2.20 | 21.04 |
+| tt | 8 | 90.19 | 73.02 | 2.71 | 44.87 |
+| tt | 15 | 98.19 | 101.78 | 3.49 | 46.22 |
+| slow_cold | all | not run | not run | not run | not run |
+| fast_hot | all | not run | not run | not run | not run |
+
+<!-- end of trim -->
+
+![Trip point against trim code](trim-trip-points.png)
+
+## Transfer curve
+
+The ramp bench steps the input through the window in 2 mV steps, one conversion a step, with every trim code at the centre code.
+
+![Ramp transfer curve](ramp-transfer.png)
+
+DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold. That bench is not yet part of the sign-off configuration and no run of it exists in this tree, so the plot (doc/linearity.png, `make plots`) has not been made.
+
+## Power by block
+
+The power row counts everything drawn from vdd at tt, 1.8 V and 100 MS/s, with the ladder current from the reference excluded. The split below comes from a copy of the power bench with each block on its own supply source. Its sum should match the power bench's figure, which is a check that the copy follows the converter. The sampler's gates are driven by the clock generator, so its own figure is only the n-well current of its PMOS devices, and a negative figure is current returned to the supply.
+
+<!-- power by block: written by doc/datasheet_tables.py -->
+
+From `make power-blocks` in build/power_blocks/spec/power_blocks/tt (schematic converter with the routed encoder's cells, tt, 30 conversions).
+
+| Block | Power (mW) |
+|---|---|
+| Sampler, the n-well of its PMOS devices | -0.0002 |
+| Clock generator and clkc tree | 0.2111 |
+| Tail bias | 0.1039 |
+| Fifteen slices | 0.7129 |
+| Encoder cells | 0.0752 |
+| Sum | 1.1030 |
+
+The power bench gave 1.1028 mW in build/power_tt/spec/power/tt.
+
+<!-- end of power by block -->
+
+## Input current
+
+The fifteen comparators kick the held node in every evaluation, and the sampler returns that charge to vin when it tracks. The feedback node therefore sees a mean input current, which is measured over the ramp through the window as the current in the 1 kOhm source resistor. A positive figure flows into vin.
+
+<!-- input current: written by doc/datasheet_tables.py -->
+
+From the ramp's post logs in build/ramp_tt (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
+
+| Corner | Mean current from vin (uA) |
+|---|---|
+| tt | 0.232 |
+| slow_cold | not run |
+| fast_hot | not run |
+
+<!-- end of input current -->
+
+## Sampler memory
+
+The sampler does not settle fully in its 5 ns track phase through the 1 kOhm source, so each held value keeps a fraction a of the one before:
+
+    held[n] = (1 - a) settled[n] + a held[n-1]
+
+For the voltage loop this is a first-order low-pass filter in the sampled domain, H(z) = (1 - a) / (1 - a z^-1). Its gain at DC is exactly 1, so the memory causes no static error. Its pole is at z = a, an equivalent continuous pole at -ln(a) fs / 2 pi. At frequencies well below fs it acts as an added delay of a / (1 - a) sampling periods, which adds to the converter's latency in the loop's phase budget.
+
+We take a from the ramp's full-window step from 0.772 to 1.028 V. The held node is read at the sampling instant before the step and at the first and third after it. For the recursion above, the first reading's distance from the third, over the step from the third, is a(1 + a)/(1 + a + a^2), whatever the sampler's gain and pedestal, and that is solved for a. The 1 kOhm source and the sampler's input capacitance form part of the measured memory. On the tt ramp the first sample after a step lagged by more than the later ones decayed, because the input node itself settles through the source, so the first-order fit is the pessimistic one for later samples.
+
+The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which covers the crossover of a buck voltage loop sampled at this rate.
+
+<!-- sampler memory: written by doc/datasheet_tables.py -->
+
+From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/ramp_tt (schematic converter, ramp bench).
+
+| Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | Gain, phase at 0.1 MHz | Gain, phase at 0.3 MHz | Gain, phase at 1 MHz | Gain, phase at 3 MHz | Gain, phase at 10 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3175 | 18.3 | 4.65 | 1.0000, -0.17 deg | 0.9999, -0.50 deg | 0.9987, -1.67 deg | 0.9881, -4.94 deg | 0.8908, -14.09 deg |
+| slow_cold | not run |  |  |  |  |  |  |  |
+| fast_hot | not run |  |  |  |  |  |  |  |
+
+<!-- end of sampler memory -->
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise is estimated from a .noise analysis of the sense stage frozen in its integration phase. The deck (bench/noise.sp) holds the input pair, its tail and the clkc switches at the operating point where both sense nodes sit at mid-swing, with the kit bias driving the tail. It takes the differential current into the sense nodes as the output and refers it to the input.
+
+The integration time is measured in the same deck on a whole comparator at tap 8, from clkc rising to its sense node reaching mid-swing. An integration over a time T has a noise bandwidth of 1/(2T), so the input-referred density is integrated from 1 kHz to that frequency. Noise below 1 kHz shows up as slow offset drift, which the trim does not follow. The same deck checks that the kit's res_high_po makes thermal noise in .noise, by comparing a resistor strip's measured density with 4kTR. The sense stage's figure comes from its MOS devices, because the controlled source that forms the output is noiseless and the bias reaches the pair only as a common-mode current.
+
+<!-- noise: written by doc/datasheet_tables.py -->
+
+From `make noise` in build/noise/spec/noise/tt (schematic sense stage, tt). This is an estimate.
+
+| Quantity | Value |
+|---|---|
+| Integration time, clkc rising to the sense node at mid-swing | 0.699 ns |
+| Noise bandwidth, 1/(2 T) | 715.6 MHz |
+| Current in each input device, mid-integration | 26.23 uA |
+| Input-referred density at the top of the band | 13.50 nV/rtHz |
+| Input-referred noise, 1 kHz to the band edge | 360.1 uV rms |
+| res_high_po check: measured over 4kTR density, at 10.9 kOhm | 1.000 |
+
+<!-- end of noise -->
+
+## Regenerating this sheet
+
+The marked sections are written by doc/datasheet_tables.py, and the plots by doc/plots.py. Both read a signoff run folder, by default the whole run in build/signoff/outskew. The power split and the noise estimate come from benches that gate nothing and live in bench/datasheet.toml.
+
+```
+signoff run signoff/outskew.toml
+make power-blocks noise
+make datasheet plots
+```
+
+Figures from a bench run on its own are regenerated the same way, naming its folder. No whole run had been made in this tree when the sheet was last written, so the results table is empty and every other section and plot names the single-bench run at tt that it was read from. Those were made with:
+
+```
+signoff sim signoff/outskew.toml ramp --corner tt --out build/ramp_tt
+signoff sim signoff/outskew.toml trim --corner tt --out build/trim_tt
+signoff sim signoff/outskew.toml clockgen --corner tt --out build/clockgen_tt
+signoff sim signoff/outskew.toml decision --corner tt --out build/decision_tt
+signoff sim signoff/outskew.toml power --corner tt --out build/power_tt
+make power-blocks noise
+python3 doc/datasheet_tables.py --ramp build/ramp_tt --trim build/trim_tt --clockgen build/clockgen_tt \
+    --decision build/decision_tt --power build/power_tt
+python3 doc/plots.py ramp build/ramp_tt
+python3 doc/plots.py trim build/trim_tt
+```
