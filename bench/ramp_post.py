@@ -31,14 +31,15 @@ def ideal_code(vin):
     return int(np.sum(vin > taps))
 
 
-def load_table(path):
+def load_table(path, columns=COLUMNS):
+    """Columns of an ngspice wrdata table by name, with time, which must increase."""
     if not os.path.isfile(path):
         raise RampError(f"no waveform table at {path}")
     with open(path) as handle:
         header = handle.readline().split()
         if "time" not in header:
             raise RampError(f"{path}: first line is not a header with 'time'")
-        missing = [name for name in COLUMNS if name not in header]
+        missing = [name for name in columns if name not in header]
         if missing:
             raise RampError(f"{path}: columns missing: {' '.join(missing)}")
         rows = []
@@ -59,7 +60,7 @@ def load_table(path):
         raise RampError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, header.index("time")]) <= 0):
         raise RampError(f"{path}: time does not increase")
-    return {name: data[:, header.index(name)] for name in ["time"] + COLUMNS}
+    return {name: data[:, header.index(name)] for name in ["time"] + columns}
 
 
 def crossings(time, wave, level, rising):

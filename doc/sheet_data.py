@@ -188,30 +188,10 @@ def memory_response(coefficient, rate_hz, frequencies_hz):
 # ENCODER CLOCK TO CODE
 
 def load_columns(path, names):
-    if not os.path.isfile(path):
-        raise SheetError(f"no table at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        missing = [name for name in ["time"] + names if name not in header]
-        if missing:
-            raise SheetError(f"{path}: columns missing: {' '.join(missing)}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise SheetError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise SheetError(f"{path}:{number}: not a number in '{line.strip()}'")
-    if len(rows) < 2:
-        raise SheetError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SheetError(f"{path}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in ["time"] + names}
+    try:
+        return ramp_post.load_table(path, names)
+    except ramp_post.RampError as error:
+        raise SheetError(str(error))
 
 
 def clock_to_code(table, bits=4):

@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-from rows import CONT, TRUNK, Canvas, Wiring, device_width, draw_pairs, draw_strip, snap
+from rows import Canvas, Wiring, device_width, draw_pairs, draw_strip, draw_trunks, finish, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "outskew_bias.gds")
@@ -107,19 +107,8 @@ def main():
     height = max(height, snap(resistor_top + 2.0))
     width = snap(x1 + 1.0)
 
-    # lines and trunks
-    for net, ys in trunk_spans.items():
-        x = WIRING.trunk_x(net)
-        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
-        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
-        if net in PORT_LINES:
-            canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
-
-    canvas.close("nwell", 1.3)
-    for layer in ("nsdm", "psdm", "lvtn", "npc"):
-        canvas.close(layer, 0.4)
-    canvas.box("boundary", 0.0, 0.0, width, height)
-    canvas.write(OUT)
+    draw_trunks(canvas, trunk_spans, height, PORT_LINES)
+    finish(canvas, width, height, OUT)
     print(f"outskew_bias: {width:.2f} x {height:.2f} um")
 
 

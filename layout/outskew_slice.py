@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from rows import CONT, DIFF_SPACE, ENDCAP, PAD, TRUNK, Canvas, Wiring, draw_pairs, draw_strip, snap
+from rows import CONT, DIFF_SPACE, ENDCAP, PAD, Canvas, Wiring, draw_pairs, draw_strip, draw_trunks, finish, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "outskew_slice.gds")
@@ -327,21 +327,12 @@ def main():
     trunk_spans["tap_lo"].append(bar0 + 0.3)
 
     # trunks and port lines
-    for net, ys in trunk_spans.items():
-        x = WIRING.trunk_x(net)
-        y0, y1 = (0.0, height) if net in PORT_LINES else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
-        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
-        if net in PORT_LABELS:
-            canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
+    draw_trunks(canvas, trunk_spans, height, PORT_LABELS)
     for net in ("tap_lo", "tap_hi"):
         bar0, bar1 = bars[net]
         canvas.label("met2", net, LADDER_X + TAP_RUN[0], bar0, LADDER_X + TAP_RUN[1], bar1)
 
-    canvas.close("nwell", 1.3)
-    for layer in ("nsdm", "psdm", "lvtn", "npc"):
-        canvas.close(layer, 0.4)
-    canvas.box("boundary", 0.0, 0.0, width, height)
-    canvas.write(OUT)
+    finish(canvas, width, height, OUT)
     print(f"outskew_slice: {width:.2f} x {height:.2f} um")
 
 

@@ -413,3 +413,24 @@ def draw_strip(canvas, cx, cy, width, length):
                 canvas.box("mcon", mx, my, mx + CONT, my + sign * CONT)
     return cy - end, cy + end
 
+
+# FINISHING
+
+def draw_trunks(canvas, trunk_spans, height, labels):
+    """met3 trunks over the span of their vias, port lines over the whole height, and labels."""
+    wiring = canvas.wiring
+    for net, ys in trunk_spans.items():
+        x = wiring.trunk_x(net)
+        y0, y1 = (0.0, height) if net in wiring.port_lines else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
+        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        if net in labels:
+            canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
+
+
+def finish(canvas, width, height, path):
+    """Implants and wells merged across small gaps, the boundary, and the GDS."""
+    canvas.close("nwell", 1.3)
+    for layer in ("nsdm", "psdm", "lvtn", "npc"):
+        canvas.close(layer, 0.4)
+    canvas.box("boundary", 0.0, 0.0, width, height)
+    canvas.write(path)
