@@ -132,10 +132,15 @@ We follow the plan's architecture; the points below are where the first cut made
   against 1.71 ns for the schematic slice (`signoff sim`, same bench and corner).
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
-  time. The linearity and agreement benches write its parameter file from transistor runs at the
-  corner being modelled, as doc/model.md describes. The fifteen comparators are
-  characterised together in one ngspice process a corner, whose transient is paused after every
-  conversion to move each comparator's own input and trim code.
+  time. The linearity and agreement benches, both in the configuration, write its parameter file
+  from transistor runs at the corner being modelled, as doc/model.md describes. The fifteen
+  comparators are characterised together in one ngspice process a corner, whose transient is paused
+  after every conversion to move each comparator's own input and trim code. Each search places its
+  next probe from the measured time between the two threshold edges, and closes its bracket on
+  decisions alone.
+- Datasheet. doc/datasheet.md gives the pins, timing, latency, power by block, input current,
+  sampler memory, a noise estimate from .noise and every row's figure. Its tables are written by
+  doc/datasheet_tables.py from a run folder and its plots by doc/plots.py (`make datasheet plots`).
 - Encoder. The thermometer code is registered on clk rising, bubble-corrected by a three-input
   majority and counted in a second register, so code[3:0] appears one clock after the decision is
   registered. The register at the input leaves the whole period to the count.
