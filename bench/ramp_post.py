@@ -58,8 +58,14 @@ def load_table(path, columns=COLUMNS):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RampError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, header.index("time")]) <= 0):
-        raise RampError(f"{path}: time does not increase")
+    # ngspice can print a run of points at one time where it cuts its step to femtoseconds, and
+    # wrdata's eleven digits make them equal, so only the first of each run is kept.
+    steps = np.diff(data[:, header.index("time")])
+    if np.any(steps < 0):
+        raise RampError(f"{path}: time goes backwards")
+    data = data[np.concatenate([[True], steps > 0])]
+    if len(data) < 2:
+        raise RampError(f"{path}: fewer than two distinct times")
     return {name: data[:, header.index(name)] for name in ["time"] + columns}
 
 

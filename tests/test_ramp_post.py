@@ -171,6 +171,35 @@ def test_garbled_line_fails(tmp_path):
         ramp_post.load_table(str(path))
 
 
+def write_times(path, times):
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(ramp_post.COLUMNS) + "\n")
+        for k, time in enumerate(times):
+            handle.write(f"{time:.10e} " + " ".join(f"{0.1 * k:.4f}" for _ in ramp_post.COLUMNS) + "\n")
+
+
+def test_repeated_times_keep_the_first(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    write_times(path, [0.0, 1e-9, 1e-9, 1e-9, 2e-9])
+    table = ramp_post.load_table(str(path))
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table[ramp_post.COLUMNS[0]]) == pytest.approx([0.0, 0.1, 0.4])
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    write_times(path, [0.0, 2e-9, 1e-9, 3e-9])
+    with pytest.raises(ramp_post.RampError, match="time goes backwards"):
+        ramp_post.load_table(str(path))
+
+
+def test_one_distinct_time_fails(tmp_path):
+    path = tmp_path / "ramp_data.txt"
+    write_times(path, [1e-9, 1e-9, 1e-9])
+    with pytest.raises(ramp_post.RampError, match="fewer than two distinct times"):
+        ramp_post.load_table(str(path))
+
+
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "ramp_data.txt"
     make_table(str(path), drop_column="v(d7)")
