@@ -74,8 +74,8 @@ acode [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_bridge
 * The step is held to 0.1 ns and starts at 20 ps after every clock edge, because with coarser steps the
 * arbiters' picosecond races gave codes that moved with the step size. reltol is 1e-4 because at the
 * default, threshold edges 17 to 45 ps apart reached an arbiter's latch 2 to 6 ps apart in a replay
-* of comparator 8 at tt, which showed as reversals (doc/failures/arbiter-edges-reltol.md). The run ends one conversion after
-* the last read, when its code has come out of the encoder.
+* of comparator 8 at tt, which showed as reversals (doc/failures/arbiter-edges-reltol.md). The run
+* ends one conversion after the last read, when its code has come out of the encoder.
 .options reltol=1e-4
 .tran 20p {t0+310n} 0 0.1n
 .save v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
