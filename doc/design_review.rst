@@ -181,9 +181,10 @@ outskew_trim_inverter that R16 records.
        rising edges are slow again, set by the pull-up limit, so the block's input buffers carry the
        sharpening.
      - arbiter bench: arbiter_preference and arbiter_memory rows (at most 0.5 ps at every corner) and
-       a hold check through 50 ns of stopped clock either way; ramp at every corner. The first cut's
-       arbiter and hold latch read 0.72 ps of memory on the same bench at tt (schematic), against
-       0.01 ps for the new block.
+       a hold check through 50 ns of stopped clock either way; ramp at every corner, at reltol 1e-4,
+       since at the default the integration error alone made reversals (doc/attempts/conversion-5.md).
+       The first cut's arbiter and hold latch read 0.72 ps of memory on the same bench at tt
+       (schematic), against 0.01 ps for the new block.
    * - L3
      - The held node was kicked up as clkc rose and then fell 13 mV by 2 ns and 30 mV by 3 ns at tt as
        the drains discharged, so late decisions saw another input.

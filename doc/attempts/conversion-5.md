@@ -18,7 +18,7 @@ this deck, one thread each beside other runs):
 | fast_hot | 0 | 0 | 7 | 0.215 | 79 |
 
 At the default reltol (with KLU) the same netlists gave 3, 5 and 0 reversals and transition offsets
-of 5, 5 and 9 mV (whole run of the same day). The capture, clock-stop, range and encoder checks
+of 5, 5 and 9 mV (the clean-clone .ci/run of the same day). The capture, clock-stop, range and encoder checks
 read 0 at every corner in both.
 
 Outcome: conversion_tt, monotonic and transition_offset are met on the schematic converter. The
