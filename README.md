@@ -180,35 +180,44 @@ kit-cell transistors too, took 9.7 minutes at tt. `.ci/run` on a clean clone too
 wall time on 8 cores, with other simulations running beside it; the slice's own `signoff run` in it
 took about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
 
-The revised converter is slower. In one whole `signoff run signoff/outskew.toml` on 8 cores, with
-other simulations beside it, the ramp took about 85 minutes a corner and the trim bench about 70,
-so `.ci/run` now runs well past its 45-minute aim. The model's linearity and agreement benches are
-registered and add about 8 CPU minutes a linearity sample (about 250 for the row's 30 samples) and
-19 to 28 a corner for agreement, and the bottom-segment fault reruns agreement at every corner
-(doc/model.md).
+The revised converter is slower. The converter decks now use the KLU solver, which took 576 s of
+CPU against 835 s for a 45-conversion ramp at tt with the same decisions, and the ramp runs at
+reltol 1e-4 (doc/attempts/conversion-5.md), which took 66, 78 and 79 CPU minutes at tt, slow_cold
+and fast_hot. The model's linearity bench costs about 8 CPU minutes a sample (about 250 for the
+row's 30 samples) and agreement 19 to 28 a corner, and the bottom-segment fault reruns agreement at
+every corner (doc/model.md). A clean-clone `.ci/run` of the same netlists, started before the
+ramp's reltol was set and beside three other ramps, had run for over two hours when this was
+written, so `.ci/run` is far over its 45-minute aim. Every bench's time-out is doubled (patience 2)
+for that reason.
 
 ## Status
 
 The converter carries the revised comparator: a tailed lvt pair whose I/gm outskew_bias holds, a
-threshold inverter with a pull-up limit that follows the tail current, and the arbiter block. Its
-schematic runs meet the power, kickback and decision rows at every corner. The inverter misses
-offset_sigma at tt and slow_cold (5.01 and 6.68 mV at 1.62 V, 4.57 mV at fast_hot), and its trim
-steps follow the tap and the corner (doc/attempts/comparator-revision-2.md, doc/attempts/trim-7.md).
-The results table above still holds the first cut's clean-clone run, because the revision's whole
-run had not finished when this was written; signoff/pending gives the revision's figures.
+threshold inverter with a pull-up limit that follows the tail current, and the arbiter block. On the
+schematic converter the ramp is monotonic with all 16 codes at every corner and its transitions lie
+within 3, 7 and 7 mV of their taps at tt, slow_cold and fast_hot, so conversion_tt, monotonic and
+transition_offset are met (doc/attempts/conversion-5.md). The power, kickback and decision rows are
+met at every corner. The inverter misses offset_sigma (5.01 mV at tt and 6.51 mV at slow_cold, 1.62
+V), and its trim steps follow the tap and the corner (doc/attempts/trim-7.md). The held node still
+falls while the comparators evaluate, so held_drift is not met (doc/attempts/held_drift-1.md to
+held_drift-3.md). The results table above is from the last whole run that finished, on the
+netlists of that day before the KLU solver and the ramp's reltol, so its ramp rows differ from the
+figures here.
 
-The slice is drawn for the revised comparator (110.9 by 41.9 um) and matches its netlist, and its
-extracted decision time at slow_cold meets the limit with outskew_bias still schematic in its bench.
-The converter's benches take the schematic slice, because fifteen extracted slices make one
-conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The ramp reads its
-codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs around the
-real-number model (model/outskew_model.sv). The model's linearity and agreement benches are in the
-configuration, and neither row is met yet (doc/model.md).
+The slice and the tail bias are drawn, DRC clean and matched, and the slice's decision row is met
+with both extracted. The converter's benches take the schematic slice, because fifteen extracted
+slices make one conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The
+ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs
+around the real-number model (model/outskew_model.sv). The model's linearity and agreement benches
+are in the configuration and neither row is met: the trim codes found at tt do not hold at
+slow_cold, and the model's one held value does not describe the held node's fall (doc/model.md).
+The datasheet is doc/datasheet.md.
 
 Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and
 doc/attempts/ records what was tried. The crossed corners of the sampler and clock generator are in
-doc/crossed-corners-frontend.md, and those of the threshold inverter and arbiter in
-doc/crossed-corners-threshold.md. The bias block's crossed corners have not been run.
+doc/crossed-corners-frontend.md, those of the threshold inverter and arbiter in
+doc/crossed-corners-threshold.md, and those of the tail bias in doc/crossed-corners-bias.md. The
+comparator's and the converter's benches have not been run at the crossed corners.
 
 ## Tools and set-up
 
