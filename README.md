@@ -22,42 +22,50 @@ decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the whole signoff run of 2026-12-20 on a clean clone (.ci/run 26.8 min wall on 8 cores), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+From the whole `signoff run signoff/outskew.toml` of 2026-12-20 on the netlists of commit 8d1e8ba (schematic slice, default solver and reltol in the converter decks; the arbiter bench failed in that run on a port change and was rerun alone), the last whole run that finished, whose verdict was SIGNOFF FAIL; not every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 2 | tt | fail, pending | schematic |
+| conversion_tt | at most 0 | 4 | tt | fail | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 3 | fast_hot | fail, pending | schematic |
-| decision_1mv | at most 4 | 2.64375 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 3.834499 mV | fast_hot vdd=1.62, sigma of 30 samples | pass | schematic |
-| trim_span_negative | at least 15 | 25.0488 mV | tt | pass | schematic |
-| trim_span_positive | at least 15 | 21.0938 mV | tt | pass | schematic |
-| trim_step_min | at least 2 | 1.92871 mV | tt | fail, pending | schematic |
-| trim_step_max | at most 2.5 | 9.30176 mV | fast_hot | fail, pending | schematic |
-| kickback_peak | at most 4 | 2.61534 mV | fast_hot | pass | schematic |
-| kickback_settled | at most 0.5 | 0.232662 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 0.773543 mW | tt | pass | schematic |
+| monotonic | at most 0 | 5 | slow_cold | fail | schematic |
+| decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 6.50992 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
+| trim_span_negative | at least 15 | 30.3223 mV | slow_cold | pass | schematic |
+| trim_span_positive | at least 15 | 28.3447 mV | slow_cold | pass | schematic |
+| trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
+| trim_step_max | at most 2.5 | 46.2158 mV | tt | fail, pending | schematic |
+| kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
+| kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 1.10283 mW | tt | pass | schematic |
 | linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
 | model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
-| logic_bench | | | | fail, pending: there is no [[bench]] named logic yet | |
+| logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 13 mV | tt | fail, pending | schematic |
+| transition_offset | at most 8 | 9 mV | slow_cold | fail | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
+| encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
 | sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.3208 ns | fast_hot | pass | schematic |
+| bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
+| bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
+| bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
+| held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
+| arbiter_preference | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
+| arbiter_memory | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
 
 Trim step and span at each corner (schematic, trim bench):
 
 | Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
 |---|---|---|---|---|
-| tt | 1.93 | 5.15 | 25 | 21.1 |
-| slow_cold | 2.44 | 7.59 | 31.2 | 28.7 |
-| fast_hot | 3.86 | 9.3 | 46.2 | 38.2 |
+| tt | 2.2 | 46.2 | 51.4 | 42 |
+| slow_cold | 0 | 40 | 30.3 | 28.3 |
+| fast_hot | 3.61 | 43.9 | 86.9 | 62.4 |
 
 <!-- end of results -->
 
@@ -202,7 +210,9 @@ V), and its trim steps follow the tap and the corner (doc/attempts/trim-7.md). T
 falls while the comparators evaluate, so held_drift is not met (doc/attempts/held_drift-1.md to
 held_drift-3.md). The results table above is from the last whole run that finished, on the
 netlists of that day before the KLU solver and the ramp's reltol, so its ramp rows differ from the
-figures here.
+figures here. Its arbiter rows read no value because its arbiter bench still drove the threshold
+inverters without their pbias port; rerun alone after that fix, the bench gave a preference and a
+memory of at most 0.017 ps at every corner.
 
 The slice and the tail bias are drawn, DRC clean and matched, and the slice's decision row is met
 with both extracted. The converter's benches take the schematic slice, because fifteen extracted

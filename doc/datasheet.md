@@ -88,7 +88,42 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 
 <!-- results: written by doc/datasheet_tables.py -->
 
-No whole run was found at build/signoff/outskew, so this table is empty until `signoff run signoff/outskew.toml` has been made and this script run again.
+From whole `signoff run signoff/outskew.toml` of 2026-12-20 on the netlists of commit 8d1e8ba, the last whole run that finished (schematic slice, default solver and reltol in the converter decks) in build/signoff/outskew, whose verdict was SIGNOFF FAIL. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
+
+| Row | Limit | Worst | Corner | Status | From |
+|---|---|---|---|---|---|
+| conversion_tt | at most 0 | 4 | tt | fail | schematic |
+| missing_codes | at most 0 | 0 | tt | pass | schematic |
+| monotonic | at most 0 | 5 | slow_cold | fail | schematic |
+| decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 6.50992 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
+| trim_span_negative | at least 15 | 30.3223 mV | slow_cold | pass | schematic |
+| trim_span_positive | at least 15 | 28.3447 mV | slow_cold | pass | schematic |
+| trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
+| trim_step_max | at most 2.5 | 46.2158 mV | tt | fail, pending | schematic |
+| kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
+| kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 1.10283 mW | tt | pass | schematic |
+| linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
+| model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
+| logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
+| logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
+| transition_offset | at most 8 | 9 mV | slow_cold | fail | schematic |
+| capture | at most 0 | 0 | tt | pass | schematic |
+| clock_stop | at most 0 | 0 | tt | pass | schematic |
+| encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
+| out_of_window | at most 0 | 0 | tt | pass | schematic |
+| sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.3208 ns | fast_hot | pass | schematic |
+| bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
+| bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
+| bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
+| held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
+| arbiter_preference | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
+| arbiter_memory | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
 
 <!-- end of results -->
 
@@ -98,15 +133,19 @@ The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. Th
 
 <!-- trim: written by doc/datasheet_tables.py -->
 
-From the trim bench's logs in build/trim_tt (schematic comparator, trim bench).
+From the trim bench's logs in build/trim_all (schematic comparator, trim bench).
 
 | Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
 | tt | 1 | 51.37 | 41.97 | 2.20 | 21.04 |
 | tt | 8 | 90.19 | 73.02 | 2.71 | 44.87 |
 | tt | 15 | 98.19 | 101.78 | 3.49 | 46.22 |
-| slow_cold | all | not run | not run | not run | not run |
-| fast_hot | all | not run | not run | not run | not run |
+| slow_cold | 1 | 30.32 | 28.34 | 1.56 | 11.84 |
+| slow_cold | 8 | 95.17 | 100.78 | 4.25 | 39.01 |
+| slow_cold | 15 | 94.60 | 105.37 | 0.00 | 39.99 |
+| fast_hot | 1 | 86.91 | 62.38 | 4.71 | 36.57 |
+| fast_hot | 8 | 98.71 | 94.68 | 5.40 | 43.90 |
+| fast_hot | 15 | 98.02 | 101.95 | 3.61 | 36.21 |
 
 <!-- end of trim -->
 
@@ -118,7 +157,7 @@ The ramp bench steps the input through the window in 2 mV steps, one conversion 
 
 ![Ramp transfer curve](ramp-transfer.png)
 
-DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold. That bench is not yet part of the sign-off configuration and no run of it exists in this tree, so the plot (doc/linearity.png, `make plots`) has not been made.
+DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold, which is in the sign-off configuration. Its first whole run had not finished when this sheet was written, so the plot (doc/linearity.png, `make plots`) has not been made. In that run 3 of the first 25 instances were within 0.5 LSB (model, schematic characterisation), against the 27 of 30 that the specification asks for.
 
 ## Power by block
 
@@ -147,13 +186,13 @@ The fifteen comparators kick the held node in every evaluation, and the sampler 
 
 <!-- input current: written by doc/datasheet_tables.py -->
 
-From the ramp's post logs in build/ramp_tt (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
+From the ramp's post logs in build/ramp_reltol (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
 
 | Corner | Mean current from vin (uA) |
 |---|---|
-| tt | 0.232 |
-| slow_cold | not run |
-| fast_hot | not run |
+| tt | 0.235 |
+| slow_cold | 0.250 |
+| fast_hot | 0.215 |
 
 <!-- end of input current -->
 
@@ -171,13 +210,13 @@ The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which 
 
 <!-- sampler memory: written by doc/datasheet_tables.py -->
 
-From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/ramp_tt (schematic converter, ramp bench).
+From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/ramp_reltol (schematic converter, ramp bench).
 
 | Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | Gain, phase at 0.1 MHz | Gain, phase at 0.3 MHz | Gain, phase at 1 MHz | Gain, phase at 3 MHz | Gain, phase at 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3175 | 18.3 | 4.65 | 1.0000, -0.17 deg | 0.9999, -0.50 deg | 0.9987, -1.67 deg | 0.9881, -4.94 deg | 0.8908, -14.09 deg |
-| slow_cold | not run |  |  |  |  |  |  |  |
-| fast_hot | not run |  |  |  |  |  |  |  |
+| tt | 0.3175 | 18.3 | 4.65 | 1.0000, -0.17 deg | 0.9999, -0.50 deg | 0.9987, -1.67 deg | 0.9881, -4.94 deg | 0.8907, -14.10 deg |
+| slow_cold | 0.4129 | 14.1 | 7.03 | 1.0000, -0.25 deg | 0.9998, -0.76 deg | 0.9976, -2.53 deg | 0.9794, -7.42 deg | 0.8283, -20.03 deg |
+| fast_hot | 0.2747 | 20.6 | 3.79 | 1.0000, -0.14 deg | 0.9999, -0.41 deg | 0.9990, -1.36 deg | 0.9909, -4.03 deg | 0.9131, -11.73 deg |
 
 <!-- end of sampler memory -->
 
@@ -212,17 +251,19 @@ make power-blocks noise
 make datasheet plots
 ```
 
-Figures from a bench run on its own are regenerated the same way, naming its folder. No whole run had been made in this tree when the sheet was last written, so the results table is empty and every other section and plot names the single-bench run at tt that it was read from. Those were made with:
+Figures from a bench run on its own are regenerated the same way, naming its folder. The sheet was last written from these folders, all schematic:
+
+| Folder | Run |
+|---|---|
+| build/signoff/outskew | the last whole `signoff run signoff/outskew.toml` that finished, on the netlists of commit 8d1e8ba, before the converter decks took the KLU solver and the ramp reltol 1e-4 |
+| build/ramp_reltol | `signoff sim signoff/outskew.toml ramp --corner CORNER` at each corner with the present ramp deck |
+| build/trim_all | the trim bench at tt on its own, and at slow_cold and fast_hot from a clean-clone `.ci/run` whose tt run hit its time-out beside other runs |
+| build/clockgen_tt, build/decision_tt, build/power_tt | `signoff sim signoff/outskew.toml BENCH --corner tt` |
+| build/power_blocks, build/noise | `make power-blocks noise` |
 
 ```
-signoff sim signoff/outskew.toml ramp --corner tt --out build/ramp_tt
-signoff sim signoff/outskew.toml trim --corner tt --out build/trim_tt
-signoff sim signoff/outskew.toml clockgen --corner tt --out build/clockgen_tt
-signoff sim signoff/outskew.toml decision --corner tt --out build/decision_tt
-signoff sim signoff/outskew.toml power --corner tt --out build/power_tt
-make power-blocks noise
-python3 doc/datasheet_tables.py --ramp build/ramp_tt --trim build/trim_tt --clockgen build/clockgen_tt \
-    --decision build/decision_tt --power build/power_tt
-python3 doc/plots.py ramp build/ramp_tt
-python3 doc/plots.py trim build/trim_tt
+python3 doc/datasheet_tables.py --run build/signoff/outskew --ramp build/ramp_reltol --trim build/trim_all \
+    --clockgen build/clockgen_tt --decision build/decision_tt --power build/power_tt
+python3 doc/plots.py ramp build/ramp_reltol --corner tt
+python3 doc/plots.py trim build/trim_all
 ```
