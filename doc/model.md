@@ -147,6 +147,7 @@ Neither row is met.
 | Bench | Run | Figures | From |
 |---|---|---|---|
 | linearity | `linearity --corner slow_cold --samples 3` | within 1, 1 and 0, dnl_lsb 0.35, 0.49 and 4.41, inl_lsb 0.49, 0.46 and 4.41 | model from schematic characterisation |
+| linearity | all 30 samples in a clean-clone `.ci/run` (with the KLU converter decks) | within 1 in 3 of 25 samples; 5 samples stopped because a trip point at slow_cold lay outside the search range around its tap | model from schematic characterisation |
 | agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
 | agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
 | agreement | `agreement --corner fast_hot` | error_lsb 0.58, sampler_gain 0.967, sampler_offset_mv 32.2, sampler_memory 0.27, sampler_fit_mv 1.6, 60 conversions | model against the schematic converter |
