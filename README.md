@@ -215,7 +215,8 @@ inverters without their pbias port; rerun alone after that fix, the bench gave a
 memory of at most 0.017 ps at every corner.
 
 The slice and the tail bias are drawn, DRC clean and matched, and the slice's decision row is met
-with both extracted. The converter's benches take the schematic slice, because fifteen extracted
+with both extracted: `signoff run signoff/outskew_slice.toml` ended SIGNOFF PASS in a clean-clone
+`.ci/run` (3.61 ns at slow_cold against 4.0 ns). The converter's benches take the schematic slice, because fifteen extracted
 slices make one conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The
 ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs
 around the real-number model (model/outskew_model.sv). The model's linearity and agreement benches
