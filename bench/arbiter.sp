@@ -79,11 +79,7 @@ while pass < 2
   let middle = (low + high) / 2
   alterparam lead = $&middle
   reset
-  if pass = 0
-    run
-  else
-    tran 1p 220n 0 2p
-  end
+  run
   meas tran supply find v(vdd) at=0.5n
   let half = supply / 2
   meas tran tain when v(ain)=$&half rise=2
@@ -97,8 +93,17 @@ let lowlevel = 0.1 * supply
 let highlevel = 0.9 * supply
 meas tran latchrise trig v(xdut.setin) val=$&lowlevel rise=2 targ v(xdut.setin) val=$&highlevel rise=2
 meas tran inputrise trig v(ain) val=$&lowlevel rise=2 targ v(ain) val=$&highlevel rise=2
+let latch_edge = 1e12 * latchrise
+let input_edge = 1e12 * inputrise
+set latch_edge = $&latch_edge
+set input_edge = $&input_edge
 
 * HOLD THROUGH A STOPPED CLOCK
+* Only levels are read from this run, so its step may reach 20 ps, where the 2 ps of the races above
+* had made it cost as much as all the bisections together. It starts a plot of its own, so the edges
+* above are kept as variables.
+tran 2p 220n 0 20p
+meas tran supply find v(vdd) at=0.5n
 meas tran highstart find v(dout) at=18n
 meas tran highmin min v(dout) from=18n to=117n
 meas tran lowstart find v(dout) at=121n
@@ -124,16 +129,14 @@ let preference = abs(preference_signed)
 let memory = abs(memory_signed)
 let after_high = floor(1e15 * interval[0] + 0.5) / 1000
 let after_low = floor(1e15 * interval[1] + 0.5) / 1000
-let latch_edge = 1e12 * latchrise
-let input_edge = 1e12 * inputrise
 echo "balance_after_high_ps = $&after_high"
 echo "balance_after_low_ps = $&after_low"
 echo "preference_signed_ps = $&preference_signed"
 echo "memory_signed_ps = $&memory_signed"
 echo "preference_ps = $&preference"
 echo "memory_ps = $&memory"
-echo "latch_edge_ps = $&latch_edge"
-echo "input_edge_ps = $&input_edge"
+echo "latch_edge_ps = $latch_edge"
+echo "input_edge_ps = $input_edge"
 echo "hold_errors = $&hold_errors"
 .endc
 .end

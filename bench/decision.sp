@@ -63,6 +63,7 @@ xslice15 vin15 tap15 taphi15 clkc15 vbias trim trim trim trim dout15 vdd vss out
 xload15 clkc15 dout15 vss vss vddc vddc q15 sky130_fd_sc_hd__dfxtp_1
 
 .tran 20p 16n
+.options gminsteps=0 klu
 
 .control
 let low1 = 0

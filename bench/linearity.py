@@ -40,11 +40,14 @@ def main():
     searched = cpu_seconds()
     typical_conversions = array.cycle
 
-    # OFFSETS, STEPS AND DECISION TIMES AT THIS CORNER
+    # TRIP POINTS AND DECISION TIMES AT THIS CORNER
+    # At the codes applied the model's transitions are the trip points measured here whatever the
+    # step, so the step at this corner is not searched and the model carries the step found at tt.
+    # That search had cost about ten conversions a sample.
     name = bench["corner"]
     array = open_array(folder, name, bench["header"], bench["netlist"])
     try:
-        result = characterise(array, found["codes"], folder, name)
+        result = characterise(array, found["codes"], folder, name, steps=found["steps"])
     finally:
         array.session.close()
     characterised = cpu_seconds()
@@ -60,7 +63,6 @@ def main():
     print("tt offsets (mV): " + " ".join(f"{1e3 * value:.2f}" for value in found["offsets"]))
     print("tt steps (mV): " + " ".join(f"{1e3 * value:.2f}" for value in found["steps"]))
     print(f"{name} residuals (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["trimmed"] - result["taps"]))
-    print(f"{name} steps (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["steps"]))
     print(f"{name} decisions (ns): " + " ".join(f"{1e9 * value:.2f}" for value in result["decision"]))
     print(f"{name} time gains (ps/mV): " + " ".join(f"{1e9 * value:.1f}" for value in result["gain"]))
     print(f"{name} trip less edge-time zero (mV): " + " ".join(f"{1e3 * value:.2f}" for value in result["edge_offset"]))

@@ -34,13 +34,15 @@ xdut vin vref clkc vbias t0 t1 t2 t3 dout vdd vss outskew_comparator
 xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .tran 20p 16n
+.options gminsteps=0 klu
 
 * TRIP POINT BY BISECTION
+* ten halvings of +-40 mV leave it within 0.04 mV
 .control
 let low = -0.040
 let high = 0.040
 let step = 0
-while step < 12
+while step < 10
   let middle = (low + high) / 2
   let level = 0.9 + middle
   reset

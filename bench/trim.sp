@@ -52,6 +52,11 @@ xload15 clkc15 dout15 vss vss vddc vddc q15 sky130_fd_sc_hd__dfxtp_1
 * precharge, where the slowest corner has long decided.
 .tran 20p 7n
 
+* SOLVER
+* Source stepping finds each probe's operating point at once, where gmin stepping failed first, and
+* with KLU as well a probe takes less than half the CPU time it took with neither.
+.options gminsteps=0 klu
+
 .control
 * codes -8 to 7 in order, two's complement bits
 compose bit0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
@@ -63,6 +68,9 @@ let trip8 = vector(16)
 let trip15 = vector(16)
 let index = 0
 let step = 0
+
+* TRIP POINTS
+* eleven halvings of +-100 mV leave every trip point within 0.05 mV
 let low1 = 0
 let high1 = 0
 let low8 = 0
@@ -89,7 +97,7 @@ while index < 16
   let low15 = -0.100
   let high15 = 0.100
   let step = 0
-  while step < 13
+  while step < 11
     let middle1 = (low1 + high1) / 2
     let middle8 = (low8 + high8) / 2
     let middle15 = (low15 + high15) / 2

@@ -22,11 +22,14 @@ READ_AFTER = 5.1e-9
 RUN_LENGTH = 400 * PERIOD       # the transient is paused long before its end
 
 # SEARCHES
-SEARCH_HALF_WIDTH = 0.032       # trip point around its tap, at any corner and code
+# Trim codes found at tt left trip points more than 2 LSB from their taps at slow_cold, and end and
+# sign-boundary steps reach 46 mV there, so both windows are wide. A search that still leaves one is
+# an error, because its trip point is then not known.
+SEARCH_HALF_WIDTH = 0.064       # trip point around its tap, at any corner and code
 RESOLUTION = 0.00075            # every trip point ends between two decisions this close
 MAX_PROBES = 14                 # conversions a search may take before it gives up
 NOMINAL_STEP = 0.0022           # only picks the code at which the step is measured
-STEP_LIMITS = (-0.001, 0.020)   # per code, every corner's step and a code boundary that barely moves
+STEP_LIMITS = (-0.001, 0.050)   # per code, every corner's step and a code boundary that barely moves
 STEP_RESOLUTION = 0.00033       # a code, so a step is known to 0.16 mV as from six halvings of its limits
 LEAD = 0.020                    # the cycle before a timed decision sits this far on the other side
 OVERDRIVE = 0.001               # decision times at 1 mV beyond the trip point's bracket
@@ -345,10 +348,13 @@ def search_codes(array):
     return {"taps": taps, "offsets": offsets, "steps": steps, "codes": codes, "gain": gain, "edge_offset": offset}
 
 
-def characterise(array, codes, folder, name, start=None, gain=None):
+def characterise(array, codes, folder, name, start=None, gain=None, steps=None):
     """Trip point, offset, step and decision time of every comparator at the trim codes given.
 
-    start and gain come from an earlier search in the same run, where there is one.
+    start and gain come from an earlier search in the same run, where there is one. Where steps are
+    given, the second-code search is left out and the offsets at the centre code are referred back
+    from the trimmed trip points with them, so the model's transitions at these codes are still the
+    trip points measured here.
     """
     codes = np.asarray(codes, dtype=int)
     if np.any(codes < CODE_MIN) or np.any(codes > CODE_MAX):
@@ -377,14 +383,20 @@ def characterise(array, codes, folder, name, start=None, gain=None):
 
     # OFFSET AND STEP
     # The step comes from the trip point at a second code, the centre code where one is applied.
-    other = np.array([0 if code != 0 else step_code(trip - tap)
-                      for code, trip, tap in zip(codes, trimmed, taps)])
-    low, high = step_window(trimmed, codes, other)
-    low, high, _, _ = search(array, other, low, high, trimmed + (other - codes) * NOMINAL_STEP,
-                             f"{name} trip point at the second code", gain, step_resolution(codes, other))
-    shifted = (low + high) / 2
-    steps = (trimmed - shifted) / (codes - other)
-    centre_trip = np.where(codes != 0, shifted, trimmed)
+    if steps is None:
+        other = np.array([0 if code != 0 else step_code(trip - tap)
+                          for code, trip, tap in zip(codes, trimmed, taps)])
+        low, high = step_window(trimmed, codes, other)
+        low, high, _, _ = search(array, other, low, high, trimmed + (other - codes) * NOMINAL_STEP,
+                                 f"{name} trip point at the second code", gain, step_resolution(codes, other))
+        shifted = (low + high) / 2
+        steps = (trimmed - shifted) / (codes - other)
+        centre_trip = np.where(codes != 0, shifted, trimmed)
+    else:
+        steps = np.asarray(steps, dtype=float)
+        if steps.shape != (COMPARATORS,) or not np.all(np.isfinite(steps)):
+            raise CharacterisationError(f"{name}: one finite step a comparator is needed, not {steps}")
+        centre_trip = trimmed - codes * steps
 
     table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
     outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]

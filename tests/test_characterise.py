@@ -221,3 +221,26 @@ def test_characterise_refuses_codes_outside_four_bits():
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15)
     with pytest.raises(CharacterisationError, match="trim codes outside"):
         run_corner(array, np.full(15, 8), "/nonexistent", "fake")
+
+
+def test_characterise_with_steps_given_keeps_the_trip_points_and_skips_the_second_search():
+    offsets = np.linspace(-0.012, 0.012, 15)
+    steps = np.linspace(0.002, 0.005, 15)
+    codes = np.array([4, 3, 3, 2, 1, 1, 0, 0, 0, -1, -1, -2, -3, -3, -4])
+    given = np.full(15, 0.0030)                          # not the comparators' own steps
+    searched = run_corner(FakeArray(offsets, steps, [2e-9] * 15), codes, "/nonexistent", "fake")
+    array = FakeArray(offsets, steps, [2e-9] * 15)
+    result = run_corner(array, codes, "/nonexistent", "fake", steps=given)
+    assert result["trimmed"] == pytest.approx(TAPS + offsets + codes * steps, abs=TRIP_ERROR)
+    assert result["steps"] == pytest.approx(given)
+    assert TAPS + result["offsets"] + codes * result["steps"] == pytest.approx(result["trimmed"], abs=1e-12)
+    # a comparator trimmed at a code other than the centre moves its centre offset with the step given
+    assert result["offsets"][0] == pytest.approx(offsets[0] + 4 * (steps[0] - given[0]), abs=TRIP_ERROR)
+    assert result["cycles"] < searched["cycles"]
+
+
+@pytest.mark.parametrize("steps", [np.full(14, 0.0025), np.append(np.full(14, 0.0025), math.nan)])
+def test_characterise_refuses_steps_that_are_missing_or_not_numbers(steps):
+    array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15)
+    with pytest.raises(CharacterisationError, match="one finite step a comparator"):
+        run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake", steps=steps)
