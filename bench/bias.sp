@@ -74,7 +74,6 @@ cinject inject xbias.sense 1e-18
 vinject inject 0 dc 0 ac 1
 
 .tran 20p {tstop} 0 0.2n
-.options klu
 .save v(vbias) v(clkc) v(tap4) v(refn) v(xbias.sense)
 
 .control

@@ -25,7 +25,6 @@ We cut the work without changing a figure's meaning:
   2 ps steps.
 - The circuit fault on the bottom ladder segment runs with `--release` only, and stays on the
   pending list, because its row fails without it.
-- The bias bench uses KLU.
 
 A standalone ngspice run of a fifteen-slice deck spent 107 s expanding the netlist, against 8 s
 under signoff, because signoff's start-up file selects the hsa compatibility mode
