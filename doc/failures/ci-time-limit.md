@@ -32,3 +32,9 @@ under signoff, because signoff's start-up file selects the hsa compatibility mod
 mode, or the set-up time misleads. Merging the trim inverter's parallel units into one instance
 with m and mult had looked like a large saving for that reason and saved nothing under signoff, so
 the netlist keeps one instance a unit.
+
+Two cuts were tried and not kept. The ramp at reltol 3e-4 stopped at slow_cold with a time step too
+small at 517 ns, on the node between an arbiter's input inverters, so it stays at 1e-4. The trim
+bench as one transient, a probe a clock period, took 7.5 minutes at tt against about 25, but its trip
+points moved by up to 11.6 mV with the probes before them
+(doc/failures/comparator-memory-in-continuous-probes.md), so it keeps an operating point a probe.
