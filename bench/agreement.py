@@ -30,12 +30,15 @@ def main():
 
     # TRIM CODES AT TT, THEN THE COMPARATORS AT THIS CORNER
     # At tt both steps run on one deck; elsewhere the codes come from the same deck under the tt includes.
+    # The converter runs at the trim codes found at tt, where the model's transitions are the trip
+    # points measured at this corner whatever the step, so the step is not searched here and the model
+    # carries the one found at tt.
     if at_tt:
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
             found = search_codes(array)
             start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
-            result = characterise(array, found["codes"], folder, name, start, found["gain"])
+            result = characterise(array, found["codes"], folder, name, start, found["gain"], found["steps"])
         finally:
             array.session.close()
     else:
@@ -49,7 +52,7 @@ def main():
             array.session.close()
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
-            result = characterise(array, found["codes"], folder, name)
+            result = characterise(array, found["codes"], folder, name, steps=found["steps"])
         finally:
             array.session.close()
     characterised = cpu_seconds()

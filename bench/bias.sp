@@ -73,7 +73,10 @@ lbreak vbias xbias.sense 1e9
 cinject inject xbias.sense 1e-18
 vinject inject 0 dc 0 ac 1
 
+* KLU gave the same start-up, kick and phase margin at all three corners as the default solver, in
+* less than half the CPU time.
 .tran 20p {tstop} 0 0.2n
+.options klu
 .save v(vbias) v(clkc) v(tap4) v(refn) v(xbias.sense)
 
 .control

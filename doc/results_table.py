@@ -10,6 +10,7 @@ END = "<!-- end of results -->"
 TRIM_ROWS = ["trim_step_min", "trim_step_max", "trim_span_negative", "trim_span_positive"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SOURCES = {"configured": "logic (Icarus, OpenROAD)"}
+MODEL_ROWS = {"linearity_yield", "model_agreement"}      # the model, from characterisation on these netlists
 
 
 def load(run_folder):
@@ -55,6 +56,8 @@ def rows_table(values, report, pending):
         worst = text.split(" (")[0] if "(" in text else text
         corner = text.split(") at ")[1].split(";")[0] if ") at " in text else ""
         source = sorted({SOURCES.get(row["netlist"], row["netlist"]) for row in measured})
+        if name in MODEL_ROWS:
+            source = [f"model ({', '.join(source)} characterisation)"]
         lines.append(f"| {name} | {limit_text(text)} | {worst} | {corner} | {status} | {', '.join(source)} |")
     return "\n".join(lines)
 

@@ -12,9 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # SAMPLER
 # Settled levels over the window, the first from the operating point and each later one after
-# SETTLE_PERIODS periods with clk held high, which leaves under 1e-4 of a 60 mV step at slow_cold.
+# SETTLE_PERIODS periods with clk held high. The track time constant is at most 3.2 ns, so 30 ns
+# leave under 1e-4 of a 60 mV step.
 SAMPLER_LEVELS = [0.780, 0.840, 0.900, 0.960, 1.020]
-SETTLE_PERIODS = 5
+SETTLE_PERIODS = 3
 HELD_FROM = 0.5e-9              # the held node is averaged from clk falling plus this
 
 # SEARCH

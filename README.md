@@ -22,50 +22,50 @@ decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the whole `signoff run signoff/outskew.toml` of 2026-12-20 on the netlists of commit 8d1e8ba (schematic slice, default solver and reltol in the converter decks; the arbiter bench failed in that run on a port change and was rerun alone), the last whole run that finished, whose verdict was SIGNOFF FAIL; not every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+From the whole `signoff run signoff/outskew.toml` of 2026-12-21 in a clean-clone `.ci/run` on commit 2a8c3f6 (schematic slice; the bias, agreement and arbiter benches were made cheaper after it), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 4 | tt | fail | schematic |
+| conversion_tt | at most 0 | 0 | tt | pass | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 5 | slow_cold | fail | schematic |
+| monotonic | at most 0 | 0 | tt | pass | schematic |
 | decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 6.50992 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
-| trim_span_negative | at least 15 | 30.3223 mV | slow_cold | pass | schematic |
-| trim_span_positive | at least 15 | 28.3447 mV | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 6.508675 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
+| trim_span_negative | at least 15 | 30.4687 mV | slow_cold | pass | schematic |
+| trim_span_positive | at least 15 | 28.418 mV | slow_cold | pass | schematic |
 | trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
-| trim_step_max | at most 2.5 | 46.2158 mV | tt | fail, pending | schematic |
+| trim_step_max | at most 2.5 | 46.1914 mV | tt | fail, pending | schematic |
 | kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
 | kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 1.10283 mW | tt | pass | schematic |
-| linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
-| model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
+| power | at most 1.2 | 1.10294 mW | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.1 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 2.2539 LSB | slow_cold | fail, pending | model (schematic characterisation) |
 | logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 9 mV | slow_cold | fail | schematic |
+| transition_offset | at most 8 | 7 mV | slow_cold | pass | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
 | sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.3208 ns | fast_hot | pass | schematic |
+| decision_every_corner | at most 4 | 3.32076 ns | fast_hot | pass | schematic |
 | bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
 | bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
 | bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
 | held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
-| arbiter_preference | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
-| arbiter_memory | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
+| arbiter_preference | at most 0.5 | 0.001 ps | fast_hot | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.017 ps | fast_hot | pass | schematic |
 
 Trim step and span at each corner (schematic, trim bench):
 
 | Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
 |---|---|---|---|---|
-| tt | 2.2 | 46.2 | 51.4 | 42 |
-| slow_cold | 0 | 40 | 30.3 | 28.3 |
-| fast_hot | 3.61 | 43.9 | 86.9 | 62.4 |
+| tt | 2.15 | 46.2 | 51.4 | 42 |
+| slow_cold | 0 | 40.2 | 30.5 | 28.4 |
+| fast_hot | 3.52 | 43.9 | 86.9 | 62.4 |
 
 <!-- end of results -->
 
@@ -188,15 +188,22 @@ kit-cell transistors too, took 9.7 minutes at tt. `.ci/run` on a clean clone too
 wall time on 8 cores, with other simulations running beside it; the slice's own `signoff run` in it
 took about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
 
-The revised converter is slower. The converter decks now use the KLU solver, which took 576 s of
-CPU against 835 s for a 45-conversion ramp at tt with the same decisions, and the ramp runs at
-reltol 1e-4 (doc/attempts/conversion-5.md), which took 66, 78 and 79 CPU minutes at tt, slow_cold
-and fast_hot. The model's linearity bench costs about 8 CPU minutes a sample (about 250 for the
-row's 30 samples) and agreement 19 to 28 a corner, and the bottom-segment fault reruns agreement at
-every corner (doc/model.md). A clean-clone `.ci/run` of the same netlists, started before the
-ramp's reltol was set and beside three other ramps, had run for over two hours when this was
-written, so `.ci/run` is far over its 45-minute aim. Every bench's time-out is doubled (patience 2)
-for that reason.
+The revised converter is slower. The converter decks use the KLU solver, which took 576 s of CPU
+against 835 s for a 45-conversion ramp at tt with the same decisions, and the ramp runs at reltol
+1e-4 (doc/attempts/conversion-5.md), which took 66, 78 and 79 CPU minutes at tt, slow_cold and
+fast_hot. At 3e-4 the ramp stopped at slow_cold with a time step too small. With the model's benches
+the whole run grew past CI's two hours, and the benches were then made cheaper without changing
+what a figure means (doc/failures/ci-time-limit.md): the bisection benches go to source stepping at
+once and use KLU, the trim and offset benches halve their windows two times fewer, the linearity
+bench leaves out a search whose result its figure does not use (368 s of CPU a sample), and the
+circuit fault on the bottom ladder segment runs in release runs only. A clean-clone `.ci/run` of
+commit 2a8c3f6 then took 129.5 minutes of wall time with SIGNOFF OPEN and SIGNOFF PASS, but other
+simulations loaded the machine during its first 15 and last 20 minutes: the spec check took 111
+minutes and the planted faults 18. The ramps ended after 81 minutes, agreement after 102 and the
+bias bench after 111. The bias bench has since moved to KLU (11 to 15 minutes a corner on a loaded
+machine against about 25, with the same figures), agreement leaves out its step search too and
+settles the sampler for 3 periods in place of 5. No whole run of that last state was made, so its time is an estimate (about 105 minutes on
+a quiet machine).
 
 ## Status
 
@@ -205,14 +212,11 @@ threshold inverter with a pull-up limit that follows the tail current, and the a
 schematic converter the ramp is monotonic with all 16 codes at every corner and its transitions lie
 within 3, 7 and 7 mV of their taps at tt, slow_cold and fast_hot, so conversion_tt, monotonic and
 transition_offset are met (doc/attempts/conversion-5.md). The power, kickback and decision rows are
-met at every corner. The inverter misses offset_sigma (5.01 mV at tt and 6.51 mV at slow_cold, 1.62
-V), and its trim steps follow the tap and the corner (doc/attempts/trim-7.md). The held node still
+met at every corner. The comparator misses offset_sigma (5.01 mV at tt and 6.51 mV at slow_cold,
+1.62 V), mostly because its lvt input pair was sized with the regular nfet's mismatch
+(doc/offset-sources.md), and its trim steps follow the tap and the corner (doc/attempts/trim-7.md). The held node still
 falls while the comparators evaluate, so held_drift is not met (doc/attempts/held_drift-1.md to
-held_drift-3.md). The results table above is from the last whole run that finished, on the
-netlists of that day before the KLU solver and the ramp's reltol, so its ramp rows differ from the
-figures here. Its arbiter rows read no value because its arbiter bench still drove the threshold
-inverters without their pbias port; rerun alone after that fix, the bench gave a preference and a
-memory of at most 0.017 ps at every corner.
+held_drift-3.md). The results table above is the first whole run in which every row was measured.
 
 The slice and the tail bias are drawn, DRC clean and matched, and the slice's decision row is met
 with both extracted: `signoff run signoff/outskew_slice.toml` ended SIGNOFF PASS in a clean-clone
@@ -221,7 +225,9 @@ slices make one conversion cost about 50 s of CPU (doc/failures/ramp-extracted-s
 ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs
 around the real-number model (model/outskew_model.sv). The model's linearity and agreement benches
 are in the configuration and neither row is met: the trim codes found at tt do not hold at
-slow_cold, and the model's one held value does not describe the held node's fall (doc/model.md).
+slow_cold (3 of 30 samples within 0.5 LSB), and the model's one held value does not describe the
+held node's fall (0.77 to 2.25 LSB against 0.25), as doc/attempts/linearity_yield-1.md and
+model_agreement-1.md record.
 The datasheet is doc/datasheet.md.
 
 Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and

@@ -88,42 +88,42 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 
 <!-- results: written by doc/datasheet_tables.py -->
 
-From whole `signoff run signoff/outskew.toml` of 2026-12-20 on the netlists of commit 8d1e8ba, the last whole run that finished (schematic slice, default solver and reltol in the converter decks) in build/signoff/outskew, whose verdict was SIGNOFF FAIL. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
+From the whole run in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 4 | tt | fail | schematic |
+| conversion_tt | at most 0 | 0 | tt | pass | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 5 | slow_cold | fail | schematic |
+| monotonic | at most 0 | 0 | tt | pass | schematic |
 | decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 6.50992 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
-| trim_span_negative | at least 15 | 30.3223 mV | slow_cold | pass | schematic |
-| trim_span_positive | at least 15 | 28.3447 mV | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 6.508675 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
+| trim_span_negative | at least 15 | 30.4687 mV | slow_cold | pass | schematic |
+| trim_span_positive | at least 15 | 28.418 mV | slow_cold | pass | schematic |
 | trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
-| trim_step_max | at most 2.5 | 46.2158 mV | tt | fail, pending | schematic |
+| trim_step_max | at most 2.5 | 46.1914 mV | tt | fail, pending | schematic |
 | kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
 | kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 1.10283 mW | tt | pass | schematic |
-| linearity_yield | | | | fail, pending: there is no [[bench]] named linearity yet | |
-| model_agreement | | | | fail, pending: there is no [[bench]] named agreement yet | |
+| power | at most 1.2 | 1.10294 mW | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.1 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 2.2539 LSB | slow_cold | fail, pending | model (schematic characterisation) |
 | logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 9 mV | slow_cold | fail | schematic |
+| transition_offset | at most 8 | 7 mV | slow_cold | pass | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
 | sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.3208 ns | fast_hot | pass | schematic |
+| decision_every_corner | at most 4 | 3.32076 ns | fast_hot | pass | schematic |
 | bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
 | bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
 | bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
 | held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
-| arbiter_preference | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
-| arbiter_memory | | | | error: 3 of 3 runs gave no value: at tt, ngspice: Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthin), Too few parameters for subcircuit type "outskew_trim_inverter" (instance: xxthref) and 2 more; see build/signoff/outskew/spec/arbiter/tt/run.log | |
+| arbiter_preference | at most 0.5 | 0.001 ps | fast_hot | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.017 ps | fast_hot | pass | schematic |
 
 <!-- end of results -->
 
@@ -133,19 +133,19 @@ The trim bench finds the trip point at all sixteen codes on taps 1, 8 and 15. Th
 
 <!-- trim: written by doc/datasheet_tables.py -->
 
-From the trim bench's logs in build/trim_all (schematic comparator, trim bench).
+From the trim bench's logs in build/signoff/outskew (schematic comparator, trim bench).
 
 | Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 51.37 | 41.97 | 2.20 | 21.04 |
-| tt | 8 | 90.19 | 73.02 | 2.71 | 44.87 |
-| tt | 15 | 98.19 | 101.78 | 3.49 | 46.22 |
-| slow_cold | 1 | 30.32 | 28.34 | 1.56 | 11.84 |
-| slow_cold | 8 | 95.17 | 100.78 | 4.25 | 39.01 |
-| slow_cold | 15 | 94.60 | 105.37 | 0.00 | 39.99 |
-| fast_hot | 1 | 86.91 | 62.38 | 4.71 | 36.57 |
-| fast_hot | 8 | 98.71 | 94.68 | 5.40 | 43.90 |
-| fast_hot | 15 | 98.02 | 101.95 | 3.61 | 36.21 |
+| tt | 1 | 51.37 | 41.99 | 2.15 | 21.09 |
+| tt | 8 | 90.23 | 72.95 | 2.73 | 44.82 |
+| tt | 15 | 98.14 | 101.76 | 3.52 | 46.19 |
+| slow_cold | 1 | 30.47 | 28.42 | 1.56 | 11.91 |
+| slow_cold | 8 | 95.21 | 100.78 | 4.20 | 39.06 |
+| slow_cold | 15 | 94.53 | 105.37 | 0.00 | 40.23 |
+| fast_hot | 1 | 86.91 | 62.40 | 4.69 | 36.62 |
+| fast_hot | 8 | 98.63 | 94.73 | 5.37 | 43.95 |
+| fast_hot | 15 | 97.95 | 101.95 | 3.52 | 36.23 |
 
 <!-- end of trim -->
 
@@ -255,15 +255,14 @@ Figures from a bench run on its own are regenerated the same way, naming its fol
 
 | Folder | Run |
 |---|---|
-| build/signoff/outskew | the last whole `signoff run signoff/outskew.toml` that finished, on the netlists of commit 8d1e8ba, before the converter decks took the KLU solver and the ramp reltol 1e-4 |
+| build/signoff/outskew | the whole `signoff run signoff/outskew.toml` of a clean-clone `.ci/run` on commit 2a8c3f6 (2026-12-21), whose trim runs also give the trim table |
 | build/ramp_reltol | `signoff sim signoff/outskew.toml ramp --corner CORNER` at each corner with the present ramp deck |
-| build/trim_all | the trim bench at tt on its own, and at slow_cold and fast_hot from a clean-clone `.ci/run` whose tt run hit its time-out beside other runs |
 | build/clockgen_tt, build/decision_tt, build/power_tt | `signoff sim signoff/outskew.toml BENCH --corner tt` |
 | build/power_blocks, build/noise | `make power-blocks noise` |
 
 ```
-python3 doc/datasheet_tables.py --run build/signoff/outskew --ramp build/ramp_reltol --trim build/trim_all \
+python3 doc/datasheet_tables.py --run build/signoff/outskew --ramp build/ramp_reltol --trim build/signoff/outskew \
     --clockgen build/clockgen_tt --decision build/decision_tt --power build/power_tt
 python3 doc/plots.py ramp build/ramp_reltol --corner tt
-python3 doc/plots.py trim build/trim_all
+python3 doc/plots.py trim build/signoff/outskew
 ```

@@ -77,7 +77,7 @@ Its zero lies up to 1.4 mV to either side of the decision at tt and up to 10.6 m
   each time, until the bracket is narrower than the step, and the bracket is then halved.
 - The search at a second code, which gives the step, ends at 0.33 mV a code of shift where that is
   wider than 0.75 mV, so a step is known to 0.16 mV as it was from six halvings of the step window.
-- At tt, each trip point at the centre code is searched within 32 mV of its tap, and then again at
+- At tt, each trip point at the centre code is searched within 64 mV of its tap, and then again at
   a code near the one that will be used and at least two from the centre, which gives the step. The
   trim code is the nearest integer to minus offset over step, clamped to -8 and +7, since +8 would
   read as -8 on four bits.
@@ -88,6 +88,11 @@ Its zero lies up to 1.4 mV to either side of the decision at tt and up to 10.6 m
   half the supply to dk crossing it, and the slowest is the decision time. Last, the trip point at the
   centre code (or at least two codes off where the trim code is 0) is searched, which gives the
   offset and the step. The model's trip point at the trim code is then exactly the measured one.
+- The windows are wide because trim codes found at tt left some trip points more than 2 LSB from
+  their taps at slow_cold, and the step between two codes reached 46 mV there at the ends of the
+  code range and across the sign boundary. Each trip point is searched within 64 mV of its tap, and
+  a second code within -1 to 50 mV a code of shift. A trip point outside its window stops the bench
+  with an error, because it is then not known.
 
 signoff passes each mismatch sample's seed as `.option seed=N` in the header, and ngspice draws
 every device's mismatch from it in netlist order. The linearity bench runs the same deck under the
@@ -114,6 +119,11 @@ against the input. That is why every edge counts towards the decision time.
 linearity runs once for every mismatch sample at slow_cold (row linearity_yield). It finds the
 trim codes at tt, characterises the comparators at slow_cold and runs the model with an ideal
 sampler, because end-point DNL and INL of settled transitions do not change with a linear sampler.
+At slow_cold it searches the trip point at the trim code and times the decisions, but leaves out the
+search at a second code. The model's transitions at the codes applied are the measured trip points
+whatever the step, so the model file carries the step found at tt and the offset referred back with
+it. Two samples gave the same DNL and INL both ways, and the bench took 368 s of CPU a sample
+against 438 s.
 It prints dnl_lsb and inl_lsb against the line through the first and last transition, and within,
 which is 1 when both are at most 0.5 LSB.
 
@@ -148,6 +158,8 @@ Neither row is met.
 |---|---|---|---|
 | linearity | `linearity --corner slow_cold --samples 3` | within 1, 1 and 0, dnl_lsb 0.35, 0.49 and 4.41, inl_lsb 0.49, 0.46 and 4.41 | model from schematic characterisation |
 | linearity | all 30 samples in a clean-clone `.ci/run` (with the KLU converter decks) | within 1 in 3 of 25 samples; 5 samples stopped because a trip point at slow_cold lay outside the search range around its tap | model from schematic characterisation |
+| linearity | all 30 samples in a clean-clone `.ci/run` on commit 2a8c3f6, with the wider windows and no second-code search at slow_cold | within 1 in 3 of 30 samples (0.1); dnl_lsb 0.34 to 4.06, median 0.82; inl_lsb 0.35 to 4.41 | model from schematic characterisation |
+| agreement | the same run | error_lsb 0.77, 2.25 and 0.57 at tt, slow_cold and fast_hot | model against the schematic converter |
 | agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
 | agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
 | agreement | `agreement --corner fast_hot` | error_lsb 0.58, sampler_gain 0.967, sampler_offset_mv 32.2, sampler_memory 0.27, sampler_fit_mv 1.6, 60 conversions | model against the schematic converter |

@@ -23,6 +23,14 @@ We cut the work without changing a figure's meaning:
   the same DNL and INL with and without that search, at 368 s against 438 s a sample.
 - The arbiter bench reads its hold check from a run with steps of up to 20 ps. The races keep their
   2 ps steps.
+- The bias bench uses KLU. Its figures were the same at all three corners (start-up 231, 601 and
+  244 ns, phase margin 75.7, 83.1 and 75.3 deg) and a corner took 11 to 15 minutes on the loaded
+  machine against about 25 in the
+  whole run. At the crossed corners the loop-gain operating point had failed with KLU at ss, -40 C
+  and 1.98 V (doc/crossed-corners-bias.md), which is not a corner of this configuration.
+- The agreement bench leaves out the same second-code search at each corner, for the same reason,
+  and settles the sampler for 3 periods with clk held high in place of 5, which still leaves under
+  1e-4 of a step with the 3.2 ns track time constant.
 - The circuit fault on the bottom ladder segment runs with `--release` only, and stays on the
   pending list, because its row fails without it.
 
@@ -38,3 +46,11 @@ small at 517 ns, on the node between an arbiter's input inverters, so it stays a
 bench as one transient, a probe a clock period, took 7.5 minutes at tt against about 25, but its trip
 points moved by up to 11.6 mV with the probes before them
 (doc/failures/comparator-memory-in-continuous-probes.md), so it keeps an operating point a probe.
+
+A clean-clone `.ci/run` of commit 2a8c3f6 took 129.5 minutes with other
+simulations on the machine in its first 15 and last 20 minutes. The spec check took 111 minutes and
+the faults 18. Signoff starts the runs in the order of the rows, so the ramps (81 minutes) and the
+linearity samples came first, agreement ran from minute 70 to 102, and the bias bench, the last
+row with long runs, ended at minute 111 before the faults could start. The bias and agreement
+cuts above (KLU, the step search and the settling periods) came after that run, and no whole run
+of them was made.
