@@ -72,8 +72,10 @@ outskew_trim_inverter that R16 records.
        30-sample sigma scatters by 13 %.
      - medium
      - Offset budget of 4.0 mV at fast_hot and 1.62 V, the pair 3.0 mV of it, sized from the kit's whole
-       mismatch expression.
-     - offset_sigma at all three corners, 30 samples at 1.62 V.
+       mismatch expression. The lvt pair was sized with the regular nfet's coefficient and gives about
+       4.3 mV (doc/failures/pair-sized-with-regular-nfet-mismatch.md); not met yet.
+     - offset_sigma at all three corners, 30 samples at 1.62 V; the split by device group in
+       doc/offset-sources.md.
    * - R8
      - With loads the converter is about 1,340 devices, so the ramp takes about 21 minutes a corner.
      - medium
