@@ -132,7 +132,7 @@ comparators as above and then runs the transistor converter (netlist/outskew_adc
 set to the codes found at tt) in one paused transient:
 
 - Five settled conversions at 0.780 to 1.020 V give the sampler's settled held value, the first from
-  the operating point and each later one after 50 ns of clk held high. The held value is the mean
+  the operating point and each later one after 30 ns of clk held high. The held value is the mean
   of the held node from 0.5 ns after clk falls to the median decision time. Gain and offset are the
   straight line through them.
 - One conversion at 0.780 V straight after 1.020 V gives the memory.
@@ -160,6 +160,7 @@ Neither row is met.
 | linearity | all 30 samples in a clean-clone `.ci/run` (with the KLU converter decks) | within 1 in 3 of 25 samples; 5 samples stopped because a trip point at slow_cold lay outside the search range around its tap | model from schematic characterisation |
 | linearity | all 30 samples in a clean-clone `.ci/run` on commit 2a8c3f6, with the wider windows and no second-code search at slow_cold | within 1 in 3 of 30 samples (0.1); dnl_lsb 0.34 to 4.06, median 0.82; inl_lsb 0.35 to 4.41 | model from schematic characterisation |
 | agreement | the same run | error_lsb 0.77, 2.25 and 0.57 at tt, slow_cold and fast_hot | model against the schematic converter |
+| agreement | `agreement` at all three corners, without the step search and with 3 settling periods | error_lsb 0.79, 1.92 and 0.57; 55, 76 and 60 conversions | model against the schematic converter |
 | agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
 | agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
 | agreement | `agreement --corner fast_hot` | error_lsb 0.58, sampler_gain 0.967, sampler_offset_mv 32.2, sampler_memory 0.27, sampler_fit_mv 1.6, 60 conversions | model against the schematic converter |

@@ -10,7 +10,9 @@ compared with the model's.
 
 Figures (whole `signoff run signoff/outskew.toml` in a clean-clone `.ci/run` on commit 2a8c3f6,
 model against the schematic converter): 0.77 LSB at tt, 2.25 LSB at slow_cold and 0.57 LSB at
-fast_hot. Earlier single runs gave 0.80, 1.96 and 0.58 LSB.
+fast_hot. Earlier single runs gave 0.80, 1.96 and 0.58 LSB. With the step search left out and the
+sampler settled for 3 periods in place of 5 (`signoff sim signoff/outskew.toml agreement`, all three
+corners) the bench gave 0.79, 1.92 and 0.57 LSB, in 1124, 1472 and 1496 s of CPU.
 
 Outcome: not met. The model's transitions lie above the converter's, by 2.5 to 12.8 mV at tt and
 up to 36 mV (2.25 LSB) at slow_cold, and more at the top of the window. The held node rises about 20 mV above
