@@ -128,7 +128,7 @@ It prints dnl_lsb and inl_lsb against the line through the first and last transi
 which is 1 when both are at most 0.5 LSB.
 
 agreement runs once a corner without mismatch (row model_agreement). It characterises the
-comparators as above and then runs the transistor converter (netlist/outskew_adc.spice, trim pins
+comparators as above, without the step search for the same reason as linearity, and then runs the transistor converter (netlist/outskew_adc.spice, trim pins
 set to the codes found at tt) in one paused transient:
 
 - Five settled conversions at 0.780 to 1.020 V give the sampler's settled held value, the first from
