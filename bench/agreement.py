@@ -38,7 +38,7 @@ def main():
         try:
             found = search_codes(array)
             start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
-            result = characterise(array, found["codes"], folder, name, start, found["gain"], found["steps"])
+            result = characterise(array, found["codes"], found["steps"], folder, name, start, found["gain"])
         finally:
             array.session.close()
     else:
@@ -52,7 +52,7 @@ def main():
             array.session.close()
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
-            result = characterise(array, found["codes"], folder, name, steps=found["steps"])
+            result = characterise(array, found["codes"], found["steps"], folder, name)
         finally:
             array.session.close()
     characterised = cpu_seconds()

@@ -47,7 +47,7 @@ def main():
     name = bench["corner"]
     array = open_array(folder, name, bench["header"], bench["netlist"])
     try:
-        result = characterise(array, found["codes"], folder, name, steps=found["steps"])
+        result = characterise(array, found["codes"], found["steps"], folder, name)
     finally:
         array.session.close()
     characterised = cpu_seconds()

@@ -348,17 +348,20 @@ def search_codes(array):
     return {"taps": taps, "offsets": offsets, "steps": steps, "codes": codes, "gain": gain, "edge_offset": offset}
 
 
-def characterise(array, codes, folder, name, start=None, gain=None, steps=None):
-    """Trip point, offset, step and decision time of every comparator at the trim codes given.
+def characterise(array, codes, steps, folder, name, start=None, gain=None):
+    """Trip point, offset and decision time of every comparator at the trim codes given.
 
-    start and gain come from an earlier search in the same run, where there is one. Where steps are
-    given, the second-code search is left out and the offsets at the centre code are referred back
-    from the trimmed trip points with them, so the model's transitions at these codes are still the
-    trip points measured here.
+    steps are those found at tt. The offsets at the centre code are referred back from the trimmed
+    trip points with them, so the model's transitions at these codes are the trip points measured
+    here whatever the step at this corner. start and gain come from an earlier search in the same
+    run, where there is one.
     """
     codes = np.asarray(codes, dtype=int)
     if np.any(codes < CODE_MIN) or np.any(codes > CODE_MAX):
         raise CharacterisationError(f"trim codes outside {CODE_MIN} to {CODE_MAX}: {codes}")
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (COMPARATORS,) or not np.all(np.isfinite(steps)):
+        raise CharacterisationError(f"{name}: one finite step a comparator is needed, not {steps}")
     start = NOMINAL_TAPS if start is None else start
     below, above, gain, offset = search(array, codes, NOMINAL_TAPS - SEARCH_HALF_WIDTH,
                                         NOMINAL_TAPS + SEARCH_HALF_WIDTH, start,
@@ -381,22 +384,8 @@ def characterise(array, codes, folder, name, start=None, gain=None, steps=None):
             timed.append(array.cycle)
             array.convert(np.where(rising, above + overdrive, below - overdrive), codes)
 
-    # OFFSET AND STEP
-    # The step comes from the trip point at a second code, the centre code where one is applied.
-    if steps is None:
-        other = np.array([0 if code != 0 else step_code(trip - tap)
-                          for code, trip, tap in zip(codes, trimmed, taps)])
-        low, high = step_window(trimmed, codes, other)
-        low, high, _, _ = search(array, other, low, high, trimmed + (other - codes) * NOMINAL_STEP,
-                                 f"{name} trip point at the second code", gain, step_resolution(codes, other))
-        shifted = (low + high) / 2
-        steps = (trimmed - shifted) / (codes - other)
-        centre_trip = np.where(codes != 0, shifted, trimmed)
-    else:
-        steps = np.asarray(steps, dtype=float)
-        if steps.shape != (COMPARATORS,) or not np.all(np.isfinite(steps)):
-            raise CharacterisationError(f"{name}: one finite step a comparator is needed, not {steps}")
-        centre_trip = trimmed - codes * steps
+    # OFFSET AT THE CENTRE CODE
+    centre_trip = trimmed - codes * steps
 
     table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
     outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]

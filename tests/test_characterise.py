@@ -188,9 +188,9 @@ def test_characterise_known_answer():
     delays = np.linspace(1.5e-9, 3.0e-9, 15)
     delays[4] = math.inf
     array = FakeArray(offsets, steps, delays)
-    result = run_corner(array, codes, "/nonexistent", "fake")
+    result = run_corner(array, codes, steps, "/nonexistent", "fake")
     assert result["trimmed"] == pytest.approx(TAPS + offsets + codes * steps, abs=TRIP_ERROR)
-    # the model's trip point at the trim code is the measured one, whatever the split
+    # the model's trip point at the trim code is the measured one
     model_trip = TAPS + result["offsets"] + codes * result["steps"]
     assert model_trip == pytest.approx(result["trimmed"], abs=1e-12)
     assert result["offsets"] == pytest.approx(offsets, abs=0.0015)
@@ -204,7 +204,7 @@ def test_decision_time_taken_from_any_edge_of_the_timed_cycles():
     hysteresis[8] = 0.0016                # more than 1 mV beyond the bracket, less than 3 mV
     hysteresis[11] = 0.0013               # flips only at 3 mV
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15, hysteresis)
-    result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
+    result = run_corner(array, np.zeros(15, dtype=int), np.full(15, 0.0025), "/nonexistent", "fake")
     assert result["decision"] == pytest.approx(np.full(15, 2e-9), abs=20e-12)
 
 
@@ -212,7 +212,7 @@ def test_comparator_that_never_changes_is_undecided():
     delays = [2e-9] * 15
     delays[3] = math.inf                  # never reaches a rail within the cycle
     array = FakeArray(np.zeros(15), [0.0025] * 15, delays)
-    result = run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake")
+    result = run_corner(array, np.zeros(15, dtype=int), np.full(15, 0.0025), "/nonexistent", "fake")
     assert math.isinf(result["decision"][3])
     assert np.all(np.isfinite(np.delete(result["decision"], 3)))
 
@@ -220,27 +220,26 @@ def test_comparator_that_never_changes_is_undecided():
 def test_characterise_refuses_codes_outside_four_bits():
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15)
     with pytest.raises(CharacterisationError, match="trim codes outside"):
-        run_corner(array, np.full(15, 8), "/nonexistent", "fake")
+        run_corner(array, np.full(15, 8), np.full(15, 0.0025), "/nonexistent", "fake")
 
 
-def test_characterise_with_steps_given_keeps_the_trip_points_and_skips_the_second_search():
+def test_characterise_refers_the_centre_offset_back_with_the_steps_given():
     offsets = np.linspace(-0.012, 0.012, 15)
     steps = np.linspace(0.002, 0.005, 15)
     codes = np.array([4, 3, 3, 2, 1, 1, 0, 0, 0, -1, -1, -2, -3, -3, -4])
     given = np.full(15, 0.0030)                          # not the comparators' own steps
-    searched = run_corner(FakeArray(offsets, steps, [2e-9] * 15), codes, "/nonexistent", "fake")
     array = FakeArray(offsets, steps, [2e-9] * 15)
-    result = run_corner(array, codes, "/nonexistent", "fake", steps=given)
+    result = run_corner(array, codes, given, "/nonexistent", "fake")
     assert result["trimmed"] == pytest.approx(TAPS + offsets + codes * steps, abs=TRIP_ERROR)
     assert result["steps"] == pytest.approx(given)
     assert TAPS + result["offsets"] + codes * result["steps"] == pytest.approx(result["trimmed"], abs=1e-12)
     # a comparator trimmed at a code other than the centre moves its centre offset with the step given
     assert result["offsets"][0] == pytest.approx(offsets[0] + 4 * (steps[0] - given[0]), abs=TRIP_ERROR)
-    assert result["cycles"] < searched["cycles"]
+    assert result["offsets"][14] == pytest.approx(offsets[14] - 4 * (steps[14] - given[14]), abs=TRIP_ERROR)
 
 
 @pytest.mark.parametrize("steps", [np.full(14, 0.0025), np.append(np.full(14, 0.0025), math.nan)])
 def test_characterise_refuses_steps_that_are_missing_or_not_numbers(steps):
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15)
     with pytest.raises(CharacterisationError, match="one finite step a comparator"):
-        run_corner(array, np.zeros(15, dtype=int), "/nonexistent", "fake", steps=steps)
+        run_corner(array, np.zeros(15, dtype=int), steps, "/nonexistent", "fake")

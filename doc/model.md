@@ -85,13 +85,14 @@ Its zero lies up to 1.4 mV to either side of the decision at tt and up to 10.6 m
   20 mV to one side follows, then four conversions 1 mV and 3 mV beyond the bracket, on alternate
   sides. Odd comparators start below and even ones above, so that half of the fifteen decide each way
   in every conversion. Every edge of dk in the four conversions is timed from clk falling through
-  half the supply to dk crossing it, and the slowest is the decision time. Last, the trip point at the
-  centre code (or at least two codes off where the trim code is 0) is searched, which gives the
-  offset and the step. The model's trip point at the trim code is then exactly the measured one.
+  half the supply to dk crossing it, and the slowest is the decision time. The offset at the centre
+  code is the trimmed trip point less the trim code times the step found at tt, so the model's trip
+  point at the trim code is exactly the measured one. The step at the corner itself is not searched,
+  because it does not move the model's transitions at the codes applied.
 - The windows are wide because trim codes found at tt left some trip points more than 2 LSB from
   their taps at slow_cold, and the step between two codes reached 46 mV there at the ends of the
   code range and across the sign boundary. Each trip point is searched within 64 mV of its tap, and
-  a second code within -1 to 50 mV a code of shift. A trip point outside its window stops the bench
+  the trip point at tt's second code within -1 to 50 mV a code of shift. A trip point outside its window stops the bench
   with an error, because it is then not known.
 
 signoff passes each mismatch sample's seed as `.option seed=N` in the header, and ngspice draws
