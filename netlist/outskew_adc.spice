@@ -19,11 +19,11 @@
 
 * FRONT END
 xsampler vin vhold phi phib vdd vss outskew_sampler
-xclockgen clk phi phib clkc vdd vss outskew_clockgen
+xclockgen clk phi phib clkc stop vdd vss outskew_clockgen
 
 * TAIL BIAS
 * replica across the bottom four LSBs, refn to tap 4, near tap 1 where the pair has the least headroom
-xbias refn tap4 vbias vdd vss outskew_bias
+xbias refn tap4 vbias vcas vreset vdd vss outskew_bias
 
 * BOTTOM LADDER SEGMENT
 * same four 5.73/1.0 strips as every slice, 32 Ohm
@@ -34,21 +34,21 @@ xbottom4 tap1 refn vss sky130_fd_pr__res_high_po w=5.73 l=1.0
 
 * SLICES
 * slice k compares against tap k and carries the segment up to tap k+1
-xslice1 vhold tap1 tap2 clkc vbias trim1_0 trim1_1 trim1_2 trim1_3 d1 vdd vss outskew_slice
-xslice2 vhold tap2 tap3 clkc vbias trim2_0 trim2_1 trim2_2 trim2_3 d2 vdd vss outskew_slice
-xslice3 vhold tap3 tap4 clkc vbias trim3_0 trim3_1 trim3_2 trim3_3 d3 vdd vss outskew_slice
-xslice4 vhold tap4 tap5 clkc vbias trim4_0 trim4_1 trim4_2 trim4_3 d4 vdd vss outskew_slice
-xslice5 vhold tap5 tap6 clkc vbias trim5_0 trim5_1 trim5_2 trim5_3 d5 vdd vss outskew_slice
-xslice6 vhold tap6 tap7 clkc vbias trim6_0 trim6_1 trim6_2 trim6_3 d6 vdd vss outskew_slice
-xslice7 vhold tap7 tap8 clkc vbias trim7_0 trim7_1 trim7_2 trim7_3 d7 vdd vss outskew_slice
-xslice8 vhold tap8 tap9 clkc vbias trim8_0 trim8_1 trim8_2 trim8_3 d8 vdd vss outskew_slice
-xslice9 vhold tap9 tap10 clkc vbias trim9_0 trim9_1 trim9_2 trim9_3 d9 vdd vss outskew_slice
-xslice10 vhold tap10 tap11 clkc vbias trim10_0 trim10_1 trim10_2 trim10_3 d10 vdd vss outskew_slice
-xslice11 vhold tap11 tap12 clkc vbias trim11_0 trim11_1 trim11_2 trim11_3 d11 vdd vss outskew_slice
-xslice12 vhold tap12 tap13 clkc vbias trim12_0 trim12_1 trim12_2 trim12_3 d12 vdd vss outskew_slice
-xslice13 vhold tap13 tap14 clkc vbias trim13_0 trim13_1 trim13_2 trim13_3 d13 vdd vss outskew_slice
-xslice14 vhold tap14 tap15 clkc vbias trim14_0 trim14_1 trim14_2 trim14_3 d14 vdd vss outskew_slice
-xslice15 vhold tap15 refp clkc vbias trim15_0 trim15_1 trim15_2 trim15_3 d15 vdd vss outskew_slice
+xslice1 vhold tap1 tap2 clkc stop vbias vcas vreset trim1_0 trim1_1 trim1_2 trim1_3 d1 vdd vss outskew_slice
+xslice2 vhold tap2 tap3 clkc stop vbias vcas vreset trim2_0 trim2_1 trim2_2 trim2_3 d2 vdd vss outskew_slice
+xslice3 vhold tap3 tap4 clkc stop vbias vcas vreset trim3_0 trim3_1 trim3_2 trim3_3 d3 vdd vss outskew_slice
+xslice4 vhold tap4 tap5 clkc stop vbias vcas vreset trim4_0 trim4_1 trim4_2 trim4_3 d4 vdd vss outskew_slice
+xslice5 vhold tap5 tap6 clkc stop vbias vcas vreset trim5_0 trim5_1 trim5_2 trim5_3 d5 vdd vss outskew_slice
+xslice6 vhold tap6 tap7 clkc stop vbias vcas vreset trim6_0 trim6_1 trim6_2 trim6_3 d6 vdd vss outskew_slice
+xslice7 vhold tap7 tap8 clkc stop vbias vcas vreset trim7_0 trim7_1 trim7_2 trim7_3 d7 vdd vss outskew_slice
+xslice8 vhold tap8 tap9 clkc stop vbias vcas vreset trim8_0 trim8_1 trim8_2 trim8_3 d8 vdd vss outskew_slice
+xslice9 vhold tap9 tap10 clkc stop vbias vcas vreset trim9_0 trim9_1 trim9_2 trim9_3 d9 vdd vss outskew_slice
+xslice10 vhold tap10 tap11 clkc stop vbias vcas vreset trim10_0 trim10_1 trim10_2 trim10_3 d10 vdd vss outskew_slice
+xslice11 vhold tap11 tap12 clkc stop vbias vcas vreset trim11_0 trim11_1 trim11_2 trim11_3 d11 vdd vss outskew_slice
+xslice12 vhold tap12 tap13 clkc stop vbias vcas vreset trim12_0 trim12_1 trim12_2 trim12_3 d12 vdd vss outskew_slice
+xslice13 vhold tap13 tap14 clkc stop vbias vcas vreset trim13_0 trim13_1 trim13_2 trim13_3 d13 vdd vss outskew_slice
+xslice14 vhold tap14 tap15 clkc stop vbias vcas vreset trim14_0 trim14_1 trim14_2 trim14_3 d14 vdd vss outskew_slice
+xslice15 vhold tap15 refp clkc stop vbias vcas vreset trim15_0 trim15_1 trim15_2 trim15_3 d15 vdd vss outskew_slice
 
 * WIRE ESTIMATES
 * vhold, clkc and vbias spine along fifteen slices, about 300 um of met2 each, plus 40 um inside each slice.

@@ -1,18 +1,18 @@
-.subckt outskew_bias ref_lo ref_hi vbias vdd vss
+.subckt outskew_bias ref_lo ref_hi vbias vcas vreset vdd vss
 
 * REPLICA PAIR AND TAIL
 * Each replica device is four copies of the comparator's 5.4/0.6, two in parallel over two in series,
 * with the same W/L and current and four times the area. The replica's own offset moves I/gm for every
 * comparator at once, so it is halved this way at no cost in current.
-xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * SENSE RESISTOR
 * The replica's tail reads the line through 10 kOhm, which keeps the comparators' kick out of the
@@ -88,4 +88,22 @@ xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * About 27 pF, 3200 um2 of lvt gate held in inversion by vbias. Each 8/0.25 tail takes about 1.4 fC
 * from the line as clkc rises, so fifteen of them lift it by under 1 mV. It is also the loop's dominant pole.
 xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CASCODE BIAS
+* A pair replica under a cascode replica at four times the cascode's current density, so each pair
+* drain sits about a cascode overdrive above the replica's gate-source voltage.
+xcassrc vcas dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcasrep vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcaspair casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* RESET LEVEL
+* Four replicas of the threshold inverter, input tied to output, give its switching point vm. The
+* divider to vdd puts vreset about a third of the way from vm to vdd.
+xvmn1 vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
+xvmp1 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4
+xvme1 vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4
+xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=32
+xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=60
+xresdec vss vreset vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

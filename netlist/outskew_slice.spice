@@ -1,7 +1,7 @@
-.subckt outskew_slice vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss
+.subckt outskew_slice vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss
 
 * COMPARATOR ON THIS TAP
-xcomp vin tap_lo clkc vbias trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
+xcomp vin tap_lo clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
 
 * TAP DECOUPLING
 * 2.0 pF: 270 um2 of lvt gate at 7.4 fF/um2, in inversion down to 0.772 V at slow_cold
