@@ -21,14 +21,23 @@ xennord en stop enm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd
 
 * INPUT PAIR AND TAIL
 * 6.6 um2 a device for 3.0 mV of pair offset from the lvt coefficient
-xpairin din vin tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xpairref dref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xpairin pin vin tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xpairref pref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
 * The switch sits between the pair and the tail. In precharge the pair's source floats up to its
 * threshold below the input and the drains stay near their working level, so evaluation starts
 * without the sense nodes charging them, and the tail stays in triode with little channel charge.
 xtailsw tail en tailtop vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wide, near weak inversion, so that the 80 mV that tap 1 leaves it at slow_cold keeps it saturated
 xtail tailtop vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DRAIN SWITCHES
+* With the pair cut from its cascodes and its tail, the pair's drains and source float together in
+* precharge, near their working level, while the cascodes hold din and dref from the sense nodes.
+xdswin din en pin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdswref dref en pref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* After a decision far from the tap one drain is left high and the other low. Joined until the next
+* evaluation, both start it from the same level and nothing of the decision is kept.
+xdeq pin enb pref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CASCODES
 * hold each pair drain while its sense node falls to the switching point
@@ -46,8 +55,15 @@ xclampin vdd vcas sin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32
 xclampref vdd vcas sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * KICK NEUTRALISATION
-xneutin clkcb vin clkcb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xneutref clkcb vref clkcb vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* When en rises the pair leaves triode and gives up channel charge to its gates, and takes it back
+* when stop opens its switches. A capacitor from each gate to enb returns the same charge at both edges.
+xneutbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xneutbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutinb neutin enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutrefb neutref enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
 
 * THRESHOLD BLOCKS
 * The vin side carries code plus 8 units on X and the vref side 7 minus code plus its centre unit.

@@ -1,0 +1,112 @@
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from bench_env import BenchError, signoff_environment  # noqa: E402
+
+LOAD = os.path.join(ROOT, "bench", "bias_load.inc")
+MARGIN = os.path.join(ROOT, "bench", "loop_margin.inc")
+TRANSIENT = os.path.join(ROOT, "bench", "bias_transient.inc")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+FAULTS = re.compile(r"(?i)(\berror\b|timestep too small|singular matrix|aborted|could not find|unknown subckt|fatal)")
+
+
+def open_loop(netlist, subckt="outskew_bias", ends=("vbias", "sense")):
+    """The netlist with the replica's sense resistor taken out of the named subcircuit.
+
+    The resistor is found by its two nets, so the same search serves the schematic and the
+    extracted bias, whose device names differ.
+    """
+    lines = netlist.splitlines()
+    inside = False
+    found = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(words) < 5:
+            continue
+        model = next((word for word in words[1:] if word.lower().startswith("sky130_fd_pr__res_")), None)
+        if model and {words[1].lower(), words[2].lower()} == set(ends):
+            found.append(number)
+    if not found:
+        raise BenchError(f"no resistor between {ends[0]} and {ends[1]} in subcircuit {subckt}")
+    if len(found) > 1:
+        raise BenchError(f"{len(found)} resistors between {ends[0]} and {ends[1]} in subcircuit {subckt}")
+    lines[found[0]] = "* loop opened: " + lines[found[0]]
+    return "\n".join(lines) + "\n"
+
+
+def figures(text):
+    """name = number lines of an ngspice run, after checking it for faults."""
+    fault = next((line for line in text.splitlines() if FAULTS.search(line)), None)
+    if fault:
+        raise BenchError(f"ngspice: {fault.strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line: {line.strip()}")
+    return values
+
+
+def simulate(folder, name, parts):
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(f"outskew bias {name}\n")
+        for part in parts:
+            handle.write(f".include {part}\n")
+        handle.write(".end\n")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"ngspice exited with {run.returncode} on {name}")
+    return figures(run.stdout + run.stderr)
+
+
+def main():
+    bench = signoff_environment()
+    folder = bench["folder"]
+    mode = sys.argv[1] if len(sys.argv) > 1 else "all"
+    if mode not in ("all", "loop"):
+        raise BenchError(f"unknown mode {mode}")
+    with open(bench["netlist"]) as handle:
+        opened = open_loop(handle.read())
+    opened_path = os.path.join(folder, "netlist_open_loop.spice")
+    with open(opened_path, "w") as handle:
+        handle.write(opened)
+
+    results = {}
+    if mode == "all":
+        results.update(simulate(folder, "transient", [bench["header"], bench["netlist"], LOAD, TRANSIENT]))
+    loop = simulate(folder, "loop", [bench["header"], opened_path, LOAD, MARGIN])
+    results.update(loop)
+    wanted = ["phase_margin_deg"] + (["startup_ns", "kick_mv"] if mode == "all" else [])
+    missing = [name for name in wanted if name not in results]
+    if missing:
+        raise BenchError(f"no figure for {' '.join(missing)}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"bias: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,32 @@
+* START-UP AND KICK
+* 1 us of supply ramp and 1 us of clocked conversions; vbias is read 0.9 ns after a 10 ns boundary,
+* before clkc rises, in the last three cycles
+.tran 20p 2u 0 0.2n
+.save v(vbias)
+
+.control
+let settleband = 0.01
+let rampend = 1u
+let runend = 2u
+run
+let tbefore = runend - 29.1n
+let tafter = runend - 19.1n
+let tfinal = runend - 9.1n
+meas tran before find v(vbias) at=$&tbefore
+meas tran after find v(vbias) at=$&tafter
+meas tran vfinal find v(vbias) at=$&tfinal
+meas tran highest max v(vbias) from=$&tbefore to=$&tafter
+meas tran lowest min v(vbias) from=$&tbefore to=$&tafter
+let final = vfinal
+let kick = 1000 * max(highest - before, before - lowest)
+let settled = 1000 * abs(after - before)
+
+* last time vbias is outside 1 % of its final value, counted from the end of the supply ramp
+let outside = abs(v(vbias) - final) gt settleband * final
+let lastout = vecmax(outside * time)
+let startup = (lastout - rampend) * 1e9
+echo "vbias_final_v = $&final"
+echo "kick_mv = $&kick"
+echo "settled_mv = $&settled"
+echo "startup_ns = $&startup"
+.endc
