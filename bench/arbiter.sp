@@ -23,19 +23,19 @@ bsref srefsrc 0 v = vdd*(1 - step(time, 2n + first, tfall) - step(time, 8n + lea
 rsin sinsrc sin 1k
 rsref srefsrc sref 1k
 
-* LIMIT BIAS
-* vbias from the tail bias on the bottom four LSBs, pbias from the comparator's reference and diode
+* RESET LEVEL AND CLOCK
+* clkc is high through each evaluation of the stand-ins, so the X nodes are reset between them
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836
-xbias biaslo biashi vbias vdd vss outskew_bias
-xpref pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
+vclkc clkc 0 pwl(0 0 1.4n 0 1.5n {vdd} 5.4n {vdd} 5.5n 0 7.4n 0 7.5n {vdd} 12.9n {vdd} 13n 0
++ 15.4n 0 15.5n {vdd} 65.9n {vdd} 66n 0 117.4n 0 117.5n {vdd} 167.9n {vdd} 168n 0)
 
-* THRESHOLD INVERTERS AT ONE CODE
+* THRESHOLD BLOCKS AT ONE CODE
 vcode0 code0 0 0
 vcode3 code3 0 {vdd}
-xthin sin ain code0 code0 code0 code3 pbias vdd vss outskew_trim_inverter
-xthref sref aref code0 code0 code0 code3 pbias vdd vss outskew_trim_inverter
+xthin sin ain code0 code0 code0 code3 vss clkc vreset vdd vss outskew_threshold
+xthref sref aref code0 code0 code0 code3 vss clkc vreset vdd vss outskew_threshold
 
 * ARBITER AND ITS LOAD
 xdut ain aref dout vdd vss outskew_arbiter

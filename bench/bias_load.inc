@@ -10,7 +10,7 @@ rclk clksrc clk 50
 vss vss 0 0
 
 * CLOCK GENERATOR
-xclockgen clk phi phib clkc stop vdd vss outskew_clockgen
+xclockgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 
 * INPUT
 * held near tap 8 through 1 kOhm on a 1.5 pF MIM capacitor, so that slices decide at every distance from their taps

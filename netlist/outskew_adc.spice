@@ -19,7 +19,7 @@
 
 * FRONT END
 xsampler vin vhold phi phib vdd vss outskew_sampler
-xclockgen clk phi phib clkc stop vdd vss outskew_clockgen
+xclockgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 
 * TAIL BIAS
 * replica across the bottom four LSBs, refn to tap 4, near tap 1 where the pair has the least headroom

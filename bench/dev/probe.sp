@@ -5,7 +5,7 @@ vss vss 0 0
 
 vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.9n 10n)
 rclk clksrc clk 50
-xclk clk phi phib clkc stop vdd vss outskew_clockgen
+xclk clk vbias phi phib clkc stop vdd vss outskew_clockgen
 
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836

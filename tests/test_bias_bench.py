@@ -1,0 +1,112 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from bench_env import BenchError  # noqa: E402
+from bias import figures, open_loop  # noqa: E402
+
+SCHEMATIC = """\
+.subckt outskew_slice vin tap_lo vbias vss
+xr1 vbias sense vss sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+.subckt outskew_bias ref_lo ref_hi vbias vcas vreset vdd vss
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5
+xrsense vbias sense vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=32
+.ends
+"""
+
+EXTRACTED = """\
+* outskew_bias, extracted by Magic
+.subckt outskew_bias ref_lo ref_hi vbias vcas vreset vdd vss
+X12 rtail sense vss vss sky130_fd_pr__nfet_01v8 ad=1.76 pd=8.88 as=1.18 ps=4.59 w=4 l=0.25
+X60 sense vbias vss sky130_fd_pr__res_high_po_0p35 l=10
+Cw6 dhi sense 5.29e-17
+.ends
+"""
+
+
+def test_open_loop_finds_the_resistor_by_its_nets():
+    opened = open_loop(SCHEMATIC)
+    assert "* loop opened: xrsense vbias sense" in opened
+    assert "\nxr1 vbias sense vss" in opened  # same nets, other subcircuit
+    assert "\nxrvlo vm vreset" in opened
+    opened = open_loop(EXTRACTED)
+    assert "* loop opened: X60 sense vbias" in opened
+    assert "\nX12 rtail sense" in opened
+    assert "\nCw6 dhi sense" in opened
+
+
+def test_open_loop_refuses_missing_or_doubled_resistors():
+    with pytest.raises(BenchError):
+        open_loop(SCHEMATIC.replace("xrsense vbias sense", "xrsense vbias other"))
+    with pytest.raises(BenchError):
+        open_loop(EXTRACTED.replace("Cw6 dhi sense 5.29e-17", "X61 vbias sense vss sky130_fd_pr__res_high_po_0p35 l=4"))
+    with pytest.raises(BenchError):
+        open_loop("")
+
+
+def test_figures_reads_values_and_refuses_faults_and_garble():
+    assert figures("phase_margin_deg = 61.5\nunity_hz = 1.2e6\n") == {"phase_margin_deg": 61.5, "unity_hz": 1.2e6}
+    with pytest.raises(BenchError):
+        figures("phase_margin_deg = 61.5\nError: measure unity_hz out of interval\n")
+    with pytest.raises(BenchError):
+        figures("phase_margin_deg = nan_or_garble\n")
+    with pytest.raises(BenchError):
+        figures("Warning: singular matrix: check node x\n")
+
+
+def run_deck(tmp_path, body, include):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("known loop\n" + body + f".include {include}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return figures(run.stdout)
+
+
+def expected_margin(gain, first, second):
+    """Phase margin of gain / ((1 + s/first)(1 + s/second)), from its crossover."""
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = gain / math.sqrt((1 + (middle / first) ** 2) * (1 + (middle / second) ** 2))
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
+
+
+@pytest.mark.parametrize("second", [1e6, 3e6])
+def test_loop_margin_known_answer(tmp_path, second):
+    gain, first = 1000.0, 1e3
+    # a gain of 1000 with its pole at first, then an inverting unity stage with its pole at second
+    body = f"""\
+gfirst 0 first xbias.sense 0 1m
+rfirst first 0 1meg
+cfirst first 0 {1 / (2 * math.pi * first * 1e6):.6e}
+gsecond vbias 0 first 0 1m
+rsecond vbias 0 1k
+csecond vbias 0 {1 / (2 * math.pi * second * 1e3):.6e}
+"""
+    found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "loop_margin.inc"))
+    assert found["phase_margin_deg"] == pytest.approx(expected_margin(gain, first, second), abs=0.5)
+    at_1k = gain / math.sqrt((1 + (1e3 / first) ** 2) * (1 + (1e3 / second) ** 2))
+    assert found["dc_gain_db"] == pytest.approx(20 * math.log10(at_1k), abs=0.1)
+
+
+@pytest.mark.parametrize("bump", [2e-3, -3e-3])
+def test_startup_and_kick_known_answer(tmp_path, bump):
+    # vbias enters the 1 % band about 0.75 V at 1.47 us, and moves by bump for 1 ns between the
+    # reads before and after clkc in the last cycles but one
+    body = f"""\
+vbias vbias 0 pwl(0 0 1.3u 0.70 1.5u 0.75 1.9749u 0.75 1.975u {0.75 + bump} 1.976u {0.75 + bump} 1.9761u 0.75 2u 0.75)
+"""
+    found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
+    assert found["startup_ns"] == pytest.approx(470, abs=2)
+    assert found["kick_mv"] == pytest.approx(abs(bump) * 1e3, abs=0.05)
+    assert found["vbias_final_v"] == pytest.approx(0.75, abs=1e-4)
