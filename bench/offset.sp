@@ -1,64 +1,93 @@
-outskew comparator offset at trim code 0
-
-.param vref_level=0.9
+outskew comparator offset at trim code 0 on tap 1
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
 vss vss 0 0
 
 * CLOCK
-vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.6n 10n)
-rclk clksrc clkin 50
-xclkbuf clkin vss vss vddc vddc clkc sky130_fd_sc_hd__buf_2
+* clk falls at 1 ns and every 10 ns after, and rises 5 ns later
+vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.9n 10n)
+rclk clksrc clk 50
+xclock clk phi phib clkc stop vdd vss outskew_clockgen
 
-* INPUTS
-vinsrc vinsrc 0 dc 0.9
-rin vinsrc vin 1k
-vrefsrc vref 0 {vref_level}
-
-* TRIM CODE 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-
-* TAIL BIAS
-* across the bottom four LSBs of the window, refn to tap 4, as in the converter
+* BIAS
+* refn and tap 4, as in the converter
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836
-xbias biaslo biashi vbias vdd vss outskew_bias
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
 
-* COMPARATOR AND ITS LOAD
-xdut vin vref clkc vbias t0 t1 t2 t3 dout vdd vss outskew_comparator
-xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
+* COMPARATOR ON TAP 1
+* tap 1 has the least time gain
+vinsrc vinsrc 0 0.788
+rin vinsrc vin 1k
+vref vref 0 0.788
+xdut vin vref clkc stop vbias vcas vreset vss vss vss vss dout vdd vss outskew_comparator
+xload clkc dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
 
-.tran 20p 16n
-.options gminsteps=0 klu
+* SOLVER
+* The series nodes of the MIM units have no DC path, so every node gets 1 TOhm to ground for the
+* operating point. At the default reltol a trip point moved by up to 0.7 mV between searches.
+.options gminsteps=0 klu rshunt=1e12 reltol=3e-4
+
+.control
+save v(dout)
+let supply = @vdd[dc]
+let tap = 0.788
+
+* SEARCH SETTINGS
+* eleven halvings of +-64 mV leave the trip point within 0.06 mV
+let low = -0.064
+let high = 0.064
+let probes = 11
+
+* CLOCK PERIODS
+* The run pauses 1 ns into each precharge, where the hold latch shows the decision just made, and
+* the next probe's input is set there.
+let period = 10e-9
+let pause = 7e-9
+let limit = 500e-9
+let cycle = 0
+let when = 0
+let value = 0
+let middle = 0
+let last = 0
+let count = 0
+
+* WARM-UP
+* one conversion on each side of the tap, so that no probe follows the operating point
+alter vinsrc dc = 0.768
+let when = pause
+stop when time > $&when
+tran 20p $&limit 0 0.1n
+delete all
+alter vinsrc dc = 0.808
+let cycle = 1
+let when = pause + cycle * period
+stop when time > $&when
+resume
+delete all
 
 * TRIP POINT BY BISECTION
-* ten halvings of +-40 mV leave it within 0.04 mV
-.control
-let low = -0.040
-let high = 0.040
-let step = 0
-while step < 10
+while count < probes
   let middle = (low + high) / 2
-  let level = 0.9 + middle
-  reset
-  alter vinsrc dc = level
-  run
-  meas tran decided find v(dout) at=15.5n
-  meas tran supply find v(vdd) at=0.5n
-  meas tran reference find v(vref) at=0.5n
-  if decided > supply / 2
+  let value = tap + middle
+  alter vinsrc dc = $&value
+  let cycle = cycle + 1
+  let when = pause + cycle * period
+  stop when time > $&when
+  resume
+  delete all
+  let last = length(time) - 1
+  if v(dout)[$&last] > supply / 2
     let high = middle
   else
     let low = middle
   end
-  let step = step + 1
+  let count = count + 1
 end
-let offset = 1000 * ((low + high) / 2 + 0.9 - reference)
+
+* A trip point at either end of the window is not known, so it is printed as the end that it reached.
+let offset = 1000 * (low + high) / 2
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -2,187 +2,278 @@ outskew comparator trim code sweep on taps 1, 8 and 15
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
 vss vss 0 0
 
 * CLOCK
-vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.6n 10n)
+* clk falls at 1 ns and every 10 ns after, and rises 5 ns later
+vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.9n 10n)
+rclk clksrc clk 50
+xclock clk phi phib clkc stop vdd vss outskew_clockgen
 
-* TRIM PINS
-* Each pin follows the supply times a gain of 0 or 1 set from the loop.
-et0 t0 0 vdd 0 0
-et1 t1 0 vdd 0 0
-et2 t2 0 vdd 0 0
-et3 t3 0 vdd 0 0
-
-* TAIL BIAS
-* across the bottom four LSBs of the window, refn to tap 4, as in the converter
+* BIAS
+* refn and tap 4, as in the converter
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836
-xbias biaslo biashi vbias vdd vss outskew_bias
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
+
+* TRIM PINS
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 
 * TAP 1
-rclk1 clksrc clkin1 50
-xclkbuf1 clkin1 vss vss vddc vddc clkc1 sky130_fd_sc_hd__buf_2
-vinsrc1 vinsrc1 0 dc 0.788
+vinsrc1 vinsrc1 0 0.788
 rin1 vinsrc1 vin1 1k
 vref1 vref1 0 0.788
-xdut1 vin1 vref1 clkc1 vbias t0 t1 t2 t3 dout1 vdd vss outskew_comparator
-xload1 clkc1 dout1 vss vss vddc vddc q1 sky130_fd_sc_hd__dfxtp_1
+xdut1 vin1 vref1 clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout1 vdd vss outskew_comparator
+xload1 clkc dout1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 
 * TAP 8
-rclk8 clksrc clkin8 50
-xclkbuf8 clkin8 vss vss vddc vddc clkc8 sky130_fd_sc_hd__buf_2
-vinsrc8 vinsrc8 0 dc 0.9
+vinsrc8 vinsrc8 0 0.9
 rin8 vinsrc8 vin8 1k
 vref8 vref8 0 0.9
-xdut8 vin8 vref8 clkc8 vbias t0 t1 t2 t3 dout8 vdd vss outskew_comparator
-xload8 clkc8 dout8 vss vss vddc vddc q8 sky130_fd_sc_hd__dfxtp_1
+xdut8 vin8 vref8 clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout8 vdd vss outskew_comparator
+xload8 clkc dout8 vss vss vdd vdd q8 sky130_fd_sc_hd__dfxtp_1
 
 * TAP 15
-rclk15 clksrc clkin15 50
-xclkbuf15 clkin15 vss vss vddc vddc clkc15 sky130_fd_sc_hd__buf_2
-vinsrc15 vinsrc15 0 dc 1.012
+vinsrc15 vinsrc15 0 1.012
 rin15 vinsrc15 vin15 1k
 vref15 vref15 0 1.012
-xdut15 vin15 vref15 clkc15 vbias t0 t1 t2 t3 dout15 vdd vss outskew_comparator
-xload15 clkc15 dout15 vss vss vddc vddc q15 sky130_fd_sc_hd__dfxtp_1
-
-* One evaluation from precharge. The hold latch keeps the decision after clkc falls, so it is read in
-* precharge, where the slowest corner has long decided.
-.tran 20p 7n
+xdut15 vin15 vref15 clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout15 vdd vss outskew_comparator
+xload15 clkc dout15 vss vss vdd vdd q15 sky130_fd_sc_hd__dfxtp_1
 
 * SOLVER
-* Source stepping finds each probe's operating point at once, where gmin stepping failed first, and
-* with KLU as well a probe takes less than half the CPU time it took with neither.
-.options gminsteps=0 klu
+* The series nodes of the MIM units have no DC path, so every node gets 1 TOhm to ground for the
+* operating point. It moves X by under 1 uV in an evaluation. At the default reltol a trip point
+* found twice in a row moved by up to 0.7 mV, and at 3e-4 by 0.03 mV.
+.options gminsteps=0 klu rshunt=1e12 reltol=3e-4
 
 .control
+save v(dout1) v(dout8) v(dout15)
+let supply = @vdd[dc]
+compose tap values 0.788 0.9 1.012
+
 * codes -8 to 7 in order, two's complement bits
 compose bit0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose bit1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
 compose bit2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 compose bit3 values 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+let codes = 16
+
+* SEARCH SETTINGS
+* The first code is bisected over +-100 mV in 12 probes. Every later code starts from the trip point
+* of the code below it and is bisected over 0.5 to 5 mV above it in 7 probes, so each trip point is
+* known to 0.04 mV. A search whose interval still touches an end of its window is repeated over
+* +-100 mV, because its trip point lies outside.
+let wide_low = -0.100
+let wide_high = 0.100
+let wide_probes = 12
+let narrow_below = 0.0005
+let narrow_above = 0.005
+let narrow_probes = 7
+
+* CLOCK PERIODS
+* The run pauses 6 ns after each falling clk edge, 1 ns into precharge, where the hold latch shows
+* the decision just made. The next probe's inputs and trim pins are set there.
+let period = 10e-9
+let pause = 7e-9
+let limit = 2000e-9
+let cycle = 0
+let when = 0
+let probes = 0
+
 let trip1 = vector(16)
 let trip8 = vector(16)
 let trip15 = vector(16)
-let index = 0
-let step = 0
+let low = vector(3)
+let high = vector(3)
+let start_low = vector(3)
+let start_high = vector(3)
+let decided = vector(3)
+let middle = 0
+let count = 0
+let halvings = 0
+let code = 0
+let previous = 0
+let redo = 0
+let value = 0
+let last = 0
+let k = 0
 
-* TRIP POINTS
-* eleven halvings of +-100 mV leave every trip point within 0.05 mV
-let low1 = 0
-let high1 = 0
-let low8 = 0
-let high8 = 0
-let low15 = 0
-let high15 = 0
-let middle1 = 0
-let middle8 = 0
-let middle15 = 0
-let level1 = 0
-let level8 = 0
-let level15 = 0
+* WARM-UP
+* A conversion on each side of the taps before the first probe, so that no probe follows the
+* operating point.
+alter vinsrc1 dc = 0.768
+alter vinsrc8 dc = 0.88
+alter vinsrc15 dc = 0.992
+let when = pause
+stop when time > $&when
+tran 20p $&limit 0 0.1n
+delete all
+alter vinsrc1 dc = 0.808
+alter vinsrc8 dc = 0.92
+alter vinsrc15 dc = 1.032
+let cycle = 1
+let when = pause + cycle * period
+stop when time > $&when
+resume
+delete all
 
-* TRIP POINTS OF EVERY CODE, ALL TAPS IN ONE BISECTION
-while index < 16
-  let gain0 = bit0[$&index]
-  let gain1 = bit1[$&index]
-  let gain2 = bit2[$&index]
-  let gain3 = bit3[$&index]
-  let low1 = -0.100
-  let high1 = 0.100
-  let low8 = -0.100
-  let high8 = 0.100
-  let low15 = -0.100
-  let high15 = 0.100
-  let step = 0
-  while step < 11
-    let middle1 = (low1 + high1) / 2
-    let middle8 = (low8 + high8) / 2
-    let middle15 = (low15 + high15) / 2
-    let level1 = 0.788 + middle1
-    let level8 = 0.9 + middle8
-    let level15 = 1.012 + middle15
-    reset
-    alter et0 gain = gain0
-    alter et1 gain = gain1
-    alter et2 gain = gain2
-    alter et3 gain = gain3
-    alter vinsrc1 dc = level1
-    alter vinsrc8 dc = level8
-    alter vinsrc15 dc = level15
-    run
-    meas tran supply find v(vdd) at=0.5n
-    meas tran decided1 find v(dout1) at=6.9n
-    meas tran decided8 find v(dout8) at=6.9n
-    meas tran decided15 find v(dout15) at=6.9n
-    if decided1 > supply / 2
-      let high1 = middle1
-    else
-      let low1 = middle1
-    end
-    if decided8 > supply / 2
-      let high8 = middle8
-    else
-      let low8 = middle8
-    end
-    if decided15 > supply / 2
-      let high15 = middle15
-    else
-      let low15 = middle15
-    end
-    let step = step + 1
+* TRIP POINTS OF EVERY CODE
+while code < codes
+  let value = supply * bit0[$&code]
+  alter vtrim0 dc = $&value
+  let value = supply * bit1[$&code]
+  alter vtrim1 dc = $&value
+  let value = supply * bit2[$&code]
+  alter vtrim2 dc = $&value
+  let value = supply * bit3[$&code]
+  alter vtrim3 dc = $&value
+  let previous = code - 1
+  let redo = 1
+  if code = 0
+    let redo = 2
   end
-  let trip1[$&index] = 1000 * (low1 + high1) / 2
-  let trip8[$&index] = 1000 * (low8 + high8) / 2
-  let trip15[$&index] = 1000 * (low15 + high15) / 2
-  let index = index + 1
+  while redo > 0
+    if redo = 2
+      let halvings = wide_probes
+      let low = wide_low + 0 * low
+      let high = wide_high + 0 * high
+    else
+      let halvings = narrow_probes
+      let low[0] = trip1[$&previous] / 1000 + narrow_below
+      let low[1] = trip8[$&previous] / 1000 + narrow_below
+      let low[2] = trip15[$&previous] / 1000 + narrow_below
+      let high = low - narrow_below + narrow_above
+    end
+    let start_low = low
+    let start_high = high
+    let count = 0
+    while count < halvings
+      let value = tap[0] + (low[0] + high[0]) / 2
+      alter vinsrc1 dc = $&value
+      let value = tap[1] + (low[1] + high[1]) / 2
+      alter vinsrc8 dc = $&value
+      let value = tap[2] + (low[2] + high[2]) / 2
+      alter vinsrc15 dc = $&value
+      let cycle = cycle + 1
+      let when = pause + cycle * period
+      stop when time > $&when
+      resume
+      delete all
+      let probes = probes + 1
+      let last = length(time) - 1
+      let decided[0] = v(dout1)[$&last]
+      let decided[1] = v(dout8)[$&last]
+      let decided[2] = v(dout15)[$&last]
+      let k = 0
+      while k < 3
+        let middle = (low[$&k] + high[$&k]) / 2
+        if decided[$&k] > supply / 2
+          let high[$&k] = middle
+        else
+          let low[$&k] = middle
+        end
+        let k = k + 1
+      end
+      let count = count + 1
+    end
+    if redo = 2
+      let redo = 0
+    else
+      let redo = 0
+      let k = 0
+      while k < 3
+        if low[$&k] = start_low[$&k] | high[$&k] = start_high[$&k]
+          let redo = 2
+        end
+        let k = k + 1
+      end
+    end
+  end
+  let trip1[$&code] = 1000 * (low[0] + high[0]) / 2
+  let trip8[$&code] = 1000 * (low[1] + high[1]) / 2
+  let trip15[$&code] = 1000 * (low[2] + high[2]) / 2
+  let code = code + 1
 end
+
+* FRESH OPERATING POINT
+* Code 0 on tap 8 again, each probe a conversion of its own from an operating point, so that the
+* difference shows what the conversions before a probe leave in the comparator.
+let value = 0
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+let low[1] = trip8[8] / 1000 - 0.002
+let high[1] = trip8[8] / 1000 + 0.002
+let count = 0
+while count < 7
+  let value = tap[1] + (low[1] + high[1]) / 2
+  alter vinsrc8 dc = $&value
+  tran 20p $&pause 0 0.1n
+  let last = length(time) - 1
+  let middle = (low[1] + high[1]) / 2
+  if v(dout8)[$&last] > supply / 2
+    let high[1] = middle
+  else
+    let low[1] = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let fresh_op_difference = 1000 * (low[1] + high[1]) / 2 - trip8[8]
 
 * SPANS AND STEPS OF EACH TAP
 let negative = vector(3)
 let positive = vector(3)
 let smallest = vector(3)
 let largest = vector(3)
-let tap = 0
 let size = 0
 let next = 0
-while tap < 3
-  if tap = 0
+let k = 0
+while k < 3
+  if k = 0
     let trip = trip1
   end
-  if tap = 1
+  if k = 1
     let trip = trip8
   end
-  if tap = 2
+  if k = 2
     let trip = trip15
   end
-  let negative[$&tap] = abs(trip[0] - trip[8])
-  let positive[$&tap] = trip[15] - trip[8]
-  let smallest[$&tap] = trip[1] - trip[0]
-  let largest[$&tap] = trip[1] - trip[0]
-  let index = 1
-  while index < 15
-    let next = index + 1
-    let size = trip[$&next] - trip[$&index]
-    if size < smallest[$&tap]
-      let smallest[$&tap] = size
+  let negative[$&k] = trip[8] - trip[0]
+  let positive[$&k] = trip[15] - trip[8]
+  let smallest[$&k] = trip[1] - trip[0]
+  let largest[$&k] = trip[1] - trip[0]
+  let code = 1
+  while code < 15
+    let next = code + 1
+    let size = trip[$&next] - trip[$&code]
+    if size < smallest[$&k]
+      let smallest[$&k] = size
     end
-    if size > largest[$&tap]
-      let largest[$&tap] = size
+    if size > largest[$&k]
+      let largest[$&k] = size
     end
-    let index = index + 1
+    let code = code + 1
   end
-  let tap = tap + 1
+  let k = k + 1
 end
 
-* WORST OF THE THREE TAPS
+* FIGURES
+* worst of the three taps, then each tap
 let span_negative = vecmin(negative)
 let span_positive = vecmin(positive)
 let step_min = vecmin(smallest)
 let step_max = vecmax(largest)
 print trip1 trip8 trip15
+echo "span_negative_mv = $&span_negative"
+echo "span_positive_mv = $&span_positive"
+echo "step_min_mv = $&step_min"
+echo "step_max_mv = $&step_max"
+echo "fresh_op_difference_mv = $&fresh_op_difference"
 let value = negative[0]
 echo "span_negative_tap1_mv = $&value"
 let value = negative[1]
@@ -207,9 +298,6 @@ let value = largest[1]
 echo "step_max_tap8_mv = $&value"
 let value = largest[2]
 echo "step_max_tap15_mv = $&value"
-echo "span_negative_mv = $&span_negative"
-echo "span_positive_mv = $&span_positive"
-echo "step_min_mv = $&step_min"
-echo "step_max_mv = $&step_max"
+echo "probes = $&probes"
 .endc
 .end

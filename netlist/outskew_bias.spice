@@ -98,12 +98,20 @@ xcaspair casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.1 ad=0.12 
 xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RESET LEVEL
-* Four replicas of the threshold inverter, input tied to output, give its switching point vm. The
-* divider to vdd puts vreset about a third of the way from vm to vdd.
-xvmn1 vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
-xvmp1 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4
-xvme1 vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4
-xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=32
-xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=60
+* Two replicas of the threshold inverter, input tied to output, give its switching point vm, and
+* the divider to vdd puts vreset 28% of the way from vm to vdd. The divider draws under
+* 1 uA, because at slow_cold the replicas sit near threshold and every microampere they sink lifts
+* vm by about 20 mV. Their own mismatch moves X's reset level on both sides of every comparator
+* alike, so it does not reach the trip point.
+xvmn1 vm vm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xvmp1 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xvmn2 vm vm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xvmp2 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xvme vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=310
+xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=794
+
+* RESET LEVEL DECOUPLING
+* holds vreset while thirty X nodes return to it at the start of every precharge
 xresdec vss vreset vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends

@@ -5,13 +5,14 @@ xclkbn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xclkbp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * COUPLING CAPACITOR
-* 72 units of two 1 by 1 um MIM cells in series, the trim's own unit
-xccs sense cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=72 mf=72
-xccx cmid x sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=72 mf=72
+* 52 units of two 1 by 1 um MIM cells in series, the trim's own unit
+xccs sense cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
+xccx cmid x sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
 
 * FIXED LOAD ON X
-xcfs x fmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40 mf=40
-xcfx fmid vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40 mf=40
+* the inverter's gate makes up the rest of the fixed load
+xcfs x fmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mf=18
+xcfx fmid vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mf=18
 
 * TRIM CAPACITORS
 * a high pin connects its units to vss, each unit with its own switch
@@ -35,10 +36,13 @@ xcenb cenm cens sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
 xcens cens centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 
 * RESET TO VRESET IN PRECHARGE
-xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* settles X within a few time constants of 0.5 ns after S has returned to vdd
+xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCKED INVERTER ON X
-xinvn out x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp out x pu vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinve pu clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Long devices for matching. Their switching points differ by about 4.5 mV sigma between the two
+* sides, which refers to the input as about 1.4 mV at the smallest reset depth.
+xinvn out x vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xinvp out x pu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xinve pu clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
 .ends
