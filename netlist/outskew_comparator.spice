@@ -26,7 +26,7 @@ xpairref pref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.8
 * The switch sits between the pair and the tail. In precharge the pair's source floats up to its
 * threshold below the input and the drains stay near their working level, so evaluation starts
 * without the sense nodes charging them, and the tail stays in triode with little channel charge.
-xtailsw tail en tailtop vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailsw tail en tailtop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide, near weak inversion, so that the 80 mV that tap 1 leaves it at slow_cold keeps it saturated
 xtail tailtop vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -59,9 +59,9 @@ xclampref vdd vcas sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.
 * when stop opens its switches. A capacitor from each gate to enb returns the same charge at both edges.
 xneutbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xneutbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xneutinb neutin enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xneutrefb neutref enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 
