@@ -8,9 +8,17 @@ vss vss 0 0
 vclk clksrc 0 pulse({vdd} 0 4.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
+* TAIL BIAS FOR THE STOP DELAY
+* on its own supply, so the power figure stays the clock generator's
+vbiasdd biasdd 0 {vdd}
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vcas vreset biasdd vss outskew_bias
+
 * CLOCK GENERATOR AND ITS LOADS
-xgen clk phi phib clkc vdd vss outskew_clockgen
+xgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 xload clkc vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xstopload stop vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 vin vinsrc 0 0.9
 rin vinsrc vin 1k
 xsampler vin vhold phi phib vdd vss outskew_sampler
@@ -32,6 +40,8 @@ xarray vhold vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .meas tran t_clkc_fall_ns param='clkc_fall*1e9'
 .meas tran t_phi_rise_after_clkc_ns param='phi_rise*1e9'
 .meas tran t_phib_fall_after_clkc_ns param='phib_fall*1e9'
+.meas tran stop_delay trig v(clkc) val=half rise=2 targ v(stop) val=half rise=2
+.meas tran t_stop_ns param='stop_delay*1e9'
 
 * SAMPLER OPEN BEFORE CLKC LEAVES GROUND
 * from the later of phi at 10 percent and phib at 90 percent to clkc at 10 percent

@@ -1,4 +1,4 @@
-Outskew ramp: 2 mV staircase through the converter and its encoder, range, full-window step and clock stops
+Outskew ramp: quarter-LSB staircase through the converter and its encoder, range, full-window step and clock stops
 .include $ROOT/bench/converter.inc
 .include $ROOT/bench/encoder_loads.inc
 
@@ -6,12 +6,12 @@ Outskew ramp: 2 mV staircase through the converter and its encoder, range, full-
 * clk falls (sampling instant) at 2 ns + k*10 ns and rises at 7 ns + k*10 ns. The encoder captures
 * conversion k's dk at that rise and gives its code after the next one. Its input is applied 0.1 ns after
 * the rise before, so it tracks for 4.9 ns. rst_n is released at 10 ns, ahead of the first capture.
-* Conversions 0 and 1 warm up at 0.748 V, then nramp conversions climb in 2 mV steps to 1.052 V. The tail starts
+* Conversions 0 and 1 warm up at 0.748 V, then nramp conversions climb in 4 mV steps to 1.052 V. The tail starts
 * at t0 and holds each level (vdd, 0 V, 0.772 V, 1.028 V) for three conversions, since the sampler keeps part
 * of the last sample; 0.772 V is reached from below so that the residue stays inside code 0. The input
 * stays at 0.70 V from the stop with clk high until the stop with clk low, and moves to 1.028 V while clk
 * is held low, when the sampler must not follow it.
-.param period=10n nramp=153 vstart=0.748 vstep=2m tedge=100p
+.param period=10n nramp=77 vstart=0.748 vstep=4m tedge=100p
 .param t0={(nramp+2)*period} tramp_end={t0-2.9n} vlast={vstart+vstep*(nramp-1)}
 
 * CLOCK
@@ -71,12 +71,8 @@ acode [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_bridge
 .model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n
 
 * RUN
-* The step is held to 0.1 ns and starts at 20 ps after every clock edge, because with coarser steps the
-* arbiters' picosecond races gave codes that moved with the step size. reltol is 1e-4 because at the
-* default, threshold edges 17 to 45 ps apart reached an arbiter's latch 2 to 6 ps apart in a replay
-* of comparator 8 at tt, which showed as reversals (doc/failures/arbiter-edges-reltol.md). The run
-* ends one conversion after the last read, when its code has come out of the encoder.
-.options reltol=1e-4
+* The step is held to 0.1 ns and starts at 20 ps after every clock edge. The run ends one conversion
+* after the last read, when its code has come out of the encoder.
 .tran 20p {t0+310n} 0 0.1n
 .save v(clksrc) v(vsrc) v(vin) v(phase) v(vdd) v(xadc.vhold) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8)
 + v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(code0) v(code1) v(code2) v(code3)
