@@ -6,7 +6,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
 }
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -84,6 +84,8 @@ class Canvas:
         # Implant, well and threshold layers of neighbouring devices merge instead of leaving
         # a gap under their minimum spacing.
         half = round(gap * 500)
+        if layer not in self.regions:
+            return
         self.regions[layer] = self.regions[layer].sized(half).sized(-half)
 
     def write(self, path):
