@@ -36,8 +36,9 @@ class MimArray:
     Every other plate and strap leaves the array on met2 and met4 tracks in the gap below its
     row and climbs to its met3 bus, whose x the wiring gives."""
 
-    def __init__(self, canvas, rows, x_bus_edge, y0, direction):
+    def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None):
         self.c = canvas
+        self.buses = buses or {}
         self.rows = [[Segment(*s, 0) for s in row] for row in rows]
         self.dir = direction
         self.edge = x_bus_edge              # capm edge of the first column, bus side
@@ -90,6 +91,8 @@ class MimArray:
         self.width = self.columns * CELL_PITCH - (CELL_PITCH - CELL)
 
     def bus(self, net):
+        if net in self.buses:
+            return self.buses[net]
         return self.c.wiring.trunk_x(net)
 
     def capm_left(self, col):

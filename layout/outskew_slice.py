@@ -1,195 +1,87 @@
 import os
-import sys
 
 import klayout.db as db
 
-from rows import CONT, DIFF_SPACE, ENDCAP, PAD, Canvas, Wiring, draw_pairs, draw_strip, draw_trunks, finish, snap
+from mim import MimArray
+from rows import Canvas, Wiring, device_width, draw_pairs, draw_strip, draw_trunks, finish, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "outskew_slice.gds")
 
-# DEVICE TABLE
-# name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, centre x from the
-# comparator's centre line. A negative x is the vin side; its partner on the vref side sits at +x
-# and is drawn with drain and source exchanged so that the pair mirrors. Drains face the centre
-# line unless a last field "out" turns them away. A series stack lists its gates and lengths from
-# drain to source and is drawn on one diffusion.
-SENSE = [
-    ("xnbn", "n", 0.5, 0.15, 1, "clkb clkc vss vss", 1, -12.3),
-    ("xneutin", "nlvt", 2.0, 0.9, 1, "clkb vin clkb vss", 1, -10.4),
-    ("xtail_a", "n", 2.0, 0.25, 2, "tail vbias vss vss", 1, -8.25),
-    ("dum1", "nlvt", 1.35, 0.6, 2, "vss vss vss vss", 1, -5.8),
-    ("xpairin_a", "nlvt", 1.35, 0.6, 2, "din vin tail vss", 1, -3.48),
-    ("xpairref_a", "nlvt", 1.35, 0.6, 2, "dref tap_lo tail vss", 1, -1.16),
-    ("xpairref_b", "nlvt", 1.35, 0.6, 2, "dref tap_lo tail vss", 1, 1.16, "out"),
-    ("xpairin_b", "nlvt", 1.35, 0.6, 2, "din vin tail vss", 1, 3.48, "out"),
-    ("dum2", "nlvt", 1.35, 0.6, 2, "vss vss vss vss", 1, 5.8),
-    ("xtail_b", "n", 2.0, 0.25, 2, "tail vbias vss vss", 1, 8.25, "out"),
-    ("xneutref", "nlvt", 2.0, 0.9, 1, "clkb tap_lo clkb vss", 1, 10.4),
-    ("xpref", "n", 0.42, 2.0, 1, "pbias vbias vss vss", 1, 13.1),
-]
-
-# THRESHOLD INVERTERS
-# The pull-up limit of each inverter is an array of 0.42/2 units side by side on one horizontal
-# pbias line. A switched unit stacks its switch above it on the same diffusion, and the units of a
-# leg share the node between them, so each leg matches the netlist's units and its one switch
-# written with m. Legs run from the array's inner end outwards, the fixed units last.
-INVERTER_PINS = {
-    "t0": ("trim0", "trimb0"), "t1": ("trim1", "trimb1"), "t2": ("trim2", "trimb2"), "t3": ("trimb3", "trim3"),
-    "starve": ("starvein", "starveref"),
+# DEVICE TABLES
+# name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, then an optional "out".
+# CENTRE lists run left to right about the centre line. SIDE lists are the vin side's devices from
+# the centre outwards; place() packs them and mirrors each onto the vref side with its nets renamed
+# by MIRROR, and a name that MIRROR maps to None has no partner. A series stack lists its gates
+# from drain to source and is drawn on one diffusion. Parallel halves of one netlist device are
+# separate entries, which LVS merges.
+MIRROR = {
+    "vin": "tap_lo", "din": "dref", "sin": "sref", "ain": "aref", "xin": "xref", "thclkin": "thclkref",
+    "t0sin": "t0sref", "t1sin": "t1sref", "t2sin": "t2sref", "t3sin": "t3sref", "censin": "censref",
+    "trim0": "trimb0", "trim1": "trimb1", "trim2": "trimb2", "trimb3": "trim3",
 }
-LIMIT_LEGS = [("t0", 1), ("t1", 2), ("t2", 4), ("t3", 8), (None, 6)]     # switch pin, units
-UNIT_W = 0.42
-UNIT_L = 2.0
-SWITCH_L = 0.15
-ARRAY_INNER = 10.75     # pbias contact of both arrays, either side of the centre line
-SWITCH_X = 4.685        # clkc switch and precharge device
 
-# LIMIT UNITS (um)
-LEG_END = 0.06          # diffusion end to contact
-LEG_RAIL_GAP = 0.25     # rail contact to unit gate
-LEG_GAP = 0.10          # gate to contact
-LEG_FIRST = 0.45        # pbias contact to the first unit
-LEG_PAD = 0.33          # last unit of a leg to its switch contact
-LEG_SPACE = 0.85        # diffusion gap between legs
-
-
-class LimitArray:
-    """One inverter's pull-up limit: units side by side, gates horizontal, starve on met2."""
-
-    def __init__(self, side):
-        sign = -1 if side == 0 else 1
-        self.x_inner = sign * ARRAY_INNER
-        self.outward = sign
-        self.output = INVERTER_PINS["starve"][side]
-        self.legs = [(INVERTER_PINS[pin][side] if pin else None, count) for pin, count in LIMIT_LEGS]
-
-        # contacts and gates from the rail edge inwards
-        self.rail_contact = LEG_END
-        self.gate_unit = self.rail_contact + CONT + LEG_RAIL_GAP
-        self.node = self.gate_unit + UNIT_L + LEG_GAP
-        self.gate_switch = self.node + CONT + LEG_GAP
-        self.out = self.gate_switch + SWITCH_L + LEG_GAP
-        self.height = self.out + CONT + LEG_END
-
-    def nets(self):
-        return {"pbias", self.output} | {net for net, _ in self.legs if net}
-
-    def offsets(self):
-        """Unit centres of each leg from the inner contact outwards, and the gap after each leg."""
-        legs, gaps = [], []
-        edge = LEG_FIRST
-        for net, count in self.legs:
-            units = []
-            for k in range(count):
-                units.append(edge + UNIT_W / 2)
-                edge += UNIT_W + (DIFF_SPACE if k < count - 1 else 0.0)
-            legs.append(units)
-            gaps.append(edge)
-            edge += LEG_SPACE
-        return legs, gaps
-
-    def draw(self, row, centre):
-        legs, gaps = self.offsets()
-        half = UNIT_W / 2
-        every = [u for units in legs for u in units]
-
-        def x(offset):
-            return centre + self.x_inner + self.outward * offset
-
-        def box(layer, a, b, v0, v1):
-            row.box(layer, min(x(a), x(b)), v0, max(x(a), x(b)), v1)
-
-        # units
-        # A switched unit stacks the unit, a node contact, its switch and the starve contact. A fixed
-        # unit is the unit alone, its drain strapped up to the starve bar.
-        for (net, count), units in zip(self.legs, legs):
-            for u in units:
-                box("diff", u - half, u + half, 0.0, self.height if net else self.node + CONT + LEG_END)
-                box("licon", u - CONT / 2, u + CONT / 2, self.rail_contact, self.rail_contact + CONT)
-                box("li", u - CONT / 2, u + CONT / 2, row.rail_v, self.rail_contact + CONT + 0.08)
-                box("licon", u - CONT / 2, u + CONT / 2, self.node, self.node + CONT)
-                box("li", u - CONT / 2, u + CONT / 2, self.node - 0.08, self.node + CONT + 0.08)
-                if net:
-                    box("licon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
-                    box("li", u - CONT / 2, u + CONT / 2, self.out - 0.08, self.out + CONT + 0.08)
-                    box("mcon", u - CONT / 2, u + CONT / 2, self.out, self.out + CONT)
-                    box("met1", u - 0.145, u + 0.145, self.out - 0.075, self.out + CONT + 0.075)
-                else:
-                    box("mcon", u - CONT / 2, u + CONT / 2, self.node, self.node + CONT)
-                    box("met1", u - 0.145, u + 0.145, self.node - 0.06, self.out + CONT + 0.075)
-                box("via", u - 0.075, u + 0.075, self.out + 0.01, self.out + 0.16)
-            if net:
-                # node bar on li, shared by the units of one leg
-                box("li", units[0] - CONT / 2, units[-1] + CONT / 2, self.node, self.node + CONT)
-
-        # starve bar
-        box("met2", every[0] - 0.2, every[-1] + 0.2, self.out - 0.075, self.out + CONT + 0.075)
-        row.pins.append((self.output, x(every[0]), self.out - 0.075))
-
-        # pbias line, contacted at the inner end
-        middle = self.gate_unit + UNIT_L / 2
-        box("poly", 0.0, every[-1] + half + ENDCAP, self.gate_unit, self.gate_unit + UNIT_L)
-        self.contact(row, x(0.0), middle)
-        row.pins.append(("pbias", x(0.0), middle - 0.145))
-
-        # switch lines, one a leg, each contacted in the gap beyond it
-        middle = self.gate_switch + SWITCH_L / 2
-        for (net, count), units, gap in zip(self.legs, legs, gaps):
-            if not net:
-                continue
-            box("poly", units[0] - half - ENDCAP, gap + LEG_PAD, self.gate_switch, self.gate_switch + SWITCH_L)
-            self.contact(row, x(gap + LEG_PAD), middle)
-            row.pins.append((net, x(gap + LEG_PAD), middle - 0.145))
-
-    def contact(self, row, px, v):
-        row.box("poly", px - PAD / 2, v - PAD / 2, px + PAD / 2, v + PAD / 2)
-        row.box("npc", px - CONT / 2 - 0.1, v - CONT / 2 - 0.1, px + CONT / 2 + 0.1, v + CONT / 2 + 0.1)
-        for layer in ("licon", "mcon"):
-            row.box(layer, px - CONT / 2, v - CONT / 2, px + CONT / 2, v + CONT / 2)
-        row.box("li", px - CONT / 2, v - CONT / 2 - 0.08, px + CONT / 2, v + CONT / 2 + 0.08)
-
-
-# INVERTER ROWS
-# The N row holds the clkc switches and the cascoded pull-downs, the P row the precharge devices,
-# the inverters' input devices, the centre units and the limit arrays. The arbiter's input buffers
-# sit between them and the centre line. pbias is mirrored from the sense row's reference by the
-# diode, and its decoupling device takes the diode's place on the vin side.
-INVERTER_N = [
-    ("xnin", "nlvt", 2.0, 2.0, 1, "cascin sin vss vss", 1, -8.4),
-    ("xncas", "n", 0.84, 0.15, 1, "ain vdd cascin vss", 1, -6.1),
-    ("xswin", "n", 1.0, 0.15, 1, "sin clkc din vss", 1, -SWITCH_X, "out"),
-    ("xbinn1", "n", 0.63, 0.15, 1, "ainb ain vss vss", 1, -3.25),
-    ("xbinn2", "n", 1.26, 0.15, 1, "setin ainb vss vss", 1, -1.82),
-    ("xbrefn2", "n", 1.26, 0.15, 1, "setref arefb vss vss", 1, 1.82),
-    ("xbrefn1", "n", 0.63, 0.15, 1, "arefb aref vss vss", 1, 3.25),
-    ("xswref", "n", 1.0, 0.15, 1, "sref clkc dref vss", 1, SWITCH_X, "out"),
-    ("xncas", "n", 0.84, 0.15, 1, "aref vdd cascref vss", 1, 6.1),
-    ("xnin", "nlvt", 2.0, 2.0, 1, "cascref sref vss vss", 1, 8.4),
+# input pair as a common-centroid quad of half devices, dummies outside it
+QUAD = [
+    ("xpairin_a", "nlvt", 1.5, 1.1, 2, "din vin tail vss", 1),
+    ("xpairref_a", "nlvt", 1.5, 1.1, 2, "dref tap_lo tail vss", 1),
+    ("xpairref_b", "nlvt", 1.5, 1.1, 2, "dref tap_lo tail vss", 1, "out"),
+    ("xpairin_b", "nlvt", 1.5, 1.1, 2, "din vin tail vss", 1, "out"),
 ]
-INVERTER_P = [
-    ("xpdec", "p", 1.0, 1.0, 1, "vdd pbias vdd vdd", 1, -29.5),
-    LimitArray(0),
-    ("xpin", "p", 0.84, 0.15, 1, "ain sin starvein vdd", 1, -9.7),
-    ("xceninp,xceninu", "p", 0.42, (0.15, 2.0), 1, "ain sin,pbias vdd vdd", 1, -7.2),
-    ("xprein", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1, -SWITCH_X, "out"),
-    ("xbinp1", "p", 1.26, 0.15, 1, "ainb ain vdd vdd", 1, -3.25),
-    ("xbinp2", "p", 1.26, 0.15, 2, "setin ainb vdd vdd", 1, -1.4),
-    ("xbrefp2", "p", 1.26, 0.15, 2, "setref arefb vdd vdd", 1, 1.4, "out"),
-    ("xbrefp1", "p", 1.26, 0.15, 1, "arefb aref vdd vdd", 1, 3.25),
-    ("xpreref", "p", 0.84, 0.15, 1, "sref clkc vdd vdd", 1, SWITCH_X, "out"),
-    ("xcenrefp,xcenrefu", "p", 0.42, (0.15, 2.0), 1, "aref sref,vdd vdd vdd", 1, 7.2),
-    ("xpin", "p", 0.84, 0.15, 1, "aref sref starveref vdd", 1, 9.7),
-    LimitArray(1),
-    ("xpdiode", "p", 0.42, 2.0, 1, "pbias pbias vdd vdd", 1, 29.5),
+SENSE_SIDE = [
+    ("dummy", "nlvt", 1.5, 1.1, 2, "vss vss vss vss", 1),
+    ("xtailsw", "n", 2.0, 0.15, 2, "tail en tailtop vss", 1),
+    ("xtail", "n", 2.0, 0.5, 4, "tailtop vbias vss vss", 1),
+    ("xneut", "nlvt", 2.0, 0.9, 1, "clkcb vin clkcb vss", 1),
 ]
+
+# cascodes and clamps over the pair, the sense enable's NMOS beside the centre line
+STACK_CENTRE = [("xenbn", "n", 0.42, 0.15, 1, "clkcb clkc vss vss", 1)]
+STACK_SIDE = [
+    ("xclamp", "nlvt", 2.0, 0.15, 4, "vdd vcas sin vss", 1),
+    ("xcas", "n", 2.0, 0.15, 2, "sin vcas din vss", 1),
+    ("xennor", "n", 0.42, 0.15, 1, "en clkcb vss vss", 1),
+]
+STACK_SIDE_REF = {"xennor": ("xennorb", "n", 0.42, 0.15, 1, "en stop vss vss", 1)}
+
+# precharge, reset and clocked inverters, the sense enable's PMOS at the centre
+THRESHOLD_P_CENTRE = [
+    ("xennord,xennorc", "p", 1.68, 0.15, 1, "en stop,clkcb vdd vdd", 1),
+    ("xenbp", "p", 0.84, 0.15, 1, "clkcb clkc vdd vdd", 1),
+]
+THRESHOLD_P_SIDE = [
+    ("xpre", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1),
+    ("xreset", "p", 0.42, 0.15, 1, "xin clkc vreset vdd", 1),
+    ("xinvp,xinve", "p", 0.84, 0.15, 1, "ain xin,thclkin vdd vdd", 1),
+    ("xclkbp", "p", 0.84, 0.15, 1, "thclkin clkc vdd vdd", 1),
+    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1),
+    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1),
+]
+
+# pull-downs, clock complements and trim switches, one minimum finger a trim unit
+THRESHOLD_N_SIDE = [
+    ("xinvn", "n", 0.42, 0.15, 1, "ain xin vss vss", 1),
+    ("xclkbn", "n", 0.42, 0.15, 1, "thclkin clkc vss vss", 1),
+    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1),
+    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1),
+    ("xcens", "n", 0.42, 0.15, 1, "censin vss vss vss", 1),
+    ("xt3s", "n", 0.42, 0.15, 8, "t3sin trimb3 vss vss", 1),
+    ("xt2s", "n", 0.42, 0.15, 4, "t2sin trim2 vss vss", 1),
+    ("xt1s", "n", 0.42, 0.15, 2, "t1sin trim1 vss vss", 1),
+    ("xt0s", "n", 0.42, 0.15, 1, "t0sin trim0 vss vss", 1),
+]
+THRESHOLD_N_REF = {"xcens": ("xcensref", "n", 0.42, 0.15, 1, "censref vdd vss vss", 1)}
+TRIM_REF = {
+    "xtbp0": ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1),
+    "xtbp1": ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1),
+    "xtbn0": ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1),
+    "xtbn1": ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1),
+}
 
 # ARBITER ROWS
 # NAND arbiter at the centre line, then the isolation inverters, the hold latch and the output
 # buffer outwards. The pull-down stacks of both latches are drawn on one diffusion.
 ARBITER_P = [
-    ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1, -15.0),
-    ("xnbp", "p", 1.0, 0.15, 1, "clkb clkc vdd vdd", 1, -13.2),
     ("xobp", "p", 1.68, 0.15, 1, "dout holdb vdd vdd", 1, -10.6),
     ("xhlpa1", "p", 0.84, 0.15, 1, "hold holdin vdd vdd", 1, -9.1),
     ("xhlpb1", "p", 0.84, 0.15, 1, "hold holdb vdd vdd", 1, -7.6),
@@ -203,12 +95,12 @@ ARBITER_P = [
     ("xisrefp2", "p", 0.84, 0.15, 1, "holdref qrefb vdd vdd", 1, 6.1),
     ("xhlpb2", "p", 0.84, 0.15, 1, "holdb hold vdd vdd", 1, 7.6),
     ("xhlpa2", "p", 0.84, 0.15, 1, "holdb holdref vdd vdd", 1, 9.1),
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1, 12.0),
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1, 13.5),
-    ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1, 15.0),
+    ("xbinp1", "p", 1.26, 0.15, 1, "ainb ain vdd vdd", 1, -15.2),
+    ("xbinp2", "p", 1.26, 0.15, 2, "setin ainb vdd vdd", 1, -13.0),
+    ("xbrefp2", "p", 1.26, 0.15, 2, "setref arefb vdd vdd", 1, 13.0, "out"),
+    ("xbrefp1", "p", 1.26, 0.15, 1, "arefb aref vdd vdd", 1, 15.2),
 ]
 ARBITER_N = [
-    ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1, -15.0),
     ("xobn", "n", 0.84, 0.15, 1, "dout holdb vss vss", 1, -10.6),
     ("xhlna1,xhlnb1", "n", 0.84, 0.15, 1, "hold holdb,holdin vss vss", 1, -7.87),
     ("xisinn2", "n", 0.42, 0.15, 1, "holdin qinb vss vss", 1, -6.1),
@@ -218,20 +110,54 @@ ARBITER_N = [
     ("xisrefn1", "n", 0.42, 0.15, 1, "qrefb qref vss vss", 1, 4.6),
     ("xisrefn2", "n", 0.42, 0.15, 1, "holdref qrefb vss vss", 1, 6.1),
     ("xhlna2,xhlnb2", "n", 0.84, 0.15, 1, "holdb hold,holdref vss vss", 1, 7.87),
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1, 12.0),
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1, 13.5),
-    ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1, 15.0),
+    ("xbinn1", "n", 0.63, 0.15, 1, "ainb ain vss vss", 1, -15.2),
+    ("xbinn2", "n", 1.26, 0.15, 1, "setin ainb vss vss", 1, -13.5),
+    ("xbrefn2", "n", 1.26, 0.15, 1, "setref arefb vss vss", 1, 13.5),
+    ("xbrefn1", "n", 0.63, 0.15, 1, "arefb aref vss vss", 1, 15.2),
 ]
+DEVICE_GAP = 0.9        # diffusion to diffusion in packed rows
+
+
+def place(centre, side, ref=None, shift=0.0):
+    """Devices with centre x: the centre list packed about the line, each side packed outwards."""
+    ref = ref or {}
+    widths = [device_width(d[:7] + (0.0,)) for d in centre]
+    total = sum(widths) + DEVICE_GAP * (len(centre) - 1) if centre else 0.0
+    placed = []
+    x = -total / 2
+    for device, width in zip(centre, widths):
+        placed.append(device[:7] + (snap(x + width / 2),) + device[7:])
+        x += width + DEVICE_GAP
+    start = (total / 2 + DEVICE_GAP if centre else DEVICE_GAP / 2) + shift
+    for device in side:
+        width = device_width(device[:7] + (0.0,))
+        x = snap(start + width / 2)
+        placed.append(device[:7] + (-x,) + device[7:])
+        partner = ref.get(device[0])
+        if partner is None:
+            d, g, s, b = device[5].split()
+            rename = lambda nets: ",".join(MIRROR.get(n, n) for n in nets.split(","))
+            partner = (device[0] + "ref", device[1], device[2], device[3], device[4],
+                       " ".join(rename(n) for n in (d, g, s, b)), device[6])
+        width = max(width, device_width(partner[:7] + (0.0,)))
+        placed.append(partner[:7] + (x,) + device[7:])
+        start += width + DEVICE_GAP
+    return placed
+
+
+SENSE = place(QUAD, SENSE_SIDE)
+STACK = place(STACK_CENTRE, STACK_SIDE, STACK_SIDE_REF)
+THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, TRIM_REF)
+THRESHOLD_N = place([], THRESHOLD_N_SIDE, dict(THRESHOLD_N_REF, **TRIM_REF), 0.5)
 
 # PLACEMENT
-# Row pairs from the bottom of the comparator up: kind and devices of the lower row (gates face
-# up), then of the upper row (gates face down), with the channel between them. The two inverter
-# rows sit back to back, so that the sense nodes and the inverter outputs cross between their
-# channels on short trunks beside the centre line.
+# Row pairs from the bottom up, each a lower row (gates up), an upper row (gates down) and the
+# channel between them. The threshold rows sit under the capacitor arrays, whose buses come down
+# to their channel.
 COMPARATOR = [
-    ("sense", ("n", SENSE), ("n", INVERTER_N)),
-    ("inverter", ("p", INVERTER_P), None),
     ("arbiter", ("p", ARBITER_P), ("n", ARBITER_N)),
+    ("sense", ("n", SENSE), ("n", STACK)),
+    ("threshold", ("p", THRESHOLD_P), ("n", THRESHOLD_N)),
 ]
 
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
@@ -239,11 +165,59 @@ COMPARATOR = [
 DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo vss vss", 1, 0.0)]),
               ("n", [("xdec_b", "nlvt", 10.0, 3.0, 4, "vss tap_lo vss vss", 1, 0.0)]))
 
+# THRESHOLD CAPACITORS
+# One array a side, mirrored about the centre line with its buses towards it. A unit is two MIM
+# cells in series, the first from the top net to the middle node and the second from the middle
+# node to the bottom net. UNITS names each capacitor, and ARRAY_ROWS lists the units each row
+# carries, rows from the bottom. Every row starts with a dummy on its first top net and ends with
+# dummies on vss, and a dummy row closes the array at each end. The trim units sit in the middle
+# rows, between fixed-load and coupling rows that are split about them.
+UNITS = {       # top, middle, bottom
+    "coupling": ("sense", "cmid", "x"),
+    "fixed": ("x", "fmid", "vss"),
+    "trim0": ("x", "t0m", "t0s"),
+    "trim1": ("x", "t1m", "t1s"),
+    "trim2": ("x", "t2m", "t2s"),
+    "trim3": ("x", "t3m", "t3s"),
+    "centre": ("x", "cenm", "cens"),
+}
+ARRAY_ROWS = (
+    [[("coupling", 9)]] * 4 + [[("fixed", 9)]] * 2
+    + [[("fixed", 4), ("trim2", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
+    + [[("fixed", 9)]] * 2 + [[("coupling", 9)]] * 4
+)
+ARRAY_COLUMNS = 23
+ARRAY_EDGE = 12.0       # capm edge nearest the centre line
+SIDE_NETS = {"in": {"sense": "sin", "x": "xin"}, "ref": {"sense": "sref", "x": "xref"}}
+
+
+def array_rows(side):
+    def net(name):
+        if name == "vss":
+            return name
+        return SIDE_NETS[side].get(name, name + side)
+
+    rows = [[("vss", "vss", ARRAY_COLUMNS)]]
+    for plan in ARRAY_ROWS:
+        first = UNITS[plan[0][0]][0]
+        row = [(net(first), net(first), 1)]
+        used = 1
+        for name, count in plan:
+            top, middle, bottom = (net(n) for n in UNITS[name])
+            row += [(top, middle, count), (middle, bottom, count)]
+            used += 2 * count + 2
+        row.append(("vss", "vss", ARRAY_COLUMNS - used - 1))
+        rows.append(row)
+    rows.append([("vss", "vss", ARRAY_COLUMNS)])
+    return rows
+
+
 # SLICE FLOOR PLAN
 LADDER_X = 0.0          # left edge of the ladder column
-CENTRE_X = 72.5         # comparator centre line
-ROW_HALF = 37.4         # comparator rows and rails run over centre +- this
-DECOUPLING_X = 20.0     # centre of the decoupling row above the ladder segment
+CENTRE_X = 97.0         # comparator centre line
+ROW_HALF = 30.0         # comparator rows and rails run over centre +- this
+DECOUPLING_X = 22.0     # centre of the decoupling rows above the ladder segment
+DECOUPLING_END = 35.8   # right end of the decoupling rows, short of the vss line
 STRIPS = 4
 STRIP_W = 5.73
 STRIP_L = 1.0
@@ -252,18 +226,25 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 
 # WIRES
 # Port lines run the full slice height on met3 so that slices abut. Other ports and every net
-# that spans channels get a met3 trunk at an explicit x (comparator coordinates).
-PORT_LINES = {"vss": -38.2, "vbias": -37.4, "vin": -36.6, "clkc": 0.0, "vdd": 37.0}
+# that spans channels get a met3 trunk at an explicit x (comparator coordinates). The arrays'
+# buses are trunks too, and the arrays take vss from a line of their own on the centre line.
+PORT_LINES = {"vss": -60.4, "vbias": -55.6, "vin": -56.4, "stop": -57.2, "vcas": -58.0, "vreset": -58.8,
+              "clkc": 0.0, "vdd": 55.6}
 TRUNKS = {
-    "trim0": -35.0, "trim1": -34.2, "trim2": 34.2, "trim3": 35.0,
-    "trimb0": 31.7, "trimb1": 32.5, "trimb2": 33.3, "trimb3": -32.5,
-    "tap_lo": -35.7, "dout": -12.0, "clkb": -27.4,
-    "ain": -4.2, "aref": 4.2, "ainb": -2.4, "arefb": 2.4, "setin": -1.0, "setref": 1.0,
-    "sin": -5.6, "sref": 5.6, "pbias": 14.0,
+    "tap_lo": -59.6, "dout": -20.0,
+    "trim0": -24.0, "trim1": -24.8, "trim2": -25.6, "trim3": -26.4,
+    "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
+    "en": -1.6, "clkcb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
+    "ain": -3.2, "aref": 3.2,
 }
-TRACK_ORDER = {}        # channel name: nets from the bottom, where the default order collides
-WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, TRACK_ORDER)
-PORT_LABELS = ["vin", "tap_lo", "tap_hi", "clkc", "vbias", "trim0", "trim1", "trim2", "trim3", "dout", "vdd", "vss"]
+BUS_ORDER = ["sense", "x", "cmid", "fmid", "t0s", "t1s", "t2s", "t3s", "cens"]
+ARRAY_VSS = 0.8
+for side, sign in (("in", -1), ("ref", 1)):
+    for k, name in enumerate(BUS_ORDER):
+        TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * (4.0 + 0.8 * k)
+WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS)
+PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
+               "dout", "vdd", "vss"]
 
 # LADDER SEGMENT
 
@@ -306,18 +287,36 @@ def main():
     trunk_spans = {}
 
     x0, x1 = CENTRE_X - ROW_HALF, CENTRE_X + ROW_HALF
-    height = snap(draw_pairs(canvas, COMPARATOR, x0, x1, CENTRE_X, 0.0, trunk_spans))
-    width = snap(x1 + 1.0)
+    rows_top = draw_pairs(canvas, COMPARATOR, x0, x1, CENTRE_X, 0.0, trunk_spans)
+
+    # capacitor arrays, and their own vss line joined to the port line below them
+    base = snap(rows_top + 1.0)
+    vss_x = CENTRE_X + ARRAY_VSS
+    arrays = []
+    for side, sign in (("in", -1), ("ref", 1)):
+        array = MimArray(canvas, array_rows(side), CENTRE_X + sign * ARRAY_EDGE, base, sign, {"vss": vss_x})
+        array.draw(trunk_spans)
+        arrays.append(array)
+    height = snap(base + arrays[0].height + 1.0)
+    # the join runs in the gap under the bottom dummy row, clear of every rail's via stack
+    join = base + 0.4
+    while any(abs(join - rail) < 0.8 for rail in canvas.rails):
+        join += 0.05
+    canvas.box("met3", vss_x - 0.185, join - 0.3, vss_x + 0.185, base + arrays[0].height)
+    canvas.box("met2", WIRING.trunk_x("vss") - 0.2, join - 0.15, vss_x + 0.2, join + 0.15)
+    for x in (vss_x, WIRING.trunk_x("vss")):
+        canvas.square("via2", x, join, 0.2)
+    width = snap(CENTRE_X + ARRAY_EDGE + arrays[1].width + 2.0)
 
     bars, ladder_top = draw_ladder(canvas, height)
     # The decoupling rows reach the vss line from the left, so their rails must not meet the
     # comparator's rails or vss tracks there.
     trial = Canvas(db.Layout(), None, WIRING)
-    draw_pairs(trial, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, 0.0, {})
+    draw_pairs(trial, [DECOUPLING], LADDER_X + 6.0, DECOUPLING_END, DECOUPLING_X, 0.0, {})
     base = ladder_top + 1.0
     while any(abs(base + own - other) < 1.2 for own in trial.rails for other in canvas.rails):
         base += 0.1
-    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, x0 - 1.6, DECOUPLING_X, base, trunk_spans)
+    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, DECOUPLING_END, DECOUPLING_X, base, trunk_spans)
 
     # tap_lo trunk from the ladder's lower head bar
     tap_x = WIRING.trunk_x("tap_lo")

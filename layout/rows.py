@@ -72,6 +72,7 @@ class Canvas:
             db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, net, x0, y0, x1, y1):
@@ -282,7 +283,7 @@ def row_nets(kind, devices):
     return nets
 
 
-def track_order(wiring, name, low_nets, high_nets):
+def track_order(wiring, name, low_nets, high_nets, rows=None):
     if name in wiring.track_order:
         return wiring.track_order[name]
 
@@ -290,7 +291,26 @@ def track_order(wiring, name, low_nets, high_nets):
     # highest, so that stubs from the two rows cross only for nets that both rows use.
     def rank(net):
         return (0 if net not in high_nets else 2 if net not in low_nets else 1, net)
-    return sorted(low_nets | high_nets, key=rank)
+    order = sorted(low_nets | high_nets, key=rank)
+    if not rows or len(rows) < 2:
+        return order
+
+    # Where a lower-row pin of one net faces an upper-row pin of another, the lower pin's net
+    # must take the lower track, or their stubs overlap.
+    above = {net: set() for net in order}
+    for net_a, xa, _ in rows[0].pins:
+        for net_b, xb, _ in rows[1].pins:
+            if net_a != net_b and abs(xa - xb) < STUB + 0.14:
+                above[net_b].add(net_a)
+    result = []
+    left = list(order)
+    while left:
+        ready = [net for net in left if not (above[net] & set(left))]
+        if not ready:
+            sys.exit(f"channel {name}: facing pins need a track order that has a cycle: {' '.join(left)}")
+        result.append(ready[0])
+        left.remove(ready[0])
+    return result
 
 
 def pack_tracks(order, spans, high_only):
@@ -372,7 +392,7 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
             trial = Row(Canvas(db.Layout(), None, canvas.wiring), high_spec[0], high_spec[1], x0, x1, 0.0, -1)
             trial.draw(centre)
             rows.append(trial)
-        levels = pack_tracks(track_order(canvas.wiring, name, low_nets, high_nets),
+        levels = pack_tracks(track_order(canvas.wiring, name, low_nets, high_nets, rows),
                              net_spans(canvas.wiring, rows, low_nets | high_nets),
                              high_nets - low_nets)
         channel = 0.30 + (max(levels.values()) + 1) * TRACK_PITCH + 0.10
