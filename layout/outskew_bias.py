@@ -12,17 +12,20 @@ OUT = os.path.join(ROOT, "build", "gds", "outskew_bias.gds")
 # Positions are packed from the left by place() below. Units that the netlist writes as separate
 # instances of one size and nets are drawn as fingers of one device.
 REPLICA = [
-    ("xrephi3", "nlvt", 5.4, 0.6, 2, "midhi ref_hi rtail vss", 1),
-    ("xrephi1", "nlvt", 5.4, 0.6, 2, "dhi ref_hi midhi vss", 1),
-    ("xreptail", "n", 4.0, 0.25, 2, "rtail sense vss vss", 1),
-    ("xreplo1", "nlvt", 5.4, 0.6, 2, "dlo ref_lo midlo vss", 1),
-    ("xreplo3", "nlvt", 5.4, 0.6, 2, "midlo ref_lo rtail vss", 1),
+    ("xrephi3", "nlvt", 3.0, 1.1, 4, "midhi ref_hi rtail vss", 1),
+    ("xrephi1", "nlvt", 3.0, 1.1, 4, "dhi ref_hi midhi vss", 1),
+    ("xreptail", "n", 4.0, 0.5, 4, "rtail sense vss vss", 1),
+    ("xreplo1", "nlvt", 3.0, 1.1, 4, "dlo ref_lo midlo vss", 1),
+    ("xreplo3", "nlvt", 3.0, 1.1, 4, "midlo ref_lo rtail vss", 1),
 ]
 OUTPUT_N = [
     ("xnbias", "n", 1.0, 2.0, 3, "nbias nbias vss vss", 1),
     ("xsink", "n", 1.0, 2.0, 3, "vbias nbias vss vss", 1),
     ("xdetect", "nlvt", 4.0, 0.5, 1, "start nbias vss vss", 1),
     ("xinject", "n", 1.0, 0.5, 1, "vdd start vbias vss", 1),
+    ("xcasrep", "n", 0.42, 0.95, 1, "vcas vcas casmid vss", 1),
+    ("xcaspair", "nlvt", 0.42, 1.1, 1, "casmid casmid vss vss", 1),
+    ("xvmn", "n", 0.42, 0.15, 4, "vm vm vss vss", 1),
 ]
 # The 5/1 units stand as two diffusion rows of 2.5 um, which keeps the row low. The twenty high-side
 # units sit either side of the nine low-side diodes.
@@ -34,22 +37,34 @@ LOADS = [
     ("xloadhi20", "p", 2.5, 1.0, 2, "dhi dhi vdd vdd", 2),
     ("xbranch", "p", 2.5, 1.0, 6, "nbias dlo vdd vdd", 2),
     ("xstartup", "p", 0.42, 20.0, 1, "start vss vdd vdd", 1),
+    ("xcassrc", "p", 2.5, 1.0, 2, "vcas dlo vdd vdd", 2),
+    ("xvmp", "p", 0.84, 0.15, 4, "vm vm vmpu vdd", 1),
+    ("xvme", "p", 0.84, 0.15, 4, "vmpu vss vdd vdd", 1),
 ]
 # 32 fingers of 10/10 lvt gate, eight a row, so that no diffusion lies more than 15 um from a tap
 DECOUPLING = [("xdecouple", "nlvt", 10.0, 10.0, 8, "vss vbias vss vss", 1)]
+LEVELS = [
+    ("xcasdec", "n", 10.0, 10.0, 2, "vss vcas vss vss", 1),
+    ("xresdec", "n", 10.0, 10.0, 2, "vss vreset vss vss", 1),
+]
 
 # FLOOR PLAN
-ROW_X0 = 14.0           # left end of the device rows
+ROW_X0 = 16.4           # left end of the device rows
 DEVICE_GAP = 0.9        # diffusion to diffusion between devices of one row
-SENSE_X = 2.0           # centre of the sense resistor
-SENSE_W = 0.35
-SENSE_L = 10.0
+RESISTOR_W = 0.35
+# x, length, lower and upper head nets, and where along each head its via sits, so that the runs
+# to the bus pass the other strips' heads at their own heights
+RESISTORS = [
+    ("xrvhi", 1.0, 60.0, "vreset", "vdd", 1.5),
+    ("xrvlo", 2.4, 32.0, "vm", "vreset", 1.0),
+    ("xrsense", 3.8, 10.0, "vbias", "sense", 0.5),
+]
 
 # WIRES
 # Every net that leaves its channel climbs to a met3 line in the bus left of the rows. Ports run
 # the block's full height.
-PORT_LINES = {"vss": 12.8, "vdd": 12.0, "vbias": 11.2, "ref_lo": 10.4, "ref_hi": 9.6}
-TRUNKS = {"dhi": 8.8, "dlo": 8.0, "nbias": 7.2, "start": 6.4, "sense": 5.6}
+PORT_LINES = {"vss": 15.2, "vdd": 14.4, "vbias": 13.6, "ref_lo": 12.8, "ref_hi": 12.0, "vcas": 7.2, "vreset": 6.4}
+TRUNKS = {"dhi": 11.2, "dlo": 10.4, "nbias": 9.6, "start": 8.8, "sense": 8.0, "vm": 5.6}
 WIRING = Wiring(0.0, PORT_LINES, TRUNKS)
 
 
@@ -64,23 +79,24 @@ def place(devices):
     return placed, x
 
 
-def draw_resistor(canvas, base, trunk_spans):
-    """The sense resistor upright beside the bus, vbias head below and sense head above."""
-    cy = base + 2.08 + SENSE_L / 2
-    bottom, top = draw_strip(canvas, SENSE_X, cy, SENSE_W, SENSE_L)
-    half = SENSE_W / 2
-    for layer, grow in (("psdm", 0.11), ("npc", 0.095)):
-        canvas.box(layer, SENSE_X - half - grow, bottom - grow, SENSE_X + half + grow, top + grow)
-    # rpm is at least 1.27 um wide (rpm.1a)
-    canvas.box("rpm", SENSE_X - 0.64, bottom - 0.20, SENSE_X + 0.64, top + 0.20)
-
-    # each head's met1 down to met2, then across to its line
-    for net, y in (("vbias", bottom + 1.0), ("sense", top - 1.0)):
-        canvas.square("via", SENSE_X, y, 0.15)
-        canvas.box("met2", SENSE_X - 0.16, y - 0.16, WIRING.trunk_x(net) + 0.2, y + 0.16)
-        canvas.square("via2", WIRING.trunk_x(net), y, 0.2)
-        trunk_spans.setdefault(net, []).append(y)
-    return top
+def draw_resistors(canvas, base, trunk_spans):
+    """Upright strips beside the bus, each head's met1 down to met2 and across to its line."""
+    top_edge = 0.0
+    for name, x, length, low, high, step in RESISTORS:
+        cy = base + 2.08 + length / 2
+        bottom, top = draw_strip(canvas, x, cy, RESISTOR_W, length)
+        half = RESISTOR_W / 2
+        for layer, grow in (("psdm", 0.11), ("npc", 0.095)):
+            canvas.box(layer, x - half - grow, bottom - grow, x + half + grow, top + grow)
+        # rpm is at least 1.27 um wide (rpm.1a), and the strips' own pieces abut so that they merge
+        canvas.box("rpm", x - 0.70, bottom - 0.20, x + 0.70, top + 0.20)
+        for net, y in ((low, bottom + step), (high, top - step)):
+            canvas.square("via", x, y, 0.15)
+            canvas.box("met2", x - 0.16, y - 0.16, WIRING.trunk_x(net) + 0.2, y + 0.16)
+            canvas.square("via2", WIRING.trunk_x(net), y, 0.2)
+            trunk_spans.setdefault(net, []).append(y)
+        top_edge = max(top_edge, top)
+    return top_edge
 
 
 def main():
@@ -92,7 +108,8 @@ def main():
 
     rows = {}
     ends = []
-    for name, devices in (("replica", REPLICA), ("output", OUTPUT_N), ("loads", LOADS), ("decoupling", DECOUPLING)):
+    for name, devices in (("replica", REPLICA), ("output", OUTPUT_N), ("loads", LOADS), ("decoupling", DECOUPLING),
+                          ("levels", LEVELS)):
         rows[name], end = place(devices)
         ends.append(end)
     x1 = snap(max(ends))
@@ -101,9 +118,10 @@ def main():
         ("loads", ("p", rows["loads"]), None),
         ("decoupling_a", ("n", rows["decoupling"]), ("n", rows["decoupling"])),
         ("decoupling_b", ("n", rows["decoupling"]), ("n", rows["decoupling"])),
+        ("levels", ("n", rows["levels"]), None),
     ]
     height = snap(draw_pairs(canvas, pairs, ROW_X0 - 0.5, x1, 0.0, 0.0, trunk_spans))
-    resistor_top = draw_resistor(canvas, 2.0, trunk_spans)
+    resistor_top = draw_resistors(canvas, 2.0, trunk_spans)
     height = max(height, snap(resistor_top + 2.0))
     width = snap(x1 + 1.0)
 

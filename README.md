@@ -117,27 +117,32 @@ We follow the plan's architecture; the points below are where the first cut made
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 110.9 by 41.9 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 152.5 by 94.9 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
-  and the decoupling fills the column above them. The comparator is built from row pairs with a
-  routing channel between each pair. The input pair is a 2 by 2 common-centroid quad of half-width
-  devices with a dummy at each end, and every vin-side device has its vref-side partner mirrored
-  about the centre line. Each threshold inverter's pull-up limit is an array of 0.42/2 units on one
-  pbias line, with each leg's switch stacked on its units. Its devices are a table (name, type, W,
-  L, fingers, nets, diffusion rows, x), each channel gets one met2 track a net, and nets that leave
-  a channel climb on met3 trunks at x positions listed in the script. vin, clkc, vdd and vss run
-  the full height on met3, so slices abut. The slice's share of the wire estimates (vin, clkc and
-  the tap) sits in outskew_adc, so the slice netlist has no ideal capacitor and matches the
-  drawing. The slice is DRC clean in KLayout and Magic and matches its netlist.
-- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 98.4 by
-  80.3 um (doc/bias-layout.png), from the same row and channel code as the slice (layout/rows.py).
-  The replica pair and its tail form the bottom row, the output and start-up NMOS the row above,
-  the 5/1 PMOS units one row with the nine low-side diodes between the high-side units, and the
-  27 pF of lvt gate four rows of eight 10/10 fingers. The 0.35/10 sense resistor stands beside a
-  bus of met3 lines that every net leaving its channel climbs to. It is DRC clean in KLayout and
-  Magic and matches its netlist. On the decision bench at slow_cold, with the slice and the bias
-  both extracted, a 1 mV input is decided in 3.61 ns (`signoff run signoff/outskew_slice.toml`),
-  against 1.71 ns for the schematic slice (`signoff sim`, same bench and corner).
+  and the decoupling fills the column above them. The comparator's transistors are three row
+  pairs with a routing channel in each (arbiter, sense stage, threshold devices), and the two
+  threshold capacitor arrays sit above them, mirrored about the centre line with their buses
+  towards it. The input pair is a 2 by 2 common-centroid quad of half devices with a dummy at
+  each end. Device tables list the vin side from the centre line outwards, and a packing step
+  mirrors every device onto the vref side with its nets renamed. Each capacitor array is built by
+  layout/mim.py from a table of the units each row carries. A unit is two 1 by 1 um
+  cap_mim_m3_1 cells in series, the first on a met3 plate that is the middle node and the second
+  with its top plate strapped to that plate in the same row, so the units of a capacitor share
+  one middle node. Coupling and fixed-load rows are split above and below the trim rows, every
+  row ends in dummy cells and a dummy row closes each end of the array. cap_mim_m3_1 is used
+  because met4 carries the top-plate straps and met5 is not needed. vin, clkc, stop, vbias,
+  vcas, vreset, vdd and vss run the full height on met3, so slices abut. The slice is DRC clean
+  in KLayout and Magic and matches its netlist (115 merged devices). The extracted netlist holds
+  680 MIM cells (168 of them shorted dummies) and 147 MOS devices on 76 nodes, because Magic
+  writes one device a cell.
+- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 102.4
+  by 95.1 um (doc/bias-layout.png), from the same row and channel code as the slice
+  (layout/rows.py). The replica pair and its tail form the bottom row, the output, start-up,
+  cascode replica and reset-level NMOS the row above, the 5/1 PMOS units one row with the nine
+  low-side diodes between the high-side units, and the 27 pF of lvt gate four rows of eight 10/10
+  fingers, with the vcas and vreset decoupling in a row of their own. The sense resistor and the
+  reset-level divider stand beside a bus of met3 lines that every net leaving its channel climbs
+  to. It is DRC clean in KLayout and Magic and matches its netlist.
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
   time. The linearity and agreement benches, both in the configuration, write its parameter file
