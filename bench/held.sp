@@ -1,6 +1,6 @@
 Outskew held node during evaluation: drift of vhold while comparators near their taps decide
 .include $ROOT/netlist/outskew_adc.spice
-.options klu
+.options klu rshunt=1e12
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -19,10 +19,10 @@ vclk clksrc 0 pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
 * INPUT
-* 4 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
-* and near tap 1 in the second, the slowest comparator
+* 1 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
+* and near tap 1 in the second, so the other comparators are overdriven by up to the whole window
 vcentre centre 0 dc 0.9
-vstep vsrc centre pulse(4m -4m 7.1n 100p 100p 9.9n 20n)
+vstep vsrc centre pulse(1m -1m 7.1n 100p 100p 9.9n 20n)
 rvin vsrc vin 1k
 
 * CONVERTER
@@ -53,17 +53,17 @@ xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * RUN
 * In each run the conversions sampled at 22 ns (input above the tap) and 32 ns (below) are judged from
-* 0.5 ns after clkc rises until the comparator on that tap has passed both threshold edges, taken where
-* its sense nodes cross half the supply.
+* 0.5 ns after clkc rises until 0.5 ns after the comparator on that tap has passed both threshold edges.
 .tran 20p 40n 0 0.1n
-.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.xslice8.xcomp.sin) v(xadc.xslice8.xcomp.sref)
-+ v(xadc.xslice1.xcomp.sin) v(xadc.xslice1.xcomp.sref)
+.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.stop) v(xadc.xslice8.xcomp.ain) v(xadc.xslice8.xcomp.aref)
++ v(xadc.xslice1.xcomp.ain) v(xadc.xslice1.xcomp.aref)
 
 .control
 let drift = vector(4)
 let kick = vector(4)
 let window = vector(4)
 let late = vector(4)
+let stopgap = vector(4)
 let index = 0
 let pass = 0
 let start = 0
@@ -90,20 +90,18 @@ while pass < 2
     let settle = tclkc + 0.5e-9
     let before = tclkc - 0.1e-9
     if pass = 0
-      meas tran edge8in when v(xadc.xslice8.xcomp.sin)=$&half fall=1 td=$&start
-      meas tran edge8ref when v(xadc.xslice8.xcomp.sref)=$&half fall=1 td=$&start
+      meas tran edge8in when v(xadc.xslice8.xcomp.ain)=$&half rise=1 td=$&start
+      meas tran edge8ref when v(xadc.xslice8.xcomp.aref)=$&half rise=1 td=$&start
       let edgein = edge8in
       let edgeref = edge8ref
     else
-      meas tran edge1in when v(xadc.xslice1.xcomp.sin)=$&half fall=1 td=$&start
-      meas tran edge1ref when v(xadc.xslice1.xcomp.sref)=$&half fall=1 td=$&start
+      meas tran edge1in when v(xadc.xslice1.xcomp.ain)=$&half rise=1 td=$&start
+      meas tran edge1ref when v(xadc.xslice1.xcomp.aref)=$&half rise=1 td=$&start
       let edgein = edge1in
       let edgeref = edge1ref
     end
-    let finish = edgein
-    if edgeref > finish
-      let finish = edgeref
-    end
+    meas tran stoprise when v(xadc.stop)=$&half rise=1 td=$&start
+    let finish = max(edgein, edgeref) + 0.5e-9
     meas tran heldsample find v(xadc.vhold) at=$&before
     meas tran heldsettled find v(xadc.vhold) at=$&settle
     meas tran heldend find v(xadc.vhold) at=$&finish
@@ -113,6 +111,7 @@ while pass < 2
     let latetime = settle + 1.5e-9
     meas tran heldlate find v(xadc.vhold) at=$&latetime
     let slot = 2 * pass + index
+    let stopgap[$&slot] = (stoprise - finish) * 1e9
     let drift[$&slot] = 1000 * max(heldhigh - heldsettled, heldsettled - heldlow)
     let kick[$&slot] = 1000 * (heldsettled - heldsample)
     let window[$&slot] = (finish - tclkc) * 1e9
@@ -127,8 +126,10 @@ let worstdrift = vecmax(drift)
 let worstkick = vecmax(abs(kick))
 let worstlate = vecmax(abs(late))
 let longest = vecmax(window)
+let stopfirst = vecmin(stopgap)
 echo "held_kick_mv = $&worstkick"
 echo "held_window_ns = $&longest"
+echo "held_stop_after_window_ns = $&stopfirst"
 echo "held_drift_mv = $&worstdrift"
 echo "held_drift_2ns_mv = $&worstlate"
 .endc

@@ -51,10 +51,11 @@ xslice14 vhold tap14 tap15 clkc stop vbias vcas vreset trim14_0 trim14_1 trim14_
 xslice15 vhold tap15 refp clkc stop vbias vcas vreset trim15_0 trim15_1 trim15_2 trim15_3 d15 vdd vss outskew_slice
 
 * WIRE ESTIMATES
-* vhold, clkc and vbias spine along fifteen slices, about 300 um of met2 each, plus 40 um inside each slice.
+* vhold, clkc, stop and vbias spine along fifteen slices, about 300 um of met2 each, plus 40 um inside each slice.
 * The slice's own share sits here, so the drawn slice carries no ideal capacitor for LVS.
 cwire_vhold vhold vss 135f
 cwire_clkc clkc vss 135f
+cwire_stop stop vss 135f
 cwire_vbias vbias vss 135f
 cwire_tap1 tap1 vss 4f
 cwire_tap2 tap2 vss 4f

@@ -1,18 +1,18 @@
 .subckt outskew_bias ref_lo ref_hi vbias vcas vreset vdd vss
 
 * REPLICA PAIR AND TAIL
-* Each replica device is four copies of the comparator's 5.4/0.6, two in parallel over two in series,
+* Each replica device is four copies of the comparator's 8.6/0.77, two in parallel over two in series,
 * with the same W/L and current and four times the area. The replica's own offset moves I/gm for every
 * comparator at once, so it is halved this way at no cost in current.
-xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
+xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
+xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
+xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * SENSE RESISTOR
 * The replica's tail reads the line through 10 kOhm, which keeps the comparators' kick out of the
@@ -90,12 +90,19 @@ xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xdecouple vss vbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CASCODE BIAS
-* A pair replica under a cascode replica at four times the cascode's current density, so each pair
-* drain sits about a cascode overdrive above the replica's gate-source voltage.
-xcassrc vcas dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcasrep vcas vcas casmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcaspair casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A tap on a resistor from vdd into two diodes. The diodes' gate-source voltage falls at fast_hot
+* while vdd rises, and the tap weights the two so that vcas stays near 1.5 V at every corner, where
+* the pair on tap 15 keeps its drain above saturation and the clamps stay off until the sense nodes
+* are well past their switching point.
+xcasup vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=105
+xcasdn vcas casdio vss sky130_fd_pr__res_high_po_0p35 l=45
+xcasdio1 casdio casdio casmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasdio2 casmid casmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CASCODE BIAS DECOUPLING
+* About 13 pF, 1600 um2 of regular gate held in inversion by vcas. Each evaluation the cascodes' and
+* clamps' gate overlap carries the sense nodes' fall onto vcas, about 8 fC a comparator, so fifteen
+* move it by under 10 mV.
+xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RESET LEVEL
 * Two replicas of the threshold inverter, input tied to output, give its switching point vm, and

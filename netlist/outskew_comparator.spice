@@ -20,21 +20,23 @@ xennorc enm clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 xennord en stop enm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * INPUT PAIR AND TAIL
-* 6.6 um2 a device for 3.0 mV of pair offset from the lvt coefficient
-xpairin pin vin tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
-xpairref pref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+* 6.6 um2 a device for 3.0 mV of pair offset from the lvt coefficient, short enough for the current
+* that fast_hot needs at the I/gm the loop holds
+xpairin pin vin tail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
+xpairref pref vref tail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
 * The switch sits between the pair and the tail. In precharge the pair's source floats up to its
 * threshold below the input and the drains stay near their working level, so evaluation starts
 * without the sense nodes charging them, and the tail stays in triode with little channel charge.
-xtailsw tail en tailtop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide, near weak inversion, so that the 80 mV that tap 1 leaves it at slow_cold keeps it saturated
-xtail tailtop vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtailsw tail en tailtop vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Wide, in weak inversion, so that the 75 mV that tap 1 leaves under the switch at slow_cold costs
+* 16% of the current that tap 15's tail carries, against 22% at half the width.
+xtail tailtop vbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * DRAIN SWITCHES
 * With the pair cut from its cascodes and its tail, the pair's drains and source float together in
 * precharge, near their working level, while the cascodes hold din and dref from the sense nodes.
-xdswin din en pin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdswref dref en pref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdswin din en pin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdswref dref en pref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * After a decision far from the tap one drain is left high and the other low. Joined until the next
 * evaluation, both start it from the same level and nothing of the decision is kept.
 xdeq pin enb pref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -45,24 +47,36 @@ xcasin sin vcas din vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xcasref sref vcas dref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRECHARGE
-xprein sin clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpreref sref clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The sense nodes are let go about 0.3 ns after en rises. In that time the switches close, the pair
+* leaves triode and its drains come up to the cascodes' level on current from vdd, so the charge
+* they take never comes off the sense nodes. The same delay precharges them again soon after stop.
+xpredn1 end en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpredp1 end en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpredn2 release end vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpredp2 release end vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xprein sin release vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpreref sref release vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CLAMPS
 * lvt followers on vcas: they take over the tail current once a sense node is well past its
 * switching point, before the cascode leaves saturation, so the drain stays put until stop
-xclampin vdd vcas sin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xclampref vdd vcas sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclampin vdd vcas sin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclampref vdd vcas sref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KICK NEUTRALISATION
 * When en rises the pair leaves triode and gives up channel charge to its gates, and takes it back
 * when stop opens its switches. A capacitor from each gate to enb returns the same charge at both edges.
 xneutbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xneutbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
 xneutinb neutin enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
 xneutrefb neutref enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* The tail leaves triode as the switch closes and gives up channel charge to vbias, and takes it back
+* at stop. 6.5 fF from vbias to enb returns it, so fifteen tails leave the line within 1 mV.
+xneutbias vbias enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutbiasa vbias neutbias sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xneutbiasb neutbias enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 
 * THRESHOLD BLOCKS

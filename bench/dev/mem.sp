@@ -21,14 +21,14 @@ xload clkc dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
 .control
 run
 let half = 0.9
-meas tran a2 when v(xdut.sin)=1.2 fall=1 td=20n
-meas tran b2 when v(xdut.sref)=1.2 fall=1 td=20n
-meas tran a4 when v(xdut.sin)=1.2 fall=1 td=40n
-meas tran b4 when v(xdut.sref)=1.2 fall=1 td=40n
-meas tran a5 when v(xdut.sin)=1.2 fall=1 td=50n
-meas tran b5 when v(xdut.sref)=1.2 fall=1 td=50n
-meas tran a6 when v(xdut.sin)=1.2 fall=1 td=60n
-meas tran b6 when v(xdut.sref)=1.2 fall=1 td=60n
+meas tran a2 when v(xdut.sin)=1.3 fall=1 td=20n
+meas tran b2 when v(xdut.sref)=1.3 fall=1 td=20n
+meas tran a4 when v(xdut.sin)=1.3 fall=1 td=40n
+meas tran b4 when v(xdut.sref)=1.3 fall=1 td=40n
+meas tran a5 when v(xdut.sin)=1.3 fall=1 td=50n
+meas tran b5 when v(xdut.sref)=1.3 fall=1 td=50n
+meas tran a6 when v(xdut.sin)=1.3 fall=1 td=60n
+meas tran b6 when v(xdut.sref)=1.3 fall=1 td=60n
 let s2 = (b2-a2)*1e12
 let s4 = (b4-a4)*1e12
 let s5 = (b5-a5)*1e12
@@ -39,5 +39,6 @@ echo "spread_after_top_ps = $&s2"
 echo "spread_after_bottom_ps = $&s4"
 echo "time_gain_ps_per_mv = $&gain"
 echo "memory_mv = $&mem"
+wrdata mem.txt v(xdut.sin) v(xdut.sref) v(xdut.tail) v(xdut.din) v(xdut.pin) v(xdut.dref) v(xdut.pref) v(vin)
 .endc
 .end
