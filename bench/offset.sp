@@ -8,7 +8,7 @@ vss vss 0 0
 * clk falls at 1 ns and every 10 ns after, and rises 5 ns later
 vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.9n 10n)
 rclk clksrc clk 50
-xclock clk phi phib clkc stop vdd vss outskew_clockgen
+xclock clk vbias phi phib clkc stop vdd vss outskew_clockgen
 
 * BIAS
 * refn and tap 4, as in the converter

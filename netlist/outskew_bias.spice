@@ -98,18 +98,19 @@ xcaspair casmid casmid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.1 ad=0.12 
 xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RESET LEVEL
-* Two replicas of the threshold inverter, input tied to output, give its switching point vm, and
-* the divider to vdd puts vreset 28% of the way from vm to vdd. The divider draws under
-* 1 uA, because at slow_cold the replicas sit near threshold and every microampere they sink lifts
-* vm by about 20 mV. Their own mismatch moves X's reset level on both sides of every comparator
-* alike, so it does not reach the trip point.
-xvmn1 vm vm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xvmp1 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xvmn2 vm vm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xvmp2 vm vm vmpu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xvme vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=310
-xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=794
+* A replica of the threshold inverter, input tied to output, gives its switching point vm, and the
+* divider to vdd puts vreset 22% of the way from vm to vdd. Each replica device is two of the
+* inverter's devices in series, which keeps the switching point and halves the current. The divider
+* draws under 1 uA, because every microampere that the replica sinks lifts vm. The replica's own
+* mismatch moves X's reset level on both sides of every comparator alike, so it does not reach the
+* trip point.
+xvmn1 vm vm vmn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvmn2 vmn vm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvmp1 vm vm vmp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvmp2 vmp vm vmpu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvme vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=243
+xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=861
 
 * RESET LEVEL DECOUPLING
 * holds vreset while thirty X nodes return to it at the start of every precharge

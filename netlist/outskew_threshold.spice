@@ -40,9 +40,11 @@ xcens cens centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCKED INVERTER ON X
-* Long devices for matching. Their switching points differ by about 4.5 mV sigma between the two
-* sides, which refers to the input as about 1.4 mV at the smallest reset depth.
-xinvn out x vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xinvp out x pu vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.5 ad=1.46 as=1.46 pd=10.66 ps=10.66
+* lvt devices with a strong pull-down, so the switching point sits near 0.62 V at every corner with
+* both devices conducting there. The regular inverter had both devices near threshold at slow_cold and
+* its output crossed mid-rail after stop. The switching points differ by about 4.7 mV sigma between
+* the two sides, which refers to the input as about 1.6 mV at the 0.23 V reset depth of 1.62 V.
+xinvn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvp out x pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinve pu clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
 .ends
