@@ -202,3 +202,88 @@ outskew_trim_inverter that R16 records.
      - medium
      - The ramp prints the mean current drawn from vin over the window.
      - ramp bench: input_current_ua at every corner; the datasheet gives it.
+   * - L5
+     - Both sense nodes of every comparator fell to ground with their drains, so the held node fell 38
+       to 47 mV below its sample and stayed there while the comparators integrated.
+     - high
+     - Cascode on vcas between each pair drain and its sense node, and a clamp on each sense node (an
+       lvt follower on vcas) that takes the tail current once the node is well past its switching
+       point, until stop opens the pair's switches.
+     - held bench at every corner, inputs 1 mV about taps 1 and 8 with the other comparators
+       overdriven, window from 0.5 ns after clkc rises to 0.5 ns after the later threshold edge
+       (held_drift); model_agreement.
+   * - L6
+     - The sense nodes stepped 0.35 V down as clkc rose, sharing charge with drains that the pair had
+       pulled down in precharge.
+     - medium
+     - Switches between each pair drain and its cascode and between the pair and its tail, both on en,
+       so in precharge the pair's drains and source float together near their working level and the
+       drains are joined. The sense nodes are released about 0.3 ns after en rises, so the charge that
+       the drains take as the pair leaves triode comes from vdd. Capacitors from each gate and from
+       vbias to enb return the charge that the pair and the tail give up at both edges of en.
+     - held and kickback benches; bias bench (bias_kick).
+   * - L7
+     - The trip point moved with the decisions before it, by up to 11.6 mV at tt, which benches that
+       started every probe from an operating point hid.
+     - high
+     - Nothing of a conversion is left for the next: the clamps, the timed turn-off, the joined pair
+       drains, the reset of X and a memoryless arbiter.
+     - memory bench, taps 1 and 15, trip point after a conversion at each end of the window, in one
+       transient at every corner (memory row, 0.25 mV); trim and offset benches in one transient,
+       and the trim bench's fresh_op_difference_mv beside a bisection from an operating point.
+   * - L8
+     - The time gain fell to 2.2 ps/mV on tap 15 at slow_cold, where the pair left saturation as the
+       sense nodes fell to the switching point.
+     - high
+     - Cascoded drains held at vcas, and a switching point a fixed depth below vdd set by X's reset.
+     - decision bench: time gain on taps 1, 8 and 15 at every corner (time_gain row, at least
+       5 ps/mV, and time_gain_spread, within 15% of the mean), and tap 15's pair drain-source
+       voltage printed beside.
+   * - L9
+     - The current-limited pull-up made the trim a slewing delay, 1/N in the code and proportional to
+       the unit current, so the end steps reached 21 to 46 mV.
+     - high
+     - outskew_threshold moves the switching point by a ratio of MIM unit cells.
+     - trim bench on taps 1, 8 and 15 at every corner.
+   * - N1
+     - With X reset to vdd and a below 1, the sense node must fall below V_M before X reaches it, below
+       the level that tap 15's cascode needs at slow_cold.
+     - high
+     - X is reset to vreset, a replica inverter's switching point plus a fraction of the rest of the
+       supply, and the inverter's pull-up is clocked.
+     - decision and memory benches at slow_cold on tap 15; trim bench.
+   * - N2
+     - Three terms of 3% each add to more than the step window, and tap 1 leaves the tail about 80 mV
+       at slow_cold.
+     - high
+     - Step centred at 2.32 mV; a 64/0.5 tail near weak inversion; the loop's replica across refn and
+       tap 4, near tap 1's common mode.
+     - trim bench, worst of three taps at every corner; decision bench's time gain per tap.
+   * - N3
+     - A trim unit on X also loads the sense node, so the step has a second term as large as the first.
+     - high
+     - Both terms sized together from unit cells.
+     - trim bench.
+   * - N4
+     - A small MIM cell moves against a large plate by +7.8% and -14% over the corners, and a sense
+       node of 130 fF and a clamp conducting for most of the period would take over 1.5 mW.
+     - high
+     - Every capacitor in the step's ratios is built from one unit, two 1 by 1 um cells in series; the
+       clamp conducts only until stop, a delay from a current mirrored from vbias.
+     - power bench at tt; trim bench at every corner.
+   * - N5
+     - The plan's CPU budget assumed 10 s a conversion against 22 to 26 s at reltol 1e-4 and about 50 s
+       with extracted slices.
+     - medium
+     - The ramp runs at the default tolerance in quarter-LSB steps, and the trip-point benches run in
+       one transient.
+     - CI prints its wall time; README lists each bench's CPU minutes.
+   * - R17
+     - The plan's ports leave no way to balance the two threshold blocks at code 0 (8 units on the vin
+       side against 7 on the vref side, a half step of offset) or to make stop follow the tail current
+       in the clock generator.
+     - medium
+     - outskew_threshold gains a centre pin (one more unit, on at the vref side and off at the vin
+       side), and outskew_clockgen gains vbias, from which stop's delay is mirrored.
+     - trim bench (code 0 centred); decision bench prints stop's margin after the latest decision at
+       every corner.
