@@ -199,20 +199,23 @@ while code < codes
 end
 
 * FRESH OPERATING POINT
-* Code 0 on tap 8 again, each probe a conversion of its own from an operating point, so that the
-* difference shows what the conversions before a probe leave in the comparator.
+* Code 0 on tap 8 again, each probe two conversions of its own from an operating point at one input,
+* read at the second, so that the difference shows what the conversions before a probe leave in the
+* comparator. The first conversion after an operating point decides high for any input within a few
+* mV, because its X nodes start from the operating point and not from a reset.
 let value = 0
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
 alter vtrim3 dc = 0
-let low[1] = trip8[8] / 1000 - 0.002
-let high[1] = trip8[8] / 1000 + 0.002
+let low[1] = trip8[8] / 1000 - 0.004
+let high[1] = trip8[8] / 1000 + 0.004
+let second = pause + period
 let count = 0
-while count < 7
+while count < 8
   let value = tap[1] + (low[1] + high[1]) / 2
   alter vinsrc8 dc = $&value
-  tran 20p $&pause 0 0.1n
+  tran 20p $&second 0 0.1n
   let last = length(time) - 1
   let middle = (low[1] + high[1]) / 2
   if v(dout8)[$&last] > supply / 2

@@ -74,12 +74,12 @@ Trim step and span at each corner (schematic, trim bench):
 | Block | File | Ports |
 |---|---|---|
 | outskew_sampler | netlist/outskew_sampler.spice | vin vhold phi phib vdd vss |
-| outskew_clockgen | netlist/outskew_clockgen.spice | clk phi phib clkc vdd vss |
-| outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vdd vss |
-| outskew_trim_inverter | netlist/outskew_trim_inverter.spice | in out trim0 trim1 trim2 trim3 pbias vdd vss |
+| outskew_clockgen | netlist/outskew_clockgen.spice | clk vbias phi phib clkc stop vdd vss |
+| outskew_bias | netlist/outskew_bias.spice | ref_lo ref_hi vbias vcas vreset vdd vss |
+| outskew_threshold | netlist/outskew_threshold.spice | sense out trim0 trim1 trim2 trim3 centre clkc vreset vdd vss |
 | outskew_arbiter | netlist/outskew_arbiter.spice | ain aref dout vdd vss |
-| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
-| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc vbias trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_comparator | netlist/outskew_comparator.spice | vin vref clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss |
+| outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] |
 | outskew_encoder (routed cells) | netlist/outskew_encoder_cells.spice (written by OpenROAD at the end of the flow, `make encoder-netlist`) | clk code[0] ... code[3] rst_n therm[0] therm[10] ... therm[14] therm[1] ... therm[9] VSS VDD |
@@ -90,7 +90,7 @@ tap k.
 
 ## Design
 
-We follow the plan's architecture; the points below are where the first cut made a choice of its own.
+We follow the plan's architecture; the points below are where the design made a choice of its own.
 
 - Sampler. A transmission gate of a 20/0.15 nfet_01v8_lvt and a 60/0.35 pfet_01v8_lvt, with
   half-size dummies on both sides and a 1.5 pF MIM hold capacitor. An equal MIM capacitor on the
@@ -102,18 +102,33 @@ We follow the plan's architecture; the points below are where the first cut made
 - Clock generator. Built from the kit's regular devices rather than library cells, whose
   high-threshold PMOS stretched the non-overlap to 0.9 ns at slow_cold. phi is a NOR of inverted clk
   and clkc, phib a NAND of delayed clk and inverted clkc, and clkc rises only once phi and phib have
-  switched.
-- Comparator. The lvt input pair (5.4/0.6) has an 8/0.25 tail on vbias and sits under clkc switches
-  on its drains, so it draws nothing in precharge. Opposite-phase lvt dummies (2.0/0.9) on both
-  inputs take back the charge that the drains push into the gates when clkc rises. outskew_bias holds
-  the pair's I/gm near 80 mV with a replica pair across refn and tap 4, whose drain currents a loop
-  holds at 20 to 9, and 27 pF of lvt gate on vbias. Each sense node drives a threshold inverter whose
-  cascoded lvt pull-down (2/2) holds the output low until the sense node falls to where its current
-  drops below the pull-up's limit. The limit is made of 0.42/2 PMOS units mirrored from the tail
-  current through a pbias line that each comparator makes from vbias: six fixed units and binary legs
-  of 1, 2, 4 and 8, complementary on the two sides. The arbiter block sharpens both edges with two
-  inverters a side, passes the first through a NAND latch whose stack nodes return to vss in every
-  precharge, and keeps the decision in a NAND hold latch through precharge and a stopped clock.
+  switched. stop is clkc delayed by a current mirrored from vbias discharging a MIM capacitor, so
+  with I/gm held it follows the tail current and the decisions, and comes 3.4 ns after clkc at tt.
+- Sense stage. The lvt pair (8.6/0.77, 6.6 um2 a device) sits on a 64/0.5 tail on vbias, near weak
+  inversion so that the 80 mV that tap 1 leaves it at slow_cold costs little current. en is clkc
+  with stop low. Switches on en sit between the pair and its tail and between each pair drain and
+  its cascode (4/0.15 on vcas), so in precharge the pair's drains and source float together near
+  their working level, and the two drains are joined until the next evaluation. Each sense node is
+  precharged by a 3/0.15 PMOS that lets go about 0.3 ns after en rises, so the charge that the drains
+  take as the pair leaves triode comes from vdd and not from the sense node. An lvt clamp (4/0.15 on
+  vcas) takes the tail current once a sense node is well past its switching point, so neither drain
+  moves until stop opens the switches after every decision. MIM capacitors from each gate and from
+  vbias to enb return the charge that the pair and the tail give up at the edges of en.
+- Tail bias. outskew_bias holds the pair's I/gm near 80 mV with a replica pair (four copies of the
+  comparator's device) across refn and tap 4, whose drain currents a loop holds at 20 to 9, and
+  27 pF of lvt gate on vbias. The loop's phase margin is measured with the loop opened at the
+  replica's sense resistor in a copy of the netlist, which bench/bias.py finds by its two nets, so
+  the same bench serves the schematic and the extracted bias.
+- Threshold blocks. Each sense node drives X through a coupling capacitor of 52 units, each unit two
+  1 by 1 um MIM cells in series; X carries a fixed load of 18 units, binary trim units of 1, 2, 4 and
+  8 with a switch each, and a centre unit, on at the vref side and off at the vin side, so both sides
+  carry 8 units at code 0. X is reset in precharge to vreset, and an lvt inverter (4/0.5 pull-down,
+  1/1 pull-up with a clocked enable) switches when X falls to its switching point. outskew_bias makes
+  vreset from a replica of that inverter plus 22 % of the rest of the supply, and vcas from a tapped
+  resistor string into two diodes.
+- Arbiter. The arbiter block sharpens both edges with two inverters a side, passes the first through
+  a NAND latch whose stack nodes return to vss in every precharge, and keeps the decision in a NAND
+  hold latch through precharge and a stopped clock.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
