@@ -12,55 +12,67 @@ OUT = os.path.join(ROOT, "build", "gds", "outskew_slice.gds")
 # name, type, W per finger, L, fingers, nets (d g s b), diffusion rows, then an optional "out".
 # CENTRE lists run left to right about the centre line. SIDE lists are the vin side's devices from
 # the centre outwards; place() packs them and mirrors each onto the vref side with its nets renamed
-# by MIRROR, and a name that MIRROR maps to None has no partner. A series stack lists its gates
-# from drain to source and is drawn on one diffusion. Parallel halves of one netlist device are
+# by MIRROR, or takes the partner that a REF table gives. A series stack lists its gates from
+# drain to source and is drawn on one diffusion. Parallel halves of one netlist device are
 # separate entries, which LVS merges.
 MIRROR = {
-    "vin": "tap_lo", "din": "dref", "sin": "sref", "ain": "aref", "xin": "xref", "thclkin": "thclkref",
-    "t0sin": "t0sref", "t1sin": "t1sref", "t2sin": "t2sref", "t3sin": "t3sref", "censin": "censref",
-    "trim0": "trimb0", "trim1": "trimb1", "trim2": "trimb2", "trimb3": "trim3",
+    "vin": "tap_lo", "pin": "pref", "din": "dref", "sin": "sref", "ain": "aref", "xin": "xref", "puin": "puref",
+    "thclkin": "thclkref", "t0sin": "t0sref", "t1sin": "t1sref", "t2sin": "t2sref", "t3sin": "t3sref",
+    "censin": "censref", "trim0": "trimb0", "trim1": "trimb1", "trim2": "trimb2", "trimb3": "trim3",
 }
 
 # input pair as a common-centroid quad of half devices, dummies outside it
 QUAD = [
-    ("xpairin_a", "nlvt", 1.5, 1.1, 2, "din vin tail vss", 1),
-    ("xpairref_a", "nlvt", 1.5, 1.1, 2, "dref tap_lo tail vss", 1),
-    ("xpairref_b", "nlvt", 1.5, 1.1, 2, "dref tap_lo tail vss", 1, "out"),
-    ("xpairin_b", "nlvt", 1.5, 1.1, 2, "din vin tail vss", 1, "out"),
+    ("xpairin_a", "nlvt", 2.15, 0.77, 2, "pin vin tail vss", 1),
+    ("xpairref_a", "nlvt", 2.15, 0.77, 2, "pref tap_lo tail vss", 1),
+    ("xpairref_b", "nlvt", 2.15, 0.77, 2, "pref tap_lo tail vss", 1, "out"),
+    ("xpairin_b", "nlvt", 2.15, 0.77, 2, "pin vin tail vss", 1, "out"),
 ]
 SENSE_SIDE = [
-    ("dummy", "nlvt", 1.5, 1.1, 2, "vss vss vss vss", 1),
+    ("dummy", "nlvt", 2.15, 0.77, 2, "vss vss vss vss", 1),
     ("xtailsw", "n", 2.0, 0.15, 2, "tail en tailtop vss", 1),
-    ("xtail", "n", 2.0, 0.5, 4, "tailtop vbias vss vss", 1),
-    ("xneut", "nlvt", 2.0, 0.9, 1, "clkcb vin clkcb vss", 1),
+    ("xtail", "n", 2.0, 0.5, 16, "tailtop vbias vss vss", 1),
 ]
 
-# cascodes and clamps over the pair, the sense enable's NMOS beside the centre line
-STACK_CENTRE = [("xenbn", "n", 0.42, 0.15, 1, "clkcb clkc vss vss", 1)]
+# drain switches, cascodes and clamps over the pair, the equaliser on the centre line
+STACK_CENTRE = [
+    ("xenbn", "n", 0.42, 0.15, 1, "clkcb clkc vss vss", 1),
+    ("xdeq", "n", 0.42, 0.15, 1, "pref enb pin vss", 1),
+    ("xneutbn", "n", 0.42, 0.15, 1, "enb en vss vss", 1),
+]
 STACK_SIDE = [
-    ("xclamp", "nlvt", 2.0, 0.15, 4, "vdd vcas sin vss", 1),
+    ("xdsw", "n", 2.0, 0.15, 2, "din en pin vss", 1),
     ("xcas", "n", 2.0, 0.15, 2, "sin vcas din vss", 1),
+    ("xclamp", "nlvt", 2.0, 0.15, 2, "vdd vcas sin vss", 1),
     ("xennor", "n", 0.42, 0.15, 1, "en clkcb vss vss", 1),
 ]
 STACK_SIDE_REF = {"xennor": ("xennorb", "n", 0.42, 0.15, 1, "en stop vss vss", 1)}
 
-# precharge, reset and clocked inverters, the sense enable's PMOS at the centre
+# precharge, reset and clocked inverters, the enables and the precharge delay at the centre
 THRESHOLD_P_CENTRE = [
+    ("xpredp1", "p", 0.84, 1.0, 1, "end en vdd vdd", 1),
+    ("xneutbp", "p", 0.84, 0.15, 1, "enb en vdd vdd", 1),
     ("xennord,xennorc", "p", 1.68, 0.15, 1, "en stop,clkcb vdd vdd", 1),
     ("xenbp", "p", 0.84, 0.15, 1, "clkcb clkc vdd vdd", 1),
+    ("xpredp2", "p", 1.68, 0.15, 1, "release end vdd vdd", 1),
 ]
 THRESHOLD_P_SIDE = [
-    ("xpre", "p", 0.84, 0.15, 1, "sin clkc vdd vdd", 1),
-    ("xreset", "p", 0.42, 0.15, 1, "xin clkc vreset vdd", 1),
-    ("xinvp,xinve", "p", 0.84, 0.15, 1, "ain xin,thclkin vdd vdd", 1),
+    ("xpre", "p", 1.5, 0.15, 2, "sin release vdd vdd", 1),
+    ("xreset", "p", 1.0, 0.15, 1, "xin clkc vreset vdd", 1),
+    ("xinvp", "plvt", 1.0, 1.0, 1, "ain xin puin vdd", 1),
+    ("xinve", "p", 1.26, 0.15, 2, "puin thclkin vdd vdd", 1),
     ("xclkbp", "p", 0.84, 0.15, 1, "thclkin clkc vdd vdd", 1),
     ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1),
     ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1),
 ]
 
 # pull-downs, clock complements and trim switches, one minimum finger a trim unit
+THRESHOLD_N_CENTRE = [
+    ("xpredn1", "n", 0.42, 1.0, 1, "end en vss vss", 1),
+    ("xpredn2", "n", 0.84, 0.15, 1, "release end vss vss", 1),
+]
 THRESHOLD_N_SIDE = [
-    ("xinvn", "n", 0.42, 0.15, 1, "ain xin vss vss", 1),
+    ("xinvn", "nlvt", 1.0, 0.5, 4, "ain xin vss vss", 1),
     ("xclkbn", "n", 0.42, 0.15, 1, "thclkin clkc vss vss", 1),
     ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1),
     ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1),
@@ -148,7 +160,7 @@ def place(centre, side, ref=None, shift=0.0):
 SENSE = place(QUAD, SENSE_SIDE)
 STACK = place(STACK_CENTRE, STACK_SIDE, STACK_SIDE_REF)
 THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, TRIM_REF)
-THRESHOLD_N = place([], THRESHOLD_N_SIDE, dict(THRESHOLD_N_REF, **TRIM_REF), 0.5)
+THRESHOLD_N = place(THRESHOLD_N_CENTRE, THRESHOLD_N_SIDE, dict(THRESHOLD_N_REF, **TRIM_REF), 0.5)
 
 # PLACEMENT
 # Row pairs from the bottom up, each a lower row (gates up), an upper row (gates down) and the
@@ -182,12 +194,20 @@ UNITS = {       # top, middle, bottom
     "centre": ("x", "cenm", "cens"),
 }
 ARRAY_ROWS = (
-    [[("coupling", 9)]] * 4 + [[("fixed", 9)]] * 2
+    [[("coupling", 9)], [("coupling", 9)], [("coupling", 8)], [("fixed", 7)]]
     + [[("fixed", 4), ("trim2", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
-    + [[("fixed", 9)]] * 2 + [[("coupling", 9)]] * 4
+    + [[("fixed", 7)], [("coupling", 8)], [("coupling", 9)], [("coupling", 9)]]
 )
+
+# The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)
+# on each side's input and, on the vin side only, on vbias. Their middle nodes stay inside the row.
+NEUTRALISERS = {
+    "in": [("vin", "neutin", 2), ("neutin", "enb", 1),
+           ("vbias", "enb", 2), ("vbias", "neutbias", 1), ("neutbias", "enb", 1)],
+    "ref": [("tap_lo", "neutref", 2), ("neutref", "enb", 1)],
+}
 ARRAY_COLUMNS = 23
-ARRAY_EDGE = 12.0       # capm edge nearest the centre line
+ARRAY_EDGE = 14.0       # capm edge nearest the centre line
 SIDE_NETS = {"in": {"sense": "sin", "x": "xin"}, "ref": {"sense": "sref", "x": "xref"}}
 
 
@@ -197,17 +217,18 @@ def array_rows(side):
             return name
         return SIDE_NETS[side].get(name, name + side)
 
-    rows = [[("vss", "vss", ARRAY_COLUMNS)]]
+    def close(segments):
+        used = 1 + sum(count + 1 for _, _, count in segments)
+        first = segments[0][0]
+        return [(first, first, 1)] + segments + [("vss", "vss", ARRAY_COLUMNS - used - 1)]
+
+    rows = [[("vss", "vss", ARRAY_COLUMNS)], close(NEUTRALISERS[side])]
     for plan in ARRAY_ROWS:
-        first = UNITS[plan[0][0]][0]
-        row = [(net(first), net(first), 1)]
-        used = 1
+        segments = []
         for name, count in plan:
             top, middle, bottom = (net(n) for n in UNITS[name])
-            row += [(top, middle, count), (middle, bottom, count)]
-            used += 2 * count + 2
-        row.append(("vss", "vss", ARRAY_COLUMNS - used - 1))
-        rows.append(row)
+            segments += [(top, middle, count), (middle, bottom, count)]
+        rows.append(close(segments))
     rows.append([("vss", "vss", ARRAY_COLUMNS)])
     return rows
 
@@ -215,7 +236,7 @@ def array_rows(side):
 # SLICE FLOOR PLAN
 LADDER_X = 0.0          # left edge of the ladder column
 CENTRE_X = 97.0         # comparator centre line
-ROW_HALF = 30.0         # comparator rows and rails run over centre +- this
+ROW_HALF = 33.5         # comparator rows and rails run over centre +- this
 DECOUPLING_X = 22.0     # centre of the decoupling rows above the ladder segment
 DECOUPLING_END = 35.8   # right end of the decoupling rows, short of the vss line
 STRIPS = 4
@@ -228,10 +249,10 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 # Port lines run the full slice height on met3 so that slices abut. Other ports and every net
 # that spans channels get a met3 trunk at an explicit x (comparator coordinates). The arrays'
 # buses are trunks too, and the arrays take vss from a line of their own on the centre line.
-PORT_LINES = {"vss": -60.4, "vbias": -55.6, "vin": -56.4, "stop": -57.2, "vcas": -58.0, "vreset": -58.8,
-              "clkc": 0.0, "vdd": 55.6}
+PORT_LINES = {"vss": -60.4, "stop": -57.2, "vcas": -58.0, "vreset": -58.8, "vin": -11.2, "vbias": -12.0,
+              "clkc": 0.0, "vdd": 57.6}
 TRUNKS = {
-    "tap_lo": -59.6, "dout": -20.0,
+    "tap_lo": 11.2, "dout": -20.0, "enb": -0.8,
     "trim0": -24.0, "trim1": -24.8, "trim2": -25.6, "trim3": -26.4,
     "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
     "en": -1.6, "clkcb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
@@ -243,6 +264,7 @@ for side, sign in (("in", -1), ("ref", 1)):
     for k, name in enumerate(BUS_ORDER):
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * (4.0 + 0.8 * k)
 WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS)
+DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-59.6))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
                "dout", "vdd", "vss"]
 
@@ -306,24 +328,30 @@ def main():
     canvas.box("met2", WIRING.trunk_x("vss") - 0.2, join - 0.15, vss_x + 0.2, join + 0.15)
     for x in (vss_x, WIRING.trunk_x("vss")):
         canvas.square("via2", x, join, 0.2)
-    width = snap(CENTRE_X + ARRAY_EDGE + arrays[1].width + 2.0)
+    width = snap(CENTRE_X + PORT_LINES["vdd"] + 0.4)
 
     bars, ladder_top = draw_ladder(canvas, height)
-    # The decoupling rows reach the vss line from the left, so their rails must not meet the
-    # comparator's rails or vss tracks there.
-    trial = Canvas(db.Layout(), None, WIRING)
+    # The decoupling rows take tap_lo from a short line of their own beside the ladder, and reach
+    # the vss line from the left, so their rails must not meet the comparator's rails or vss
+    # tracks there.
+    local = Canvas(layout, cell, DECOUPLING_WIRING)
+    local.regions, local.rails = canvas.regions, canvas.rails
+    trial = Canvas(db.Layout(), None, DECOUPLING_WIRING)
     draw_pairs(trial, [DECOUPLING], LADDER_X + 6.0, DECOUPLING_END, DECOUPLING_X, 0.0, {})
     base = ladder_top + 1.0
     while any(abs(base + own - other) < 1.2 for own in trial.rails for other in canvas.rails):
         base += 0.1
-    draw_pairs(canvas, [DECOUPLING], LADDER_X + 6.0, DECOUPLING_END, DECOUPLING_X, base, trunk_spans)
+    local_spans = {}
+    draw_pairs(local, [DECOUPLING], LADDER_X + 6.0, DECOUPLING_END, DECOUPLING_X, base, local_spans)
 
-    # tap_lo trunk from the ladder's lower head bar
-    tap_x = WIRING.trunk_x("tap_lo")
+    # tap_lo from the ladder's lower head bar to both lines
     bar0 = bars["tap_lo"][0]
+    tap_x = WIRING.trunk_x("tap_lo")
     canvas.box("met2", LADDER_X + TAP_RUN[0], bar0, tap_x + 0.2, bar0 + 0.6)
-    canvas.square("via2", tap_x, bar0 + 0.3, 0.2)
-    trunk_spans["tap_lo"].append(bar0 + 0.3)
+    for x, spans in ((tap_x, trunk_spans), (DECOUPLING_WIRING.trunk_x("tap_lo"), local_spans)):
+        canvas.square("via2", x, bar0 + 0.3, 0.2)
+        spans["tap_lo"].append(bar0 + 0.3)
+    draw_trunks(local, {"tap_lo": local_spans["tap_lo"]}, height, [])
 
     # trunks and port lines
     draw_trunks(canvas, trunk_spans, height, PORT_LABELS)

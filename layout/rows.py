@@ -348,7 +348,7 @@ def draw_channel(canvas, name, rows, levels, y0, trunk_spans):
             else:
                 groups.append([x])
         for group in groups:
-            canvas.box("met1", group[0] - STUB / 2, y - STUB / 2 - 0.01, group[-1] + STUB / 2, y + STUB / 2 + 0.01)
+            canvas.box("met1", group[0] - STUB / 2, y - TRACK / 2 - 0.01, group[-1] + STUB / 2, y + TRACK / 2 + 0.01)
             canvas.square("via", (group[0] + group[-1]) / 2, y, 0.15)
     for i, (net_a, xa, a0, a1) in enumerate(stubs):
         for net_b, xb, b0, b1 in stubs[i + 1:]:
