@@ -23,15 +23,15 @@ MIRROR = {
 
 # input pair as a common-centroid quad of half devices, dummies outside it
 QUAD = [
-    ("xpairin_a", "nlvt", 2.15, 0.77, 2, "pin vin tail vss", 1),
-    ("xpairref_a", "nlvt", 2.15, 0.77, 2, "pref tap_lo tail vss", 1),
-    ("xpairref_b", "nlvt", 2.15, 0.77, 2, "pref tap_lo tail vss", 1, "out"),
-    ("xpairin_b", "nlvt", 2.15, 0.77, 2, "pin vin tail vss", 1, "out"),
+    ("xpairin_a", "nlvt", 4.3, 0.77, 1, "pin vin tail vss", 1),
+    ("xpairref_a", "nlvt", 4.3, 0.77, 1, "pref tap_lo tail vss", 1),
+    ("xpairref_b", "nlvt", 4.3, 0.77, 1, "pref tap_lo tail vss", 1, "out"),
+    ("xpairin_b", "nlvt", 4.3, 0.77, 1, "pin vin tail vss", 1, "out"),
 ]
 SENSE_SIDE = [
-    ("dummy", "nlvt", 2.15, 0.77, 2, "vss vss vss vss", 1),
+    ("dummy", "nlvt", 4.3, 0.77, 1, "vss vss vss vss", 1),
     ("xtailsw", "n", 2.0, 0.15, 2, "tail en tailtop vss", 1),
-    ("xtail", "n", 2.0, 0.5, 16, "tailtop vbias vss vss", 1),
+    ("xtail", "n", 4.0, 0.5, 8, "tailtop vbias vss vss", 1),
 ]
 
 # drain switches, cascodes and clamps over the pair, the equaliser on the centre line
@@ -264,7 +264,7 @@ for side, sign in (("in", -1), ("ref", 1)):
     for k, name in enumerate(BUS_ORDER):
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * (4.0 + 0.8 * k)
 WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS)
-DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-59.6))
+DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-61.2))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
                "dout", "vdd", "vss"]
 

@@ -117,32 +117,44 @@ We follow the plan's architecture; the points below are where the first cut made
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 152.5 by 94.9 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 155.0 by 90.8 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
-  and the decoupling fills the column above them. The comparator's transistors are three row
-  pairs with a routing channel in each (arbiter, sense stage, threshold devices), and the two
-  threshold capacitor arrays sit above them, mirrored about the centre line with their buses
-  towards it. The input pair is a 2 by 2 common-centroid quad of half devices with a dummy at
-  each end. Device tables list the vin side from the centre line outwards, and a packing step
-  mirrors every device onto the vref side with its nets renamed. Each capacitor array is built by
-  layout/mim.py from a table of the units each row carries. A unit is two 1 by 1 um
-  cap_mim_m3_1 cells in series, the first on a met3 plate that is the middle node and the second
-  with its top plate strapped to that plate in the same row, so the units of a capacitor share
-  one middle node. Coupling and fixed-load rows are split above and below the trim rows, every
-  row ends in dummy cells and a dummy row closes each end of the array. cap_mim_m3_1 is used
-  because met4 carries the top-plate straps and met5 is not needed. vin, clkc, stop, vbias,
-  vcas, vreset, vdd and vss run the full height on met3, so slices abut. The slice is DRC clean
-  in KLayout and Magic and matches its netlist (115 merged devices). The extracted netlist holds
-  680 MIM cells (168 of them shorted dummies) and 147 MOS devices on 76 nodes, because Magic
-  writes one device a cell.
-- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 102.4
-  by 95.1 um (doc/bias-layout.png), from the same row and channel code as the slice
-  (layout/rows.py). The replica pair and its tail form the bottom row, the output, start-up,
-  cascode replica and reset-level NMOS the row above, the 5/1 PMOS units one row with the nine
-  low-side diodes between the high-side units, and the 27 pF of lvt gate four rows of eight 10/10
-  fingers, with the vcas and vreset decoupling in a row of their own. The sense resistor and the
-  reset-level divider stand beside a bus of met3 lines that every net leaving its channel climbs
-  to. It is DRC clean in KLayout and Magic and matches its netlist.
+  and the decoupling fills the column above them on a tap_lo line of its own. The comparator's
+  transistors are three row pairs with a routing channel in each. The arbiter is at the bottom.
+  The sense stage comes next, with the pair, tail switches and 64/0.5 tail in its lower row and
+  the drain switches, cascodes and clamps in its upper row, where the drain equaliser and the enb
+  inverter's NMOS sit on the centre line. The threshold devices are on top, with the sense enable,
+  the enb inverter's PMOS and the precharge delay at the centre. The input pair is a 2 by 2
+  common-centroid quad of 4.3/0.77 half devices with a dummy at each end. Device tables list the
+  vin side from the centre line outwards, and a packing step mirrors every device onto the vref
+  side with its nets renamed. The two threshold capacitor arrays sit above the rows, mirrored
+  about the centre line with their buses towards it. Each is built by layout/mim.py from a table
+  of the units each row carries. A unit is two 1 by 1 um cap_mim_m3_1 cells in series, the first
+  on a met3 plate that is the middle node and the second with its top plate strapped to that
+  plate in the same row, so the units of a capacitor share one middle node. The 52 coupling units
+  and 18 fixed-load units a side are split above and below the trim rows, every row ends in dummy
+  cells and a dummy row closes each end of the array. The row next to the comparator holds the
+  kick neutralisers, from each input to enb on its own side and from vbias to enb on the vin
+  side. cap_mim_m3_1 is used because met4 carries the top-plate straps and met5 is not needed.
+  vin, clkc, stop, vbias, vcas, vreset, vdd and vss run the full height on met3, so slices abut.
+  vin and vbias run beside the vin array's buses and tap_lo beside the vref array's, where the
+  neutralisers reach them. The slice is DRC clean in KLayout and Magic and matches its netlist
+  (129 merged devices). `signoff extract` takes about 3 s for it. The extracted netlist holds 557
+  MIM cells (203 of them shorted dummies), 160 MOS devices and the four ladder strips on 84
+  nodes, because Magic writes one device a finger and a cell. The CPU budget assumed about 150
+  devices.
+- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 120.4
+  by 117.9 um (doc/bias-layout.png), from the same row and channel code as the slice
+  (layout/rows.py). The replica pair and its 64/0.5 tail form the bottom row. The output,
+  start-up, cascode diodes and the reset-level replica's stacked NMOS form the row above. The 5/1
+  PMOS units share one row with the start-up pull-up and the replica's stacked PMOS, with the nine
+  low-side diodes between the high-side units, and the vreset decoupling faces them. The 27 pF of
+  lvt gate on vbias takes four rows of eight 10/10 fingers and the 13 pF on vcas two more. The
+  resistors stand left of a bus of met3 lines that every net leaving its channel climbs to. Each
+  is a chain of equal 0.35 um strips joined head to head on met1 (eight for the 861 um reset
+  divider, four for its 243 um half, two for the 105 um vcas tap), which LVS merges in series.
+  Ends at the foot of the strips drop to a met2 run of their net below them. It is DRC clean in
+  KLayout and Magic and matches its netlist (68 merged devices).
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
   time. The linearity and agreement benches, both in the configuration, write its parameter file
@@ -265,7 +277,7 @@ Two commands do all the set-up and running on a fresh machine:
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a file |
-| layout/ | the klayout.db script that draws the slice, and the script for its picture |
+| layout/ | the klayout.db scripts that draw the slice and the bias, their row, channel and MIM array code, and the script for their pictures |
 | bench/ | ngspice decks, the ramp's post script and the model's command benches |
 | model/ | the real-number model, its testbench, and the characterisation decks and scripts |
 | rtl/, tb/ | the encoder in SystemVerilog, its logic and reset benches for Icarus |
