@@ -205,8 +205,8 @@ while index < 4
       let until = sref15
     end
     let inside = (time ge from) * (time le until)
-    let vdsin = v(xslice15.xcomp.din) - v(xslice15.xcomp.tail)
-    let vdsref = v(xslice15.xcomp.dref) - v(xslice15.xcomp.tail)
+    let vdsin = v(xslice15.xcomp.pin) - v(xslice15.xcomp.tail)
+    let vdsref = v(xslice15.xcomp.pref) - v(xslice15.xcomp.tail)
     let vdsnow = min(vecmin(vdsin * inside + 9 * (1 - inside)), vecmin(vdsref * inside + 9 * (1 - inside)))
     if vdsnow < results[7]
       let results[7] = vdsnow

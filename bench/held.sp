@@ -53,10 +53,10 @@ xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * RUN
 * In each run the conversions sampled at 22 ns (input above the tap) and 32 ns (below) are judged from
-* 0.5 ns after clkc rises until 0.5 ns after the comparator on that tap has passed both threshold edges.
+* 0.5 ns after clkc rises until 0.5 ns after the comparator on that tap has decided. Its output is read
+* at the slice's port, so the bench serves the schematic and the extracted slice alike.
 .tran 20p 40n 0 0.1n
-.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.stop) v(xadc.xslice8.xcomp.ain) v(xadc.xslice8.xcomp.aref)
-+ v(xadc.xslice1.xcomp.ain) v(xadc.xslice1.xcomp.aref)
+.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.stop) v(d8) v(d1)
 
 .control
 let drift = vector(4)
@@ -72,8 +72,7 @@ let settle = 0
 let before = 0
 let finish = 0
 let latetime = 0
-let edgein = 0
-let edgeref = 0
+let decided = 0
 compose sampling values 22 32
 while pass < 2
   if pass = 1
@@ -90,18 +89,14 @@ while pass < 2
     let settle = tclkc + 0.5e-9
     let before = tclkc - 0.1e-9
     if pass = 0
-      meas tran edge8in when v(xadc.xslice8.xcomp.ain)=$&half rise=1 td=$&start
-      meas tran edge8ref when v(xadc.xslice8.xcomp.aref)=$&half rise=1 td=$&start
-      let edgein = edge8in
-      let edgeref = edge8ref
+      meas tran decided8 when v(d8)=$&half cross=1 td=$&start
+      let decided = decided8
     else
-      meas tran edge1in when v(xadc.xslice1.xcomp.ain)=$&half rise=1 td=$&start
-      meas tran edge1ref when v(xadc.xslice1.xcomp.aref)=$&half rise=1 td=$&start
-      let edgein = edge1in
-      let edgeref = edge1ref
+      meas tran decided1 when v(d1)=$&half cross=1 td=$&start
+      let decided = decided1
     end
     meas tran stoprise when v(xadc.stop)=$&half rise=1 td=$&start
-    let finish = max(edgein, edgeref) + 0.5e-9
+    let finish = decided + 0.5e-9
     meas tran heldsample find v(xadc.vhold) at=$&before
     meas tran heldsettled find v(xadc.vhold) at=$&settle
     meas tran heldend find v(xadc.vhold) at=$&finish
