@@ -8,7 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from bench_env import BenchError, cpu_seconds, signoff_environment  # noqa: E402
-from characterise import CharacterisationError, characterise, open_array, search_codes  # noqa: E402
+from characterise import (CharacterisationError, characterise, characterise_typical, open_array,  # noqa: E402
+                          search_codes)
 from converter import largest_gap, measure, open_converter  # noqa: E402
 from corners import HeaderError, typical_header  # noqa: E402
 from linearity import LinearityError  # noqa: E402
@@ -29,16 +30,15 @@ def main():
     at_tt = typical.splitlines()[1:] == header.rstrip("\n").splitlines()[1:]
 
     # TRIM CODES AT TT, THEN THE COMPARATORS AT THIS CORNER
-    # At tt both steps run on one deck; elsewhere the codes come from the same deck under the tt includes.
+    # At tt both steps run on one deck, and each comparator goes on to its trimmed search as soon as
+    # its own code is known; elsewhere the codes come from the same deck under the tt includes.
     # The converter runs at the trim codes found at tt, where the model's transitions are the trip
-    # points measured at this corner whatever the step, so the step is not searched here and the model
+    # points measured at this corner whatever the step, so the step is not read here and the model
     # carries the one found at tt.
     if at_tt:
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
-            found = search_codes(array)
-            start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
-            result = characterise(array, found["codes"], found["steps"], folder, name, start, found["gain"])
+            found, result = characterise_typical(array, folder, name)
         finally:
             array.session.close()
     else:
@@ -50,9 +50,10 @@ def main():
             found = search_codes(array)
         finally:
             array.session.close()
+        start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
         array = open_array(folder, name, bench["header"], bench["netlist"])
         try:
-            result = characterise(array, found["codes"], found["steps"], folder, name)
+            result = characterise(array, found["codes"], found["steps"], folder, name, start)
         finally:
             array.session.close()
     characterised = cpu_seconds()

@@ -8,8 +8,14 @@ vss vss 0 0
 vclk clksrc 0 pulse({vdd} 0 4.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
+* TAIL BIAS
+* the stop delay runs from vbias, as in the converter
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
+
 * CLOCK GENERATOR AND ITS LOADS
-xgen clk phi phib clkc vdd vss outskew_clockgen
+xgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 xload clkc vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 vin vinsrc 0 0.9
 rin vinsrc vin 1k

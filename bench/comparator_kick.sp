@@ -6,9 +6,10 @@ vddc vddc 0 {vdd}
 vss vss 0 0
 
 * CLOCK
-vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.6n 10n)
+* clk low is evaluation, so clkc and stop come from the converter's clock generator on its own supply
+vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.6n 10n)
 rclk clksrc clkin 50
-xclkbuf clkin vss vss vddc vddc clkc sky130_fd_sc_hd__buf_2
+xclockgen clkin vbias phi phib clkc stop vddc vss outskew_clockgen
 
 * INPUT HELD ON 133 FF
 * One fifteenth of a 2 pF hold capacitor, fed through 1 MOhm so that the kick stays on the node.
@@ -27,10 +28,10 @@ vt3 t3 0 0
 * across the bottom four LSBs of the window, refn to tap 4, as in the converter
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836
-xbias biaslo biashi vbias vdd vss outskew_bias
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
 
 * COMPARATOR AND ITS LOAD
-xdut vin vref clkc vbias t0 t1 t2 t3 dout vdd vss outskew_comparator
+xdut vin vref clkc stop vbias vcas vreset t0 t1 t2 t3 dout vdd vss outskew_comparator
 xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 .ic v(vin)=0.91

@@ -42,12 +42,12 @@ def main():
 
     # TRIP POINTS AND DECISION TIMES AT THIS CORNER
     # At the codes applied the model's transitions are the trip points measured here whatever the
-    # step, so the step at this corner is not searched and the model carries the step found at tt.
-    # That search had cost about ten conversions a sample.
+    # step, so the step at this corner is not read and the model carries the step found at tt.
     name = bench["corner"]
+    start = found["taps"] + found["offsets"] + found["codes"] * found["steps"]
     array = open_array(folder, name, bench["header"], bench["netlist"])
     try:
-        result = characterise(array, found["codes"], found["steps"], folder, name)
+        result = characterise(array, found["codes"], found["steps"], folder, name, start)
     finally:
         array.session.close()
     characterised = cpu_seconds()

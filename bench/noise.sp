@@ -13,37 +13,41 @@ vss vss 0 0
 * across the bottom four LSBs of the window, refn to tap 4, as in the converter
 vbiaslo biaslo 0 0.772
 vbiashi biashi 0 0.836
-xbias biaslo biashi vbias vdd vss outskew_bias
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
 cwire_vbias vbias vss 135f
 
 * SENSE STAGE
-* A copy of outskew_comparator's input pair, tail and clkc switches, which must follow that file. clkc
-* is high, and both sense nodes are held at mid-swing by sources whose currents are the output.
+* A copy of outskew_comparator's input pair, tail, drain switches and cascodes, which must follow that
+* file. en is high, and both sense nodes are held near the switching point, about 0.6 V below vdd, by
+* sources whose currents are the output.
 vnoisein noisein 0 dc 0.9 ac 1
 vnoiseref noiseref 0 0.9
 vclkhigh clkhigh 0 {vdd}
-xpairin din noisein tail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xpairref dref noiseref tail vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.57 as=0.81 pd=11.38 ps=5.7
-xtail tail vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xswin sin clkhigh din vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswref sref clkhigh dref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vsin sin 0 {vdd/2}
-vsref sref 0 {vdd/2}
+xpairin pin noisein tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xpairref pref noiseref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.1 ad=1.74 as=0.87 pd=12.58 ps=6.29
+xtailsw tail clkhigh tailtop vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tailtop vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdswin din clkhigh pin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdswref dref clkhigh pref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasin sin vcas din vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcasref sref vcas dref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vsin sin 0 {vdd-0.6}
+vsref sref 0 {vdd-0.6}
 
 * DIFFERENTIAL OUTPUT
 * 1 V per uA of difference current, from a controlled source, which adds no noise
 hdiff diffout 0 poly(2) vsin vsref 0 1e6 -1e6
 
 * INTEGRATION TIME
-* The whole comparator at tap 8 with both inputs on the tap, clkc from a kit buffer. The time from clkc
-* rising to its vin-side sense node reaching mid-swing is the integration time.
-vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.6n 10n)
+* The whole comparator at tap 8 with both inputs on the tap, clkc and stop from the converter's clock
+* generator. The time from clkc rising to the vin-side threshold edge is the integration time.
+vclk clksrc 0 pulse({vdd} 0 1n 0.1n 0.1n 4.6n 10n)
 rclk clksrc clkin 50
-xclkbuf clkin vss vss vddc vddc clkc sky130_fd_sc_hd__buf_2
+xclockgen clkin vbias phi phib clkc stop vddc vss outskew_clockgen
 vtrim trim 0 0
 vtap tap 0 0.9
 rin tap vin 1k
-xdut vin tap clkc vbias trim trim trim trim dout vdd vss outskew_comparator
+xdut vin tap clkc stop vbias vcas vreset trim trim trim trim dout vdd vss outskew_comparator
 xload clkc dout vss vss vddc vddc q sky130_fd_sc_hd__dfxtp_1
 
 * POLY RESISTOR CHECK
@@ -60,7 +64,7 @@ btemper celsius 0 v = temper
 run
 let half = v(vdd)[0] / 2
 meas tran clkc_rise when v(clkc)=$&half rise=1
-meas tran sense_fall when v(xdut.sin)=$&half fall=1
+meas tran sense_fall when v(xdut.ain)=$&half rise=1
 let integration = (sense_fall - clkc_rise) * 1e9
 let bandwidth = 1 / (2 * (sense_fall - clkc_rise))
 let bandwidth_mhz = bandwidth / 1e6

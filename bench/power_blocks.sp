@@ -22,27 +22,27 @@ vtrim trim 0 0
 * The converter's top level with its supplies split. It must follow outskew_adc, instance for instance,
 * and the total_mw printed below is checked against the power bench's figure for that reason.
 xsampler vin vhold phi phib vdd_sampler 0 outskew_sampler
-xclockgen clk phi phib clkc vdd_clockgen 0 outskew_clockgen
-xbias refn tap4 vbias vdd_bias 0 outskew_bias
+xclockgen clk vbias phi phib clkc stop vdd_clockgen 0 outskew_clockgen
+xbias refn tap4 vbias vcas vreset vdd_bias 0 outskew_bias
 xbottom1 tap1 refn 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
 xbottom2 tap1 refn 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
 xbottom3 tap1 refn 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
 xbottom4 tap1 refn 0 sky130_fd_pr__res_high_po w=5.73 l=1.0
-xslice1 vhold tap1 tap2 clkc vbias trim trim trim trim d1 vdd_slices 0 outskew_slice
-xslice2 vhold tap2 tap3 clkc vbias trim trim trim trim d2 vdd_slices 0 outskew_slice
-xslice3 vhold tap3 tap4 clkc vbias trim trim trim trim d3 vdd_slices 0 outskew_slice
-xslice4 vhold tap4 tap5 clkc vbias trim trim trim trim d4 vdd_slices 0 outskew_slice
-xslice5 vhold tap5 tap6 clkc vbias trim trim trim trim d5 vdd_slices 0 outskew_slice
-xslice6 vhold tap6 tap7 clkc vbias trim trim trim trim d6 vdd_slices 0 outskew_slice
-xslice7 vhold tap7 tap8 clkc vbias trim trim trim trim d7 vdd_slices 0 outskew_slice
-xslice8 vhold tap8 tap9 clkc vbias trim trim trim trim d8 vdd_slices 0 outskew_slice
-xslice9 vhold tap9 tap10 clkc vbias trim trim trim trim d9 vdd_slices 0 outskew_slice
-xslice10 vhold tap10 tap11 clkc vbias trim trim trim trim d10 vdd_slices 0 outskew_slice
-xslice11 vhold tap11 tap12 clkc vbias trim trim trim trim d11 vdd_slices 0 outskew_slice
-xslice12 vhold tap12 tap13 clkc vbias trim trim trim trim d12 vdd_slices 0 outskew_slice
-xslice13 vhold tap13 tap14 clkc vbias trim trim trim trim d13 vdd_slices 0 outskew_slice
-xslice14 vhold tap14 tap15 clkc vbias trim trim trim trim d14 vdd_slices 0 outskew_slice
-xslice15 vhold tap15 refp clkc vbias trim trim trim trim d15 vdd_slices 0 outskew_slice
+xslice1 vhold tap1 tap2 clkc stop vbias vcas vreset trim trim trim trim d1 vdd_slices 0 outskew_slice
+xslice2 vhold tap2 tap3 clkc stop vbias vcas vreset trim trim trim trim d2 vdd_slices 0 outskew_slice
+xslice3 vhold tap3 tap4 clkc stop vbias vcas vreset trim trim trim trim d3 vdd_slices 0 outskew_slice
+xslice4 vhold tap4 tap5 clkc stop vbias vcas vreset trim trim trim trim d4 vdd_slices 0 outskew_slice
+xslice5 vhold tap5 tap6 clkc stop vbias vcas vreset trim trim trim trim d5 vdd_slices 0 outskew_slice
+xslice6 vhold tap6 tap7 clkc stop vbias vcas vreset trim trim trim trim d6 vdd_slices 0 outskew_slice
+xslice7 vhold tap7 tap8 clkc stop vbias vcas vreset trim trim trim trim d7 vdd_slices 0 outskew_slice
+xslice8 vhold tap8 tap9 clkc stop vbias vcas vreset trim trim trim trim d8 vdd_slices 0 outskew_slice
+xslice9 vhold tap9 tap10 clkc stop vbias vcas vreset trim trim trim trim d9 vdd_slices 0 outskew_slice
+xslice10 vhold tap10 tap11 clkc stop vbias vcas vreset trim trim trim trim d10 vdd_slices 0 outskew_slice
+xslice11 vhold tap11 tap12 clkc stop vbias vcas vreset trim trim trim trim d11 vdd_slices 0 outskew_slice
+xslice12 vhold tap12 tap13 clkc stop vbias vcas vreset trim trim trim trim d12 vdd_slices 0 outskew_slice
+xslice13 vhold tap13 tap14 clkc stop vbias vcas vreset trim trim trim trim d13 vdd_slices 0 outskew_slice
+xslice14 vhold tap14 tap15 clkc stop vbias vcas vreset trim trim trim trim d14 vdd_slices 0 outskew_slice
+xslice15 vhold tap15 refp clkc stop vbias vcas vreset trim trim trim trim d15 vdd_slices 0 outskew_slice
 
 * WIRE ESTIMATES
 cwire_vhold vhold 0 135f

@@ -55,25 +55,31 @@ xon1028 vdd vss onpoint level=1.028
 
 * PEDESTAL AT THREE LEVELS AND A FULL-WINDOW STEP
 * each sampler has its own clock generator, so every phi and phib sees one sampler
-.subckt channel clksrc vinsrc vhold vdd vss
+.subckt channel clksrc vinsrc vhold vbias vdd vss
 rclk clksrc clk 50
 rin vinsrc vin 1k
-xgen clk phi phib clkc vdd vss outskew_clockgen
+xgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 xcomparators clkc vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xsampler vin vhold phi phib vdd vss outskew_sampler
 xarray vhold vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends
+
+* TAIL BIAS
+* the clock generators' stop delay runs from vbias, as in the converter
+vbiaslo biaslo 0 0.772
+vbiashi biashi 0 0.836
+xbias biaslo biashi vbias vcas vreset vdd vss outskew_bias
 
 v772 in772 0 0.772
 v900 in900 0 0.9
 v1028 in1028 0 1.028
 vstep instep 0 pwl(0 0.772 29.95n 0.772 30.05n 1.028)
 vearly inearly 0 pwl(0 0.772 25.45n 0.772 25.55n 1.028)
-x772 clksrc in772 hold772 vdd vss channel
-x900 clksrc in900 hold900 vdd vss channel
-x1028 clksrc in1028 hold1028 vdd vss channel
-xstep clksrc instep holdstep vdd vss channel
-xearly clksrc inearly holdearly vdd vss channel
+x772 clksrc in772 hold772 vbias vdd vss channel
+x900 clksrc in900 hold900 vbias vdd vss channel
+x1028 clksrc in1028 hold1028 vbias vdd vss channel
+xstep clksrc instep holdstep vbias vdd vss channel
+xearly clksrc inearly holdearly vbias vdd vss channel
 
 .ic v(hold772)=0.772 v(hold900)=0.9 v(hold1028)=1.028 v(holdstep)=0.772 v(holdearly)=0.772
 .tran 5p 40n

@@ -1,5 +1,6 @@
 import math
 import os
+from collections import namedtuple
 
 import numpy as np
 
@@ -22,36 +23,33 @@ READ_AFTER = 5.1e-9
 RUN_LENGTH = 400 * PERIOD       # the transient is paused long before its end
 
 # SEARCHES
-# Trim codes found at tt left trip points more than 2 LSB from their taps at slow_cold, and end and
-# sign-boundary steps reach 46 mV there, so both windows are wide. A search that still leaves one is
-# an error, because its trip point is then not known.
+# A search that leaves its window is an error, because its trip point is then not known.
 SEARCH_HALF_WIDTH = 0.064       # trip point around its tap, at any corner and code
 RESOLUTION = 0.00075            # every trip point ends between two decisions this close
 MAX_PROBES = 14                 # conversions a search may take before it gives up
-NOMINAL_STEP = 0.0022           # only picks the code at which the step is measured
-STEP_LIMITS = (-0.001, 0.050)   # per code, every corner's step and a code boundary that barely moves
-STEP_RESOLUTION = 0.00033       # a code, so a step is known to 0.16 mV as from six halvings of its limits
-LEAD = 0.020                    # the cycle before a timed decision sits this far on the other side
+HALVING_AFTER = 4               # probes placed from the edge times before the search falls back to halving
+NOMINAL_STEP = 0.0023           # only picks the code at which the step is read
 OVERDRIVE = 0.001               # decision times at 1 mV beyond the trip point's bracket
-WIDE_OVERDRIVE = 0.003          # and at 3 mV
 
 # EDGE-TIME DIFFERENCE
-# t(aref) - t(ain) rises by 1 to 24 ps a millivolt through the trip point and is straight within
-# about 15 mV of it at tt. Its zero is not the trip point, because the arbiter and the two inverter
-# edges have their own offsets, which put the decision up to 1.4 mV to either side of the zero at tt
-# and up to 10.6 mV at slow_cold, and which change with the trim code. The zero therefore only
-# places the probes, and only decisions bound a trip point.
-NOMINAL_GAIN = 15e-9            # s/V, the first estimate of a search without an earlier one
+# t(aref) - t(ain) rises by about 20 ps a millivolt through the trip point at tt, and its zero lies
+# within a few tenths of a millivolt of the decision, because the arbiter and its buffers add only
+# picoseconds. The zero places the probes and reads the step, and only decisions bound a trip point.
+NOMINAL_GAIN = 25e-9            # s/V, the first estimate of a search without an earlier one
 LINEAR_RANGE = 0.012            # probes this close to the zero are fitted with a straight line
 SPREAD = 0.0005                 # least spread of the fitted probes
 GAIN_SPREAD = 0.003             # and of those that give the gain
+MARGIN = 0.45 * RESOLUTION      # probes go this far to either side of the expected trip point
 
 
 # SIMULATOR
-# Source stepping finds the operating point at once, where gmin stepping spends half a minute failing.
-# At the default reltol of 1e-3 the time step through the arbiter's race moves a trip point by up to
-# 5 mV from one bisection to the next; at 3e-4 repeated bisections agree to 0.06 mV. KLU halves the
-# time of a conversion against the default sparse solver and gives the same decisions.
+# At the default reltol of 1e-3 the time step through the arbiter's race moves the edge-time
+# difference by about 10 ps and flips decisions 2 mV from the trip point; at 3e-4 repeated
+# conversions agree within 2 ps. KLU halves the time of a conversion against the default sparse
+# solver and gives the same decisions. Direct iteration and source stepping fail on the fifteen
+# slices before ngspice falls back to a transient operating point, which costs about 30 s at tt.
+# Going to the transient operating point at once (optran 0 0 0) took 7 s at tt, but did not finish
+# in 5 minutes at slow_cold on mismatch sample 1, so the decks keep the whole sequence.
 OPTIONS = "gminsteps=0 reltol=3e-4 klu"
 
 
@@ -202,81 +200,109 @@ def edge_zero(points, gain):
     return zero, gain, False
 
 
-def next_probe(low, high, anchor, step):
-    """Probe beyond the anchor, step from the end of the bracket that passed it, or the bracket's middle."""
-    if anchor <= low:
-        level = low + step
-    elif anchor >= high:
-        level = high - step
+Outcome = namedtuple("Outcome", "above skew cycle valid")
+
+
+def run(array, procedures):
+    """Convert until every comparator's procedure has finished, and return what each returned.
+
+    A procedure is a generator that yields the level and code of its comparator's next conversion
+    and is sent that comparator's Outcome. A comparator whose procedure has finished keeps its last
+    level and code. The first conversion of a deck starts from the operating point, where the sense
+    stage's floating nodes are not yet at their working levels, and the first conversion at a new
+    code reads up to 3 mV off, so neither counts.
+    """
+    requests = [next(procedure) for procedure in procedures]
+    levels = np.array([level for level, _ in requests], dtype=float)
+    codes = np.array([code for _, code in requests], dtype=int)
+    applied = np.asarray(array.codes) if array.cycle > 0 else np.full(COMPARATORS, CODE_MAX + 1)
+    results = [None] * COMPARATORS
+    active = list(range(COMPARATORS))
+    while active:
+        cycle = array.cycle
+        valid = codes == applied
+        applied = codes.copy()
+        above = array.convert(levels, codes)
+        for k in list(active):
+            outcome = Outcome(bool(above[k]), array.skews[k], cycle, bool(valid[k]))
+            try:
+                levels[k], codes[k] = procedures[k].send(outcome)
+            except StopIteration as finished:
+                results[k] = finished.value
+                active.remove(k)
+    return results
+
+
+def place(low, high, expected, resolution):
+    """Next probe: MARGIN below the expected trip point, or MARGIN above it once a decision below is there.
+
+    The expected trip point is first moved into the bracket, at least MARGIN from each end, so that a
+    wrong estimate still moves the probes on by at least MARGIN a conversion.
+    """
+    if high - low <= 2 * MARGIN:
+        return (low + high) / 2
+    expected = min(max(expected, low + MARGIN), high - MARGIN)
+    if expected - MARGIN > low + MARGIN / 2:
+        level = expected - MARGIN
     else:
-        return anchor
+        level = min(expected + MARGIN, low + 0.95 * resolution)
     return level if low < level < high else (low + high) / 2
 
 
-def search(array, codes, low, high, start, what, gain=None, resolution=RESOLUTION):
-    """Brackets of the trip points of all comparators at once, each no wider than its resolution.
+def search_trip(code, low, high, start, gain=None, edge_offset=0.0, resolution=RESOLUTION):
+    """Procedure that brackets one trip point at one code between two decisions no wider than resolution.
 
-    Every probe's decision narrows its comparator's bracket, so a search can never leave it. Once
-    the zero of the edge-time difference is known, from a line fitted to the probes or from one
-    probe and the gain of an earlier search, it becomes the comparator's anchor and is probed. The
-    probes then step away from the anchor towards the trip point, twice the resolution first and
-    twice as far each time, until the bracket is narrower than the step, which is then halved.
-    Returns the brackets, the time gains and the offset of each trip point from its zero.
+    Every probe's decision narrows the bracket, so the search can never leave it. The zero of the
+    edge-time difference, from the probes so far, plus edge_offset gives the expected trip point, and
+    the probes go MARGIN below and then above it. Once a decision falls on the other side of a trip
+    point expected from the edge times, or a probe has no pair of edges, or after HALVING_AFTER
+    probes, the search steps out from the end that the last decision moved, twice as far each time,
+    and then halves the bracket. A
+    conversion that does not count is asked for again, and its edge times, which read up to twice
+    the settled difference, are not used either.
     """
-    start_low, start_high = np.array(low, dtype=float), np.array(high, dtype=float)
-    low, high = start_low.copy(), start_high.copy()
-    known = gain is not None
-    gain = np.full(COMPARATORS, NOMINAL_GAIN) if gain is None else np.array(gain, dtype=float)
-    resolution = np.broadcast_to(np.asarray(resolution, dtype=float), (COMPARATORS,))
-    points = [[] for _ in range(COMPARATORS)]
-    anchors = np.full(COMPARATORS, math.nan)
-    # trip points lay within 1.4 mV of their zeros at tt, so the first step covers twice the resolution
-    steps = 2 * resolution * (1 - 1e-6)
-    levels = np.clip(np.array(start, dtype=float), low, high)
-    for _ in range(MAX_PROBES):
-        open_ = np.where(high - low > resolution)[0]
-        if not len(open_):
-            break
-        above = array.convert(levels, codes)
-        for k in open_:
-            if above[k]:
-                high[k] = levels[k]
-            else:
-                low[k] = levels[k]
-            points[k].append((levels[k], array.skews[k]))
-            zero, gain[k], fitted = edge_zero(points[k], gain[k])
-            if math.isnan(anchors[k]) and zero is not None and (known or fitted):
-                # a probe already this close to the zero serves as the anchor
-                nearest = min(points[k], key=lambda point: abs(point[0] - zero))[0]
-                anchors[k] = nearest if abs(nearest - zero) <= SPREAD else zero
-            if not math.isnan(anchors[k]):
-                levels[k] = next_probe(low[k], high[k], anchors[k], steps[k])
-                if not low[k] < anchors[k] < high[k]:
-                    steps[k] *= 2
-            elif zero is not None and len(points[k]) == 1 and low[k] < zero < high[k]:
-                levels[k] = zero
-            else:
-                levels[k] = (low[k] + high[k]) / 2
-    wide = np.where(high - low > resolution)[0] + 1
-    if len(wide):
-        raise CharacterisationError(f"{what}: comparators [{' '.join(map(str, wide))}] not bracketed "
-                                    f"in {MAX_PROBES} conversions")
-    never_above = np.where(high == start_high)[0] + 1
-    never_below = np.where(low == start_low)[0] + 1
-    if len(never_above) or len(never_below):
-        raise CharacterisationError(
-            f"{what}: trip point above the search range for comparators [{' '.join(map(str, never_above))}]"
-            f" and below it for [{' '.join(map(str, never_below))}]")
-    # an offset only from a fitted zero, and nan where there is none
-    zeros = np.array([zero if fitted else math.nan
-                      for zero, _, fitted in (edge_zero(points[k], gain[k]) for k in range(COMPARATORS))])
-    return low, high, gain, (low + high) / 2 - zeros
+    start_low, start_high = low, high
+    closed = resolution * (1 + 1e-9)
+    gain = NOMINAL_GAIN if gain is None else gain
+    expected = start
+    points = []
+    reach = None                # the step out, once the edge times have misled
+    while high - low > closed and len(points) < MAX_PROBES:
+        if reach is None and len(points) >= HALVING_AFTER:
+            reach = 0.95 * resolution
+        if reach is None:
+            level = place(low, high, expected, resolution)
+        elif high - low > reach:
+            level = high - reach if outcome.above else low + reach
+            reach *= 2
+        else:
+            level = (low + high) / 2
+        outcome = yield level, code
+        if not outcome.valid:
+            continue
+        if outcome.above:
+            high = level
+        else:
+            low = level
+        informed = any(math.isfinite(skew) for _, skew in points)
+        misled = informed and outcome.above != (level > expected)
+        if reach is None and (misled or not math.isfinite(outcome.skew)):
+            reach = 0.95 * resolution
+        points.append((level, outcome.skew))
+        zero, gain, fitted = edge_zero(points, gain)
+        if zero is not None:
+            expected = zero + edge_offset
+    zero, gain, fitted = edge_zero(points, gain)
+    return {"low": low, "high": high, "gain": gain, "code": code, "probes": len(points),
+            "edge_offset": (low + high) / 2 - zero if zero is not None else math.nan,
+            "wide": high - low > closed, "never_above": high == start_high, "never_below": low == start_low,
+            "last_above": outcome.above if points else False}
 
 
 def step_code(offset):
-    """A code near the one that will be used, at least two from the centre, to measure the step at.
+    """A code near the one that will be used, at least two from the centre, to read the step at.
 
-    Two codes at least, because a single step across the sign boundary can be far from the others.
+    Two codes at least, so that the shift is several times the edge times' scatter.
     """
     code = trim_code(offset, NOMINAL_STEP)
     if abs(code) < 2:
@@ -284,14 +310,68 @@ def step_code(offset):
     return code
 
 
-def step_resolution(code_from, code_to):
-    return np.maximum(RESOLUTION, STEP_RESOLUTION * np.abs(np.asarray(code_to) - np.asarray(code_from)))
+def read_step(trip, tap, found):
+    """Procedure that reads one comparator's step from its edge times at a second code.
+
+    The probe sits where a nominal step would put the trip point at that code, so the edge-time
+    difference is small and the time gain's error hardly reaches the step.
+    """
+    code = step_code(trip - tap)
+    level = trip + code * NOMINAL_STEP
+    outcome = yield level, code
+    while not outcome.valid:
+        outcome = yield level, code
+    if not math.isfinite(outcome.skew):
+        return math.nan
+    offset = found["edge_offset"] if math.isfinite(found["edge_offset"]) else 0.0
+    return (level - outcome.skew / found["gain"] + offset - trip) / code
 
 
-def step_window(trip, code_from, code_to):
-    shift = np.array(code_to) - np.array(code_from)
-    ends = [trip + shift * STEP_LIMITS[0], trip + shift * STEP_LIMITS[1]]
-    return np.minimum(*ends), np.maximum(*ends)
+def time_decisions(found):
+    """Procedure of two conversions OVERDRIVE beyond the bracket, each on the side that flips the output.
+
+    A conversion that does not count, the first at a new code, is repeated on the side that then
+    flips the output.
+    """
+    timed = []
+    last = found["last_above"]
+    while len(timed) < 2:
+        above = not last
+        level = found["high"] + OVERDRIVE if above else found["low"] - OVERDRIVE
+        outcome = yield level, found["code"]
+        if outcome.valid:
+            timed.append(outcome.cycle)
+        last = outcome.above
+    return timed
+
+
+def check(searches, what):
+    """Stop on a trip point that is not bracketed or that lies outside its search window."""
+    wide = [k + 1 for k, found in enumerate(searches) if found["wide"]]
+    if wide:
+        raise CharacterisationError(f"{what}: comparators [{' '.join(map(str, wide))}] not bracketed "
+                                    f"in {MAX_PROBES} conversions")
+    never_above = [k + 1 for k, found in enumerate(searches) if found["never_above"]]
+    never_below = [k + 1 for k, found in enumerate(searches) if found["never_below"]]
+    if never_above or never_below:
+        raise CharacterisationError(
+            f"{what}: trip point above the search range for comparators [{' '.join(map(str, never_above))}]"
+            f" and below it for [{' '.join(map(str, never_below))}]")
+
+
+def search(array, codes, low, high, start, what, gain=None, resolution=RESOLUTION):
+    """Brackets of the trip points of all comparators at once, each no wider than its resolution.
+
+    Returns the brackets, the time gains and the offset of each trip point from its edge-time zero.
+    """
+    gain = [None] * COMPARATORS if gain is None else gain
+    resolution = np.broadcast_to(np.asarray(resolution, dtype=float), (COMPARATORS,))
+    procedures = [search_trip(int(codes[k]), low[k], high[k], start[k], gain[k], resolution=resolution[k])
+                  for k in range(COMPARATORS)]
+    searches = run(array, procedures)
+    check(searches, what)
+    return (np.array([found["low"] for found in searches]), np.array([found["high"] for found in searches]),
+            np.array([found["gain"] for found in searches]), np.array([found["edge_offset"] for found in searches]))
 
 
 def crossing(time, wave, level, rising, start, stop):
@@ -331,30 +411,76 @@ def decision_times(table, vdd, fall, rising, outputs):
     return np.array(times)
 
 
+def centre_and_step(tap, low, high):
+    centre = yield from search_trip(0, low, high, tap)
+    if centre["wide"] or centre["never_above"] or centre["never_below"]:
+        return centre, math.nan
+    step = yield from read_step((centre["low"] + centre["high"]) / 2, tap, centre)
+    return centre, step
+
+
+def trimmed_and_timed(code, low, high, start, gain=None, edge_offset=0.0):
+    trimmed = yield from search_trip(code, low, high, start, gain, edge_offset)
+    if trimmed["wide"] or trimmed["never_above"] or trimmed["never_below"]:
+        return trimmed, []
+    timed = yield from time_decisions(trimmed)
+    return trimmed, timed
+
+
+def typical_codes(centres, steps, taps):
+    """Offsets at the centre code, steps and trim codes from the centre searches and the steps read."""
+    check(centres, "tt trip point at the centre code")
+    steps = np.array(steps, dtype=float)
+    unread = [k + 1 for k in range(COMPARATORS) if not (math.isfinite(steps[k]) and steps[k] > 0)]
+    if unread:
+        raise CharacterisationError(f"no positive step read for comparators [{' '.join(map(str, unread))}]")
+    offsets = np.array([(found["low"] + found["high"]) / 2 for found in centres]) - taps
+    codes = np.array([trim_code(offset, step) for offset, step in zip(offsets, steps)])
+    return {"taps": taps, "offsets": offsets, "steps": steps, "codes": codes,
+            "gain": np.array([found["gain"] for found in centres]),
+            "edge_offset": np.array([found["edge_offset"] for found in centres])}
+
+
 def search_codes(array):
     """Offsets at the centre code, steps near the code needed, and the trim codes, at tt."""
-    centre = np.zeros(COMPARATORS, dtype=int)
-    low, high, gain, offset = search(array, centre, NOMINAL_TAPS - SEARCH_HALF_WIDTH, NOMINAL_TAPS + SEARCH_HALF_WIDTH,
-                                     NOMINAL_TAPS, "tt trip point at the centre code")
+    procedures = [centre_and_step(NOMINAL_TAPS[k], NOMINAL_TAPS[k] - SEARCH_HALF_WIDTH,
+                                  NOMINAL_TAPS[k] + SEARCH_HALF_WIDTH) for k in range(COMPARATORS)]
+    results = run(array, procedures)
+    return typical_codes([centre for centre, _ in results], [step for _, step in results], array.taps)
+
+
+def timed_results(array, codes, steps, searches, timed, folder, name):
+    """Trimmed trip points, offsets referred back to the centre code, and decision times."""
+    check(searches, f"{name} trip point at the trim codes")
     taps = array.taps
-    trip = (low + high) / 2
-    offsets = trip - taps
-    measured = np.array([step_code(offset) for offset in offsets])
-    low, high = step_window(trip, centre, measured)
-    low, high, _, _ = search(array, measured, low, high, trip + measured * NOMINAL_STEP,
-                             "tt trip point at the step code", gain, step_resolution(centre, measured))
-    steps = ((low + high) / 2 - trip) / measured
-    codes = np.array([trim_code(offset, step) for offset, step in zip(offsets, steps)])
-    return {"taps": taps, "offsets": offsets, "steps": steps, "codes": codes, "gain": gain, "edge_offset": offset}
+    trimmed = np.array([(found["low"] + found["high"]) / 2 for found in searches])
+
+    # DECISION TIMES
+    # Every edge of dk in a comparator's two timed conversions counts, whichever way it goes, and the
+    # slowest is the decision time. A comparator with no edge in either has not decided in time.
+    table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
+    outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]
+    cycles = sorted({cycle for own in timed for cycle in own})
+    edges = {cycle: np.array([decision_times(table, array.vdd, array.fall_time(cycle), direction, outputs)
+                              for direction in (True, False)]) for cycle in cycles}
+    decision = np.full(COMPARATORS, math.inf)
+    for k in range(COMPARATORS):
+        seen = [edge for cycle in timed[k] for edge in edges[cycle][:, k] if math.isfinite(edge)]
+        if seen:
+            decision[k] = max(seen)
+    return {"taps": taps, "codes": codes, "trimmed": trimmed, "offsets": trimmed - codes * steps - taps,
+            "steps": steps, "decision": decision, "cycles": array.cycle,
+            "gain": np.array([found["gain"] for found in searches]),
+            "edge_offset": np.array([found["edge_offset"] for found in searches])}
 
 
-def characterise(array, codes, steps, folder, name, start=None, gain=None):
+def characterise(array, codes, steps, folder, name, start=None, gain=None, edge_offset=None):
     """Trip point, offset and decision time of every comparator at the trim codes given.
 
     steps are those found at tt. The offsets at the centre code are referred back from the trimmed
     trip points with them, so the model's transitions at these codes are the trip points measured
-    here whatever the step at this corner. start and gain come from an earlier search in the same
-    run, where there is one.
+    here whatever the step at this corner. start, gain and edge_offset come from an earlier search
+    in the same run, where there is one.
     """
     codes = np.asarray(codes, dtype=int)
     if np.any(codes < CODE_MIN) or np.any(codes > CODE_MAX):
@@ -363,38 +489,47 @@ def characterise(array, codes, steps, folder, name, start=None, gain=None):
     if steps.shape != (COMPARATORS,) or not np.all(np.isfinite(steps)):
         raise CharacterisationError(f"{name}: one finite step a comparator is needed, not {steps}")
     start = NOMINAL_TAPS if start is None else start
-    below, above, gain, offset = search(array, codes, NOMINAL_TAPS - SEARCH_HALF_WIDTH,
-                                        NOMINAL_TAPS + SEARCH_HALF_WIDTH, start,
-                                        f"{name} trip point at the trim codes", gain)
-    taps = array.taps
-    trimmed = (below + above) / 2
+    gain = [None] * COMPARATORS if gain is None else gain
+    edge_offset = np.zeros(COMPARATORS) if edge_offset is None else np.nan_to_num(edge_offset)
+    procedures = [trimmed_and_timed(int(codes[k]), NOMINAL_TAPS[k] - SEARCH_HALF_WIDTH,
+                                    NOMINAL_TAPS[k] + SEARCH_HALF_WIDTH, start[k], gain[k], edge_offset[k])
+                  for k in range(COMPARATORS)]
+    results = run(array, procedures)
+    return timed_results(array, codes, steps, [found for found, _ in results], [own for _, own in results],
+                         folder, name)
 
-    # DECISION TIMES
-    # A lead cycle on one side, then 1 mV beyond the bracket on the other side and 1 mV beyond it on
-    # the first side, then the same at 3 mV. Odd comparators rise first and even ones fall first, which
-    # keeps half of the fifteen on each side in every cycle as in a bisection. At slow_cold the other
-    # comparators' decisions moved some trip points by 1 to 3 mV, so every edge of these four cycles
-    # is timed, whichever way it goes, and the slowest is the decision time.
-    odd = np.arange(COMPARATORS) % 2 == 0
-    array.convert(np.where(odd, below - LEAD, above + LEAD), codes)
-    timed = []
-    for overdrive in (OVERDRIVE, WIDE_OVERDRIVE):
-        for first_side in (True, False):
-            rising = odd == first_side
-            timed.append(array.cycle)
-            array.convert(np.where(rising, above + overdrive, below - overdrive), codes)
 
-    # OFFSET AT THE CENTRE CODE
-    centre_trip = trimmed - codes * steps
+def characterise_typical(array, folder, name):
+    """Trim codes and the characterisation at those codes, in one run of a deck at tt.
 
-    table = array.waveforms(os.path.join(folder, f"{name}_waveforms.txt"))
-    outputs = [f"v(d{k})" for k in range(1, COMPARATORS + 1)]
-    edges = np.array([decision_times(table, array.vdd, array.fall_time(cycle), direction, outputs)
-                      for cycle in timed for direction in (True, False)])
-    seen = np.where(np.isfinite(edges), edges, -math.inf).max(axis=0)
-    decision = np.where(np.isfinite(seen), seen, math.inf)
-    return {"taps": taps, "codes": codes, "trimmed": trimmed, "offsets": centre_trip - taps,
-            "steps": steps, "decision": decision, "cycles": array.cycle, "gain": gain, "edge_offset": offset}
+    Each comparator goes on to its trimmed search as soon as its own step is read, so the
+    comparators that close early fill the conversions that the slowest search takes.
+    """
+    def pipeline(k):
+        low, high = NOMINAL_TAPS[k] - SEARCH_HALF_WIDTH, NOMINAL_TAPS[k] + SEARCH_HALF_WIDTH
+        centre = yield from search_trip(0, low, high, NOMINAL_TAPS[k])
+        if centre["wide"] or centre["never_above"] or centre["never_below"]:
+            return centre, math.nan, centre, []
+
+        # The decisions at the centre code are timed before the step is read, while the code has not
+        # changed, so a comparator whose code comes out 0 needs no second search.
+        timed = yield from time_decisions(centre)
+        trip = (centre["low"] + centre["high"]) / 2
+        step = yield from read_step(trip, NOMINAL_TAPS[k], centre)
+        if not (math.isfinite(step) and step > 0):
+            return centre, step, centre, timed
+        code = trim_code(trip - NOMINAL_TAPS[k], step)
+        if code == 0:
+            return centre, step, centre, timed
+        offset = centre["edge_offset"] if math.isfinite(centre["edge_offset"]) else 0.0
+        trimmed, timed = yield from trimmed_and_timed(code, low, high, trip + code * step, centre["gain"], offset)
+        return centre, step, trimmed, timed
+
+    results = run(array, [pipeline(k) for k in range(COMPARATORS)])
+    found = typical_codes([centre for centre, _, _, _ in results], [step for _, step, _, _ in results], array.taps)
+    result = timed_results(array, found["codes"], found["steps"], [trimmed for _, _, trimmed, _ in results],
+                           [timed for _, _, _, timed in results], folder, name)
+    return found, result
 
 
 def open_array(folder, name, header, netlist):

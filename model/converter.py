@@ -11,9 +11,9 @@ from trim import code_bits
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # SAMPLER
-# Settled levels over the window, the first from the operating point and each later one after
-# SETTLE_PERIODS periods with clk held high. The track time constant is at most 3.2 ns, so 30 ns
-# leave under 1e-4 of a 60 mV step.
+# Settled levels over the window, each after SETTLE_PERIODS periods with clk held high. The held
+# node keeps 0.3 to 0.45 of its last value a track phase, and a held period tracks for two, so three
+# leave about 1e-3 of a step.
 SAMPLER_LEVELS = [0.780, 0.840, 0.900, 0.960, 1.020]
 SETTLE_PERIODS = 3
 HELD_FROM = 0.5e-9              # the held node is averaged from clk falling plus this
@@ -216,21 +216,31 @@ def measure(converter, predicted, time_gain, edge_offset):
     predicted holds the model's trip points, and time_gain and edge_offset the time gains and the trip
     points less their edge-time zeros, all in comparator order.
     """
+    # The first conversion starts from the operating point, where the sense stages' floating nodes
+    # are not at their working levels and their kick leaves the held node 31 mV low at tt, so every
+    # settled level, the first too, comes after SETTLE_PERIODS periods of tracking.
+    converter.convert(SAMPLER_LEVELS[0])
     settled = []
-    for index, level in enumerate(SAMPLER_LEVELS):
-        held, _ = converter.convert(level, settle=SETTLE_PERIODS if index else 0)
+    for level in SAMPLER_LEVELS:
+        held, _ = converter.convert(level, settle=SETTLE_PERIODS)
         settled.append(held)
     gain, offset, residual = sampler_fit(SAMPLER_LEVELS, settled)
     held_after, _ = converter.convert(SAMPLER_LEVELS[0])
     memory = memory_share(settled[-1], settled[0], held_after)
 
+    # The held value that each input gives can differ from the settled line and the memory, for
+    # example by the comparators' kicks at that level, so each conversion aims off by what the
+    # last one missed by.
     tried = {}
+    miss = 0.0
     while len(converter.held) < MAX_CONVERSIONS:
         guesses = estimates(converter.held, converter.skews, time_gain, edge_offset, predicted)
         target = next_target(brackets(converter.held, converter.counts), guesses, tried)
         if target is None:
             break
-        converter.convert(level_for(target, converter.held[-1], memory, SAMPLER_LEVELS, settled))
+        aim = target - miss
+        held, _ = converter.convert(level_for(aim, converter.held[-1], memory, SAMPLER_LEVELS, settled))
+        miss = held - aim
 
     transitions = []
     for k, (low, high) in enumerate(brackets(converter.held, converter.counts), start=1):

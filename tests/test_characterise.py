@@ -9,16 +9,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
-from characterise import (FIRST_FALL, MAX_PROBES, PERIOD, RESOLUTION, SEARCH_HALF_WIDTH, STEP_LIMITS,  # noqa: E402
-                          CharacterisationError, characterise as run_corner, edge_zero, next_probe, search,
-                          search_codes, step_code, step_window)
+from characterise import (FIRST_FALL, MARGIN, MAX_PROBES, PERIOD, RESOLUTION,  # noqa: E402
+                          CharacterisationError, characterise as run_corner, characterise_typical, edge_zero, place,
+                          search, search_codes, step_code)
 
 TAPS = 0.772 + 0.016 * np.arange(1, 16)
 VDD = 1.62
 TRIP_ERROR = RESOLUTION / 2 + 1e-9      # half a bracket
-GAIN = 17e-9                            # s/V, 17 ps/mV as at tt
+GAIN = 25e-9                            # s/V, 25 ps/mV as at tt
 # trip point less the zero of the edge-time difference, of either sign as measured at tt
-EDGE_OFFSETS = 0.0013 * np.sin(np.arange(15))
+EDGE_OFFSETS = 0.0006 * np.sin(np.arange(15))
 
 
 class FakeArray:
@@ -43,6 +43,7 @@ class FakeArray:
 
     def convert(self, levels, codes):
         self.taps = TAPS.copy()
+        self.codes = np.array(codes, dtype=int)
         trips = TAPS + self.offsets + np.asarray(codes) * self.steps
         if self.history:
             # a trip point that moves away from the last decision
@@ -75,14 +76,6 @@ def test_step_code_is_at_least_two_from_the_centre():
     assert step_code(-0.050) == 7
 
 
-def test_step_window_in_both_directions():
-    smallest, largest = STEP_LIMITS
-    low, high = step_window(np.array([0.9, 0.9]), np.array([0, 0]), np.array([3, -2]))
-    assert low[0] == pytest.approx(0.9 + 3 * smallest) and high[0] == pytest.approx(0.9 + 3 * largest)
-    assert low[1] == pytest.approx(0.9 - 2 * largest) and high[1] == pytest.approx(0.9 - 2 * smallest)
-    assert smallest < 0 < largest
-
-
 def test_edge_zero_of_a_known_line_in_either_order():
     points = [(0.890, GAIN * -0.010), (0.905, GAIN * 0.005), (0.8995, GAIN * -0.0005)]
     for order in (points, points[::-1]):
@@ -93,7 +86,7 @@ def test_edge_zero_of_a_known_line_in_either_order():
 
 
 def test_edge_zero_of_one_probe_takes_the_gain_given():
-    zero, gain, fitted = edge_zero([(0.910, 170e-12)], GAIN)
+    zero, gain, fitted = edge_zero([(0.910, GAIN * 0.010)], GAIN)
     assert zero == pytest.approx(0.900) and gain == GAIN and not fitted
     assert edge_zero([(0.910, math.nan)], GAIN) == (None, GAIN, False)
 
@@ -104,14 +97,23 @@ def test_edge_zero_ignores_a_falling_secant():
     assert not fitted and gain == GAIN
 
 
-def test_next_probe_steps_away_from_the_anchor_towards_the_trip_point():
-    assert next_probe(0.890, 0.910, 0.900, 0.00075) == pytest.approx(0.900)
-    # the anchor read below, so the trip point lies above it
-    assert next_probe(0.900, 0.910, 0.900, 0.00075) == pytest.approx(0.90075)
-    assert next_probe(0.890, 0.900, 0.900, 0.0015) == pytest.approx(0.8985)
-    # a step past the other end halves the bracket
-    assert next_probe(0.900, 0.902, 0.900, 0.003) == pytest.approx(0.901)
-    assert next_probe(0.898, 0.900, 0.9005, 0.003) == pytest.approx(0.899)
+def test_place_goes_below_the_expected_trip_point_then_above():
+    assert place(0.80, 1.00, 0.900, RESOLUTION) == pytest.approx(0.900 - MARGIN)
+    # a decision below that close sends the next probe above, within one resolution of it
+    low = 0.900 - MARGIN
+    level = place(low, 1.00, 0.900, RESOLUTION)
+    assert level == pytest.approx(0.900 + MARGIN) and level - low < RESOLUTION
+
+
+def test_place_stays_inside_the_bracket_when_the_estimate_is_outside_it():
+    # expected above the bracket: just under its high end
+    level = place(0.890, 0.895, 0.920, RESOLUTION)
+    assert 0.890 < level < 0.895 and 0.895 - level < RESOLUTION
+    # expected below the bracket: just over its low end
+    level = place(0.900, 0.910, 0.880, RESOLUTION)
+    assert 0.900 < level < 0.910 and level - 0.900 < RESOLUTION
+    # a bracket narrower than the margins is halved
+    assert place(0.9000, 0.9002, 0.9001, RESOLUTION) == pytest.approx(0.9001)
 
 
 def test_search_finds_known_trip_points_in_fewer_conversions_than_halving():
@@ -199,13 +201,14 @@ def test_characterise_known_answer():
     assert math.isinf(result["decision"][4])
 
 
-def test_decision_time_taken_from_any_edge_of_the_timed_cycles():
+def test_decision_time_of_a_trip_point_that_follows_its_last_decision():
     hysteresis = np.zeros(15)
-    hysteresis[8] = 0.0016                # more than 1 mV beyond the bracket, less than 3 mV
-    hysteresis[11] = 0.0013               # flips only at 3 mV
+    hysteresis[8] = 0.0006                # less than the 1 mV beyond the bracket: both timed edges appear
+    hysteresis[11] = 0.0020               # more: the output never flips, so the comparator is undecided
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15, hysteresis)
     result = run_corner(array, np.zeros(15, dtype=int), np.full(15, 0.0025), "/nonexistent", "fake")
-    assert result["decision"] == pytest.approx(np.full(15, 2e-9), abs=20e-12)
+    assert np.delete(result["decision"], 11) == pytest.approx(np.full(14, 2e-9), abs=20e-12)
+    assert math.isinf(result["decision"][11])
 
 
 def test_comparator_that_never_changes_is_undecided():
@@ -243,3 +246,60 @@ def test_characterise_refuses_steps_that_are_missing_or_not_numbers(steps):
     array = FakeArray(np.zeros(15), [0.0025] * 15, [2e-9] * 15)
     with pytest.raises(CharacterisationError, match="one finite step a comparator"):
         run_corner(array, np.zeros(15, dtype=int), steps, "/nonexistent", "fake")
+
+
+class FirstConversionOff(FakeArray):
+    """The first conversion of a deck decides and times its edges as if every trip point were 3 mV higher."""
+
+    def convert(self, levels, codes):
+        if self.cycle == 0:
+            return super().convert(np.asarray(levels) - 0.003, codes)
+        return super().convert(levels, codes)
+
+
+def test_first_conversion_of_a_deck_bounds_nothing():
+    offsets = np.linspace(-0.002, 0.002, 15)
+    array = FirstConversionOff(offsets, [0.0025] * 15, [2e-9] * 15)
+    # probes at the taps, where the shifted first conversion reads every comparator below
+    low, high, _, _ = search(array, np.zeros(15, dtype=int), TAPS - 0.032, TAPS + 0.032, TAPS + 0.0015, "test")
+    assert np.all(low <= TAPS + offsets) and np.all(high >= TAPS + offsets)
+
+
+def test_typical_characterisation_known_answer():
+    offsets = np.zeros(15)
+    offsets[0], offsets[5], offsets[9], offsets[14] = -0.0070, 0.0045, -0.022, 0.021
+    steps = np.full(15, 0.0023)
+    steps[5] = 0.0021
+    delays = np.linspace(1.5e-9, 3.0e-9, 15)
+    array = FakeArray(offsets, steps, delays)
+    found, result = characterise_typical(array, "/nonexistent", "fake")
+    codes = np.zeros(15, dtype=int)
+    codes[0], codes[5], codes[9], codes[14] = 3, -2, 8 - 1, -8
+    assert list(found["codes"]) == list(codes) and list(result["codes"]) == list(codes)
+    assert found["steps"] == pytest.approx(steps, abs=0.05e-3)
+    assert result["trimmed"] == pytest.approx(TAPS + offsets + codes * steps, abs=TRIP_ERROR)
+    assert TAPS + result["offsets"] + codes * result["steps"] == pytest.approx(result["trimmed"], abs=1e-12)
+    assert result["decision"] == pytest.approx(delays, abs=20e-12)
+    # one deck: a first conversion, four probes at the centre code, two timed conversions, a step read
+    # and a trimmed search that each start with a conversion that does not count, and two timed again
+    assert array.cycle <= 14
+
+
+class NewCodeOff(FakeArray):
+    """The first conversion at a new trim code decides as if the trip point were 3 mV lower."""
+
+    def convert(self, levels, codes):
+        changed = np.array(codes) != getattr(self, "codes", np.array(codes))
+        shift = np.where(changed, 0.003, 0.0)
+        return super().convert(np.asarray(levels) + shift, codes)
+
+
+def test_first_conversion_at_a_new_code_bounds_nothing():
+    offsets = np.linspace(-0.012, 0.012, 15)
+    steps = np.full(15, 0.0023)
+    array = NewCodeOff(offsets, steps, [2e-9] * 15)
+    found, result = characterise_typical(array, "/nonexistent", "fake")
+    assert found["steps"] == pytest.approx(steps, abs=0.05e-3)
+    trips = TAPS + offsets + result["codes"] * steps
+    assert np.all(result["trimmed"] - RESOLUTION / 2 <= trips + 1e-9)
+    assert np.all(result["trimmed"] + RESOLUTION / 2 >= trips - 1e-9)

@@ -139,8 +139,8 @@ def test_search_finds_the_transitions_of_a_known_converter(memory):
     thresholds = TAPS + np.linspace(-0.003, 0.005, 15)
     fake = FakeConverter(thresholds, memory=memory, bend=0.05)
     found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
-    # six sampler conversions, then two a transition and a few that miss
-    assert found["conversions"] <= 6 + 2 * 15 + 9
+    # seven sampler conversions, then two a transition and a few that miss
+    assert found["conversions"] <= 7 + 2 * 15 + 9
     assert found["gain"] == pytest.approx(0.98, abs=0.01)
     assert found["memory"] == pytest.approx(memory, abs=0.01)
     for (low, high), threshold in zip(found["transitions"], np.sort(thresholds)):
@@ -165,6 +165,40 @@ def test_search_without_useful_edge_times_still_brackets(skew_gain):
     found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
     for (low, high), threshold in zip(found["transitions"], thresholds):
         assert fake.settled(low) <= threshold + 1e-9 and fake.settled(high) >= threshold - 1e-9
+
+
+class ShiftedAfterSettling(FakeConverter):
+    """A converter whose held values move 2.5 mV once the sampler's conversions are over."""
+
+    def convert(self, level, settle=0):
+        value, count = super().convert(level, settle)
+        if len(self.held) > 12:
+            value = self.held[-1] = value + 0.0025
+            count = self.counts[-1] = int(np.sum(value > self.thresholds))
+            self.skews[-1] = self.skew_gain * (value - self.thresholds + EDGE_OFFSETS)
+        return value, count
+
+
+def test_search_aims_off_by_the_last_miss():
+    thresholds = TAPS + np.linspace(-0.003, 0.005, 15)
+    fake = ShiftedAfterSettling(thresholds, memory=0.3)
+    found = measure(fake, TAPS, GAIN, EDGE_OFFSETS)
+    assert found["conversions"] <= 7 + 2 * 15 + 9
+    for (low, high), threshold in zip(found["transitions"], np.sort(thresholds)):
+        assert fake.settled(high) - fake.settled(low) <= converter.RESOLUTION + 1e-9
+
+
+def test_first_conversion_is_left_out_of_the_sampler_fit():
+    class OffAtFirst(FakeConverter):
+        def convert(self, level, settle=0):
+            value, count = super().convert(level, settle)
+            if len(self.held) == 1:
+                value = self.held[0] = value - 0.031
+            return value, count
+
+    found = measure(OffAtFirst(TAPS, memory=0.3), TAPS, GAIN, EDGE_OFFSETS)
+    assert found["gain"] == pytest.approx(0.98, abs=0.005)
+    assert found["offset"] == pytest.approx(0.004, abs=0.001)
 
 
 def test_unbracketed_transition_fails(monkeypatch):

@@ -143,9 +143,10 @@ We follow the plan's architecture; the points below are where the first cut made
   time. The linearity and agreement benches, both in the configuration, write its parameter file
   from transistor runs at the corner being modelled, as doc/model.md describes. The fifteen
   comparators are characterised together in one ngspice process a corner, whose transient is paused
-  after every conversion to move each comparator's own input and trim code. Each search places its
-  next probe from the measured time between the two threshold edges, and closes its bracket on
-  decisions alone.
+  after every conversion to move each comparator's own input and trim code, which is valid only for
+  a comparator without memory. Each comparator runs its own search, step reading and timing, and
+  the deck converts until the slowest has finished. A search places its next probe from the
+  measured time between the two threshold edges, and closes its bracket on decisions alone.
 - Datasheet. doc/datasheet.md gives the pins, timing, latency, power by block, input current,
   sampler memory, a noise estimate from .noise and every row's figure. Its tables are written by
   doc/datasheet_tables.py from a run folder and its plots by doc/plots.py (`make datasheet plots`).
@@ -203,7 +204,8 @@ minutes and the planted faults 18. The ramps ended after 81 minutes, agreement a
 bias bench after 111. The bias bench has since moved to KLU (11 to 15 minutes a corner on a loaded
 machine against about 25, with the same figures), agreement leaves out its step search too and
 settles the sampler for 3 periods in place of 5. No whole run of that last state was made, so its time is an estimate (about 105 minutes on
-a quiet machine).
+a quiet machine). On the third comparator's first cut a linearity sample took 360 to 371 s of CPU
+and agreement 1146 s at tt, against budgets of about 3 and 20 minutes (doc/model.md, CPU time).
 
 ## Status
 
@@ -224,10 +226,10 @@ with both extracted: `signoff run signoff/outskew_slice.toml` ended SIGNOFF PASS
 slices make one conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The
 ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs
 around the real-number model (model/outskew_model.sv). The model's linearity and agreement benches
-are in the configuration and neither row is met: the trim codes found at tt do not hold at
-slow_cold (3 of 30 samples within 0.5 LSB), and the model's one held value does not describe the
-held node's fall (0.77 to 2.25 LSB against 0.25), as doc/attempts/linearity_yield-1.md and
-model_agreement-1.md record.
+are in the configuration and run on the third comparator's first cut. Agreement reads 0.10 LSB at
+tt against 0.25 (the other corners not run yet), and linearity is not met, because the trim codes
+found at tt do not hold at slow_cold and some decisions there come after clk rises
+(doc/attempts/linearity_yield-2.md, model_agreement-2.md).
 The datasheet is doc/datasheet.md.
 
 Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and

@@ -21,8 +21,8 @@ and comparator k decides against
 so that therm[k-1] is high when held is above trip_k. Each bit changes its decision time after clk
 falls. A comparator whose decision time is longer than the half-period (5 ns) has not decided when
 clk rises, and its bit is then drawn from a generator seeded by the parameter SEED. We take the
-slowest decision within a few millivolts of the trip point as the comparator's time at any input,
-because the discharge of the sense nodes sets it and the input difference barely moves it.
+slower of the two decisions 1 mV either side of the trip point as the comparator's time at any
+input, because the discharge of the sense nodes sets it and the input difference barely moves it.
 
 Icarus 13 takes the real input port as it stands.
 
@@ -60,82 +60,89 @@ loads, and each comparator has its own input through 1 kOhm and its own trim pin
 process serves a corner. A single transient runs at the converter's 10 ns period and is paused
 0.1 ns after every rising clk edge, where the fifteen outputs are read and the inputs and codes for
 the next conversion are set. The tap voltages are read at the operating point of the same run.
+This is only valid for a comparator that keeps nothing of its last conversion, which the memory row
+holds to 0.25 mV.
 
-Every search brackets the trip points of all fifteen comparators at once, each between two
-decisions no more than 0.75 mV apart (wider at a second code, as below). Each probe's decision
-narrows its comparator's bracket, so a search can never leave it. Where the next probe goes comes
-from the time difference t(aref) - t(ain) between the edges of the two threshold inverters, which
-each conversion reads at half the supply. It rises by 10 to 24 ps a millivolt at tt, 1 to 16 at
-slow_cold and 15 to 33 at fast_hot, and at tt it is straight within about 10 mV of the trip point.
-Its zero lies up to 1.4 mV to either side of the decision at tt and up to 10.6 mV at slow_cold
-(failure note "Edge-time zero off the trip point"), so it places probes and decides nothing.
+Each comparator follows its own procedure, and the deck converts until the slowest has finished, so
+comparators that close early go on to their next task in the conversions that the others still
+need. A comparator that has finished keeps its last input and code.
 
-- The first probe is at the tap, or at the trip point expected from an earlier search. Its time
-  difference and a gain of 15 ps/mV give the second. Once a line fitted to the probes within 12 mV
-  gives the zero (or one probe and the gain of an earlier search in the same deck do), the zero is
-  probed. The probes then step away from it towards the trip point, 1.5 mV first and twice as far
-  each time, until the bracket is narrower than the step, and the bracket is then halved.
-- The search at a second code, which gives the step, ends at 0.33 mV a code of shift where that is
-  wider than 0.75 mV, so a step is known to 0.16 mV as it was from six halvings of the step window.
-- At tt, each trip point at the centre code is searched within 64 mV of its tap, and then again at
-  a code near the one that will be used and at least two from the centre, which gives the step. The
-  trim code is the nearest integer to minus offset over step, clamped to -8 and +7, since +8 would
-  read as -8 on four bits.
-- At the corner being modelled, each trip point is searched at its trim code. A lead conversion
-  20 mV to one side follows, then four conversions 1 mV and 3 mV beyond the bracket, on alternate
-  sides. Odd comparators start below and even ones above, so that half of the fifteen decide each way
-  in every conversion. Every edge of dk in the four conversions is timed from clk falling through
-  half the supply to dk crossing it, and the slowest is the decision time. The offset at the centre
-  code is the trimmed trip point less the trim code times the step found at tt, so the model's trip
-  point at the trim code is exactly the measured one. The step at the corner itself is not searched,
-  because it does not move the model's transitions at the codes applied.
-- The windows are wide because trim codes found at tt left some trip points more than 2 LSB from
-  their taps at slow_cold, and the step between two codes reached 46 mV there at the ends of the
-  code range and across the sign boundary. Each trip point is searched within 64 mV of its tap, and
-  the trip point at tt's second code within -1 to 50 mV a code of shift. A trip point outside its window stops the bench
-  with an error, because it is then not known.
+- The search brackets a trip point between two decisions no more than 0.75 mV apart. Each probe's
+  decision narrows the bracket, so the search can never leave it. The next probe is placed from the
+  time difference t(aref) - t(ain) between the edges of the two threshold inverters, which every
+  conversion reads at half the supply: its zero, from a line through the probes so far, is the
+  expected trip point, and the probes go 0.34 mV below it and then 0.34 mV above it. Once a decision
+  lands on the wrong side of the expected trip point, a probe shows no pair of edges, or after four
+  probes, the search steps out from the end that the last decision moved, 0.71 mV first and twice
+  as far each time, and then halves the bracket.
+- At tt, each trip point at the centre code is searched within 64 mV of its tap. The step is then
+  read in one conversion at a code near the one that will be used and at least two from the
+  centre, after the first conversion at that code, with the input where a 2.3 mV step would put
+  the trip point there. The time
+  difference there is small, so the step is the trip point's shift from the zero of that one
+  conversion, and an error in the time gain hardly reaches it. The trim code is the nearest integer
+  to minus offset over step, clamped to -8 and +7, since +8 would read as -8 on four bits.
+- At the corner being modelled, each trip point is searched at its trim code. Two conversions
+  follow, 1 mV beyond the bracket on the side that flips the output and then on the other side. The
+  edge of dk in each is timed from clk falling through half the supply to dk crossing it, and the
+  slower is the decision time. A comparator without an edge in either has not decided in time. The
+  offset at the centre code is the trimmed trip point less the trim code times the step found at
+  tt, so the model's trip point at the trim code is exactly the measured one. The step at the
+  corner itself is not read, because it does not move the model's transitions at the codes applied.
+- The first conversion of a deck starts from the operating point, where the sense stages' floating
+  nodes are not at their working levels, and its time differences read up to twice their settled
+  values at tt, or none at all. The first conversion after a code change read up to 3 mV off in the
+  third comparator's first cut. Neither conversion counts, neither its decision nor its time
+  difference, and the procedure asks for it again.
+
+The zero of the time difference is not the trip point. The arbiter and the buffers between the
+threshold inverters and the arbiter carry mismatch, and their offset in time refers to the input
+through the time gain. On mismatch sample 1 at tt the decisions lay up to 2.2 mV from the zeros,
+and at slow_cold up to 5.9 mV, or 10.8 mV in an earlier run of the sample at codes that differed by
+one on five comparators (failure note "Edge-time zero off the trip point"). The zero
+therefore places probes and decides nothing, and at tt the trimmed search starts from the centre
+search's own offset from its zero.
 
 signoff passes each mismatch sample's seed as `.option seed=N` in the header, and ngspice draws
 every device's mismatch from it in netlist order. The linearity bench runs the same deck under the
 tt includes with the sample's own seed line, and tests/test_mismatch_seed.py shows that the
-threshold and resistor draws agree to within 1 nV and 1e-9 between slow_cold and tt.
+threshold and resistor draws agree to within 1 nV and 1e-9 between slow_cold and tt. The header
+also carries the `rshunt=1e12` option that the floating nodes between series MIM cells need, so
+the decks do not set it again.
 
-The decks run at reltol 3e-4 with steps of at most 0.1 ns. At the default reltol the arbiter's race
-moved trip points by up to 5 mV from one bisection to the next. ngspice reads signoff's start-up
-file, so it runs one thread in the hsa compatibility mode like every other deck of the project. The
-decks select the KLU solver. A deck of fifteen slices has about 10,300 equations, and with the
-default sparse solver the operating point took 25 s and a conversion 23 to 26 s of CPU, of which a
-third went to factoring and solving. With KLU the operating point took 2 s and a conversion 12 s,
-and the decisions of the first four conversions of a search were the same, with time differences
-within 4 ps.
-
-At slow_cold the trip points of the fifteen comparators in one deck are not independent. Three
-bisections at the centre code, one plain and two with every conversion after a lead 20 mV below or
-above, agreed within one 0.75 mV bracket for most comparators and moved comparator 14 by 2.3 mV, and
-in the timed conversions some upper comparators kept their output 1 mV beyond the bracket or moved
-against the input. That is why every edge counts towards the decision time.
+The decks run at reltol 3e-4 with steps of at most 0.1 ns and the KLU solver. At the default reltol
+the edge-time differences moved by about 10 ps and two comparators decided the wrong way 2 mV from
+their trip points; at 3e-4 conversions at the same input agree within 2 ps. Direct iteration and
+source stepping fail on the fifteen slices before ngspice falls back to a transient operating point,
+which costs about 30 s a deck at tt. Asking for the transient operating point at once
+(`optran 0 0 0 100n 10u 0`) took 7 s at tt with the same time differences afterwards, but had not
+finished after 5 minutes at slow_cold on mismatch sample 1, so the decks keep ngspice's whole
+sequence. ngspice reads signoff's start-up file, so it runs one thread in the hsa compatibility mode
+like every other deck of the project.
 
 ## Benches
 
 linearity runs once for every mismatch sample at slow_cold (row linearity_yield). It finds the
 trim codes at tt, characterises the comparators at slow_cold and runs the model with an ideal
 sampler, because end-point DNL and INL of settled transitions do not change with a linear sampler.
-At slow_cold it searches the trip point at the trim code and times the decisions, but leaves out the
-search at a second code. The model's transitions at the codes applied are the measured trip points
-whatever the step, so the model file carries the step found at tt and the offset referred back with
-it. Two samples gave the same DNL and INL both ways, and the bench took 368 s of CPU a sample
-against 438 s.
-It prints dnl_lsb and inl_lsb against the line through the first and last transition, and within,
+At slow_cold it searches the trip point at the trim code and times the decisions, but reads no
+step there. The model's transitions at the codes applied are the measured trip points whatever the
+step, so the model file carries the step found at tt and the offset referred back with it. It
+prints dnl_lsb and inl_lsb against the line through the first and last transition, and within,
 which is 1 when both are at most 0.5 LSB.
 
 agreement runs once a corner without mismatch (row model_agreement). It characterises the
-comparators as above, without the step search for the same reason as linearity, and then runs the transistor converter (netlist/outskew_adc.spice, trim pins
-set to the codes found at tt) in one paused transient:
+comparators as above. At tt this is one deck, in which each comparator times its decisions at the
+centre code before its step is read, keeps that search and timing if its code comes out 0, and
+otherwise goes on to its trimmed search and timing as soon as its code is known. It then runs the
+transistor converter
+(netlist/outskew_adc.spice, trim pins set to the codes found at tt) in one paused transient:
 
-- Five settled conversions at 0.780 to 1.020 V give the sampler's settled held value, the first from
-  the operating point and each later one after 30 ns of clk held high. The held value is the mean
-  of the held node from 0.5 ns after clk falls to the median decision time. Gain and offset are the
-  straight line through them.
+- One conversion at 0.780 V from the operating point, whose held node the comparators' first kick
+  leaves 31 mV low at tt, is not used.
+- Five settled conversions at 0.780 to 1.020 V, each after 30 ns of clk held high, give the
+  sampler's settled held value. The held value is the mean of the held node from 0.5 ns after clk
+  falls to the median decision time. Gain and offset are the straight line through them.
 - One conversion at 0.780 V straight after 1.020 V gives the memory.
 - The search then brackets each transition in held-node terms, from each conversion's count of
   ones, and ends when every bracket is 2 mV wide or after 80 conversions. Each conversion also reads
@@ -144,49 +151,51 @@ set to the codes found at tt) in one paused transient:
   then on that zero (from the gain found at this corner) plus the comparator's offset from it. Each
   transition is probed first 0.8 mV below and 0.8 mV above its estimate, again if the estimate has
   moved by more than 0.4 mV, and otherwise by halving. The sampler's memory is taken into account in
-  choosing each input, and the bracket is referred to the input through the settled conversions.
+  choosing each input, each conversion aims off by the amount the last one missed its held value,
+  and the bracket is referred to the input through the settled conversions.
 
 error_lsb is the largest distance from a model transition to the far end of the transistor bracket,
 in 16 mV LSB.
 
 ## Results
 
-Both benches ran on the schematic slice with `signoff sim signoff/outskew.toml`, one bench at a
-time, while other simulations kept the machine loaded (load average 9 to 12 on eight cores).
-Neither row is met.
+Both benches ran on the schematic slice of the third comparator's first cut with
+`signoff sim signoff/scratch_model.toml`, a configuration that includes signoff/outskew.toml, one
+ngspice process a bench and two at most at once, while other simulations loaded the machine.
 
 | Bench | Run | Figures | From |
 |---|---|---|---|
-| linearity | `linearity --corner slow_cold --samples 3` | within 1, 1 and 0, dnl_lsb 0.35, 0.49 and 4.41, inl_lsb 0.49, 0.46 and 4.41 | model from schematic characterisation |
-| linearity | all 30 samples in a clean-clone `.ci/run` (with the KLU converter decks) | within 1 in 3 of 25 samples; 5 samples stopped because a trip point at slow_cold lay outside the search range around its tap | model from schematic characterisation |
-| linearity | all 30 samples in a clean-clone `.ci/run` on commit 2a8c3f6, with the wider windows and no second-code search at slow_cold | within 1 in 3 of 30 samples (0.1); dnl_lsb 0.34 to 4.06, median 0.82; inl_lsb 0.35 to 4.41 | model from schematic characterisation |
-| agreement | the same run | error_lsb 0.77, 2.25 and 0.57 at tt, slow_cold and fast_hot | model against the schematic converter |
-| agreement | `agreement` at all three corners, without the step search and with 3 settling periods | error_lsb 0.79, 1.92 and 0.57; 55, 76 and 60 conversions | model against the schematic converter |
-| agreement | `agreement --corner tt` | error_lsb 0.80, sampler_gain 0.969, sampler_offset_mv 23.6, sampler_memory 0.30, sampler_fit_mv 1.5, 52 conversions | model against the schematic converter |
-| agreement | `agreement --corner slow_cold` | error_lsb 1.96, sampler_gain 0.943, sampler_offset_mv 35.4, sampler_memory 0.37, sampler_fit_mv 0.25, 77 conversions | model against the schematic converter |
-| agreement | `agreement --corner fast_hot` | error_lsb 0.58, sampler_gain 0.967, sampler_offset_mv 32.2, sampler_memory 0.27, sampler_fit_mv 1.6, 60 conversions | model against the schematic converter |
+| agreement | `agreement --corner tt` | error_lsb 0.101, sampler_gain 1.042, sampler_offset_mv -34.2, sampler_memory 0.29, sampler_fit_mv 0.63, bracket_max_mv 1.87, 56 conversions | model against the schematic converter |
+| linearity | `linearity --corner slow_cold --samples 2` | within 0 and 0, dnl_lsb 3.47 and 6.11, inl_lsb 3.43 and 3.45 | model from schematic characterisation |
 
-The three linearity samples give a yield of 0.67 against 0.9. In seeds 1 and 2 the trim codes found
-at tt left trimmed trip points up to 4.7 and 9.1 mV from their taps at slow_cold, and both were
-within 0.5 LSB with little margin. In seed 3 comparator 13 followed its own last decision by more
-than 3 mV, so no decision time was measured, the model drew its bit at random and DNL and INL came
-out at 4.4 LSB. In agreement at tt every comparator took code 0, and the model's transitions lie
-2.5 mV (transition 1) to 12.8 mV (transition 14) above the converter's, at slow_cold 8.6 mV to
-31.3 mV (transition 15) and at fast_hot 1.6 mV to 9.2 mV (transition 15), because one held value does not describe the held node's movement during
-evaluation. All three are written up with the design failure notes.
+model_agreement is met at tt: every comparator took code 0, and the model's transitions lie
+0.4 to 1.6 mV from the far ends of the converter's brackets. The other corners were not run.
 
-### Search against halving
+linearity_yield is not met, and the comparator, not the model, stops it:
 
-On seed 1 at tt, trim at the centre code, one deck ran the earlier characterisation's halving (a
-conversion at the taps, then six halvings of 64 mV) and then the present search, from the taps
-again after a lead 20 mV below (scratch bench on `signoff sim ... --corner tt --samples 2`, seed 1).
-Halving took seven conversions and left brackets of 1 mV. The search took six and left brackets of
-0.23 to 0.75 mV. The middles of the two brackets differed by 0.62 mV at most (comparator 5) and by
-0.27 mV on average, within the sum of the two half-brackets (0.875 mV) for every comparator.
+- The trim codes found at tt do not hold at slow_cold. The trimmed trip points lay up to 38.5 and
+  47.8 mV from their taps at slow_cold, and the residual mostly takes the code's sign (+38.5 mV at
+  code 7 and -35.7 mV at code -7 on sample 1), so the step at slow_cold is several times the 2.1 to
+  2.4 mV read at tt, and the centre trip point moves as well.
+- At slow_cold, dk settles after clk rises for some comparators (6.4 and 6.3 ns from clk falling on
+  sample 1), so the model draws their bits at random (failure note "Decisions at clk rising at
+  slow_cold").
+- The comparators keep part of the last input and code (failure note "Trip points that follow the
+  last input and code"), which the one-transient search assumes they do not.
+- The offsets at tt reach 31 mV (comparator 13 of sample 1) against a sigma budget of 4 mV, and at
+  slow_cold the decisions lie up to 5.9 mV from the edge-time zeros, so the stages after the
+  threshold inverters carry offset of their own.
+
+### Second revision
+
+The same benches on the second revision's comparator, from a clean-clone `.ci/run` on commit
+2a8c3f6: linearity within 1 in 3 of 30 samples (dnl_lsb 0.34 to 4.06, median 0.82), and agreement
+0.77, 2.25 and 0.57 LSB at tt, slow_cold and fast_hot, because one held value did not describe the
+held node's fall during evaluation.
 
 ### Planted fault
 
-tests/faults/bottom_segment_narrow_strips.patch draws the four strips of the converter's bottom
+This ran on the second revision. tests/faults/bottom_segment_narrow_strips.patch draws the four strips of the converter's bottom
 ladder segment 1.43 um wide, so the segment is about 125 Ohm (four 501 Ohm strips, from an
 operating point of one strip at tt) in place of 32 Ohm. The model's comparators are characterised
 on their own ladder and do not see it. The agreement bench ran at tt on a copy of the tree with the
@@ -208,47 +217,55 @@ passes.
 
 ## CPU time
 
-From the benches' own cpu lines, each on one thread of the loaded machine.
+From the benches' own cpu lines, on one thread of the loaded machine. A conversion of a deck of
+fifteen slices took 11 to 15 s, reading the deck and expanding the kit's subcircuits about 10 s,
+and the operating point about 30 s, once a deck. Of a conversion, about 80% goes to evaluating the
+devices, at about 200 accepted time points and 1,000 Newton iterations.
 
-| Bench | Part | Conversions | CPU time |
+| Bench | Procedure | Conversions | CPU time |
 |---|---|---|---|
-| linearity | tt search | 11 to 12 | 150 to 186 s |
-| linearity | slow_cold characterisation | 21 to 22 | 321 to 347 s |
-| linearity | one sample | 32 to 34 | 471 to 533 s, so about 250 min for the row's 30 samples |
-| agreement | comparators at tt (one deck) | 22 | 305 s |
-| agreement | converter at tt | 52 and 20 held periods | 837 s |
-| agreement | tt | | 1141 s (19 min) |
-| agreement | comparators at slow_cold (tt search in its own deck, then one deck at slow_cold) | 10 and 24 | 503 s |
-| agreement | converter at slow_cold | 77 and 20 held periods | 1105 s |
-| agreement | slow_cold | | 1608 s (27 min) |
-| agreement | comparators at fast_hot (tt search in its own deck, then one deck at fast_hot) | 10 and 19 | 443 s |
-| agreement | converter at fast_hot | 60 and 20 held periods | 1210 s |
-| agreement | fast_hot | | 1654 s (28 min) |
+| linearity, one sample | the second revision's, ported | 12 at tt, 15 at slow_cold | 345 s |
+| linearity, one sample | present | 10 at tt, 14 and 16 at slow_cold | 360 s (sample 1), 371 s (sample 2) |
+| agreement at tt | the second revision's, ported | 20 comparators, 80 converter | 1361 s (23 min), search held on one input |
+| agreement at tt | present | 9 comparators, 56 converter | 1146 s (19 min) |
 
-Before this, on the ratioed inverter and with the sparse solver, a linearity sample took 11 min
-(31 conversions) and agreement 37 min at tt (31 and 69 conversions). Both benches are still far
-above what `.ci/run` can carry within its 45-minute aim: the linearity row's 30 samples take about
-250 CPU minutes, agreement 19 to 28 a corner, and the planted fault reruns agreement at every
-corner.
+The budget is about 3 CPU minutes a linearity sample and about 20 an agreement corner, on the
+schematic slice now and at about 1.5 times the cost once the slice is extracted. We cut conversions
+where the figure's meaning does not change:
 
-Where the time goes, from ngspice's own counts in a deck of fifteen slices at tt:
+- Every comparator runs its own procedure, so the trimmed search and the timing of one comparator
+  fill the conversions that another's search still needs.
+- The search places its probes just either side of the expected trip point, so a comparator whose
+  decision lies within 0.34 mV of its edge-time zero closes in two probes after the first.
+- The step is read in one conversion at a second code (two with the conversion that does not
+  count), where the second revision's search at that code took three to five. The step only
+  chooses the code, and the model's transitions at the codes applied are the trip points measured
+  at the corner.
+- The decisions are timed in two conversions 1 mV beyond the bracket, not after a lead conversion
+  and at 1 and 3 mV, which the second revision's memory had needed.
+- In agreement at tt a comparator whose code is 0 keeps its centre search and its timing, so the
+  tt deck took 9 conversions against 20. The converter's search aims each input off
+  by the last miss, which ended the search that had held on one input.
 
-- Reading the deck and expanding the kit's subcircuits takes 9 to 11 s, once for each deck (two a
-  linearity sample, two or three an agreement corner).
-- The operating point took 25 s with the sparse solver and under 2 s with KLU.
-- A conversion is about 200 accepted time points and 1,000 Newton iterations. With KLU it took
-  about 12 s, of which 77 % went to evaluating the devices, 8 % to factoring and 3 % to solving.
-  With the sparse solver it took 23 to 26 s.
-- Pausing, altering the sources and reading the outputs and edge times costs under 0.1 s a
-  conversion.
+The arithmetic for a sample, at 12 s a conversion and 40 s a deck: a comparator whose decision lies
+near its edge-time zero needs a first conversion, three probes and two for the step at tt, and a
+first conversion, three probes and two timed conversions at the corner, 13 conversions and two
+decks or 236 s. That is 4 CPU minutes a sample, 2 hours for the row's 30, and 6 minutes a sample
+with the extracted slice. The first cut's decisions lie up to 2.2 mV from their zeros at tt and up
+to 5.9 mV at slow_cold, so its slowest comparator needs four to six more probes at slow_cold, which
+is where the 24 to 26 conversions of a sample go. Only a comparator whose zero lies near its trip point
+brings the sample near 3 minutes. With the extracted slice the two decks' reading and operating
+points alone take about 2 of the 3 minutes, so the budget then needs a cheaper operating point or
+both corners in one process, and not fewer conversions.
 
-reltol and the 0.1 ns step limit were left as they are, because looser settings scatter the trip
-points by millivolts (failure note "Trip points scattered at the converter decks' step limit"). The
-conversions themselves are the cost. The search saves two conversions of the seven a halving takes
-at tt, but at slow_cold the trip points lay up to 10.6 mV from the edge-time zeros, and for some
-comparators the zero from the probe at the tap fell on the wrong side of the decision, which sent
-the next probes to halving. The searches there took as many conversions as halving or more. The
-lower cost comes from KLU.
+For agreement: the run at tt took 9 conversions in the comparator deck and 71 periods in the
+converter, 22 for the sampler (one from the operating point, five levels after three held periods
+each, and the memory conversion) and 49 for the search, about 3.3 a transition. At 12 s a period
+and 40 s a deck that is 17 CPU minutes, and it took 19 on the loaded machine. The other corners add
+a tt deck of about 10 conversions, so a corner comes to about 20 minutes, at the budget. With the
+extracted slice a corner takes about 30 minutes, over it; the converter's search is then the place
+to cut, by a bracket wider than 2 mV or by three sampler levels in place of five (8 periods
+fewer), and each cut must be shown to leave error_lsb where it was. The converter's bracket of 2 mV, judged at its far end, already takes up to 0.12 of the 0.25 LSB.
 
 ## Open points
 
@@ -257,9 +274,8 @@ lower cost comes from KLU.
 - The trim is modelled as linear in the code. Only the trip point at the applied code is exact.
 - The transistor converter is read through its held node, so the agreement figure assumes that a
   comparator's decision depends on the held node's mean over the window above.
-- The converter's search needed 77 of its 80 conversions at slow_cold, where the transitions lie up
-  to 31 mV from the model's, and ran out with the planted fault. A transition left wider than 2 mV is
-  judged at the far end of its bracket and printed as bracket_max_mv.
-- When the zero from the first probe of a search falls outside the bracket that the probe leaves,
-  the search halves the whole bracket. At slow_cold that cost some comparators two or three
-  conversions that a probe just inside the bracket would have saved.
+- A transition left wider than 2 mV is judged at the far end of its bracket and printed as
+  bracket_max_mv.
+- The step read after a code change still carries about a third of the first conversion's error
+  from the comparator's memory, up to 1 mV on a change of seven codes, or 0.15 mV a step.
+- agreement ran at tt only, and the planted fault has not been rerun on the third comparator.

@@ -18,3 +18,8 @@ zero costs conversions and never moves a result. The offset also changes with th
 4 mV over five codes on one comparator at tt) and with the corner (up to 10.6 mV at slow_cold), so
 it is not carried from one search to the next. Only the transistor converter's search, at the
 codes and corner of the characterisation, aims at the zero plus the offset found there.
+
+In the third comparator's first cut, on mismatch sample 1, the decisions lay up to 2.2 mV from the
+zeros at tt and 5.9 to 10.8 mV at slow_cold in two runs at slightly different codes, where the time
+difference at the trip point reached 140 ps. The searches treat the zero the same way: it places the first probes, and once a decision
+falls on the wrong side of it the search steps out from the decision and halves.

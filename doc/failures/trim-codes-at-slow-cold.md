@@ -15,3 +15,9 @@ little margin.
 The trim steps are not held over the corners, and the trip points at the centre code move with the
 corner as well, so a code that cancels an offset at tt does not cancel it at slow_cold. This is the
 open point of the trim rows. Not fixed here; the model benches report it.
+
+On the third comparator's first cut, with capacitor-ratio threshold blocks, two samples at slow_cold
+(seeds 1 and 2) left residuals of up to 38.5 and 47.8 mV. The residual mostly takes the code's
+sign: on seed 1 it was +38.5 and +20.2 mV at code 7 and -35.7 mV at code -7, but also +18.4 mV at
+code 1 and -31.9 mV at code -3. The steps read at tt were 2.1 to 2.4 mV, so both the step and the
+centre trip point move with the corner, which the trim bench at slow_cold should show directly.
