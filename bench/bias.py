@@ -11,6 +11,9 @@ from bench_env import BenchError, signoff_environment  # noqa: E402
 LOAD = os.path.join(ROOT, "bench", "bias_load.inc")
 MARGIN = os.path.join(ROOT, "bench", "loop_margin.inc")
 TRANSIENT = os.path.join(ROOT, "bench", "bias_transient.inc")
+# the fifteen slices that load the bias, as schematics
+SLICES = [os.path.join(ROOT, "netlist", name + ".spice")
+          for name in ("outskew_slice", "outskew_comparator", "outskew_threshold", "outskew_arbiter")]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FAULTS = re.compile(r"(?i)(\berror\b|timestep too small|singular matrix|aborted|could not find|unknown subckt|fatal)")
 
@@ -93,8 +96,8 @@ def main():
 
     results = {}
     if mode == "all":
-        results.update(simulate(folder, "transient", [bench["header"], bench["netlist"], LOAD, TRANSIENT]))
-    loop = simulate(folder, "loop", [bench["header"], opened_path, LOAD, MARGIN])
+        results.update(simulate(folder, "transient", [bench["header"], bench["netlist"]] + SLICES + [LOAD, TRANSIENT]))
+    loop = simulate(folder, "loop", [bench["header"], opened_path] + SLICES + [LOAD, MARGIN])
     results.update(loop)
     wanted = ["phase_margin_deg"] + (["startup_ns", "kick_mv"] if mode == "all" else [])
     missing = [name for name in wanted if name not in results]

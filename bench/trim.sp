@@ -226,7 +226,7 @@ while count < 8
   destroy all
   let count = count + 1
 end
-let fresh_op_difference = 1000 * (low[1] + high[1]) / 2 - trip8[8]
+let fresh_op_difference = abs(1000 * (low[1] + high[1]) / 2 - trip8[8])
 
 * SPANS AND STEPS OF EACH TAP
 let negative = vector(3)
