@@ -51,6 +51,7 @@ plots:
 validate:
 	signoff validate $(CONFIG)
 	signoff validate signoff/outskew_slice.toml
+	signoff validate signoff/outskew_bias.toml
 
 test:
 	bash .ci/run

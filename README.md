@@ -283,8 +283,10 @@ Two commands do all the set-up and running on a fresh machine:
 - `make ramp` runs the converter's ramp at typical and prints its figures and the code of every
   conversion.
 - `make test` runs `.ci/run`, which installs pytest and NumPy, runs `python3 -m pytest -q tests`,
-  draws the slice's GDS and runs `signoff run` on signoff/outskew_slice.toml and
-  signoff/outskew.toml, then prints signoff/pending and its own wall time.
+  draws the slice's and the bias's GDS and runs `signoff run` on signoff/outskew.toml (the
+  converter, with the extracted slice and bias) and, beside it on one core, on
+  signoff/outskew_slice.toml and signoff/outskew_bias.toml (each drawn block alone), then prints
+  signoff/pending and its own wall time.
 
 `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing, and
 `make encoder-netlist` runs the flow and copies the routed encoder's SPICE netlist into netlist/.
