@@ -211,64 +211,22 @@ We follow the plan's architecture; the points below are where the design made a 
 
 ## Speed
 
-One conversion of the converter deck takes about 6 s of CPU on one ngspice thread at tt: the ramp
-of 183 conversions took 18.4 minutes (`signoff sim signoff/outskew.toml ramp --corner tt`,
-schematic). The ramp therefore runs from 0.748 to 1.052 V, the window plus 1.5 LSB at each end, in
-2 mV steps, with a tail of 30 conversions for the range checks and the clock stops. That is longer
-than the 10 minutes a corner we aimed at: the converter carries about 1,300 devices, and the step
-must stay at 0.1 ns (doc/failures/ramp-step-size.md). The power bench, which carries the encoder as
-kit-cell transistors too, took 9.7 minutes at tt. `.ci/run` on a clean clone took 26.8 minutes of
-wall time on 8 cores, with other simulations running beside it; the slice's own `signoff run` in it
-took about 4 minutes, most of it the decision bench on the extracted slice at slow_cold.
+One conversion of the schematic converter with the third comparator took about 9.5 s of CPU at tt
+at the default tolerance with KLU (40 ns from an operating point, whose own solution took about
+40 s), and about 12 s with fifteen extracted slices. The ramp therefore runs from 0.748 to 1.052 V
+in quarter-LSB (4 mV) steps at the default tolerance, 109 conversions with the range checks and
+clock stops, which took 18 CPU minutes a corner on the schematic slice beside other runs. The
+trim and offset benches search their trip points in one paused transient, a probe a clock period.
 
-The revised converter is slower. The converter decks use the KLU solver, which took 576 s of CPU
-against 835 s for a 45-conversion ramp at tt with the same decisions, and the ramp runs at reltol
-1e-4 (doc/attempts/conversion-5.md), which took 66, 78 and 79 CPU minutes at tt, slow_cold and
-fast_hot. At 3e-4 the ramp stopped at slow_cold with a time step too small. With the model's benches
-the whole run grew past CI's two hours, and the benches were then made cheaper without changing
-what a figure means (doc/failures/ci-time-limit.md): the bisection benches go to source stepping at
-once and use KLU, the trim and offset benches halve their windows two times fewer, the linearity
-bench leaves out a search whose result its figure does not use (368 s of CPU a sample), and the
-circuit fault on the bottom ladder segment runs in release runs only. A clean-clone `.ci/run` of
-commit 2a8c3f6 then took 129.5 minutes of wall time with SIGNOFF OPEN and SIGNOFF PASS, but other
-simulations loaded the machine during its first 15 and last 20 minutes: the spec check took 111
-minutes and the planted faults 18. The ramps ended after 81 minutes, agreement after 102 and the
-bias bench after 111. The bias bench has since moved to KLU (11 to 15 minutes a corner on a loaded
-machine against about 25, with the same figures), agreement leaves out its step search too and
-settles the sampler for 3 periods in place of 5. No whole run of that last state was made, so its time is an estimate (about 105 minutes on
-a quiet machine). On the third comparator's first cut a linearity sample took 360 to 371 s of CPU
-and agreement 1146 s at tt, against budgets of about 3 and 20 minutes (doc/model.md, CPU time).
+CPU minutes a bench and corner (schematic unless named, `signoff sim` or the whole run named in
+the results table, one ngspice thread each on a loaded machine):
 
-## Status
+PLACEHOLDER_CPU_TABLE
 
-The converter carries the revised comparator: a tailed lvt pair whose I/gm outskew_bias holds, a
-threshold inverter with a pull-up limit that follows the tail current, and the arbiter block. On the
-schematic converter the ramp is monotonic with all 16 codes at every corner and its transitions lie
-within 3, 7 and 7 mV of their taps at tt, slow_cold and fast_hot, so conversion_tt, monotonic and
-transition_offset are met (doc/attempts/conversion-5.md). The power, kickback and decision rows are
-met at every corner. The comparator misses offset_sigma (5.01 mV at tt and 6.51 mV at slow_cold,
-1.62 V), mostly because its lvt input pair was sized with the regular nfet's mismatch
-(doc/offset-sources.md), and its trim steps follow the tap and the corner (doc/attempts/trim-7.md). The held node still
-falls while the comparators evaluate, so held_drift is not met (doc/attempts/held_drift-1.md to
-held_drift-3.md). The results table above is the first whole run in which every row was measured.
-
-The slice and the tail bias are drawn, DRC clean and matched, and the slice's decision row is met
-with both extracted: `signoff run signoff/outskew_slice.toml` ended SIGNOFF PASS in a clean-clone
-`.ci/run` (3.61 ns at slow_cold against 4.0 ns). The converter's benches take the schematic slice, because fifteen extracted
-slices make one conversion cost about 50 s of CPU (doc/failures/ramp-extracted-slice-time.md). The
-ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench runs
-around the real-number model (model/outskew_model.sv). The model's linearity and agreement benches
-are in the configuration and run on the third comparator's first cut. Agreement reads 0.10 LSB at
-tt against 0.25 (the other corners not run yet), and linearity is not met, because the trim codes
-found at tt do not hold at slow_cold and some decisions there come after clk rises
-(doc/attempts/linearity_yield-2.md, model_agreement-2.md).
-The datasheet is doc/datasheet.md.
-
-Each unmet row, and every part not built yet, is a row of signoff/pending with its figure, and
-doc/attempts/ records what was tried. The crossed corners of the sampler and clock generator are in
-doc/crossed-corners-frontend.md, those of the threshold inverter and arbiter in
-doc/crossed-corners-threshold.md, and those of the tail bias in doc/crossed-corners-bias.md. The
-comparator's and the converter's benches have not been run at the crossed corners.
+`.ci/run` on a clean clone took PLACEHOLDER_WALL minutes of wall time on 8 cores. The linearity
+bench's thirty samples are the largest share, about 7 CPU minutes each against the plan's 3, and
+agreement about 20 a corner, so the whole run stays above the 60 minutes that we aim at; the model's
+characterisation is the next cut (doc/model.md).
 
 ## Tools and set-up
 
