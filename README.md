@@ -228,6 +228,39 @@ bench's thirty samples are the largest share, about 7 CPU minutes each against t
 agreement about 20 a corner, so the whole run stays above the 60 minutes that we aim at; the model's
 characterisation is the next cut (doc/model.md).
 
+## Status
+
+The converter carries the third comparator: a cascoded lvt pair on a wide tail, switched off at both
+ends in precharge, clamps that hold its drains after each edge until stop, and threshold blocks that
+move the switching point by a ratio of MIM unit cells. On the schematic converter the ramp has all 16
+codes at every corner and no reversal at slow_cold and fast_hot, one reversal at tt (comparator 9)
+and transitions within 6, 6 and 10 mV of their taps at tt, slow_cold and fast_hot
+(doc/attempts/conversion-6.md). The decision at 1 mV is 2.40 ns at slow_cold. Offset sigma at
+1.62 V is 3.79, 4.49 and 3.67 mV at tt, slow_cold and fast_hot, which meets its row at every corner
+for the first time. Kickback peaks at 2.0 to 2.1 mV.
+
+Not met, each on signoff/pending with its attempt record: the trim steps (the inverter's delay adds
+to the capacitor ratio at slow_cold and the reset depth grows with vdd at fast_hot,
+doc/attempts/trim-8.md), the time gain and its spread at slow_cold (time_gain-1.md), the held node's
+drift (held_drift-4.md), the memory on tap 15 at tt (memory-1.md), power at 1.89 mW and the tails'
+kick on vbias (power-1.md), the residual kickback at slow_cold, and the model's rows.
+
+The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched
+(signoff/outskew_slice.toml and signoff/outskew_bias.toml). The extracted bias's loop has a phase
+margin of 65.8, 69.6 and 69.5 deg at tt, slow_cold and fast_hot (bias_loop bench). The extracted
+slice does not yet work: its X and sense nodes carry 42 and 28 fF of MIM bottom-plate and wiring
+capacitance to vss, so its decision bench misses and the converter with fifteen extracted slices
+misses 12 to 15 codes (doc/failures/slice-plate-parasitics.md). The converter's benches therefore
+take the schematic slice and bias.
+
+The ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench
+runs around the real-number model (model/outskew_model.sv), whose characterisation runs on the third
+comparator (doc/model.md). The crossed corners of the sampler and clock generator are in
+doc/crossed-corners-frontend.md, those of the second revision's threshold inverter and arbiter in
+doc/crossed-corners-threshold.md and those of the tail bias in doc/crossed-corners-bias.md; the third
+comparator's and the converter's benches have not been run at the crossed corners. The datasheet is
+doc/datasheet.md, and its figures are still those of the second revision.
+
 ## Tools and set-up
 
 The project needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
