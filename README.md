@@ -5,8 +5,8 @@ It samples the feedback node at 100 MS/s and compares it with fifteen taps of a 
 from 0.772 to 1.028 V, so it resolves plus or minus 128 mV about the 0.9 V target in 16 mV steps. It
 runs from 1.62 to 1.98 V and from -40 to 125 C. Each comparator is a time-domain comparator: a
 dynamic sense stage turns the input difference into a difference in discharge time, two threshold
-inverters whose switching points a 4-bit offset trim shifts in opposite directions pick up the
-falling edges, and an SR latch working as an arbiter passes the first edge. A hold latch keeps each
+threshold blocks, whose switching points a 4-bit offset trim shifts in opposite directions by a
+ratio of capacitors, pick up the falling edges, and an SR latch working as an arbiter passes the first edge. A hold latch keeps each
 decision until the next one.
 
 ```
@@ -14,58 +14,49 @@ decision until the next one.
                                |       |         |
  refp --+                   [slice15] [slice8] [slice1] --> d15 ... d1 --> [encoder] --> code[3:0]
         R  tap15 ... tap8 (0.900 V) ... tap1      R
- refn --+-------------------------------------------+
- clk --> [clockgen] --> phi, phib (sampler), clkc (comparators); clk (encoder)
+ refn --+-------------------------------------------+        [bias] --> vbias, vcas, vreset
+ clk --> [clockgen] --> phi, phib (sampler), clkc and stop (comparators); clk (encoder)
 ```
 
 ## Results
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the whole `signoff run signoff/outskew.toml` of 2026-12-21 in a clean-clone `.ci/run` on commit 2a8c3f6 (schematic slice; the bias, agreement and arbiter benches were made cheaper after it), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+No whole run of this revision had finished when these figures were collected; `doc/results_table.py`
+writes this section from the next one. The figures below come from a clean-clone `.ci/run` of
+commit be4fae2 (the benches it had finished) and, where named, from `signoff sim` of the same
+netlists one bench and corner at a time. Every converter and comparator figure is schematic; the
+bias loop's phase margin is extracted.
 
-| Row | Limit | Worst | Corner | Status | From |
-|---|---|---|---|---|---|
-| conversion_tt | at most 0 | 0 | tt | pass | schematic |
-| missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 0 | tt | pass | schematic |
-| decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 6.508675 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
-| trim_span_negative | at least 15 | 30.4687 mV | slow_cold | pass | schematic |
-| trim_span_positive | at least 15 | 28.418 mV | slow_cold | pass | schematic |
-| trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
-| trim_step_max | at most 2.5 | 46.1914 mV | tt | fail, pending | schematic |
-| kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
-| kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 1.10294 mW | tt | pass | schematic |
-| linearity_yield | at least 0.9 | 0.1 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
-| model_agreement | at most 0.25 | 2.2539 LSB | slow_cold | fail, pending | model (schematic characterisation) |
-| logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
-| logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
-| logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
-| logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
-| logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 7 mV | slow_cold | pass | schematic |
-| capture | at most 0 | 0 | tt | pass | schematic |
-| clock_stop | at most 0 | 0 | tt | pass | schematic |
-| encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
-| out_of_window | at most 0 | 0 | tt | pass | schematic |
-| sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.32076 ns | fast_hot | pass | schematic |
-| bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
-| bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
-| bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
-| held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
-| arbiter_preference | at most 0.5 | 0.001 ps | fast_hot | pass | schematic |
-| arbiter_memory | at most 0.5 | 0.017 ps | fast_hot | pass | schematic |
+| Row | Limit | tt | slow_cold | fast_hot | Status | From |
+|---|---|---|---|---|---|---|
+| conversion_tt | at most 0 | 1 | | | fail, pending | .ci/run |
+| missing_codes | at most 0 | 0 | 0 | 0 | pass | .ci/run |
+| monotonic | at most 0 | 1 | 0 | 0 | fail, pending | .ci/run |
+| transition_offset | at most 8 mV | 6 | 6 | 10 | fail, pending | .ci/run |
+| capture, clock_stop, encoder_in_loop, out_of_window | at most 0 | 0 | 0 | 0 | pass | .ci/run |
+| decision_1mv | at most 4 ns | | 2.40 | | pass | .ci/run |
+| decision_every_corner | at most 4 ns | 2.04 | 2.40 | 2.66 | pass | signoff sim, .ci/run |
+| time_gain | at least 5 ps/mV | 7.8 | 4.1 | 12.9 | fail, pending | signoff sim, .ci/run |
+| time_gain_spread | at most 0.15 | 0.07 | 0.24 | 0.06 | fail, pending | signoff sim, .ci/run |
+| offset_sigma | at most 5 mV | 3.79 | 4.49 | 3.67 | pass | .ci/run |
+| trim_step_min | at least 2 mV | 0.76 | 0.12 | 0.87 | fail, pending | .ci/run |
+| trim_step_max | at most 2.5 mV | 3.37 | 6.07 | 2.77 | fail, pending | .ci/run |
+| trim_span_negative | at least 15 mV | 15.8 | 22.5 | 13.3 | fail, pending | .ci/run |
+| trim_span_positive | at least 15 mV | 14.3 | 19.9 | 11.7 | fail, pending | .ci/run |
+| trim_search_valid | at most 0.25 mV | 3.98 | 0.02 | 3.98 | fail, pending | .ci/run |
+| kickback_peak | at most 4 mV | 2.00 | 2.10 | 2.12 | pass | .ci/run |
+| kickback_settled | at most 0.5 mV | 0.43 | 0.54 | 0.35 | fail, pending | .ci/run |
+| power | at most 1.2 mW | 1.89 | | | fail, pending | .ci/run |
+| bias_startup | at most 1000 ns | 137 | 251 | 91 | pass | .ci/run |
+| bias_phase_margin | at least 45 deg | 72.5 | | 72.1 | pass | .ci/run |
+| bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
+| bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
+| memory | at most 0.25 mV | 0.50 | | | fail, pending | signoff sim |
 
-Trim step and span at each corner (schematic, trim bench):
-
-| Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
-|---|---|---|---|---|
-| tt | 2.15 | 46.2 | 51.4 | 42 |
-| slow_cold | 0 | 40.2 | 30.5 | 28.4 |
-| fast_hot | 3.52 | 43.9 | 86.9 | 62.4 |
+The held node, the arbiter, the model's rows, the logic and the drawn slice's decision are on
+signoff/pending or unchanged from the second revision; their figures were not collected in this
+revision's runs.
 
 <!-- end of results -->
 
