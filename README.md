@@ -5,9 +5,9 @@ It samples the feedback node at 100 MS/s and compares it with fifteen taps of a 
 from 0.772 to 1.028 V, so it resolves plus or minus 128 mV about the 0.9 V target in 16 mV steps. It
 runs from 1.62 to 1.98 V and from -40 to 125 C. Each comparator is a time-domain comparator: a
 dynamic sense stage turns the input difference into a difference in discharge time, two threshold
-threshold blocks, whose switching points a 4-bit offset trim shifts in opposite directions by a
-ratio of capacitors, pick up the falling edges, and an SR latch working as an arbiter passes the first edge. A hold latch keeps each
-decision until the next one.
+blocks, whose switching points a 4-bit offset trim shifts in opposite directions by a ratio of
+capacitors, pick up the falling edges, and an SR latch working as an arbiter passes the first edge.
+A hold latch keeps each decision until the next one.
 
 ```
  vin --1k-- [sampler] --vhold--+-------+-- ... --+
