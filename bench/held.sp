@@ -19,10 +19,12 @@ vclk clksrc 0 pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
 * INPUT
-* 1 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
-* and near tap 1 in the second, so the other comparators are overdriven by up to the whole window
+* 4 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
+* and near tap 1 in the second, so the other comparators are overdriven by up to the whole window.
+* 4 mV lies beyond the comparators' offset at code 0, so that each decision flips and its time can be
+* read at the port.
 vcentre centre 0 dc 0.9
-vstep vsrc centre pulse(1m -1m 7.1n 100p 100p 9.9n 20n)
+vstep vsrc centre pulse(4m -4m 7.1n 100p 100p 9.9n 20n)
 rvin vsrc vin 1k
 
 * CONVERTER

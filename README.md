@@ -52,7 +52,7 @@ bias loop's phase margin is extracted.
 | bias_phase_margin | at least 45 deg | 72.5 | | 72.1 | pass | .ci/run |
 | bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
 | bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
-| memory | at most 0.25 mV | 0.50 | | | fail, pending | signoff sim |
+| memory | at most 0.25 mV | 0.50 | 0.70 | 0.28 | fail, pending | signoff sim |
 
 The held node, the arbiter, the model's rows, the logic and the drawn slice's decision are on
 signoff/pending or unchanged from the second revision; their figures were not collected in this
@@ -233,7 +233,7 @@ for the first time. Kickback peaks at 2.0 to 2.1 mV.
 Not met, each on signoff/pending with its attempt record: the trim steps (the inverter's delay adds
 to the capacitor ratio at slow_cold and the reset depth grows with vdd at fast_hot,
 doc/attempts/trim-8.md), the time gain and its spread at slow_cold (time_gain-1.md), the held node's
-drift (held_drift-4.md), the memory on tap 15 at tt (memory-1.md), power at 1.89 mW and the tails'
+drift (held_drift-4.md), the memory, 0.28 to 0.70 mV (memory-1.md), power at 1.89 mW and the tails'
 kick on vbias (power-1.md), the residual kickback at slow_cold, and the model's rows.
 
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched

@@ -10,10 +10,10 @@ in a paused run (bench/memory.sp).
 |---|---|---|---|
 | switch under the pair only, drains joined on clkcb | 0.45 | 2.72 | 1.03 |
 | the same with the pair's source set to its drains in precharge | 0.22 | not run | not run |
-| switches under the pair and on its drains, drains joined on enb, release after 0.3 ns | 0.50 | 0.06 | 0.17 |
+| switches under the pair and on its drains, drains joined on enb, release after 0.3 ns | 0.50 | 0.70 | 0.28 |
 
-(mV, schematic comparator, `signoff sim signoff/outskew.toml memory --corner CORNER`; the last row's
-slow_cold and fast_hot figures come from the state just before the threshold blocks' lvt inverters.)
+(mV, schematic comparator, `signoff sim signoff/outskew.toml memory --corner CORNER`. The state just
+before the threshold blocks' lvt inverters read 0.06 and 0.17 mV at slow_cold and fast_hot.)
 
 The third row's tt figure is tap 15's; tap 1 reads 0.30 mV. A single comparator on tap 8 in a
 scratch deck read 0.02 to 0.09 mV at the three corners with the same netlist, so the history that
