@@ -53,8 +53,9 @@ bias loop's phase margin is extracted.
 | bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
 | bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
 | memory | at most 0.25 mV | 0.50 | 0.70 | 0.28 | fail, pending | signoff sim |
+| held_drift | at most 2 mV | 20.9 | not read | not read | fail, pending | signoff sim |
 
-The held node, the arbiter, the model's rows, the logic and the drawn slice's decision are on
+The arbiter, the model's rows, the logic and the drawn slice's decision are on
 signoff/pending or unchanged from the second revision; their figures were not collected in this
 revision's runs.
 

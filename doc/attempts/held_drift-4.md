@@ -23,6 +23,11 @@ Figures of the held bench (inputs 1 mV about taps 1 and 8, the other comparators
 window from 0.5 ns after clkc until 0.5 ns after the comparator's edges; schematic, before the last
 sizing changes): 3.6, 9.1 and 4.2 mV at tt, slow_cold and fast_hot.
 
+Figures of the held bench on the frozen netlists, 4 mV about the tap and the window ending 0.5 ns
+after the decision at the slice's port: 20.9 mV at tt; at slow_cold and fast_hot the comparators on
+taps 1 and 8 kept their decision on both sides of the tap (their offsets at code 0 reach 3.4 and
+6.5 mV on taps 1 and 15 at slow_cold in the memory bench), so no window was read.
+
 What limits it: the pair's charge returns as the drains reach their working level, over 0.3 to
 0.5 ns after en rises, while the enb neutralisers act at the edge, so the two only cancel in sum; and
 at slow_cold the release delay grows, so the drains' transient reaches into the held window. The
