@@ -52,10 +52,11 @@ bias loop's phase margin is extracted.
 | bias_phase_margin | at least 45 deg | 72.5 | | 72.1 | pass | .ci/run |
 | bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
 | bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
+| linearity_yield | at least 0.9 | | 10 of the first 28 samples | | fail, pending | .ci/run, model |
 | memory | at most 0.25 mV | 0.50 | 0.70 | 0.28 | fail, pending | signoff sim |
 | held_drift | at most 2 mV | 20.9 | not read | not read | fail, pending | signoff sim |
 
-The arbiter, the model's rows, the logic and the drawn slice's decision are on
+The arbiter, model_agreement, the logic and the drawn slice's decision are on
 signoff/pending or unchanged from the second revision; their figures were not collected in this
 revision's runs.
 
