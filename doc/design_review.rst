@@ -11,7 +11,10 @@ cut, and L1 to L4 from schematic runs of the first cut's netlists. Their fixes a
 revised comparator (tailed pair, outskew_bias, arbiter block) with a threshold inverter whose pull-up
 current is limited by a mirror of the tail current (doc/attempts/trim-7.md). That inverter takes a
 pbias port in place of the ratioed legs' direct supply, a change to the plan's port list of
-outskew_trim_inverter that R16 records.
+outskew_trim_inverter that R16 records. L5 to L9 come from the second revision's runs and N1 to N5
+from the review of the third revision's plan; the third comparator (cascoded pair with clamps and a
+timed turn-off, capacitor-ratio threshold blocks) carries their fixes, and R17 records the two ports
+it adds to the plan's list.
 
 .. list-table::
    :header-rows: 1
