@@ -53,12 +53,13 @@ bias loop's phase margin is extracted.
 | bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
 | bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
 | linearity_yield | at least 0.9 | | 10 of the first 28 samples | | fail, pending | .ci/run, model |
+| model_agreement | at most 0.25 LSB | 0.17 | 0.41 | | fail, pending | .ci/run, model |
 | memory | at most 0.25 mV | 0.50 | 0.70 | 0.28 | fail, pending | signoff sim |
 | held_drift | at most 2 mV | 20.9 | not read | not read | fail, pending | signoff sim |
 
-The arbiter, model_agreement, the logic and the drawn slice's decision are on
-signoff/pending or unchanged from the second revision; their figures were not collected in this
-revision's runs.
+The arbiter rows read 0.001 to 0.003 ps of preference and 0.005 to 0.008 ps of memory in the same
+run (met). The logic rows are unchanged from the second revision and were not collected here, and
+the drawn slice's decision is on signoff/pending.
 
 <!-- end of results -->
 
