@@ -26,7 +26,9 @@ No whole run of this revision had finished when these figures were collected; `d
 writes this section from the next one. The figures below come from a clean-clone `.ci/run` of
 commit be4fae2 (the benches it had finished) and, where named, from `signoff sim` of the same
 netlists one bench and corner at a time. Every converter and comparator figure is schematic; the
-bias loop's phase margin is extracted.
+bias loop's phase margin is extracted. The trim bench printed the trim figures below, but signoff
+voided its runs, because its fresh-operating-point search read a control variable that the bench's
+own `destroy all` had removed; the trim rows therefore count as not measured in that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | From |
 |---|---|---|---|---|---|---|
