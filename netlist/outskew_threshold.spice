@@ -5,9 +5,9 @@ xclkbn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xclkbp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * COUPLING CAPACITOR
-* 52 units of two 1 by 1 um MIM cells in series, the trim's own unit
+* 52 units of two 1 by 1 um MIM cells in series, the trim's own unit, both bottom plates on cmid
 xccs sense cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
-xccx cmid x sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
+xccx x cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
 
 * FIXED LOAD ON X
 * the inverter's gate makes up the rest of the fixed load
