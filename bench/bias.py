@@ -11,6 +11,9 @@ from bench_env import BenchError, signoff_environment  # noqa: E402
 LOAD = os.path.join(ROOT, "bench", "bias_load.inc")
 MARGIN = os.path.join(ROOT, "bench", "loop_margin.inc")
 TRANSIENT = os.path.join(ROOT, "bench", "bias_transient.inc")
+CLOCK = os.path.join(ROOT, "bench", "bias_clock.inc")
+# clkc and stop held at the levels of each phase, since the loop's load changes with the tails' state
+LOOP_STATES = (("precharge", "0", "0"), ("evaluate", "{vdd}", "0"), ("stopped", "{vdd}", "{vdd}"))
 # the fifteen slices that load the bias, as schematics
 SLICES = [os.path.join(ROOT, "netlist", name + ".spice")
           for name in ("outskew_slice", "outskew_comparator", "outskew_threshold", "outskew_arbiter")]
@@ -96,9 +99,20 @@ def main():
 
     results = {}
     if mode == "all":
-        results.update(simulate(folder, "transient", [bench["header"], bench["netlist"]] + SLICES + [LOAD, TRANSIENT]))
-    loop = simulate(folder, "loop", [bench["header"], opened_path] + SLICES + [LOAD, MARGIN])
-    results.update(loop)
+        results.update(simulate(folder, "transient",
+                                [bench["header"], bench["netlist"]] + SLICES + [CLOCK, LOAD, TRANSIENT]))
+    margins = []
+    for state, clkc, stop in LOOP_STATES:
+        levels = os.path.join(folder, f"levels_{state}.inc")
+        with open(levels, "w") as handle:
+            handle.write(f"vclkc clkc 0 {clkc}\nvstop stop 0 {stop}\n")
+        loop = simulate(folder, f"loop_{state}", [bench["header"], opened_path] + SLICES + [LOAD, levels, MARGIN])
+        if "phase_margin_deg" not in loop:
+            raise BenchError(f"no phase margin in the {state} loop run")
+        for name, value in loop.items():
+            results[f"{state}_{name}"] = value
+        margins.append(loop["phase_margin_deg"])
+    results["phase_margin_deg"] = min(margins)
     wanted = ["phase_margin_deg"] + (["startup_ns", "kick_mv"] if mode == "all" else [])
     missing = [name for name in wanted if name not in results]
     if missing:

@@ -1,16 +1,11 @@
-* SUPPLY, REFERENCES AND CLOCK
+* SUPPLY AND REFERENCES
 * vdd ramps from 0 V in 1 us in the transient; the loop-gain run takes its DC value
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vrefp refp_src 0 1.028
 vrefn refn_src 0 0.772
 rrefp refp_src refp 2
 rrefn refn_src refn 2
-vclk clksrc 0 pulse(0 {vdd} 1n 0.1n 0.1n 4.9n 10n)
-rclk clksrc clk 50
 vss vss 0 0
-
-* CLOCK GENERATOR
-xclockgen clk vbias phi phib clkc stop vdd vss outskew_clockgen
 
 * INPUT
 * held near tap 8 through 1 kOhm on a 1.5 pF MIM capacitor, so that slices decide at every distance from their taps
