@@ -101,12 +101,25 @@ csecond vbias 0 {1 / (2 * math.pi * second * 1e3):.6e}
 
 @pytest.mark.parametrize("bump", [2e-3, -3e-3])
 def test_startup_and_kick_known_answer(tmp_path, bump):
-    # vbias enters the 1 % band about 0.75 V at 1.47 us, and moves by bump for 1 ns between the
+    # vbias enters the 1 % band about 0.75 V at 1.27 us, and moves by bump for 1 ns between the
     # reads before and after clkc in the last cycles but one
     body = f"""\
-vbias vbias 0 pwl(0 0 1.3u 0.70 1.5u 0.75 1.9749u 0.75 1.975u {0.75 + bump} 1.976u {0.75 + bump} 1.9761u 0.75 2u 0.75)
+vbias vbias 0 pwl(0 0 1.1u 0.70 1.3u 0.75 1.5749u 0.75 1.575u {0.75 + bump} 1.576u {0.75 + bump} 1.5761u 0.75 1.6u 0.75)
 """
     found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
-    assert found["startup_ns"] == pytest.approx(470, abs=2)
+    assert found["startup_ns"] == pytest.approx(270, abs=2)
     assert found["kick_mv"] == pytest.approx(abs(bump) * 1e3, abs=0.05)
     assert found["vbias_final_v"] == pytest.approx(0.75, abs=1e-4)
+    assert found["drift_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("slope", [4e-3, -4e-3])
+def test_startup_not_read_while_vbias_drifts(tmp_path, slope):
+    # inside the band from 1.2 us, but still moving by 4 mV over the last 200 ns, a tenth of the band
+    # being 0.75 mV
+    body = f"""\
+vbias vbias 0 pwl(0 0 1.2u 0.75 1.6u {0.75 + 2 * slope})
+"""
+    found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
+    assert "startup_ns" not in found
+    assert found["drift_mv"] == pytest.approx(abs(slope) * 1e3, rel=0.02)
