@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from collections import namedtuple
 
 import numpy as np
@@ -57,10 +58,29 @@ class CharacterisationError(Exception):
     pass
 
 
-def write_deck(folder, name, header, netlist):
+def arbiter_inputs(netlist):
+    """Path of the arbiter's inputs inside a slice, xcomp.ain in the schematic and xcomp_ain when extracted.
+
+    The extracted slice is flat, and its inner nets keep their schematic path with the dots made
+    underscores. A netlist without outskew_slice leaves the deck to include the schematic slice.
+    """
+    with open(netlist) as handle:
+        text = handle.read()
+    match = re.search(r"(?ims)^\s*\.subckt\s+outskew_slice\b(.*?)^\s*\.ends\b", text)
+    if match is None:
+        return "xcomp."
+    body = match.group(1)
+    if re.search(r"(?im)^\s*xcomp\s", body):
+        return "xcomp."
+    if re.search(r"(?i)\bxcomp_ain\b", body) and re.search(r"(?i)\bxcomp_aref\b", body):
+        return "xcomp_"
+    raise CharacterisationError("outskew_slice has neither an xcomp instance nor the nets xcomp_ain and xcomp_aref")
+
+
+def write_deck(folder, name, header, netlist, inner):
     """Deck of the fifteen slices on their ladder, each with its own input and trim pins."""
     saves = " ".join(["v(clk)", "v(vdd)"] + [f"v(tap{k})" for k in range(1, COMPARATORS + 1)] +
-                     [f"v(d{k})" for k in range(1, COMPARATORS + 1)] + edge_nodes("xslice{k}.xcomp"))
+                     [f"v(d{k})" for k in range(1, COMPARATORS + 1)] + edge_nodes("xslice{k}." + inner))
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as deck:
         deck.write(f"outskew fifteen comparators, {name}\n")
@@ -75,7 +95,7 @@ def write_deck(folder, name, header, netlist):
 
 
 def edge_nodes(pattern):
-    return [f"v({pattern.format(k=k)}.{node})" for k in range(1, COMPARATORS + 1) for node in ("ain", "aref")]
+    return [f"v({pattern.format(k=k)}{node})" for k in range(1, COMPARATORS + 1) for node in ("ain", "aref")]
 
 
 def edge_skews(session, pattern, fall, vdd):
@@ -84,7 +104,7 @@ def edge_skews(session, pattern, fall, vdd):
     for k in range(1, COMPARATORS + 1):
         times = []
         for node in ("ain", "aref"):
-            times.append(session.measure(f"edge_{node}{k}", f"when v({pattern.format(k=k)}.{node})={vdd / 2:.6f} "
+            times.append(session.measure(f"edge_{node}{k}", f"when v({pattern.format(k=k)}{node})={vdd / 2:.6f} "
                                          f"rise=1 from={fall:.4e} to={fall + PERIOD / 2:.4e}"))
         skews.append(math.nan if None in times else times[1] - times[0])
     return np.array(skews)
@@ -93,8 +113,9 @@ def edge_skews(session, pattern, fall, vdd):
 class Array:
     """The fifteen comparators of one deck, converting once a clock period."""
 
-    def __init__(self, session):
+    def __init__(self, session, inner="xcomp."):
         self.session = session
+        self.inner = inner          # path of the arbiter's inputs inside a slice
         self.levels = np.full(COMPARATORS, np.nan)
         self.codes = np.full(COMPARATORS, 99)
         self.cycle = 0
@@ -135,7 +156,7 @@ class Array:
         self.session.command("delete all")
         outputs = np.array(self.session.values(
             [f"v(d{k})[length(time)-1]" for k in range(1, COMPARATORS + 1)]))
-        self.skews = edge_skews(self.session, "xslice{k}.xcomp", self.fall_time(self.cycle), self.vdd)
+        self.skews = edge_skews(self.session, "xslice{k}." + self.inner, self.fall_time(self.cycle), self.vdd)
         self.cycle += 1
         return outputs > self.vdd / 2
 
@@ -533,7 +554,8 @@ def characterise_typical(array, folder, name):
 
 
 def open_array(folder, name, header, netlist):
-    deck = write_deck(folder, name, header, netlist)
+    inner = arbiter_inputs(netlist)
+    deck = write_deck(folder, name, header, netlist, inner)
     session = Ngspice(deck, folder, os.path.join(folder, f"{name}.log"))
-    return Array(session)
+    return Array(session, inner)
 

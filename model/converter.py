@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from characterise import (COMPARATORS, FIRST_FALL, LINEAR_RANGE, LSB, OPTIONS, PERIOD, READ_AFTER,
-                           CharacterisationError, edge_nodes, edge_skews)
+                           CharacterisationError, arbiter_inputs, edge_nodes, edge_skews)
 from ngspice_pipe import Ngspice
 from trim import code_bits
 
@@ -29,9 +29,9 @@ MAX_CONVERSIONS = 80
 INPUT_RANGE = (0.70, 1.10)
 
 
-def write_deck(folder, name, header, netlist):
+def write_deck(folder, name, header, netlist, inner):
     saves = " ".join(["v(clk)", "v(xadc.vhold)"] + [f"v(d{k})" for k in range(1, COMPARATORS + 1)] +
-                     edge_nodes("xadc.xslice{k}.xcomp"))
+                     edge_nodes("xadc.xslice{k}." + inner))
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as deck:
         deck.write(f"outskew converter, {name}\n")
@@ -50,8 +50,9 @@ def write_deck(folder, name, header, netlist):
 class Converter:
     """The transistor converter, converting once a period, paused between conversions."""
 
-    def __init__(self, session, codes, window):
+    def __init__(self, session, codes, window, inner="xcomp."):
         self.session = session
+        self.inner = inner          # path of the arbiter's inputs inside a slice
         self.codes = [int(code) for code in codes]
         self.window = window        # end of the held-node average, from clk falling
         self.period = None
@@ -98,7 +99,7 @@ class Converter:
         self.held.append(values[0])
         self.counts.append(int(sum(value > self.vdd / 2 for value in values[1:])))
         self.levels.append(level)
-        self.skews.append(edge_skews(self.session, "xadc.xslice{k}.xcomp", fall, self.vdd))
+        self.skews.append(edge_skews(self.session, "xadc.xslice{k}." + self.inner, fall, self.vdd))
         return values[0], self.counts[-1]
 
 
@@ -262,6 +263,7 @@ def largest_gap(transistor, model):
 
 
 def open_converter(folder, name, header, netlist, codes, window):
-    deck = write_deck(folder, name, header, netlist)
+    inner = arbiter_inputs(netlist)
+    deck = write_deck(folder, name, header, netlist, inner)
     session = Ngspice(deck, folder, os.path.join(folder, f"{name}.log"))
-    return Converter(session, codes, window)
+    return Converter(session, codes, window, inner)

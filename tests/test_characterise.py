@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import characterise  # noqa: E402
 from characterise import (FIRST_FALL, MARGIN, MAX_PROBES, PERIOD, RESOLUTION,  # noqa: E402
-                          CharacterisationError, characterise as run_corner, characterise_typical, edge_zero, place,
-                          search, search_codes, step_code)
+                          CharacterisationError, arbiter_inputs, characterise as run_corner, characterise_typical,
+                          edge_nodes, edge_zero, place, search, search_codes, step_code)
 
 TAPS = 0.772 + 0.016 * np.arange(1, 16)
 VDD = 1.62
@@ -303,3 +303,42 @@ def test_first_conversion_at_a_new_code_bounds_nothing():
     trips = TAPS + offsets + result["codes"] * steps
     assert np.all(result["trimmed"] - RESOLUTION / 2 <= trips + 1e-9)
     assert np.all(result["trimmed"] + RESOLUTION / 2 >= trips - 1e-9)
+
+
+# ARBITER INPUTS IN THE SCHEMATIC AND THE EXTRACTED SLICE
+
+SCHEMATIC_SLICE = """\
+.subckt outskew_slice vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss
+xcomp vin tap_lo clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
+.ends
+"""
+
+EXTRACTED_SLICE = """\
+.subckt outskew_slice vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss
+X17 xcomp_ain xcomp_setin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X18 xcomp_aref xcomp_setref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C5 xcomp_ain vss 1.2e-15
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, expected", [(SCHEMATIC_SLICE, "xcomp."), (EXTRACTED_SLICE, "xcomp_"),
+                                            (".subckt outskew_bias a b\n.ends\n", "xcomp.")])
+def test_arbiter_inputs_follow_the_slice_netlist(tmp_path, text, expected):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert arbiter_inputs(str(path)) == expected
+
+
+def test_arbiter_inputs_refuse_a_slice_without_them(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_SLICE.replace("xcomp_aref", "xcomp_other"))
+    with pytest.raises(CharacterisationError):
+        arbiter_inputs(str(path))
+    with pytest.raises(OSError):
+        arbiter_inputs(str(tmp_path / "missing.spice"))
+
+
+def test_edge_nodes_take_either_path():
+    assert edge_nodes("xslice{k}.xcomp.")[:2] == ["v(xslice1.xcomp.ain)", "v(xslice1.xcomp.aref)"]
+    assert edge_nodes("xadc.xslice{k}.xcomp_")[-1] == "v(xadc.xslice15.xcomp_aref)"

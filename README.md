@@ -214,15 +214,36 @@ in quarter-LSB (4 mV) steps at the default tolerance, 109 conversions with the r
 clock stops, which took 18 CPU minutes a corner on the schematic slice beside other runs. The
 trim and offset benches search their trip points in one paused transient, a probe a clock period.
 
-CPU minutes a bench and corner (schematic unless named, `signoff sim` or the whole run named in
-the results table, one ngspice thread each on a loaded machine):
+CPU minutes a bench and corner, from the run folders of the clean-clone `.ci/run` of be4fae2
+(schematic slice and bias, one ngspice thread a run beside six others, so slightly above the CPU
+time of an idle core):
 
-PLACEHOLDER_CPU_TABLE
+| Bench | tt | slow_cold | fast_hot | Total |
+|---|---|---|---|---|
+| agreement | 22.2 | 24.9 | 25.7 | 72.8 |
+| bias (2 us transient then) | 25.0 | 22.7 | 25.1 | 72.8 |
+| ramp | 19.3 | 18.4 | 18.9 | 56.6 |
+| linearity (30 samples) | | 201.7 | | 201.7 |
+| offset (30 samples) | 8.0 | 8.7 | 7.7 | 24.4 |
+| trim | 7.6 | 8.6 | 7.2 | 23.4 |
+| arbiter | 5.7 | 5.9 | 5.7 | 17.3 |
+| decision | 4.9 | 5.6 | 4.1 | 14.7 |
+| power | 14.3 | | | 14.3 |
+| memory | 3.0 | 3.0 | 2.4 | 8.4 |
+| kickback | 2.5 | 3.0 | 2.6 | 8.2 |
+| held | 2.6 | 3.2 | 1.9 | 7.7 |
+| sampler | 1.3 | 1.2 | 1.2 | 3.7 |
+| flow, logic, reset | 3.0 | | | 3.0 |
+| planted fault arbiter_stack_swap (arbiter bench) | 5.7 | 5.9 | 5.7 | 17.3 |
 
-`.ci/run` on a clean clone took PLACEHOLDER_WALL minutes of wall time on 8 cores. The linearity
-bench's thirty samples are the largest share, about 7 CPU minutes each against the plan's 3, and
-agreement about 20 a corner, so the whole run stays above the 60 minutes that we aim at; the model's
-characterisation is the next cut (doc/model.md).
+That is about 550 CPU minutes. signoff starts its runs in the configuration's order, and agreement
+was listed last, so its three runs started 55 minutes in and the converter's configuration took
+83 minutes. The benches are now listed longest first and the converter's configuration runs on
+eight workers beside the slice's and bias's, and the bias bench stops 0.6 us after the supply ramp
+instead of 1 us, which at the same CPU time gives about 70 minutes of wall time, still above the 60
+that we aim at. The linearity bench's thirty samples are the largest share, about 7 CPU minutes each
+against the plan's 3 (two operating points of about 30 s by source stepping and 22 conversions at
+reltol 3e-4), and the model's characterisation is the next cut (doc/model.md).
 
 ## Status
 
