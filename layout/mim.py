@@ -30,15 +30,18 @@ class MimArray:
     """Rows of 1 by 1 um MIM cells on shared met3 plates, top plates strapped on met4.
 
     A row is a list of (top net, plate net, cells) from the bus side outwards. Each segment is
-    one plate; a segment whose top net is its plate net is a dummy, shorted on its own strap. Top
+    one plate, which runs on into the next segment where that has the same plate net; a segment
+    whose top net is its plate net is a dummy, shorted on its own strap. Top
     straps run along the row, and a strap whose net is the plate of the segment just before it
     lands on that plate's extension, which links a series pair's middle node inside the row.
     Every other plate and strap leaves the array on met2 and met4 tracks in the gap below its
     row and climbs to its met3 bus, whose x the wiring gives."""
 
-    def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None):
+    def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None, outer=None, column=None):
         self.c = canvas
         self.buses = buses or {}
+        self.outer = outer or {}
+        self.column = column                # net of the leading dummies, joined down the first column
         self.rows = [[Segment(*s, 0) for s in row] for row in rows]
         self.dir = direction
         self.edge = x_bus_edge              # capm edge of the first column, bus side
@@ -72,12 +75,15 @@ class MimArray:
         # exits a row sends through the gap below it
         self.plate_exits, self.strap_exits = [], []
         for row in self.rows:
-            plates = [s for s in row if not s.dummy and self.bus(s.plate) is not None]
+            plates = [s for i, s in enumerate(row) if not s.dummy and self.bus(s.plate) is not None
+                      and not self.shared(row, i) and not self.outward(row, i)]
             straps = []
             for i, seg in enumerate(row):
                 if i == 0 or seg.top == row[i - 1].top:
                     continue
                 if seg.top == row[i - 1].plate and not row[i - 1].dummy:
+                    continue
+                if self.last_run(row, i) and seg.top in self.outer:
                     continue
                 straps.append(seg)
             self.plate_exits.append(plates)
@@ -89,6 +95,20 @@ class MimArray:
         self.pitch = round((CELL + gap) / 0.01 + 0.499) * 0.01
         self.height = len(self.rows) * self.pitch
         self.width = self.columns * CELL_PITCH - (CELL_PITCH - CELL)
+
+    @staticmethod
+    def shared(row, i):
+        """Whether a segment's plate continues the plate of the segment before it."""
+        return i > 0 and not row[i - 1].dummy and row[i].plate == row[i - 1].plate
+
+    @staticmethod
+    def last_run(row, i):
+        return all(seg.top == row[i].top for seg in row[i:])
+
+    def outward(self, row, i):
+        """Whether a plate reaches its net through the closing dummies' strap to an outer line."""
+        return (i + 1 < len(row) and row[i + 1].dummy and self.shared(row, i + 1)
+                and self.last_run(row, i + 1) and row[i].plate in self.outer)
 
     def bus(self, net):
         if net in self.buses:
@@ -105,6 +125,15 @@ class MimArray:
             bottom = self.y0 + (r + 1) * self.pitch - CELL       # capm bottom of this row
             self.draw_row(r, row, bottom, trunk_spans)
 
+        # The leading dummies' plates are joined on met3 down the first column to the closing dummy
+        # rows, so that no vss strap runs beside a row's exits to the buses.
+        if self.column is not None:
+            u1 = self.capm_left(0) + CELL + EXTEND
+            self.hbox("met3", -EXTEND, self.y0 + self.pitch - CELL - ENCLOSE, u1, self.y0 + self.height + ENCLOSE)
+
+    def joined(self, seg):
+        return seg.first == 0 and seg.dummy and seg.top == self.column
+
     def draw_row(self, r, row, bottom, trunk_spans):
         centre = bottom + CELL / 2
         for i, seg in enumerate(row):
@@ -117,6 +146,10 @@ class MimArray:
                 self.hbox("via3", a + 0.4, bottom + 0.4, a + 0.6, bottom + 0.6)
             if seg.dummy:
                 self.via3(u0 - VIA_OFFSET, centre)
+            if self.shared(row, i):
+                before = row[i - 1]
+                a = self.capm_left(before.first + before.count - 1) + CELL
+                self.hbox("met3", a, bottom - ENCLOSE, u0, bottom + CELL + ENCLOSE)
 
         # straps, one a run of segments with one top net
         runs = []
@@ -136,7 +169,11 @@ class MimArray:
                 a = self.capm_left(before.first + before.count - 1) + CELL
                 self.via3(a + VIA_OFFSET, centre)
                 u0 = a + VIA_OFFSET - 0.165
-            if j == 0 and self.bus(first.top) is not None:
+            if j == len(runs) - 1 and first.top in self.outer:
+                u1 = self.to_outer(first.top) + 0.2
+                self.via3(u1 - 0.2, centre, bus=True)
+                trunk_spans.setdefault(first.top, []).append(centre)
+            elif j == 0 and self.bus(first.top) is not None and not self.joined(first):
                 u0 = self.to_bus(first.top) - 0.2
                 self.via3(u0 + 0.2, centre, bus=True)
                 trunk_spans.setdefault(first.top, []).append(centre)
@@ -168,6 +205,13 @@ class MimArray:
         u = (self.bus(net) - self.edge) * self.dir
         if u > -(CAPM_CLEAR + 0.25):
             sys.exit(f"MIM array: the bus of {net} lies {-u:.2f} um from the capm edge")
+        return u
+
+    def to_outer(self, net):
+        """The array coordinate of a net's line beyond the far end of the rows."""
+        u = (self.outer[net] - self.edge) * self.dir
+        if u < self.width + CAPM_CLEAR + 0.25:
+            sys.exit(f"MIM array: the outer line of {net} lies {u - self.width:.2f} um from the capm edge")
         return u
 
     def via3(self, u, y, bus=False):

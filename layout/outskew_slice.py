@@ -179,24 +179,28 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 
 # THRESHOLD CAPACITORS
 # One array a side, mirrored about the centre line with its buses towards it. A unit is two MIM
-# cells in series, the first from the top net to the middle node and the second from the middle
-# node to the bottom net. UNITS names each capacitor, and ARRAY_ROWS lists the units each row
-# carries, rows from the bottom. Every row starts with a dummy on its first top net and ends with
-# dummies on vss, and a dummy row closes the array at each end. The trim units sit in the middle
-# rows, between fixed-load and coupling rows that are split about them.
-UNITS = {       # top, middle, bottom
-    "coupling": ("sense", "cmid", "x"),
-    "fixed": ("x", "fmid", "vss"),
-    "trim0": ("x", "t0m", "t0s"),
-    "trim1": ("x", "t1m", "t1s"),
-    "trim2": ("x", "t2m", "t2s"),
-    "trim3": ("x", "t3m", "t3s"),
-    "centre": ("x", "cenm", "cens"),
+# cells in series, each given by its top plate and its bottom plate. The coupling unit's two cells
+# share one bottom plate on cmid and sit in different rows, so that every coupling row carries one
+# strapped net and neither the sense node nor X has a met3 plate. UNITS names each group of cells,
+# and ARRAY_ROWS lists the groups each row carries, rows from the bottom. Every row starts and ends
+# with dummies on vss, and a dummy row closes the array at each end. The trim units sit in the
+# middle rows, between the fixed-load rows, with the coupling rows split about them and their X
+# cells nearer the trim.
+UNITS = {       # (top, bottom) of each cell
+    "coupling_sense": (("sense", "cmid"),),
+    "coupling_x": (("x", "cmid"),),
+    "fixed": (("x", "fmid"), ("fmid", "vss")),
+    "trim0": (("x", "t0m"), ("t0m", "t0s")),
+    "trim1": (("x", "t1m"), ("t1m", "t1s")),
+    "trim2": (("x", "t2m"), ("t2m", "t2s")),
+    "trim3": (("x", "t3m"), ("t3m", "t3s")),
+    "centre": (("x", "cenm"), ("cenm", "cens")),
 }
+COUPLING_ROWS = [[("coupling_sense", 13)], [("coupling_sense", 13)], [("coupling_x", 13)], [("coupling_x", 13)]]
 ARRAY_ROWS = (
-    [[("coupling", 9)], [("coupling", 9)], [("coupling", 8)], [("fixed", 7)]]
-    + [[("fixed", 4), ("trim2", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
-    + [[("fixed", 7)], [("coupling", 8)], [("coupling", 9)], [("coupling", 9)]]
+    COUPLING_ROWS + [[("fixed", 7)]]
+    + [[("trim2", 4), ("fixed", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
+    + [[("fixed", 7)]] + COUPLING_ROWS[::-1]
 )
 
 # The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)
@@ -219,15 +223,13 @@ def array_rows(side):
 
     def close(segments):
         used = 1 + sum(count + 1 for _, _, count in segments)
-        first = segments[0][0]
-        return [(first, first, 1)] + segments + [("vss", "vss", ARRAY_COLUMNS - used - 1)]
+        return [("vss", "vss", 1)] + segments + [("vss", "vss", ARRAY_COLUMNS - used - 1)]
 
     rows = [[("vss", "vss", ARRAY_COLUMNS)], close(NEUTRALISERS[side])]
     for plan in ARRAY_ROWS:
         segments = []
         for name, count in plan:
-            top, middle, bottom = (net(n) for n in UNITS[name])
-            segments += [(top, middle, count), (middle, bottom, count)]
+            segments += [(net(top), net(bottom), count) for top, bottom in UNITS[name]]
         rows.append(close(segments))
     rows.append([("vss", "vss", ARRAY_COLUMNS)])
     return rows
@@ -249,21 +251,29 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 # Port lines run the full slice height on met3 so that slices abut. Other ports and every net
 # that spans channels get a met3 trunk at an explicit x (comparator coordinates). The arrays'
 # buses are trunks too, and the arrays take vss from a line of their own on the centre line.
-PORT_LINES = {"vss": -60.4, "stop": -57.2, "vcas": -58.0, "vreset": -58.8, "vin": -11.2, "vbias": -12.0,
-              "clkc": 0.0, "vdd": 57.6}
+# vreset runs between the threshold blocks' reset switches, and vcas apart from stop. In their
+# channels each has a vss track either side, because clkc and stop would otherwise move them
+# in every slice at once.
+PORT_LINES = {"vss": -60.4, "vcas": -59.6, "stop": -57.2, "vin": -10.8, "vbias": -9.2, "clkc": 0.0,
+              "vreset": 9.2, "vdd": 58.4}
+SHIELDS = {"threshold": {"vreset": "vss"}, "sense": {"vcas": "vss"}}
+OUTER_VSS = 57.6        # vss line beyond the vref array, which its closing dummies reach
 TRUNKS = {
-    "tap_lo": 11.2, "dout": -20.0, "enb": -0.8,
+    "tap_lo": 10.8, "dout": -20.0, "enb": -0.8,
     "trim0": -24.0, "trim1": -24.8, "trim2": -25.6, "trim3": -26.4,
     "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
     "en": -1.6, "clkcb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
     "ain": -3.2, "aref": 3.2,
 }
-BUS_ORDER = ["sense", "x", "cmid", "fmid", "t0s", "t1s", "t2s", "t3s", "cens"]
-ARRAY_VSS = 0.8
+# Buses of the arrays, distance from the centre line on each side. X sits nearest its array, so
+# that its exits are short, beside its own fixed-load node, and the sense node next to its own
+# coupling middle node, apart from the trim switch nodes.
+BUSES = {"cmid": 4.0, "sense": 4.8, "t0s": 6.0, "t1s": 6.8, "t2s": 7.6, "t3s": 8.4, "cens": 10.0,
+         "fmid": 11.6, "x": 12.4}
 for side, sign in (("in", -1), ("ref", 1)):
-    for k, name in enumerate(BUS_ORDER):
-        TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * (4.0 + 0.8 * k)
-WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS)
+    for name, offset in BUSES.items():
+        TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * offset
+WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, shields=SHIELDS)
 DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-61.2))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
                "dout", "vdd", "vss"]
@@ -313,10 +323,10 @@ def main():
 
     # capacitor arrays, and their own vss line joined to the port line below them
     base = snap(rows_top + 1.0)
-    vss_x = CENTRE_X + ARRAY_VSS
     arrays = []
     for side, sign in (("in", -1), ("ref", 1)):
-        array = MimArray(canvas, array_rows(side), CENTRE_X + sign * ARRAY_EDGE, base, sign, {"vss": vss_x})
+        outer = {"vss": CENTRE_X + (OUTER_VSS if sign > 0 else PORT_LINES["vss"])}
+        array = MimArray(canvas, array_rows(side), CENTRE_X + sign * ARRAY_EDGE, base, sign, {}, outer, "vss")
         array.draw(trunk_spans)
         arrays.append(array)
     height = snap(base + arrays[0].height + 1.0)
@@ -324,9 +334,10 @@ def main():
     join = base + 0.4
     while any(abs(join - rail) < 0.8 for rail in canvas.rails):
         join += 0.05
-    canvas.box("met3", vss_x - 0.185, join - 0.3, vss_x + 0.185, base + arrays[0].height)
-    canvas.box("met2", WIRING.trunk_x("vss") - 0.2, join - 0.15, vss_x + 0.2, join + 0.15)
-    for x in (vss_x, WIRING.trunk_x("vss")):
+    outer_x = CENTRE_X + OUTER_VSS
+    canvas.box("met3", outer_x - 0.185, join - 0.3, outer_x + 0.185, base + arrays[0].height)
+    canvas.box("met2", WIRING.trunk_x("vss") - 0.2, join - 0.15, outer_x + 0.2, join + 0.15)
+    for x in (outer_x, WIRING.trunk_x("vss")):
         canvas.square("via2", x, join, 0.2)
     width = snap(CENTRE_X + PORT_LINES["vdd"] + 0.4)
 

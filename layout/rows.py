@@ -39,16 +39,24 @@ def snap(v):
 
 class Wiring:
     """Where nets leave the channels: port lines that run the block's full height on met3, other
-    trunks at explicit x, both from the block's centre line, and track orders that override the
-    default one channel by channel."""
+    trunks at explicit x, both from the block's centre line, track orders that override the
+    default one channel by channel, and shields: a quiet net's track in a channel gets a track of
+    the shield net on each side, over its span and on to the shield net's own line."""
 
-    def __init__(self, centre, port_lines, trunks, track_order=None):
+    def __init__(self, centre, port_lines, trunks, track_order=None, shields=None):
         self.centre = centre
         self.port_lines = port_lines
         self.trunks = trunks
         self.track_order = track_order or {}
+        self.shields = shields or {}
+
+    @staticmethod
+    def net(track):
+        """The net a track carries; a shield track is named SHIELD:QUIET:SIDE."""
+        return track.split(":")[0]
 
     def trunk_x(self, net):
+        net = self.net(net)
         if net in self.port_lines:
             return self.centre + self.port_lines[net]
         if net in self.trunks:
@@ -313,6 +321,22 @@ def track_order(wiring, name, low_nets, high_nets, rows=None):
     return result
 
 
+def add_shields(wiring, name, order, spans):
+    """Shield tracks either side of each quiet net of the channel, spanning it and the shield
+    net's line. Packing places them just below and just above it."""
+    for quiet, shield in wiring.shields.get(name, {}).items():
+        if quiet not in spans:
+            continue
+        a, b = spans[quiet]
+        line = wiring.trunk_x(shield)
+        span = (min(a - 0.6, line), max(b + 0.6, line))
+        below, above = f"{shield}:{quiet}:below", f"{shield}:{quiet}:above"
+        spans[below] = spans[above] = span
+        k = order.index(quiet)
+        order = order[:k] + [below, quiet, above] + order[k + 1:]
+    return order
+
+
 def pack_tracks(order, spans, high_only):
     """Track levels from the bottom. Nets share a level where their spans leave room between
     them, and each net sits above every net before it in the order whose span it overlaps."""
@@ -328,7 +352,7 @@ def pack_tracks(order, spans, high_only):
     return level
 
 
-def draw_channel(canvas, name, rows, levels, y0, trunk_spans):
+def draw_channel(canvas, name, rows, levels, y0, trunk_spans, spans):
     ys = {net: y0 + 0.30 + TRACK / 2 + k * TRACK_PITCH for net, k in levels.items()}
     stubs = []
     for row in rows:
@@ -358,11 +382,13 @@ def draw_channel(canvas, name, rows, levels, y0, trunk_spans):
     for net, y in ys.items():
         xs = [x for row in rows for n, x, _ in row.pins if n == net]
         trunk = canvas.wiring.trunk_x(net)
+        if ":" in net:
+            xs += list(spans[net])
         if trunk is not None:
             xs.append(trunk)
             canvas.square("via2", trunk, y, 0.2)
-            trunk_spans.setdefault(net, []).append(y)
-            if net in ("vss", "vdd"):
+            trunk_spans.setdefault(Wiring.net(net), []).append(y)
+            if Wiring.net(net) in ("vss", "vdd"):
                 canvas.rails.append(y)
         elif len(xs) < 2:
             sys.exit(f"channel {name}: {net} has one pin and no trunk")
@@ -392,9 +418,10 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
             trial = Row(Canvas(db.Layout(), None, canvas.wiring), high_spec[0], high_spec[1], x0, x1, 0.0, -1)
             trial.draw(centre)
             rows.append(trial)
-        levels = pack_tracks(track_order(canvas.wiring, name, low_nets, high_nets, rows),
-                             net_spans(canvas.wiring, rows, low_nets | high_nets),
-                             high_nets - low_nets)
+        order = track_order(canvas.wiring, name, low_nets, high_nets, rows)
+        spans = net_spans(canvas.wiring, rows, low_nets | high_nets)
+        order = add_shields(canvas.wiring, name, order, spans)
+        levels = pack_tracks(order, spans, high_nets - low_nets)
         channel = 0.30 + (max(levels.values()) + 1) * TRACK_PITCH + 0.10
         rows = [low]
         if high_spec:
@@ -405,7 +432,7 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
             y = high.origin + OUTER + PAIR_GAP
         else:
             y = channel_y0 + channel + PAIR_GAP
-        draw_channel(canvas, name, rows, levels, channel_y0, trunk_spans)
+        draw_channel(canvas, name, rows, levels, channel_y0, trunk_spans, spans)
         if "--tracks" in sys.argv:
             print(name, "; ".join(" ".join(sorted(n for n in levels if levels[n] == k)) for k in range(max(levels.values()) + 1)))
     return y
