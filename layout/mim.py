@@ -14,6 +14,7 @@ M4_WIDE = 0.50          # strap over a row's top plates
 M4_TRACK = 0.30
 M4_PITCH = 0.65
 M4_SPACE = 0.40          # strap to the first track, which leaves room for the bus via pads
+COLUMN_JOIN = 0.40      # met3 strip that joins the leading dummies
 MIN_GAP = 1.50          # capm to capm between rows: plates 1.22 apart, capm 1.36 from the next plate
 
 
@@ -125,11 +126,12 @@ class MimArray:
             bottom = self.y0 + (r + 1) * self.pitch - CELL       # capm bottom of this row
             self.draw_row(r, row, bottom, trunk_spans)
 
-        # The leading dummies' plates are joined on met3 down the first column to the closing dummy
-        # rows, so that no vss strap runs beside a row's exits to the buses.
+        # The leading dummies' plates are joined down the first column to the closing dummy rows,
+        # so that no vss strap runs beside a row's exits to the buses. The join is a narrow met3
+        # strip on the column's far side from the buses, where the exits only cross it.
         if self.column is not None:
             u1 = self.capm_left(0) + CELL + EXTEND
-            self.hbox("met3", -EXTEND, self.y0 + self.pitch - CELL - ENCLOSE, u1, self.y0 + self.height + ENCLOSE)
+            self.hbox("met3", u1 - COLUMN_JOIN, self.y0 + self.pitch - CELL - ENCLOSE, u1, self.y0 + self.height + ENCLOSE)
 
     def joined(self, seg):
         return seg.first == 0 and seg.dummy and seg.top == self.column

@@ -128,7 +128,7 @@ We follow the plan's architecture; the points below are where the design made a 
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 155.0 by 90.8 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 155.8 by 98.4 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them on a tap_lo line of its own. The comparator's
   transistors are three row pairs with a routing channel in each. The arbiter is at the bottom.
@@ -138,22 +138,31 @@ We follow the plan's architecture; the points below are where the design made a 
   the enb inverter's PMOS and the precharge delay at the centre. The input pair is a 2 by 2
   common-centroid quad of 4.3/0.77 half devices with a dummy at each end. Device tables list the
   vin side from the centre line outwards, and a packing step mirrors every device onto the vref
-  side with its nets renamed. The two threshold capacitor arrays sit above the rows, mirrored
-  about the centre line with their buses towards it. Each is built by layout/mim.py from a table
-  of the units each row carries. A unit is two 1 by 1 um cap_mim_m3_1 cells in series, the first
-  on a met3 plate that is the middle node and the second with its top plate strapped to that
-  plate in the same row, so the units of a capacitor share one middle node. The 52 coupling units
-  and 18 fixed-load units a side are split above and below the trim rows, every row ends in dummy
-  cells and a dummy row closes each end of the array. The row next to the comparator holds the
-  kick neutralisers, from each input to enb on its own side and from vbias to enb on the vin
-  side. cap_mim_m3_1 is used because met4 carries the top-plate straps and met5 is not needed.
-  vin, clkc, stop, vbias, vcas, vreset, vdd and vss run the full height on met3, so slices abut.
-  vin and vbias run beside the vin array's buses and tap_lo beside the vref array's, where the
-  neutralisers reach them. The slice is DRC clean in KLayout and Magic and matches its netlist
-  (129 merged devices). `signoff extract` takes about 3 s for it. The extracted netlist holds 557
-  MIM cells (203 of them shorted dummies), 160 MOS devices and the four ladder strips on 84
-  nodes, because Magic writes one device a finger and a cell. The CPU budget assumed about 150
-  devices.
+  side with its nets renamed.
+- Threshold capacitor arrays. The two arrays sit above the rows, mirrored about the centre line
+  with their buses towards it, and layout/mim.py builds each from a table of the cells each row
+  carries. Cells on one met3 bottom plate share it, and their top plates are strapped on met4. The
+  coupling unit's two cells both have their bottom plate on cmid, so the sense node and X carry
+  only met4 straps. Its sense cells and X cells take rows of their own, 13 a row, with the sense
+  rows at the ends of the array and the X rows next to the two fixed-load rows, which enclose the
+  three trim rows. The fixed-load and trim units are strapped from X onto their middle node's
+  plate within the row. Every row starts and ends with vss dummies, a vss dummy row closes each
+  end, and the row next to the comparator holds the kick neutralisers. The leading dummies are
+  joined by a met3 strip down the first column, and the closing dummies reach vss lines beyond
+  the arrays (the vss port line on the vin side, a line of its own on the vref side), so no vss
+  strap runs beside an exit. Each net that spans rows leaves its row on a met4 or met2 track in the
+  gap below it and climbs to a met3 bus. X's bus is the one nearest its array and the sense bus
+  sits beside cmid's. cap_mim_m3_1 is used because met4 carries the straps and met5 is not needed.
+- Slice wiring. vin, vbias, clkc, vreset, stop, vcas, vdd and vss run the full height on met3, so
+  slices abut. vreset runs at the centre of the vref side between the arrays' buses, so its
+  channel track spans only the two reset switches, and in that channel it has a vss track on
+  either side. vcas has the same shield in the sense stage's channel, and its port line sits
+  beside vss, away from stop. vin and vbias run among the vin array's buses and tap_lo among the
+  vref array's, where the neutralisers reach them. The slice is DRC clean in KLayout and Magic and
+  matches its netlist. `signoff extract` takes about 3 s for it. The extracted netlist holds 653
+  MIM cells (299 of them shorted dummies), 160 MOS devices and the four ladder strips on 88 nodes,
+  because Magic writes one device a finger and a cell. Its wiring capacitance on the nodes that
+  set the threshold is in doc/failures/slice-plate-parasitics.md.
 - Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 120.4
   by 117.9 um (doc/bias-layout.png), from the same row and channel code as the slice
   (layout/rows.py). The replica pair and its 64/0.5 tail form the bottom row. The output,
