@@ -19,12 +19,15 @@ vclk clksrc 0 pulse({vdd} 0 1.95n 100p 100p 4.9n 10n)
 rclk clksrc clk 50
 
 * INPUT
-* 4 mV above and below a tap in turn, applied as each track phase begins, near tap 8 in the first run
+* Alternately above and below a tap, applied as each track phase begins, near tap 8 in the first pass
 * and near tap 1 in the second, so the other comparators are overdriven by up to the whole window.
+* The sampler keeps about a quarter of the previous sample, so each pass first runs the pattern
+* twice, setting the centre and the swing that put the held values 4 mV either side of the tap.
 * 4 mV lies beyond the comparators' offset at code 0, so that each decision flips and its time can be
 * read at the port.
 vcentre centre 0 dc 0.9
-vstep vsrc centre pulse(4m -4m 7.1n 100p 100p 9.9n 20n)
+vunit unit 0 pulse(1 -1 7.1n 100p 100p 9.9n 20n)
+estep vsrc centre unit 0 0.004
 rvin vsrc vin 1k
 
 * CONVERTER
@@ -54,11 +57,11 @@ xload14 d14 0 0 vload vload nc14 sky130_fd_sc_hd__inv_1
 xload15 d15 0 0 vload vload nc15 sky130_fd_sc_hd__inv_1
 
 * RUN
-* In each run the conversions sampled at 22 ns (input above the tap) and 32 ns (below) are judged from
+* In each pass the conversions sampled at 42 ns (above the tap) and 52 ns (below) are judged from
 * 0.5 ns after clkc rises until 0.5 ns after the comparator on that tap has decided. Its output is read
 * at the slice's port, so the bench serves the schematic and the extracted slice alike.
-.tran 20p 40n 0 0.1n
-.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.stop) v(d8) v(d1)
+.tran 20p 60n 0 0.1n
+.save v(vdd) v(xadc.vhold) v(xadc.clkc) v(xadc.stop) v(d8) v(d1) v(xadc.tap8) v(xadc.tap1)
 
 .control
 let drift = vector(4)
@@ -66,6 +69,7 @@ let kick = vector(4)
 let window = vector(4)
 let late = vector(4)
 let stopgap = vector(4)
+let distance = vector(4)
 let index = 0
 let pass = 0
 let start = 0
@@ -75,12 +79,45 @@ let before = 0
 let finish = 0
 let latetime = 0
 let decided = 0
-compose sampling values 22 32
+let centre = 0
+let swing = 0
+let tapnow = 0
+let gain = 0
+let trial = 0
+compose sampling values 42 52
+compose nominal values 0.9 0.788
 while pass < 2
-  if pass = 1
+
+  * two calibration runs from the nominal centre and 4 mV of swing
+  let centre = nominal[$&pass]
+  let swing = 0.004
+  let trial = 0
+  while trial < 2
     reset
-    alter vcentre dc = 0.788
+    alter vcentre dc = centre
+    alter estep gain = swing
+    run
+    if pass = 0
+      meas tran tapnow find v(xadc.tap8) at=41n
+    else
+      meas tran tapnow find v(xadc.tap1) at=41n
+    end
+    meas tran clkcfirst when v(xadc.clkc)=0.9 rise=1 td=42n
+    meas tran clkcsecond when v(xadc.clkc)=0.9 rise=1 td=52n
+    let before = clkcfirst - 0.1e-9
+    meas tran heldabove find v(xadc.vhold) at=$&before
+    let before = clkcsecond - 0.1e-9
+    meas tran heldbelow find v(xadc.vhold) at=$&before
+    let gain = (heldabove - heldbelow) / (2 * swing)
+    let swing = 0.004 / gain
+    let centre = centre + tapnow - (heldabove + heldbelow) / 2
+    let trial = trial + 1
   end
+
+  * judged run
+  reset
+  alter vcentre dc = centre
+  alter estep gain = swing
   run
   meas tran supply find v(vdd) at=1n
   let half = supply / 2
@@ -113,6 +150,7 @@ while pass < 2
     let kick[$&slot] = 1000 * (heldsettled - heldsample)
     let window[$&slot] = (finish - tclkc) * 1e9
     let late[$&slot] = 1000 * (heldlate - heldsettled)
+    let distance[$&slot] = 1000 * abs(heldsample - tapnow)
     let index = index + 1
   end
   let pass = pass + 1
@@ -124,6 +162,10 @@ let worstkick = vecmax(abs(kick))
 let worstlate = vecmax(abs(late))
 let longest = vecmax(window)
 let stopfirst = vecmin(stopgap)
+let nearest = vecmin(distance)
+let farthest = vecmax(distance)
+echo "held_tap_distance_min_mv = $&nearest"
+echo "held_tap_distance_max_mv = $&farthest"
 echo "held_kick_mv = $&worstkick"
 echo "held_window_ns = $&longest"
 echo "held_stop_after_window_ns = $&stopfirst"

@@ -17,10 +17,10 @@ xsampler sample vhold phi phib vdd vss outskew_sampler
 
 * LOAD OF THE OTHER TWELVE COMPARATORS AND THE SPINES
 * gate area of twelve comparators' clkc and stop inputs, and the converter's wire estimates
-xclkcloadn vss clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclkcloadp vdd clkc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstoploadn vss stop vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xstoploadp vdd stop vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.75 as=0.75 pd=5.78 ps=5.78
+xclkcloadn vss clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.55 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclkcloadp vdd clkc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.55 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstoploadn vss stop vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xstoploadp vdd stop vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
 cwire_clkc clkc vss 135f
 cwire_stop stop vss 135f
 

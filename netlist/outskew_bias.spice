@@ -105,19 +105,28 @@ xcasdio2 casmid casmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xcasdec vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RESET LEVEL
-* A replica of the threshold inverter, input tied to output, gives its switching point vm, and the
-* divider to vdd puts vreset 22% of the way from vm to vdd. Each replica device is two of the
-* inverter's devices in series, which keeps the switching point and halves the current. The divider
-* draws under 1 uA, because every microampere that the replica sinks lifts vm. The replica's own
-* mismatch moves X's reset level on both sides of every comparator alike, so it does not reach the
-* trip point.
+* A replica of the threshold inverter, input tied to output, gives its switching point vm. Each replica
+* device is two of the inverter's devices in series, which keeps the switching point and halves the
+* current. The replica's own mismatch moves X's reset level on both sides of every comparator alike,
+* so it does not reach the trip point.
 xvmn1 vm vm vmn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvmn2 vmn vm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvmp1 vm vm vmp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvmp2 vmp vm vmpu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvme vmpu vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
-xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=243
-xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=861
+
+* RESET DEPTH
+* The depth vreset - vm is mostly a copy of the tail current through 100 kOhm, with 8% of vdd - vm
+* from the resistor to vdd on top. The sense node's integration time follows the depth over the tail
+* current, so the integration to the switching point and the decision time stay nearer level over
+* the corners, where a share of the supply alone left slow_cold with the shallowest depth and the
+* highest current. The replica sinks the depth current, about 2.5 uA at tt, which lifts vm about
+* 10 mV over the inverters' own switching point (23 mV at slow_cold) and adds that to the depth.
+xdepthref deptha vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdepthdio deptha deptha vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdepthsrc vreset deptha vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrvlo vm vreset vss sky130_fd_pr__res_high_po_0p35 l=110
+xrvhi vreset vdd vss sky130_fd_pr__res_high_po_0p35 l=1262
 
 * RESET LEVEL DECOUPLING
 * holds vreset while thirty X nodes return to it at the start of every precharge

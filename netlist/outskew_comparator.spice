@@ -11,13 +11,18 @@ xtbp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xtbn3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SENSE ENABLE
-* en is clkc with stop low, so the drains let go of the sense nodes once every decision is out
-xenbn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xenbp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xennora en clkcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xennorb en stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xennorc enm clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xennord en stop enm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* en is clkc with stop low, so the drains let go of the sense nodes once every decision is out. A NAND
+* and one strong inverter make it two stages after clkc. The NOR on an inverted clkc with a weak
+* series pull-up took 1.2 ns to lift the switches at slow_cold, and the drains' and the tail's
+* transient then reached into the held window.
+xstopbn stopb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstopbp stopb stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenna enb clkc ennm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xennb ennm stopb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenpa enb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenpb enb stopb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xendrvn en enb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xendrvp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * INPUT PAIR AND TAIL
 * 6.6 um2 a device for 3.0 mV of pair offset from the lvt coefficient, short enough for the current
@@ -40,6 +45,9 @@ xdswref dref en pref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * After a decision far from the tap one drain is left high and the other low. Joined until the next
 * evaluation, both start it from the same level and nothing of the decision is kept.
 xdeq pin enb pref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The cascodes recharge din and dref only in subthreshold, and a side that carried no current last
+* time starts higher. Joined in precharge, both meet the drains at the same level.
+xdeqc din enb dref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CASCODES
 * hold each pair drain while its sense node falls to the switching point
@@ -66,11 +74,9 @@ xclampref vdd vcas sref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 * KICK NEUTRALISATION
 * When en rises the pair leaves triode and gives up channel charge to its gates, and takes it back
 * when stop opens its switches. A capacitor from each gate to enb returns the same charge at both edges.
-xneutbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xneutbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutina vin neutin sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xneutinb neutin enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xneutrefa vref neutref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xneutrefb neutref enb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * The tail leaves triode as the switch closes and gives up channel charge to vbias, and takes it back
 * at stop. 6.5 fF from vbias to enb returns it, so fifteen tails leave the line within 1 mV.
