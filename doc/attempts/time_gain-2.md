@@ -13,21 +13,23 @@ in held_drift-5.
 | Corner | Tap 1 | Tap 8 | Tap 15 | Spread | Decision at 1 mV (ns) | stop after it (ns) |
 |---|---|---|---|---|---|---|
 | tt | 8.6 | 7.8 | 7.2 | 9.1 % | 1.88 | 1.52 |
-| slow_cold | 6.2 | 5.2 | 4.4 | 17.4 % | 2.63 | 0.98 |
+| slow_cold | 6.0 | 5.1 | 4.6 | 14.3 % | 2.53 | 1.07 |
 | fast_hot | 13.5 | 12.3 | 11.2 | 9.4 % | 2.11 | 2.34 |
 
 (ps/mV, `signoff sim signoff/scratch_s3.toml decision --corner CORNER`, schematic slices. The tt row
-is the final netlist. The slow_cold and fast_hot rows ran with an intermediate enable, the old NOR
-followed by two inverters, and with 1.7 fF gate neutralisers.)
+and slow_cold rows are the final netlist. The fast_hot row ran with an intermediate enable, the old
+NOR followed by two inverters, and with 1.7 fF gate neutralisers. With that enable slow_cold read
+6.2, 5.2 and 4.4 ps/mV, 17.4 %, 2.63 ns.)
 
 The decision at fast_hot came down from 2.66 to 2.11 ns, and tt from 2.04 to 1.88 ns. At slow_cold
-it went from 2.40 to 2.63 ns, past the 2.5 ns of the 200 MS/s stretch row.
+it went from 2.40 to 2.53 ns, past the 2.5 ns of the 200 MS/s stretch row. The spread row is now met
+at slow_cold, just.
 
 What limits it: the bench reads the sense edges at a fixed 0.5 V below vdd, so its figure follows the
 sense node's slope over that swing, C_S,eff over the tail current and I/gm, and not the depth at
 which the threshold inverters switch. The deeper reset at slow_cold lengthens the integration that
 the inverters see (their switching point on S moves from about 0.35 to 0.5 V below vdd), but the
-row's figure on tap 15 rose only from 4.1 to 4.4 ps/mV. Tap 1's higher figure is its lower current
+row's figure on tap 15 rose only from 4.1 to 4.6 ps/mV. Tap 1's higher figure is its lower current
 on 75 mV of tail headroom (doc/failures/tap1-tail-time-gain-spread.md).
 
 Next: the tail switch at 24/0.15 with a dummy for its charge, which read 17.8 % of spread in the
