@@ -50,8 +50,10 @@ MARGIN = 0.45 * RESOLUTION      # probes go this far to either side of the expec
 # solver and gives the same decisions. Direct iteration and source stepping fail on the fifteen
 # slices before ngspice falls back to a transient operating point, which costs about 30 s at tt.
 # Going to the transient operating point at once (optran 0 0 0) took 7 s at tt, but did not finish
-# in 5 minutes at slow_cold on mismatch sample 1, so the decks keep the whole sequence.
+# in 5 minutes at slow_cold on mismatch sample 1, so the decks keep direct iteration and source
+# stepping, in place of the configuration's optran 0 0 0, with the same 100 ns steps if they fail.
 OPTIONS = "gminsteps=0 reltol=3e-4 klu"
+OPERATING_POINT = "optran 1 0 1 100n 10u 0"
 
 
 class CharacterisationError(Exception):
@@ -557,5 +559,6 @@ def open_array(folder, name, header, netlist):
     inner = arbiter_inputs(netlist)
     deck = write_deck(folder, name, header, netlist, inner)
     session = Ngspice(deck, folder, os.path.join(folder, f"{name}.log"))
+    session.command(OPERATING_POINT)
     return Array(session, inner)
 

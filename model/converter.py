@@ -3,8 +3,8 @@ import os
 
 import numpy as np
 
-from characterise import (COMPARATORS, FIRST_FALL, LINEAR_RANGE, LSB, OPTIONS, PERIOD, READ_AFTER,
-                           CharacterisationError, arbiter_inputs, edge_nodes, edge_skews)
+from characterise import (COMPARATORS, FIRST_FALL, LINEAR_RANGE, LSB, OPERATING_POINT, OPTIONS, PERIOD,
+                           READ_AFTER, CharacterisationError, arbiter_inputs, edge_nodes, edge_skews)
 from ngspice_pipe import Ngspice
 from trim import code_bits
 
@@ -266,4 +266,5 @@ def open_converter(folder, name, header, netlist, codes, window):
     inner = arbiter_inputs(netlist)
     deck = write_deck(folder, name, header, netlist, inner)
     session = Ngspice(deck, folder, os.path.join(folder, f"{name}.log"))
+    session.command(OPERATING_POINT)
     return Converter(session, codes, window, inner)
