@@ -26,6 +26,7 @@ OUTPUT_N = [
     ("xcasdio1", "n", 4.0, 1.0, 1, "casdio casdio casmid vss", 1),
     ("xcasdio2", "n", 4.0, 1.0, 1, "casmid casmid vss vss", 1),
     ("xvmn1,xvmn2", "nlvt", 4.0, 0.5, 1, "vm vm,vm vss vss", 1),
+    ("xdepthref", "n", 2.0, 0.5, 1, "deptha vbias vss vss", 1),
 ]
 # The 5/1 units stand as two diffusion rows of 2.5 um, which keeps the row low. The twenty high-side
 # units sit either side of the nine low-side diodes.
@@ -39,6 +40,8 @@ LOADS = [
     ("xstartup", "p", 0.42, 20.0, 1, "start vss vdd vdd", 1),
     ("xvmp1,xvmp2", "plvt", 1.0, 1.0, 1, "vm vm,vm vmpu vdd", 1),
     ("xvme", "p", 2.52, 0.15, 1, "vmpu vss vdd vdd", 1),
+    ("xdepthdio", "p", 1.0, 2.0, 1, "deptha deptha vdd vdd", 1),
+    ("xdepthsrc", "p", 1.0, 2.0, 1, "vreset deptha vdd vdd", 1),
 ]
 # 10/10 fingers, eight a row, so that no diffusion lies more than 15 um from a tap: 32 of lvt gate
 # on vbias, 16 of regular gate on vcas, and vreset's two under the loads
@@ -50,8 +53,8 @@ LEVELS = [("xresdec", "n", 10.0, 10.0, 2, "vss vreset vss vss", 1)]
 # Upright 0.35 um strips left of the bus, each resistor a chain of equal strips joined head to head
 # on met1, which LVS merges in series. name, strips, total length, first and last net.
 RESISTORS = [
-    ("xrvhi", 8, 861.0, "vdd", "vreset"),
-    ("xrvlo", 4, 243.0, "vreset", "vm"),
+    ("xrvhi", 12, 1262.0, "vdd", "vreset"),
+    ("xrvlo", 2, 110.0, "vreset", "vm"),
     ("xcasup", 2, 105.0, "vdd", "vcas"),
     ("xcasdn", 1, 45.0, "vcas", "casdio"),
     ("xrsense", 1, 10.0, "vbias", "sense"),
@@ -64,7 +67,8 @@ RESISTOR_BASE = 4.0     # poly bottom of every strip
 TERMINAL_Y = {"vdd": 1.0, "vreset": 1.5, "vm": 2.0, "vcas": 2.5, "vbias": 3.0}
 
 # FLOOR PLAN
-BUS_SHIFT = 19.6        # bus offset right of the resistor field
+# the bus's first line stands 2.4 um right of the last strip
+BUS_SHIFT = snap(RESISTOR_X0 + RESISTOR_PITCH * (sum(r[1] for r in RESISTORS) - 1) + 2.4 - 4.0)
 ROW_X0 = BUS_SHIFT + 16.4  # left end of the device rows
 DEVICE_GAP = 0.9        # diffusion to diffusion between devices of one row
 
@@ -72,7 +76,8 @@ DEVICE_GAP = 0.9        # diffusion to diffusion between devices of one row
 # Every net that leaves its channel climbs to a met3 line in the bus left of the rows. Ports run
 # the block's full height.
 PORT_LINES = {"vss": 15.2, "vdd": 14.4, "vbias": 13.6, "ref_lo": 12.8, "ref_hi": 12.0, "vcas": 7.2, "vreset": 6.4}
-TRUNKS = {"dhi": 11.2, "dlo": 10.4, "nbias": 9.6, "start": 8.8, "sense": 8.0, "vm": 5.6, "casdio": 4.8}
+TRUNKS = {"dhi": 11.2, "dlo": 10.4, "nbias": 9.6, "start": 8.8, "sense": 8.0, "vm": 5.6, "casdio": 4.8,
+          "deptha": 4.0}
 WIRING = Wiring(BUS_SHIFT, PORT_LINES, TRUNKS)
 
 

@@ -34,29 +34,33 @@ SENSE_SIDE = [
     ("xtail", "n", 4.0, 0.5, 8, "tailtop vbias vss vss", 1),
 ]
 
-# drain switches, cascodes and clamps over the pair, the equaliser on the centre line
+# drain switches, cascodes and clamps over the pair, the equalisers, the stop inverter's NMOS and the
+# enable NAND's stack at the centre, and the enable driver's NMOS split over both sides
 STACK_CENTRE = [
-    ("xenbn", "n", 0.42, 0.15, 1, "clkcb clkc vss vss", 1),
+    ("xstopbn", "n", 0.42, 0.15, 1, "stopb stop vss vss", 1),
+    ("xdeqc", "n", 0.42, 0.15, 1, "din enb dref vss", 1),
     ("xdeq", "n", 0.42, 0.15, 1, "pref enb pin vss", 1),
-    ("xneutbn", "n", 0.42, 0.15, 1, "enb en vss vss", 1),
+    ("xenna,xennb", "n", 1.0, 0.15, 1, "enb clkc,stopb vss vss", 1),
 ]
 STACK_SIDE = [
     ("xdsw", "n", 2.0, 0.15, 2, "din en pin vss", 1),
     ("xcas", "n", 2.0, 0.15, 2, "sin vcas din vss", 1),
     ("xclamp", "nlvt", 2.0, 0.15, 2, "vdd vcas sin vss", 1),
-    ("xennor", "n", 0.42, 0.15, 1, "en clkcb vss vss", 1),
+    ("xendrvn_a", "n", 1.25, 0.15, 1, "en enb vss vss", 1),
 ]
-STACK_SIDE_REF = {"xennor": ("xennorb", "n", 0.42, 0.15, 1, "en stop vss vss", 1)}
+STACK_SIDE_REF = {"xendrvn_a": ("xendrvn_b", "n", 1.25, 0.15, 1, "en enb vss vss", 1)}
 
-# precharge, reset and clocked inverters, the enables and the precharge delay at the centre
+# precharge, reset and clocked inverters, the enable NAND's and stop inverter's PMOS and the
+# precharge delay at the centre, the enable driver's PMOS split over both sides next to them
 THRESHOLD_P_CENTRE = [
     ("xpredp1", "p", 0.84, 1.0, 1, "end en vdd vdd", 1),
-    ("xneutbp", "p", 0.84, 0.15, 1, "enb en vdd vdd", 1),
-    ("xennord,xennorc", "p", 1.68, 0.15, 1, "en stop,clkcb vdd vdd", 1),
-    ("xenbp", "p", 0.84, 0.15, 1, "clkcb clkc vdd vdd", 1),
+    ("xenpa", "p", 1.0, 0.15, 1, "enb clkc vdd vdd", 1),
+    ("xstopbp", "p", 0.84, 0.15, 1, "stopb stop vdd vdd", 1),
+    ("xenpb", "p", 1.0, 0.15, 1, "enb stopb vdd vdd", 1),
     ("xpredp2", "p", 1.68, 0.15, 1, "release end vdd vdd", 1),
 ]
 THRESHOLD_P_SIDE = [
+    ("xendrvp_a", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1),
     ("xpre", "p", 1.5, 0.15, 2, "sin release vdd vdd", 1),
     ("xreset", "p", 1.0, 0.15, 1, "xin clkc vreset vdd", 1),
     ("xinvp", "plvt", 1.0, 1.0, 1, "ain xin puin vdd", 1),
@@ -82,6 +86,7 @@ THRESHOLD_N_SIDE = [
     ("xt1s", "n", 0.42, 0.15, 2, "t1sin trim1 vss vss", 1),
     ("xt0s", "n", 0.42, 0.15, 1, "t0sin trim0 vss vss", 1),
 ]
+THRESHOLD_P_REF = {"xendrvp_a": ("xendrvp_b", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1)}
 THRESHOLD_N_REF = {"xcens": ("xcensref", "n", 0.42, 0.15, 1, "censref vdd vss vss", 1)}
 TRIM_REF = {
     "xtbp0": ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1),
@@ -159,7 +164,7 @@ def place(centre, side, ref=None, shift=0.0):
 
 SENSE = place(QUAD, SENSE_SIDE)
 STACK = place(STACK_CENTRE, STACK_SIDE, STACK_SIDE_REF)
-THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, TRIM_REF)
+THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, dict(THRESHOLD_P_REF, **TRIM_REF))
 THRESHOLD_N = place(THRESHOLD_N_CENTRE, THRESHOLD_N_SIDE, dict(THRESHOLD_N_REF, **TRIM_REF), 0.5)
 
 # PLACEMENT
@@ -206,9 +211,9 @@ ARRAY_ROWS = (
 # The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)
 # on each side's input and, on the vin side only, on vbias. Their middle nodes stay inside the row.
 NEUTRALISERS = {
-    "in": [("vin", "neutin", 2), ("neutin", "enb", 1),
+    "in": [("vin", "neutin", 1), ("neutin", "enb", 1),
            ("vbias", "enb", 2), ("vbias", "neutbias", 1), ("neutbias", "enb", 1)],
-    "ref": [("tap_lo", "neutref", 2), ("neutref", "enb", 1)],
+    "ref": [("tap_lo", "neutref", 1), ("neutref", "enb", 1)],
 }
 ARRAY_COLUMNS = 23
 ARRAY_EDGE = 14.0       # capm edge nearest the centre line
@@ -262,7 +267,7 @@ TRUNKS = {
     "tap_lo": 10.8, "dout": -20.0, "enb": -0.8,
     "trim0": -24.0, "trim1": -24.8, "trim2": -25.6, "trim3": -26.4,
     "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
-    "en": -1.6, "clkcb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
+    "en": -1.6, "stopb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
     "ain": -3.2, "aref": 3.2,
 }
 # Buses of the arrays, distance from the centre line on each side. X sits nearest its array, so
