@@ -188,9 +188,9 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 # share one bottom plate on cmid and sit in different rows, so that every coupling row carries one
 # strapped net and neither the sense node nor X has a met3 plate. UNITS names each group of cells,
 # and ARRAY_ROWS lists the groups each row carries, rows from the bottom. Every row starts and ends
-# with dummies on vss, and a dummy row closes the array at each end. The trim units sit in the
-# middle rows, between the fixed-load rows, with the coupling rows split about them and their X
-# cells nearer the trim.
+# with dummies on vss, and a dummy row closes the array at each end. The trim units sit between
+# the fixed-load rows with the coupling unit's X rows split about them, so X's rows are one block
+# next to the comparator and its bus is short. The coupling unit's sense rows close the array.
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
@@ -201,11 +201,12 @@ UNITS = {       # (top, bottom) of each cell
     "trim3": (("x", "t3m"), ("t3m", "t3s")),
     "centre": (("x", "cenm"), ("cenm", "cens")),
 }
-COUPLING_ROWS = [[("coupling_sense", 13)], [("coupling_sense", 13)], [("coupling_x", 13)], [("coupling_x", 13)]]
+SENSE_ROWS = [[("coupling_sense", 13)]] * 4
+X_ROWS = [[("coupling_x", 13)]] * 2
 ARRAY_ROWS = (
-    COUPLING_ROWS + [[("fixed", 7)]]
+    X_ROWS + [[("fixed", 7)]]
     + [[("trim2", 4), ("fixed", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
-    + [[("fixed", 7)]] + COUPLING_ROWS[::-1]
+    + [[("fixed", 7)]] + X_ROWS + SENSE_ROWS
 )
 
 # The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)

@@ -128,24 +128,31 @@ We follow the plan's architecture; the points below are where the design made a 
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 155.8 by 98.4 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 155.8 by 100.9 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them on a tap_lo line of its own. The comparator's
   transistors are three row pairs with a routing channel in each. The arbiter is at the bottom.
   The sense stage comes next, with the pair, tail switches and 64/0.5 tail in its lower row and
-  the drain switches, cascodes and clamps in its upper row, where the drain equaliser and the enb
-  inverter's NMOS sit on the centre line. The threshold devices are on top, with the sense enable,
-  the enb inverter's PMOS and the precharge delay at the centre. The input pair is a 2 by 2
-  common-centroid quad of 4.3/0.77 half devices with a dummy at each end. Device tables list the
-  vin side from the centre line outwards, and a packing step mirrors every device onto the vref
-  side with its nets renamed.
+  the drain switches, cascodes and clamps in its upper row. The two drain equalisers, the stop
+  inverter's NMOS and the enable NAND's series stack sit at its centre, and the enable driver's
+  NMOS is split into one 1.25 um finger at each end. The threshold devices are on top, with the
+  NAND's and the stop inverter's PMOS and the precharge delay at the centre and the driver's PMOS
+  split either side of them. The input pair is a 2 by 2 common-centroid quad of 4.3/0.77 half
+  devices with a dummy at each end. Device tables list the vin side from the centre line outwards,
+  and a packing step mirrors every device onto the vref side with its nets renamed, or takes the
+  partner that a REF table names. A device added or resized is one line of these tables:
+  QUAD and SENSE_SIDE (pair, tail switch and tail), STACK_CENTRE, STACK_SIDE and STACK_SIDE_REF
+  (drain switches, cascodes, clamps, equalisers and the enable's NMOS), THRESHOLD_P_* and
+  THRESHOLD_N_* with TRIM_REF (threshold blocks, trim complements and the enable's PMOS),
+  ARBITER_P and ARBITER_N, UNITS and ARRAY_ROWS (the MIM cells of each threshold block),
+  NEUTRALISERS, and TRUNKS, BUSES and PORT_LINES for the x of each net that leaves a channel.
 - Threshold capacitor arrays. The two arrays sit above the rows, mirrored about the centre line
   with their buses towards it, and layout/mim.py builds each from a table of the cells each row
   carries. Cells on one met3 bottom plate share it, and their top plates are strapped on met4. The
   coupling unit's two cells both have their bottom plate on cmid, so the sense node and X carry
-  only met4 straps. Its sense cells and X cells take rows of their own, 13 a row, with the sense
-  rows at the ends of the array and the X rows next to the two fixed-load rows, which enclose the
-  three trim rows. The fixed-load and trim units are strapped from X onto their middle node's
+  only met4 straps. Its sense cells and X cells take rows of their own, 13 a row. The X rows are
+  split about the two fixed-load rows, which enclose the three trim rows, so that every X row is in
+  one block next to the comparator, and the four sense rows close the array. The fixed-load and trim units are strapped from X onto their middle node's
   plate within the row. Every row starts and ends with vss dummies, a vss dummy row closes each
   end, and the row next to the comparator holds the kick neutralisers. The leading dummies are
   joined by a met3 strip down the first column, and the closing dummies reach vss lines beyond
@@ -159,22 +166,27 @@ We follow the plan's architecture; the points below are where the design made a 
   either side. vcas has the same shield in the sense stage's channel, and its port line sits
   beside vss, away from stop. vin and vbias run among the vin array's buses and tap_lo among the
   vref array's, where the neutralisers reach them. The slice is DRC clean in KLayout and Magic and
-  matches its netlist. `signoff extract` takes about 3 s for it. The extracted netlist holds 653
-  MIM cells (299 of them shorted dummies), 160 MOS devices and the four ladder strips on 88 nodes,
+  matches its netlist. `signoff extract` takes about 4 s for it. The extracted netlist holds 653
+  MIM cells (301 of them shorted dummies), 165 MOS devices and the four ladder strips on 84 nodes,
   because Magic writes one device a finger and a cell. Its wiring capacitance on the nodes that
-  set the threshold is in doc/failures/slice-plate-parasitics.md.
-- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 120.4
-  by 117.9 um (doc/bias-layout.png), from the same row and channel code as the slice
+  set the threshold is in doc/failures/slice-x-wiring-capacitance.md.
+- Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 126.8
+  by 119.4 um (doc/bias-layout.png), from the same row and channel code as the slice
   (layout/rows.py). The replica pair and its 64/0.5 tail form the bottom row. The output,
-  start-up, cascode diodes and the reset-level replica's stacked NMOS form the row above. The 5/1
-  PMOS units share one row with the start-up pull-up and the replica's stacked PMOS, with the nine
-  low-side diodes between the high-side units, and the vreset decoupling faces them. The 27 pF of
-  lvt gate on vbias takes four rows of eight 10/10 fingers and the 13 pF on vcas two more. The
-  resistors stand left of a bus of met3 lines that every net leaving its channel climbs to. Each
-  is a chain of equal 0.35 um strips joined head to head on met1 (eight for the 861 um reset
-  divider, four for its 243 um half, two for the 105 um vcas tap), which LVS merges in series.
-  Ends at the foot of the strips drop to a met2 run of their net below them. It is DRC clean in
-  KLayout and Magic and matches its netlist (68 merged devices).
+  start-up, cascode diodes, the reset-level replica's stacked NMOS and the depth current's copy of
+  the tail form the row above. The 5/1 PMOS units share one row with the start-up pull-up, the
+  replica's stacked PMOS and the depth mirror's two 1/2 PMOS, with the nine low-side diodes
+  between the high-side units, and the vreset decoupling faces them. The 27 pF of lvt gate on
+  vbias takes four rows of eight 10/10 fingers and the 13 pF on vcas two more. Each row is a table
+  in the script (REPLICA, OUTPUT_N, LOADS, LEVELS, DECOUPLING, CASCODE), and RESISTORS, PORT_LINES
+  and TRUNKS hold the resistors and the x of each net's line. The resistors stand left of a bus of
+  met3 lines that every net leaving its channel climbs to, and the bus moves right with the number
+  of strips. Each resistor is a chain of equal 0.35 um strips joined head to head on met1 (twelve
+  for the 1262 um reset divider, two for its 110 um half, two for the 105 um vcas tap), which LVS
+  merges in series. Ends at the foot of the strips drop to a met2 run of their net below them. It
+  is DRC clean in KLayout and Magic and matches its netlist (40 devices after merging). vreset and
+  vcas are neighbouring port lines, and the extracted block puts 10.8 fF between them against
+  about 1.7 pF of vreset decoupling.
 - Model. model/outskew_model.sv is a real-number SystemVerilog converter for Icarus, with the
   sampler as a gain, offset and memory and each comparator as a trip point, trim step and decision
   time. The linearity and agreement benches, both in the configuration, write its parameter file
