@@ -120,8 +120,9 @@ We follow the plan's architecture; the points below are where the design made a 
   8 with a switch each, and a centre unit, on at the vref side and off at the vin side, so both sides
   carry 8 units at code 0. X is reset in precharge to vreset, and an lvt inverter (4/0.5 pull-down,
   1/1 pull-up with a clocked enable) switches when X falls to its switching point. outskew_bias makes
-  vreset from a replica of that inverter plus 22 % of the rest of the supply, and vcas from a tapped
-  resistor string into two diodes.
+  vreset from a replica of that inverter plus a depth that is mostly a copy of the tail current
+  through 100 kOhm, with 8 % of the rest of the supply, and vcas from a tapped resistor string into
+  two diodes.
 - Arbiter. The arbiter block sharpens both edges with two inverters a side, passes the first through
   a NAND latch whose stack nodes return to vss in every precharge, and keeps the decision in a NAND
   hold latch through precharge and a stopped clock.
