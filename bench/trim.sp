@@ -45,8 +45,9 @@ xload15 clkc dout15 vss vss vdd vdd q15 sky130_fd_sc_hd__dfxtp_1
 
 * SOLVER
 * The series nodes of the MIM units have no DC path, so every node gets 1 TOhm to ground for the
-* operating point. It moves X by under 1 uV in an evaluation. At the default reltol a trip point
-* found twice in a row moved by up to 0.7 mV, and at 3e-4 by 0.03 mV.
+* operating point. It moves X by under 1 uV in an evaluation. Steps are held to 20 ps: at 0.1 ns and
+* reltol 3e-4, five bisections in a row of one comparator on tap 8 at slow_cold spread over 2.1 mV,
+* and at 20 ps they agreed exactly.
 .options gminsteps=0 klu rshunt=1e12 reltol=3e-4
 
 .control
@@ -63,22 +64,23 @@ let codes = 16
 
 * SEARCH SETTINGS
 * The first code is bisected over +-100 mV in 12 probes. Every later code starts from the trip point
-* of the code below it and is bisected over 0.5 to 5 mV above it in 7 probes, so each trip point is
+* of the code below it and is bisected over 1.2 to 3.6 mV above it in 6 probes, so each trip point is
 * known to 0.04 mV. A search whose interval still touches an end of its window is repeated over
 * +-100 mV, because its trip point lies outside.
 let wide_low = -0.100
 let wide_high = 0.100
 let wide_probes = 12
-let narrow_below = 0.0005
-let narrow_above = 0.005
-let narrow_probes = 7
+let narrow_below = 0.0012
+let narrow_above = 0.0036
+let narrow_probes = 6
 
 * CLOCK PERIODS
 * The run pauses 6 ns after each falling clk edge, 1 ns into precharge, where the hold latch shows
 * the decision just made. The next probe's inputs and trim pins are set there.
 let period = 10e-9
 let pause = 7e-9
-let limit = 2000e-9
+let limit = 3000e-9
+let settling = 2
 let cycle = 0
 let when = 0
 let probes = 0
@@ -99,6 +101,7 @@ let previous = 0
 let redo = 0
 let value = 0
 let last = 0
+let second = pause + period
 let k = 0
 
 * WARM-UP
@@ -109,7 +112,7 @@ alter vinsrc8 dc = 0.88
 alter vinsrc15 dc = 0.992
 let when = pause
 stop when time > $&when
-tran 20p $&limit 0 0.1n
+tran 20p $&limit 0 20p
 delete all
 alter vinsrc1 dc = 0.808
 alter vinsrc8 dc = 0.92
@@ -130,6 +133,21 @@ while code < codes
   alter vtrim2 dc = $&value
   let value = supply * bit3[$&code]
   alter vtrim3 dc = $&value
+
+  * SETTLING
+  * A code change moves the far plates of the units that change side by a full supply, which kicks
+  * X by up to 0.15 V. Two conversions pass before the first probe, so that the reset has brought X
+  * back to vreset.
+  let count = 0
+  while count < settling
+    let cycle = cycle + 1
+    let when = pause + cycle * period
+    stop when time > $&when
+    resume
+    delete all
+    let count = count + 1
+  end
+
   let previous = code - 1
   let redo = 1
   if code = 0
@@ -210,12 +228,11 @@ alter vtrim2 dc = 0
 alter vtrim3 dc = 0
 let low[1] = trip8[8] / 1000 - 0.004
 let high[1] = trip8[8] / 1000 + 0.004
-let second = pause + period
 let count = 0
 while count < 8
   let value = tap[1] + (low[1] + high[1]) / 2
   alter vinsrc8 dc = $&value
-  tran 20p $&second 0 0.1n
+  tran 20p $&second 0 20p
   let last = length(time) - 1
   let middle = (low[1] + high[1]) / 2
   if v(dout8)[$&last] > supply / 2

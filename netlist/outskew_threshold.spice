@@ -5,39 +5,76 @@ xclkbn clkcb clkc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xclkbp clkcb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * COUPLING CAPACITOR
-* 52 units of two 1 by 1 um MIM cells in series, the trim's own unit, both bottom plates on cmid
-xccs sense cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
-xccx x cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=52 mf=52
+* units of two 1 by 1 um MIM cells in series, the trim's own unit, both bottom plates on the middle node
+xccs sense cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=62 mf=62
+xccx x cmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=62 mf=62
 
 * FIXED LOAD ON X
 * the inverter's gate makes up the rest of the fixed load
-xcfs x fmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mf=18
-xcfx fmid vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mf=18
+xcfx x fmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=36 mf=36
+xcfs vss fmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=36 mf=36
 
-* TRIM CAPACITORS
-* a high pin connects its units to vss, each unit with its own switch
+* PIN COMPLEMENTS
+xt0in trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt0ip trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1in trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1ip trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2in trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2ip trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3in trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3ip trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcenin centreb centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcenip centreb centre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TRIM UNITS
+* A high pin puts its units' far plates on vss, a low pin on the sense node. A code only moves units
+* between the coupling capacitor and the load, so C_X stays the same and the step is the unit over the
+* coupling capacitor, whatever the inverter's gate adds to X at the corner.
 xt0a x t0m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
-xt0b t0m t0s sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
-xt0s t0s trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xt0b t0f t0m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
+xt0n t0f trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt0p t0f trim0 sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xt1a x t1m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
-xt1b t1m t1s sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
-xt1s t1s trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xt1b t1f t1m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mf=2
+xt1n t1f trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt1p t1f trim1 sense vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt2a x t2m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4
-xt2b t2m t2s sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4
-xt2s t2s trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
+xt2b t2f t2m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mf=4
+xt2n t2f trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xt2p t2f trim2 sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xt3a x t3m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8
-xt3b t3m t3s sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8
-xt3s t3s trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8
+xt3b t3f t3m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8
+xt3n t3f trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xt3p t3f trim3 sense vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * CENTRE UNIT
-* on at one side of the comparator and off at the other, so both carry 8 units at code 0
+* high at one side of the comparator and low at the other, so both couple through 8 units at code 0
 xcena x cenm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
-xcenb cenm cens sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
-xcens cens centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xcenb cenf cenm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mf=1
+xcenn cenf centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcenp cenf centre sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SWITCH JUNCTION DUMMIES
+* A unit's far node puts about 1.5 fF of switch junction on the sense node while it couples, more than
+* the unit's own effect on a, which reversed the trim. Each group has a twin node without a capacitor,
+* switched the other way, so the sense node carries the same junctions at every code.
+xt0dn t0d trim0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt0dp t0d trim0b sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt1dn t1d trim1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt1dp t1d trim1b sense vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xt2dn t2d trim2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xt2dp t2d trim2b sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xt3dn t3d trim3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xt3dp t3d trim3b sense vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xcendn cend centreb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcendp cend centreb sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RESET TO VRESET IN PRECHARGE
-* settles X within a few time constants of 0.5 ns after S has returned to vdd
-xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An lvt transmission gate. A code change kicks X by up to 0.15 V through the units' far plates, and
+* at slow_cold a regular device has little more than its threshold of gate drive near 0.85 V, so the
+* former 1/0.15 PMOS took about 80 clock periods to bring X back.
+xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xresetn x clkcb vreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCKED INVERTER ON X
 * lvt devices with a strong pull-down, so the switching point sits near 0.62 V at every corner with
