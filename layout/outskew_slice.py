@@ -17,9 +17,11 @@ OUT = os.path.join(ROOT, "build", "gds", "outskew_slice.gds")
 # separate entries, which LVS merges.
 MIRROR = {
     "vin": "tap_lo", "pin": "pref", "din": "dref", "sin": "sref", "ain": "aref", "xin": "xref", "puin": "puref",
-    "thclkin": "thclkref", "t0sin": "t0sref", "t1sin": "t1sref", "t2sin": "t2sref", "t3sin": "t3sref",
-    "censin": "censref", "trim0": "trimb0", "trim1": "trimb1", "trim2": "trimb2", "trimb3": "trim3",
+    "thclkin": "thclkref", "trim0": "trimb0", "trim1": "trimb1", "trim2": "trimb2", "trimb3": "trim3",
 }
+for unit in ("t0", "t1", "t2", "t3", "cen"):
+    for node in "fdb":
+        MIRROR[unit + node + "in"] = unit + node + "ref"
 
 # input pair as a common-centroid quad of half devices, dummies outside it
 QUAD = [
@@ -51,7 +53,9 @@ STACK_SIDE = [
 STACK_SIDE_REF = {"xendrvn_a": ("xendrvn_b", "n", 1.25, 0.15, 1, "en enb vss vss", 1)}
 
 # precharge, reset and clocked inverters, the enable NAND's and stop inverter's PMOS and the
-# precharge delay at the centre, the enable driver's PMOS split over both sides next to them
+# precharge delay at the centre, the enable driver's PMOS split over both sides next to them. The
+# reset gate and the inverter stay next to X's bus, and the trim switches follow outside them, each
+# beside its twin.
 THRESHOLD_P_CENTRE = [
     ("xpredp1", "p", 0.84, 1.0, 1, "end en vdd vdd", 1),
     ("xenpa", "p", 1.0, 0.15, 1, "enb clkc vdd vdd", 1),
@@ -62,37 +66,49 @@ THRESHOLD_P_CENTRE = [
 THRESHOLD_P_SIDE = [
     ("xendrvp_a", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1),
     ("xpre", "p", 1.5, 0.15, 2, "sin release vdd vdd", 1),
-    ("xreset", "p", 1.0, 0.15, 1, "xin clkc vreset vdd", 1),
+    ("xreset", "plvt", 1.0, 0.35, 4, "xin clkc vreset vdd", 1),
     ("xinvp", "plvt", 1.0, 1.0, 1, "ain xin puin vdd", 1),
     ("xinve", "p", 1.26, 0.15, 2, "puin thclkin vdd vdd", 1),
     ("xclkbp", "p", 0.84, 0.15, 1, "thclkin clkc vdd vdd", 1),
-    ("xtbp0", "p", 0.42, 0.15, 1, "trimb0 trim0 vdd vdd", 1),
-    ("xtbp1", "p", 0.42, 0.15, 1, "trimb1 trim1 vdd vdd", 1),
+    ("xcenp", "p", 0.42, 0.15, 1, "cenfin vss sin vdd", 1),
+    ("xcendp", "p", 0.42, 0.15, 1, "cendin cenbin sin vdd", 1),
+    ("xt0p", "p", 0.42, 0.15, 1, "t0fin trim0 sin vdd", 1),
+    ("xt0dp", "p", 0.42, 0.15, 1, "t0din t0bin sin vdd", 1),
+    ("xt1p", "p", 0.84, 0.15, 1, "t1fin trim1 sin vdd", 1),
+    ("xt1dp", "p", 0.84, 0.15, 1, "t1din t1bin sin vdd", 1),
+    ("xt2p", "p", 1.68, 0.15, 1, "t2fin trim2 sin vdd", 1),
+    ("xt2dp", "p", 1.68, 0.15, 1, "t2din t2bin sin vdd", 1),
+    ("xt3p", "p", 1.68, 0.15, 2, "t3fin trimb3 sin vdd", 1),
+    ("xt3dp", "p", 1.68, 0.15, 2, "t3din t3bin sin vdd", 1),
 ]
 
-# pull-downs, clock complements and trim switches, one minimum finger a trim unit
+# pull-downs, clock complement, the reset gate's NMOS and the trim switches
 THRESHOLD_N_CENTRE = [
     ("xpredn1", "n", 0.42, 1.0, 1, "end en vss vss", 1),
     ("xpredn2", "n", 0.84, 0.15, 1, "release end vss vss", 1),
 ]
 THRESHOLD_N_SIDE = [
     ("xinvn", "nlvt", 1.0, 0.5, 4, "ain xin vss vss", 1),
+    ("xresetn", "nlvt", 1.0, 0.15, 1, "xin thclkin vreset vss", 1),
     ("xclkbn", "n", 0.42, 0.15, 1, "thclkin clkc vss vss", 1),
-    ("xtbn0", "n", 0.42, 0.15, 1, "trimb0 trim0 vss vss", 1),
-    ("xtbn1", "n", 0.42, 0.15, 1, "trimb1 trim1 vss vss", 1),
-    ("xcens", "n", 0.42, 0.15, 1, "censin vss vss vss", 1),
-    ("xt3s", "n", 0.42, 0.15, 8, "t3sin trimb3 vss vss", 1),
-    ("xt2s", "n", 0.42, 0.15, 4, "t2sin trim2 vss vss", 1),
-    ("xt1s", "n", 0.42, 0.15, 2, "t1sin trim1 vss vss", 1),
-    ("xt0s", "n", 0.42, 0.15, 1, "t0sin trim0 vss vss", 1),
+    ("xcenn", "n", 0.42, 0.15, 1, "cenfin vss vss vss", 1),
+    ("xcendn", "n", 0.42, 0.15, 1, "cendin cenbin vss vss", 1),
+    ("xt0n", "n", 0.42, 0.15, 1, "t0fin trim0 vss vss", 1),
+    ("xt0dn", "n", 0.42, 0.15, 1, "t0din t0bin vss vss", 1),
+    ("xt1n", "n", 0.84, 0.15, 1, "t1fin trim1 vss vss", 1),
+    ("xt1dn", "n", 0.84, 0.15, 1, "t1din t1bin vss vss", 1),
+    ("xt2n", "n", 1.68, 0.15, 1, "t2fin trim2 vss vss", 1),
+    ("xt2dn", "n", 1.68, 0.15, 1, "t2din t2bin vss vss", 1),
+    ("xt3n", "n", 1.68, 0.15, 2, "t3fin trimb3 vss vss", 1),
+    ("xt3dn", "n", 1.68, 0.15, 2, "t3din t3bin vss vss", 1),
 ]
-THRESHOLD_P_REF = {"xendrvp_a": ("xendrvp_b", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1)}
-THRESHOLD_N_REF = {"xcens": ("xcensref", "n", 0.42, 0.15, 1, "censref vdd vss vss", 1)}
-TRIM_REF = {
-    "xtbp0": ("xtbp2", "p", 0.42, 0.15, 1, "trimb2 trim2 vdd vdd", 1),
-    "xtbp1": ("xtbp3", "p", 0.42, 0.15, 1, "trimb3 trim3 vdd vdd", 1),
-    "xtbn0": ("xtbn2", "n", 0.42, 0.15, 1, "trimb2 trim2 vss vss", 1),
-    "xtbn1": ("xtbn3", "n", 0.42, 0.15, 1, "trimb3 trim3 vss vss", 1),
+# The vref side's centre pin is on vdd, so its centre unit couples with the opposite switch.
+THRESHOLD_P_REF = {
+    "xendrvp_a": ("xendrvp_b", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1),
+    "xcenp": ("xcenpref", "p", 0.42, 0.15, 1, "cenfref vdd sref vdd", 1),
+}
+THRESHOLD_N_REF = {
+    "xcenn": ("xcennref", "n", 0.42, 0.15, 1, "cenfref vdd vss vss", 1),
 }
 
 # ARBITER ROWS
@@ -134,6 +150,26 @@ ARBITER_N = [
 ]
 DEVICE_GAP = 0.9        # diffusion to diffusion in packed rows
 
+# Trim inverters, (name, output, input) from the centre outwards on each side, drawn at the ends of
+# the arbiter rows because the threshold rows are full. The comparator's four complements come
+# first, then each threshold block's own pin complements, whose outputs climb on trunks to the
+# twin switches.
+TRIM_INVERTERS = {
+    "in": [("xtb0", "trimb0", "trim0"), ("xtb1", "trimb1", "trim1"), ("xt0i", "t0bin", "trim0"),
+           ("xt1i", "t1bin", "trim1"), ("xt2i", "t2bin", "trim2"), ("xt3i", "t3bin", "trimb3"),
+           ("xceni", "cenbin", "vss")],
+    "ref": [("xtb2", "trimb2", "trim2"), ("xtb3", "trimb3", "trim3"), ("xt0iref", "t0bref", "trimb0"),
+            ("xt1iref", "t1bref", "trimb1"), ("xt2iref", "t2bref", "trimb2"), ("xt3iref", "t3bref", "trim3"),
+            ("xceniref", "cenbref", "vdd")],
+}
+TRIM_INVERTER_START = 18.4
+TRIM_INVERTER_PITCH = 2.05
+for side, sign in (("in", -1), ("ref", 1)):
+    for k, (name, out, gate) in enumerate(TRIM_INVERTERS[side]):
+        x = sign * (TRIM_INVERTER_START + k * TRIM_INVERTER_PITCH)
+        ARBITER_P.append((name + "p", "p", 0.42, 0.15, 1, f"{out} {gate} vdd vdd", 1, x))
+        ARBITER_N.append((name + "n", "n", 0.42, 0.15, 1, f"{out} {gate} vss vss", 1, x))
+
 
 def place(centre, side, ref=None, shift=0.0):
     """Devices with centre x: the centre list packed about the line, each side packed outwards."""
@@ -164,8 +200,8 @@ def place(centre, side, ref=None, shift=0.0):
 
 SENSE = place(QUAD, SENSE_SIDE)
 STACK = place(STACK_CENTRE, STACK_SIDE, STACK_SIDE_REF)
-THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, dict(THRESHOLD_P_REF, **TRIM_REF))
-THRESHOLD_N = place(THRESHOLD_N_CENTRE, THRESHOLD_N_SIDE, dict(THRESHOLD_N_REF, **TRIM_REF), 0.5)
+THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, THRESHOLD_P_REF)
+THRESHOLD_N = place(THRESHOLD_N_CENTRE, THRESHOLD_N_SIDE, THRESHOLD_N_REF, 0.5)
 
 # PLACEMENT
 # Row pairs from the bottom up, each a lower row (gates up), an upper row (gates down) and the
@@ -194,19 +230,19 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
-    "fixed": (("x", "fmid"), ("fmid", "vss")),
-    "trim0": (("x", "t0m"), ("t0m", "t0s")),
-    "trim1": (("x", "t1m"), ("t1m", "t1s")),
-    "trim2": (("x", "t2m"), ("t2m", "t2s")),
-    "trim3": (("x", "t3m"), ("t3m", "t3s")),
-    "centre": (("x", "cenm"), ("cenm", "cens")),
+    "fixed": (("x", "fmid"), ("vss", "fmid")),
+    "trim0": (("t0f", "t0m"), ("x", "t0m")),
+    "trim1": (("x", "t1m"), ("t1f", "t1m")),
+    "trim2": (("t2f", "t2m"), ("x", "t2m")),
+    "trim3": (("t3f", "t3m"), ("x", "t3m")),
+    "centre": (("x", "cenm"), ("cenf", "cenm")),
 }
-SENSE_ROWS = [[("coupling_sense", 13)]] * 4
-X_ROWS = [[("coupling_x", 13)]] * 2
+SENSE_ROWS = [[("coupling_sense", 16)]] * 2 + [[("coupling_sense", 15)]] * 2
+FIXED_ROWS = [[("fixed", 9)]] * 2
 ARRAY_ROWS = (
-    X_ROWS + [[("fixed", 7)]]
-    + [[("trim2", 4), ("fixed", 4)], [("trim3", 8)], [("trim1", 2), ("trim0", 1), ("centre", 1)]]
-    + [[("fixed", 7)]] + X_ROWS + SENSE_ROWS
+    [[("coupling_x", 16)]] * 2 + FIXED_ROWS
+    + [[("trim3", 8)], [("trim2", 4), ("trim1", 2)], [("trim0", 1), ("centre", 1)]]
+    + FIXED_ROWS + [[("coupling_x", 15)]] * 2 + SENSE_ROWS
 )
 
 # The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)
@@ -244,7 +280,7 @@ def array_rows(side):
 # SLICE FLOOR PLAN
 LADDER_X = 0.0          # left edge of the ladder column
 CENTRE_X = 97.0         # comparator centre line
-ROW_HALF = 33.5         # comparator rows and rails run over centre +- this
+ROW_HALF = 45.5         # comparator rows and rails run over centre +- this
 DECOUPLING_X = 22.0     # centre of the decoupling rows above the ladder segment
 DECOUPLING_END = 35.8   # right end of the decoupling rows, short of the vss line
 STRIPS = 4
@@ -270,11 +306,13 @@ TRUNKS = {
     "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
     "en": -1.6, "stopb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
     "ain": -3.2, "aref": 3.2,
+    "t0bin": -28.0, "t1bin": -28.8, "t2bin": -29.6, "t3bin": -30.4, "cenbin": -31.2,
+    "t0bref": 28.0, "t1bref": 28.8, "t2bref": 29.6, "t3bref": 30.4, "cenbref": 31.2,
 }
 # Buses of the arrays, distance from the centre line on each side. X sits nearest its array, so
 # that its exits are short, beside its own fixed-load node, and the sense node next to its own
 # coupling middle node, apart from the trim switch nodes.
-BUSES = {"cmid": 4.0, "sense": 4.8, "t0s": 6.0, "t1s": 6.8, "t2s": 7.6, "t3s": 8.4, "cens": 10.0,
+BUSES = {"cmid": 4.0, "sense": 4.8, "t0f": 6.0, "t1f": 6.8, "t2f": 7.6, "t3f": 8.4, "cenf": 10.0,
          "fmid": 11.6, "x": 12.4}
 for side, sign in (("in", -1), ("ref", 1)):
     for name, offset in BUSES.items():
