@@ -317,7 +317,10 @@ BUSES = {"cmid": 4.0, "sense": 4.8, "t0f": 6.0, "t1f": 6.8, "t2f": 7.6, "t3f": 8
 for side, sign in (("in", -1), ("ref", 1)):
     for name, offset in BUSES.items():
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * offset
-WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, shields=SHIELDS)
+# X's tracks keep two levels clear of the clock tracks in the threshold channel, which is packed
+# tight.
+APART = {"xin": ("clkc", "thclkin"), "xref": ("clkc", "thclkref")}
+WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, shields=SHIELDS, fitted={"threshold"}, apart=APART)
 DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-61.2))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
                "dout", "vdd", "vss"]

@@ -41,14 +41,22 @@ class Wiring:
     """Where nets leave the channels: port lines that run the block's full height on met3, other
     trunks at explicit x, both from the block's centre line, track orders that override the
     default one channel by channel, and shields: a quiet net's track in a channel gets a track of
-    the shield net on each side, over its span and on to the shield net's own line."""
+    the shield net on each side, over its span and on to the shield net's own line. Channels named
+    in fitted share levels between any nets whose pins do not face each other, and keep each net
+    of apart at least three levels from the nets it names wherever their spans overlap."""
 
-    def __init__(self, centre, port_lines, trunks, track_order=None, shields=None):
+    def __init__(self, centre, port_lines, trunks, track_order=None, shields=None, fitted=(), apart=None):
         self.centre = centre
         self.port_lines = port_lines
         self.trunks = trunks
         self.track_order = track_order or {}
         self.shields = shields or {}
+        self.fitted = set(fitted)
+        self.apart = {}
+        for net, others in (apart or {}).items():
+            for other in others:
+                self.apart.setdefault(net, set()).add(other)
+                self.apart.setdefault(other, set()).add(net)
 
     @staticmethod
     def net(track):
@@ -303,13 +311,7 @@ def track_order(wiring, name, low_nets, high_nets, rows=None):
     if not rows or len(rows) < 2:
         return order
 
-    # Where a lower-row pin of one net faces an upper-row pin of another, the lower pin's net
-    # must take the lower track, or their stubs overlap.
-    above = {net: set() for net in order}
-    for net_a, xa, _ in rows[0].pins:
-        for net_b, xb, _ in rows[1].pins:
-            if net_a != net_b and abs(xa - xb) < STUB + 0.14:
-                above[net_b].add(net_a)
+    above = facing(order, rows)
     result = []
     left = list(order)
     while left:
@@ -319,6 +321,19 @@ def track_order(wiring, name, low_nets, high_nets, rows=None):
         result.append(ready[0])
         left.remove(ready[0])
     return result
+
+
+def facing(nets, rows):
+    """Where a lower-row pin of one net faces an upper-row pin of another, the lower pin's net
+    must take the lower track, or their stubs overlap. For each net, the nets that must lie below it."""
+    above = {net: set() for net in nets}
+    if len(rows) < 2:
+        return above
+    for net_a, xa, _ in rows[0].pins:
+        for net_b, xb, _ in rows[1].pins:
+            if net_a != net_b and abs(xa - xb) < STUB + 0.14:
+                above.setdefault(net_b, set()).add(net_a)
+    return above
 
 
 def add_shields(wiring, name, order, spans):
@@ -349,6 +364,42 @@ def pack_tracks(order, spans, high_only):
             lower = max(level.values(), default=0)
         floor = lower if net in high_only else 0
         level[net] = max([floor] + [k + 1 for k in overlaps])
+    return level
+
+
+def fit_tracks(order, spans, high_only, below, apart):
+    """Track levels from the bottom, each net on the lowest level where its span leaves room and
+    that lies above the nets whose pins its own pins face. A shield pair and its quiet net take
+    three levels in a row."""
+    level = {}
+    lower = 0
+
+    def free(net, k):
+        a, b = spans[net]
+        for n in level:
+            if not (spans[n][0] < b + TRACK_SPACE and a < spans[n][1] + TRACK_SPACE):
+                continue
+            if level[n] == k or (n in apart.get(net, ()) and abs(level[n] - k) < 3):
+                return False
+        return True
+
+    group = []
+    for i, net in enumerate(order):
+        if net in level:
+            continue
+        group = [net]
+        if net.endswith(":below"):
+            group = order[i:i + 3]
+        if net in high_only and not lower:
+            lower = max(level.values(), default=0)
+        floor = lower if net in high_only else 0
+        for member in group:
+            floor = max([floor] + [level[n] + 1 - group.index(member) for n in below.get(member, ()) if n in level])
+        k = floor
+        while not all(free(member, k + j) for j, member in enumerate(group)):
+            k += 1
+        for j, member in enumerate(group):
+            level[member] = k + j
     return level
 
 
@@ -421,7 +472,10 @@ def draw_pairs(canvas, pairs, x0, x1, centre, y, trunk_spans):
         order = track_order(canvas.wiring, name, low_nets, high_nets, rows)
         spans = net_spans(canvas.wiring, rows, low_nets | high_nets)
         order = add_shields(canvas.wiring, name, order, spans)
-        levels = pack_tracks(order, spans, high_nets - low_nets)
+        if name in canvas.wiring.fitted:
+            levels = fit_tracks(order, spans, high_nets - low_nets, facing(order, rows), canvas.wiring.apart)
+        else:
+            levels = pack_tracks(order, spans, high_nets - low_nets)
         channel = 0.30 + (max(levels.values()) + 1) * TRACK_PITCH + 0.10
         rows = [low]
         if high_spec:
