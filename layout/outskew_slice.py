@@ -319,7 +319,7 @@ for side, sign in (("in", -1), ("ref", 1)):
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * offset
 # X's tracks keep two levels clear of the clock tracks in the threshold channel, which is packed
 # tight.
-APART = {"xin": ("clkc", "thclkin"), "xref": ("clkc", "thclkref")}
+APART = {"xin": ("clkc", "thclkin"), "xref": ("clkc", "thclkref"), "sin": ("stop", "stopb"), "sref": ("stop", "stopb")}
 WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, shields=SHIELDS, fitted={"threshold"}, apart=APART)
 DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-61.2))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",

@@ -129,48 +129,57 @@ We follow the plan's architecture; the points below are where the design made a 
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 155.8 by 100.9 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 155.8 by 108.2 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them on a tap_lo line of its own. The comparator's
-  transistors are three row pairs with a routing channel in each. The arbiter is at the bottom.
+  transistors are three row pairs with a routing channel in each. The arbiter is at the bottom,
+  and the ends of its rows carry the trim inverters: the comparator's four complements and each
+  threshold block's five pin complements, whose outputs climb on trunks to the twin switches.
   The sense stage comes next, with the pair, tail switches and 64/0.5 tail in its lower row and
   the drain switches, cascodes and clamps in its upper row. The two drain equalisers, the stop
   inverter's NMOS and the enable NAND's series stack sit at its centre, and the enable driver's
   NMOS is split into one 1.25 um finger at each end. The threshold devices are on top, with the
   NAND's and the stop inverter's PMOS and the precharge delay at the centre and the driver's PMOS
-  split either side of them. The input pair is a 2 by 2 common-centroid quad of 4.3/0.77 half
-  devices with a dummy at each end. Device tables list the vin side from the centre line outwards,
-  and a packing step mirrors every device onto the vref side with its nets renamed, or takes the
-  partner that a REF table names. A device added or resized is one line of these tables:
-  QUAD and SENSE_SIDE (pair, tail switch and tail), STACK_CENTRE, STACK_SIDE and STACK_SIDE_REF
-  (drain switches, cascodes, clamps, equalisers and the enable's NMOS), THRESHOLD_P_* and
-  THRESHOLD_N_* with TRIM_REF (threshold blocks, trim complements and the enable's PMOS),
-  ARBITER_P and ARBITER_N, UNITS and ARRAY_ROWS (the MIM cells of each threshold block),
-  NEUTRALISERS, and TRUNKS, BUSES and PORT_LINES for the x of each net that leaves a channel.
+  split either side of them. The X reset gate, the clocked inverter and the clock complement stay
+  next to X's bus, and each trim group's switches follow outside them, beside their twins, so
+  that the PMOS sources on the sense node form one run. The input pair is a 2 by 2 common-centroid
+  quad of 4.3/0.77 half devices with a dummy at each end. Device tables list the vin side from
+  the centre line outwards, and a packing step mirrors every device onto the vref side with its
+  nets renamed, or takes the partner that a REF table names. A device added or resized is one
+  line of these tables: QUAD and SENSE_SIDE (pair, tail switch and tail), STACK_CENTRE,
+  STACK_SIDE and STACK_SIDE_REF (drain switches, cascodes, clamps, equalisers and the enable's
+  NMOS), THRESHOLD_P_* and THRESHOLD_N_* (threshold blocks, trim switches and the enable's PMOS),
+  ARBITER_P, ARBITER_N and TRIM_INVERTERS, UNITS and ARRAY_ROWS (the MIM cells of each threshold
+  block), NEUTRALISERS, and TRUNKS, BUSES and PORT_LINES for the x of each net that leaves a
+  channel.
 - Threshold capacitor arrays. The two arrays sit above the rows, mirrored about the centre line
   with their buses towards it, and layout/mim.py builds each from a table of the cells each row
-  carries. Cells on one met3 bottom plate share it, and their top plates are strapped on met4. The
-  coupling unit's two cells both have their bottom plate on cmid, so the sense node and X carry
-  only met4 straps. Its sense cells and X cells take rows of their own, 13 a row. The X rows are
-  split about the two fixed-load rows, which enclose the three trim rows, so that every X row is in
-  one block next to the comparator, and the four sense rows close the array. The fixed-load and trim units are strapped from X onto their middle node's
-  plate within the row. Every row starts and ends with vss dummies, a vss dummy row closes each
-  end, and the row next to the comparator holds the kick neutralisers. The leading dummies are
-  joined by a met3 strip down the first column, and the closing dummies reach vss lines beyond
-  the arrays (the vss port line on the vin side, a line of its own on the vref side), so no vss
-  strap runs beside an exit. Each net that spans rows leaves its row on a met4 or met2 track in the
-  gap below it and climbs to a met3 bus. X's bus is the one nearest its array and the sense bus
-  sits beside cmid's. cap_mim_m3_1 is used because met4 carries the straps and met5 is not needed.
+  carries. Cells on one met3 bottom plate share it, and their top plates are strapped on met4.
+  Every bottom plate is a unit's middle node, so X, the sense node, the far plates and vss carry
+  only met4 straps. The coupling capacitor's sense cells and X cells take rows of their own, 15 or
+  16 a row. The X rows are split about the four fixed-load rows of 9 units, which enclose the
+  three trim rows, so that every X row is in one block next to the comparator, and the four sense
+  rows close the array. A fixed-load or trim unit keeps its two cells side by side on one plate,
+  and its far plate's strap (vss, or the unit's switched node) leaves the row on its own track.
+  Every row starts and ends with vss dummies, a vss dummy row closes each end, and the row next
+  to the comparator holds the kick neutralisers. The leading dummies are joined by a met3 strip
+  down the first column, and the closing dummies reach vss lines beyond the arrays (the vss port
+  line on the vin side, a line of its own on the vref side), so no vss strap runs beside an exit.
+  Each net that spans rows leaves its row on a met4 or met2 track in the gap below it and climbs
+  to a met3 bus. X's bus is the one nearest its array and the sense bus sits beside cmid's.
+  cap_mim_m3_1 is used because met4 carries the straps and met5 is not needed.
 - Slice wiring. vin, vbias, clkc, vreset, stop, vcas, vdd and vss run the full height on met3, so
   slices abut. vreset runs at the centre of the vref side between the arrays' buses, so its
-  channel track spans only the two reset switches, and in that channel it has a vss track on
+  channel track spans only the two reset gates, and in that channel it has a vss track on
   either side. vcas has the same shield in the sense stage's channel, and its port line sits
   beside vss, away from stop. vin and vbias run among the vin array's buses and tap_lo among the
-  vref array's, where the neutralisers reach them. The slice is DRC clean in KLayout and Magic and
-  matches its netlist. `signoff extract` takes about 4 s for it. The extracted netlist holds 653
-  MIM cells (301 of them shorted dummies), 165 MOS devices and the four ladder strips on 84 nodes,
-  because Magic writes one device a finger and a cell. Its wiring capacitance on the nodes that
-  set the threshold is in doc/failures/slice-x-wiring-capacitance.md.
+  vref array's, where the neutralisers reach them. The threshold channel carries about sixty nets,
+  so its tracks are packed first-fit rather than one above the other, with X's track at least
+  three levels from the clock tracks and the sense node's from stop and stopb. The slice is DRC
+  clean in KLayout and Magic and matches its netlist. `signoff extract` takes about 4 s for it.
+  The extracted netlist holds 737 MIM cells (273 of them shorted dummies), 209 MOS devices and the
+  four ladder strips on 104 nodes, because Magic writes one device a finger and a cell. Its wiring
+  capacitance on the nodes that set the threshold is in doc/failures/slice-x-wiring-capacitance.md.
 - Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 126.8
   by 119.4 um (doc/bias-layout.png), from the same row and channel code as the slice
   (layout/rows.py). The replica pair and its 64/0.5 tail form the bottom row. The output,

@@ -44,10 +44,19 @@ plates of the node's own units, in parallel with their MIM cells.
 
 | Node | To vss | To its units' middle nodes | To other nets | Total | Largest other nets |
 |---|---|---|---|---|---|
-| X, vin side | 11.9 | 22.2 | 14.7 | 48.9 | ain 3.1, vin 1.6, trimb1 1.4, trim3 1.2, sin 1.1 |
-| X, vref side | 12.2 | 22.2 | 12.9 | 47.3 | aref 2.8, trimb3 1.3, trimb1 1.2, sref 1.2, tap_lo 1.0 |
-| sin | 7.7 | 13.3 | 13.6 | 34.7 | t0s 1.7, enb 1.6, stop 1.6, vbias 1.2, vcas 1.1 |
-| sref | 8.4 | 13.3 | 12.2 | 33.9 | t0s 1.7, vreset 1.4, vdd 1.3, X 1.2, vcas 1.2 |
-| vreset | 8.6 | | 15.2 | 23.7 | cens 2.5, tap_lo 2.3, t3s 2.3, sref 1.4, clkc 1.1 |
-| vcas | 29.5 | | 8.9 | 38.4 | stop 3.2, sref 1.2, sin 1.1 |
-| vbias | 10.9 | | 27.5 | 38.3 | tailtop 7.5, vin 6.0, cens 2.6, t3s 2.3 |
+| X, vin side | 14.9 | 24.2 | 26.1 | 65.2 | t1f 3.3, ain 3.2, clkc 2.5, vreset 1.8, cenf 1.7 |
+| X, vref side | 15.5 | 24.2 | 26.2 | 65.9 | aref 4.3, t1f 3.9, clkc 2.8, cenf 2.0, t0f 1.9 |
+| sin | 9.7 | 15.6 | 25.9 | 51.2 | t0f 2.7, vdd 2.3, stop 1.9, enb 1.7, t1b 1.7 |
+| sref | 9.4 | 15.6 | 26.6 | 51.6 | t0f 2.8, vdd 2.6, aref 2.1, t3d 1.7, t1b 1.7 |
+| vreset | 11.2 | | 27.8 | 39.0 | clkc 5.2, cenf 3.3, t3f 2.4, tap_lo 2.2, X 1.8 each |
+| vcas | 30.5 | | 9.5 | 40.0 | stop 3.4, sref 1.2, sin 1.1 |
+| vbias | 11.0 | | 28.8 | 39.7 | tailtop 7.5, vin 6.2, t3f 2.9, cenf 2.9, tap_lo 1.7 |
+
+The switched trim units added about 16 fF to each X node and 17 fF to each sense node against
+the drawing with one NMOS a unit (48.9 and 34.7 fF on the vin side). On X most of it is the longer
+bus over 62 coupling and 36 fixed-load units, the four-finger lvt reset gate's drain and its clkc
+pads, and the far plates' straps beside X's in the trim rows. On the sense node it is the run of
+twenty PMOS sources and the met2 track that joins them. The far-plate coupling to X only enlarges
+the trim units a little, and the twins carry matching wiring on the sense node, so the code step
+stays a ratio. The clkc share on X (2.5 to 2.8 fF, 0.7 fF before) adds to the reset gate's own
+overlap, and both sides see it alike.
