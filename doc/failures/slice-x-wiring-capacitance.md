@@ -46,8 +46,8 @@ plates of the node's own units, in parallel with their MIM cells.
 |---|---|---|---|---|---|
 | X, vin side | 14.9 | 24.2 | 26.1 | 65.2 | t1f 3.3, ain 3.2, clkc 2.5, vreset 1.8, cenf 1.7 |
 | X, vref side | 15.5 | 24.2 | 26.2 | 65.9 | aref 4.3, t1f 3.9, clkc 2.8, cenf 2.0, t0f 1.9 |
-| sin | 9.7 | 15.6 | 25.9 | 51.2 | t0f 2.7, vdd 2.3, stop 1.9, enb 1.7, t1b 1.7 |
-| sref | 9.4 | 15.6 | 26.6 | 51.6 | t0f 2.8, vdd 2.6, aref 2.1, t3d 1.7, t1b 1.7 |
+| sin | 9.7 | 15.6 | 25.9 | 51.2 | t0f 2.7, vdd 2.3, stop 1.9, enb 1.7, trim1b 1.7 |
+| sref | 9.4 | 15.6 | 26.6 | 51.6 | t0f 2.8, vdd 2.6, aref 2.1, t3d 1.7, trim1b 1.7 |
 | vreset | 11.2 | | 27.8 | 39.0 | clkc 5.2, cenf 3.3, t3f 2.4, tap_lo 2.2, X 1.8 each |
 | vcas | 30.5 | | 9.5 | 40.0 | stop 3.4, sref 1.2, sin 1.1 |
 | vbias | 11.0 | | 28.8 | 39.7 | tailtop 7.5, vin 6.2, t3f 2.9, cenf 2.9, tap_lo 1.7 |
