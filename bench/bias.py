@@ -10,14 +10,18 @@ from bench_env import BenchError, signoff_environment  # noqa: E402
 
 LOAD = os.path.join(ROOT, "bench", "bias_load.inc")
 MARGIN = os.path.join(ROOT, "bench", "loop_margin.inc")
+POINT = os.path.join(ROOT, "bench", "loop_point.inc")
 TRANSIENT = os.path.join(ROOT, "bench", "bias_transient.inc")
 CLOCK = os.path.join(ROOT, "bench", "bias_clock.inc")
-# clkc and stop held at the levels of each phase, since the loop's load changes with the tails' state
+# clkc and stop held at the levels of each phase, since the loop's load changes with the tails' state.
+# The supply is a plain DC source here: a transient operating point reads the start-up run's ramp at
+# zero time, which left the extracted bias unpowered at slow_cold.
 LOOP_STATES = (("precharge", "0", "0"), ("evaluate", "{vdd}", "0"), ("stopped", "{vdd}", "{vdd}"))
 # the fifteen slices that load the bias, as schematics
 SLICES = [os.path.join(ROOT, "netlist", name + ".spice")
           for name in ("outskew_slice", "outskew_comparator", "outskew_threshold", "outskew_arbiter")]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+NODE = re.compile(r"^([\w.]+) = (\S+)\s*$")
 FAULTS = re.compile(r"(?i)(\berror\b|timestep too small|singular matrix|aborted|could not find|unknown subckt|fatal)")
 
 
@@ -70,7 +74,28 @@ def figures(text):
     return values
 
 
-def simulate(folder, name, parts):
+def node_voltages(text):
+    """Node voltages printed by print all after an operating point, after checking for faults."""
+    figures(text)
+    values = {}
+    for line in text.splitlines():
+        match = NODE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed node voltage: {line.strip()}")
+    return values
+
+
+def nodesets(values):
+    """.nodeset lines that hold every node voltage of a closed-loop operating point."""
+    if not values:
+        raise BenchError("the closed-loop operating point gave no node voltages")
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in values.items())
+
+
+def simulate(folder, name, parts, parse=figures):
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(f"outskew bias {name}\n")
@@ -82,7 +107,7 @@ def simulate(folder, name, parts):
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"ngspice exited with {run.returncode} on {name}")
-    return figures(run.stdout + run.stderr)
+    return parse(run.stdout + run.stderr)
 
 
 def main():
@@ -105,8 +130,17 @@ def main():
     for state, clkc, stop in LOOP_STATES:
         levels = os.path.join(folder, f"levels_{state}.inc")
         with open(levels, "w") as handle:
-            handle.write(f"vclkc clkc 0 {clkc}\nvstop stop 0 {stop}\n")
-        loop = simulate(folder, f"loop_{state}", [bench["header"], opened_path] + SLICES + [LOAD, levels, MARGIN])
+            handle.write(f"vdd vdd 0 {{vdd}}\nvclkc clkc 0 {clkc}\nvstop stop 0 {stop}\n")
+        # The loop's own operating point starts from the closed loop's, node by node. Where gmin and
+        # source stepping fail, ngspice falls back to a transient operating point, in which the
+        # inductor that closes the opened loop at DC carries no current, so the replica settled away
+        # from vbias and the loop gain read -66 dB at slow_cold.
+        closed = simulate(folder, f"point_{state}", [bench["header"], bench["netlist"]] + SLICES + [LOAD, levels, POINT],
+                          node_voltages)
+        point = os.path.join(folder, f"point_{state}.inc")
+        with open(point, "w") as handle:
+            handle.write(nodesets(closed))
+        loop = simulate(folder, f"loop_{state}", [bench["header"], opened_path] + SLICES + [LOAD, levels, point, MARGIN])
         if "phase_margin_deg" not in loop:
             raise BenchError(f"no phase margin in the {state} loop run")
         for name, value in loop.items():

@@ -1,6 +1,4 @@
-* SUPPLY AND REFERENCES
-* vdd ramps from 0 V in 1 us in the transient; the loop-gain run takes its DC value
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* REFERENCES
 vrefp refp_src 0 1.028
 vrefn refn_src 0 0.772
 rrefp refp_src refp 2

@@ -5,10 +5,6 @@ lbreak vbias xbias.sense 1e9
 cinject inject xbias.sense 1
 vinject inject 0 dc 0 ac 1
 
-* The nodeset steers the operating point away from the unpowered solution, which the extracted bias
-* found at slow_cold without it.
-.nodeset v(vbias)=0.75
-
 .control
 op
 ac dec 40 1k 1g

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from bench_env import BenchError  # noqa: E402
-from bias import figures, open_loop  # noqa: E402
+from bias import figures, node_voltages, nodesets, open_loop  # noqa: E402
 
 SCHEMATIC = """\
 .subckt outskew_slice vin tap_lo vbias vss
@@ -123,3 +123,31 @@ vbias vbias 0 pwl(0 0 1.2u 0.75 1.6u {0.75 + 2 * slope})
     found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
     assert "startup_ns" not in found
     assert found["drift_mv"] == pytest.approx(abs(slope) * 1e3, rel=0.02)
+
+
+# CLOSED-LOOP OPERATING POINT
+
+PRINTED = """\
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+vbias = 7.264000e-01
+xbias.sense = 7.263900e-01
+xslice1.xcomp.tail = 8.100000e-02
+vdd#branch = -3.33333e-04
+"""
+
+
+def test_node_voltages_keep_nodes_and_skip_branches():
+    values = node_voltages(PRINTED)
+    assert values == {"vbias": 0.7264, "xbias.sense": 0.72639, "xslice1.xcomp.tail": 0.081}
+    lines = nodesets(values).splitlines()
+    assert lines[1] == ".nodeset v(xbias.sense)=0.72639"
+    assert len(lines) == 3
+
+
+def test_node_voltages_refuse_faults_garble_and_nothing():
+    with pytest.raises(BenchError):
+        node_voltages(PRINTED + "Error: singular matrix\n")
+    with pytest.raises(BenchError):
+        node_voltages(PRINTED.replace("8.100000e-02", "8.1e-0x"))
+    with pytest.raises(BenchError):
+        nodesets(node_voltages("Doing analysis at TEMP = 27\n"))

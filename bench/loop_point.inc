@@ -1,0 +1,5 @@
+* OPERATING POINT OF THE CLOSED LOOP
+.control
+op
+print all
+.endc
