@@ -64,15 +64,16 @@ let codes = 16
 
 * SEARCH SETTINGS
 * The first code is bisected over +-100 mV in 12 probes. Every later code starts from the trip point
-* of the code below it and is bisected over 1.2 to 3.6 mV above it in 6 probes, so each trip point is
-* known to 0.04 mV. A search whose interval still touches an end of its window is repeated over
-* +-100 mV, because its trip point lies outside.
+* of the code below it and is bisected over 1.0 to 5.0 mV above it in 7 probes, so each trip point is
+* known to 0.03 mV. A search whose interval still touches an end of its window is repeated over
+* +-100 mV, because its trip point lies outside. The window reaches 5 mV because steps of up to
+* 4.4 mV at slow_cold sent most codes to the repeat, 270 probes against 102 at tt.
 let wide_low = -0.100
 let wide_high = 0.100
 let wide_probes = 12
-let narrow_below = 0.0012
-let narrow_above = 0.0036
-let narrow_probes = 6
+let narrow_below = 0.0010
+let narrow_above = 0.0050
+let narrow_probes = 7
 
 * CLOCK PERIODS
 * The run pauses 6 ns after each falling clk edge, 1 ns into precharge, where the hold latch shows

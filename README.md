@@ -22,9 +22,11 @@ A hold latch keeps each decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-No whole run of this revision had finished when these figures were collected; `doc/results_table.py`
-writes this section from the next one. The figures below come from a clean-clone `.ci/run` of
-commit be4fae2 (the benches it had finished) and, where named, from `signoff sim` of the same
+No whole run of this revision has passed yet; `doc/results_table.py` writes this section from the
+next one. The figures below are those of the revision before the switched trim units and the NAND
+enable, and Status gives the current ones from the clean-clone `.ci/run` of 9d6f09a, whose bias
+bench gave no figure because its loop-gain run read the start-up run's supply ramp at zero time
+(mended since). The figures below come from a clean-clone `.ci/run` of commit be4fae2 (the benches it had finished) and, where named, from `signoff sim` of the same
 netlists one bench and corner at a time. Every converter and comparator figure is schematic; the
 bias loop's phase margin is extracted. The trim bench printed the trim figures below, but signoff
 voided its runs, because its fresh-operating-point search read a control variable that the bench's
@@ -267,47 +269,61 @@ time of an idle core):
 | flow, logic, reset | 3.0 | | | 3.0 |
 | planted fault arbiter_stack_swap (arbiter bench) | 5.7 | 5.9 | 5.7 | 17.3 |
 
-That is about 550 CPU minutes. signoff starts its runs in the configuration's order, and agreement
-was listed last, so its three runs started 55 minutes in and the converter's configuration took
-83 minutes. The benches are now listed longest first and the converter's configuration runs on
-eight workers beside the slice's and bias's, and the bias bench stops 0.6 us after the supply ramp
-instead of 1 us, which at the same CPU time gives about 70 minutes of wall time, still above the 60
-that we aim at. The linearity bench's thirty samples are the largest share, about 7 CPU minutes each
-against the plan's 3 (two operating points of about 30 s by source stepping and 22 conversions at
-reltol 3e-4), and the model's characterisation is the next cut (doc/model.md).
+That is about 550 CPU minutes. signoff starts its runs in the order of the rows that need them,
+the specification's rows first, so agreement, whose row comes late, started 55 minutes in and the
+converter's configuration took 83 minutes; the order of the benches in the configuration does not
+change that. Since that run the converter's configuration runs on eight workers beside the slice's
+and bias's, the bias bench stops 0.6 us after the supply ramp instead of 1 us and opens its loop in
+each of the three clock phases, and the trim bench steps at 20 ps and searches each code over
+1.0 to 5.0 mV (about 20 to 25 CPU minutes a corner). The clean-clone `.ci/run` of 9d6f09a, which
+ran beside other simulations and with the trim bench's narrower window that sent most codes at
+slow_cold back to a wide search, took about 110 minutes, above the 60 that we aim at. The linearity
+bench's thirty samples are the largest share, about 7 CPU minutes each against the plan's 3 (two
+operating points of about 30 s by source stepping and 22 conversions at reltol 3e-4; at the default
+tolerance the decisions moved by 1 to 2 mV and some comparators did not decide, so the tolerance
+stays), and the model's characterisation and the agreement bench's late start are the next cuts.
 
 ## Status
 
 The converter carries the third comparator: a cascoded lvt pair on a wide tail, switched off at both
 ends in precharge, clamps that hold its drains after each edge until stop, and threshold blocks that
-move the switching point by a ratio of MIM unit cells. On the schematic converter the ramp has all 16
-codes at every corner and no reversal at slow_cold and fast_hot, one reversal at tt (comparator 9)
-and transitions within 6, 6 and 10 mV of their taps at tt, slow_cold and fast_hot
-(doc/attempts/conversion-6.md). The decision at 1 mV is 2.40 ns at slow_cold. Offset sigma at
-1.62 V is 3.79, 4.49 and 3.67 mV at tt, slow_cold and fast_hot, which meets its row at every corner
-for the first time. Kickback peaks at 2.0 to 2.1 mV.
+move the switching point by a ratio of MIM unit cells. The trim units now move between the coupling
+capacitor and the load on X, so a code leaves C_X alone, and twin switches keep the sense node's
+load the same at every code (doc/attempts/trim-9.md). With them every trim row is met at tt, with
+steps of 2.23 to 2.49 mV on taps 1, 8 and 15 and spans of 18.2 and 16.0 mV, and the one-transient
+search agrees with a fresh bisection within 0.016 mV at every corner. The time gain is 13.9, 8.3
+and 23.8 ps/mV at tt, slow_cold and fast_hot (least tap), and the decision at 1 mV 2.65, 3.22 and
+3.24 ns. On the schematic converter the ramp has all 16 codes at every corner, with one reversal at
+tt, and the kickback left at the next sampling instant is 0.41, 0.49 and 0.33 mV. These figures are
+schematic, from the clean-clone `.ci/run` of 9d6f09a and, for the time gain at tt and fast_hot and
+the decision at tt and fast_hot, from `signoff sim` of the same netlists.
 
-Not met, each on signoff/pending with its attempt record: the trim steps (the inverter's delay adds
-to the capacitor ratio at slow_cold and the reset depth grows with vdd at fast_hot,
-doc/attempts/trim-8.md), the time gain and its spread at slow_cold (time_gain-1.md), the held node's
-drift (held_drift-4.md), the memory, 0.28 to 0.70 mV (memory-1.md), power at 1.89 mW and the tails'
-kick on vbias (power-1.md), the residual kickback at slow_cold, and the model's rows.
+Not met, each on signoff/pending with its attempt record: trim_step_max on tap 15 at slow_cold
+(4.44 mV) and trim_span_positive on tap 1 at fast_hot (14.83 mV), the time gain's spread at
+slow_cold (16.4 %), the held node's drift (held_drift-5.md), the memory (memory-2.md), power (2.01
+mW) and the tails' kick on vbias (power-1.md), the transitions' offset from their taps (10 mV) with
+the reversal at tt, and the model's rows (19 of the first 27 linearity samples within 0.5 LSB). A sense stage that resets the
+pair's source in precharge met the memory at fast_hot but moved the held node further, and is not
+kept (doc/attempts/memory-3.md).
 
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched
 (signoff/outskew_slice.toml and signoff/outskew_bias.toml). The extracted bias's loop has a phase
-margin of 65.8, 69.6 and 69.5 deg at tt, slow_cold and fast_hot (bias_loop bench). The extracted
-slice does not yet work: its X and sense nodes carry 42 and 28 fF of MIM bottom-plate and wiring
-capacitance to vss, so its decision bench misses and the converter with fifteen extracted slices
-misses 12 to 15 codes (doc/failures/slice-plate-parasitics.md). The converter's benches therefore
-take the schematic slice and bias.
+margin of 65.6, 69.4 and 69.1 deg at tt, slow_cold and fast_hot, the least of the three clock
+phases, each opened from the closed loop's own operating point (bias_loop bench, `signoff sim`).
+Every MIM bottom plate of the slice now sits on a middle node, but the extracted slice still does
+not decide: its X nodes carry 15 fF to vss and 26 fF to other nets besides their MIM cells, which
+lowers a, and its sense nodes fall at less than half the schematic's rate
+(doc/failures/slice-x-overdrive-extracted.md, doc/attempts/slice_decision_1mv-4.md). The
+converter's benches therefore take the schematic slice and bias.
 
 The ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench
 runs around the real-number model (model/outskew_model.sv), whose characterisation runs on the third
-comparator (doc/model.md). The crossed corners of the sampler and clock generator are in
-doc/crossed-corners-frontend.md, those of the second revision's threshold inverter and arbiter in
-doc/crossed-corners-threshold.md and those of the tail bias in doc/crossed-corners-bias.md; the third
-comparator's and the converter's benches have not been run at the crossed corners. The datasheet is
-doc/datasheet.md, and its figures are still those of the second revision.
+comparator (doc/model.md). The third comparator's and the converter's crossed corners, run on the
+netlists before the switched trim units, are in doc/crossed-corners-comparator.md: every comparator
+decides 1 mV within 2.9 ns and kickback is met everywhere, but stop does not come before clk at the
+two hot corners with high capacitors, and the time gain and its spread miss at three crossings; those of the sampler and clock generator are in
+doc/crossed-corners-frontend.md and of the tail bias in doc/crossed-corners-bias.md. The datasheet
+is doc/datasheet.md, and its figures are still those of the second revision.
 
 ## Tools and set-up
 
