@@ -277,7 +277,8 @@ and bias's, the bias bench stops 0.6 us after the supply ramp instead of 1 us an
 each of the three clock phases, and the trim bench steps at 20 ps and searches each code over
 1.0 to 5.0 mV (about 20 to 25 CPU minutes a corner). The clean-clone `.ci/run` of 9d6f09a, which
 ran beside other simulations and with the trim bench's narrower window that sent most codes at
-slow_cold back to a wide search, took about 110 minutes, above the 60 that we aim at. The linearity
+slow_cold back to a wide search (117 probes there now, against 270), took about two hours, above
+the 60 minutes that we aim at and at CI's limit. The linearity
 bench's thirty samples are the largest share, about 7 CPU minutes each against the plan's 3 (two
 operating points of about 30 s by source stepping and 22 conversions at reltol 3e-4; at the default
 tolerance the decisions moved by 1 to 2 mV and some comparators did not decide, so the tolerance
@@ -299,7 +300,7 @@ schematic, from the clean-clone `.ci/run` of 9d6f09a and, for the time gain at t
 the decision at tt and fast_hot, from `signoff sim` of the same netlists.
 
 Not met, each on signoff/pending with its attempt record: trim_step_max on tap 15 at slow_cold
-(4.44 mV) and trim_span_positive on tap 1 at fast_hot (14.83 mV), the time gain's spread at
+(4.05 mV, `signoff sim` with the trim search's present window) and trim_span_positive on tap 1 at fast_hot (14.83 mV), the time gain's spread at
 slow_cold (16.4 %), the held node's drift (held_drift-5.md), the memory (memory-2.md), power (2.01
 mW) and the tails' kick on vbias (power-1.md), the transitions' offset from their taps (10 mV) with
 the reversal at tt, and the model's rows (19 of the first 27 linearity samples within 0.5 LSB). A sense stage that resets the
