@@ -58,34 +58,30 @@ def open_loop(netlist, subckt="outskew_bias", ends=("vbias", "sense")):
     return "\n".join(lines) + "\n"
 
 
-def figures(text):
-    """name = number lines of an ngspice run, after checking it for faults."""
+def matched_values(text, pattern, what):
+    """Every line of text that pattern matches, as name and number, after checking it for faults."""
     fault = next((line for line in text.splitlines() if FAULTS.search(line)), None)
     if fault:
         raise BenchError(f"ngspice: {fault.strip()}")
     values = {}
     for line in text.splitlines():
-        match = FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise BenchError(f"unparsed figure line: {line.strip()}")
+                raise BenchError(f"unparsed {what}: {line.strip()}")
     return values
+
+
+def figures(text):
+    """name = number lines of an ngspice run."""
+    return matched_values(text, FIGURE, "figure line")
 
 
 def node_voltages(text):
-    """Node voltages printed by print all after an operating point, after checking for faults."""
-    figures(text)
-    values = {}
-    for line in text.splitlines():
-        match = NODE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"unparsed node voltage: {line.strip()}")
-    return values
+    """Node voltages printed by print all after an operating point."""
+    return matched_values(text, NODE, "node voltage")
 
 
 def nodesets(values):
