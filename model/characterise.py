@@ -51,7 +51,7 @@ MARGIN = 0.45 * RESOLUTION      # probes go this far to either side of the expec
 # slices before ngspice falls back to a transient operating point, which costs about 30 s at tt.
 # Going to the transient operating point at once (optran 0 0 0) took 7 s at tt, but did not finish
 # in 5 minutes at slow_cold on mismatch sample 1, so the decks keep direct iteration and source
-# stepping, in place of the configuration's optran 0 0 0, with the same 100 ns steps if they fail.
+# stepping and leave gmin stepping out, with the configuration's 100 ns steps if they fail.
 OPTIONS = "gminsteps=0 reltol=3e-4 klu"
 OPERATING_POINT = "optran 1 0 1 100n 10u 0"
 
