@@ -22,9 +22,11 @@ rclk clksrc clk 50
 * Alternately above and below a tap, applied as each track phase begins, near tap 8 in the first pass
 * and near tap 1 in the second, so the other comparators are overdriven by up to the whole window.
 * The sampler keeps about a quarter of the previous sample, so each pass first runs the pattern
-* twice, setting the centre and the swing that put the held values 4 mV either side of the tap.
-* 4 mV lies beyond the comparators' offset at code 0, so that each decision flips and its time can be
-* read at the port.
+* at least twice, setting the centre and the swing that put the held values 4 mV either side of the
+* comparator's trip point. The trip point starts at the tap. Where the comparator gives one decision to
+* both held values, its offset at code 0 is larger than 4 mV (tap 1 at slow_cold), so the pattern moves
+* 4 mV towards the trip point and runs again, at most six times, so that each decision flips and its
+* time can be read at the port.
 vcentre centre 0 dc 0.9
 vunit unit 0 pulse(1 -1 7.1n 100p 100p 9.9n 20n)
 estep vsrc centre unit 0 0.004
@@ -69,6 +71,7 @@ let kick = vector(4)
 let window = vector(4)
 let late = vector(4)
 let stopgap = vector(4)
+let shifted = vector(2)
 let distance = vector(4)
 let index = 0
 let pass = 0
@@ -88,31 +91,63 @@ compose sampling values 42 52
 compose nominal values 0.9 0.788
 while pass < 2
 
-  * two calibration runs from the nominal centre and 4 mV of swing
+  * calibration runs from the nominal centre and 4 mV of swing
   let centre = nominal[$&pass]
   let swing = 0.004
+  let shift = 0
+  let flipped = 0
   let trial = 0
-  while trial < 2
+  let going = 1
+  while going
     reset
     alter vcentre dc = centre
     alter estep gain = swing
     run
+    meas tran supply find v(vdd) at=1n
+    let half = supply / 2
     if pass = 0
       meas tran tapnow find v(xadc.tap8) at=41n
     else
       meas tran tapnow find v(xadc.tap1) at=41n
     end
-    meas tran clkcfirst when v(xadc.clkc)=0.9 rise=1 td=42n
-    meas tran clkcsecond when v(xadc.clkc)=0.9 rise=1 td=52n
+    meas tran clkcfirst when v(xadc.clkc)=$&half rise=1 td=42n
+    meas tran clkcsecond when v(xadc.clkc)=$&half rise=1 td=52n
     let before = clkcfirst - 0.1e-9
     meas tran heldabove find v(xadc.vhold) at=$&before
     let before = clkcsecond - 0.1e-9
     meas tran heldbelow find v(xadc.vhold) at=$&before
+
+    * decisions just before clk rises again
+    let readfirst = clkcfirst + 4.2e-9
+    let readsecond = clkcsecond + 4.2e-9
+    if pass = 0
+      meas tran outfirst find v(d8) at=$&readfirst
+      meas tran outsecond find v(d8) at=$&readsecond
+    else
+      meas tran outfirst find v(d1) at=$&readfirst
+      meas tran outsecond find v(d1) at=$&readsecond
+    end
+    let highfirst = outfirst gt half
+    let highsecond = outsecond gt half
+    let flipped = highfirst ne highsecond
+
+    * from the second run on, a comparator that gave one decision to both moves the pattern
+    if trial ge 1
+      if flipped = 0
+        if highfirst
+          let shift = shift - 0.004
+        else
+          let shift = shift + 0.004
+        end
+      end
+    end
     let gain = (heldabove - heldbelow) / (2 * swing)
     let swing = 0.004 / gain
-    let centre = centre + tapnow - (heldabove + heldbelow) / 2
+    let centre = centre + tapnow + shift - (heldabove + heldbelow) / 2
     let trial = trial + 1
+    let going = (trial lt 2) + (flipped eq 0) * (trial lt 6)
   end
+  let shifted[$&pass] = 1000 * shift
 
   * judged run
   reset
@@ -164,6 +199,8 @@ let longest = vecmax(window)
 let stopfirst = vecmin(stopgap)
 let nearest = vecmin(distance)
 let farthest = vecmax(distance)
+let farshift = vecmax(abs(shifted))
+echo "held_trip_shift_max_mv = $&farshift"
 echo "held_tap_distance_min_mv = $&nearest"
 echo "held_tap_distance_max_mv = $&farthest"
 echo "held_kick_mv = $&worstkick"
