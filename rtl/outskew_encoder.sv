@@ -3,7 +3,8 @@ module outskew_encoder (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [14:0] therm,   // therm[k-1] is comparator k's output dk
-  output logic [3:0]  code
+  output logic [3:0]  code,
+  output logic        ready    // high once every code is valid after reset
 );
 
   // Capture therm at the input. The comparators settle as little as 0.6 ns before the
@@ -44,6 +45,25 @@ module outskew_encoder (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) code <= '0;
     else        code <= count;
+  end
+
+  // READY
+  // After power-up the comparators decide against vbias while it is still charging, so ready waits
+  // the bias start-up limit of 1000 ns (100 clocks at 100 MHz) from the release of rst_n, plus the
+  // two clocks that a decision takes through therm_q and code.
+  localparam int BIAS_STARTUP_CYCLES = 100;
+  localparam int READY_CYCLES = BIAS_STARTUP_CYCLES + 2;
+
+  logic [6:0] startup_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      startup_count <= '0;
+      ready         <= 1'b0;
+    end else if (!ready) begin
+      startup_count <= startup_count + 7'd1;
+      ready         <= startup_count == 7'(READY_CYCLES - 1);
+    end
   end
 
 endmodule

@@ -4,14 +4,16 @@ module outskew_encoder_reset_tb;
 
   localparam real PERIOD_NS = 10.0;
   localparam int LOOKS = 74;
+  localparam int READY_EDGES = 102;  // rising edges from the release of rst_n to ready
 
   logic        clk = 1'b0;
   logic        clk_enable = 1'b0;
   logic        rst_n = 1'b1;
   logic [14:0] therm = '1;
   logic [3:0]  code;
+  logic        ready;
 
-  outskew_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
+  outskew_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code), .ready(ready));
 
   always #(PERIOD_NS / 2) if (clk_enable) clk = ~clk;
 
@@ -29,10 +31,27 @@ module outskew_encoder_reset_tb;
         $display("%s: code[%0d] = %b at %0t ps", where, bit_index, code[bit_index], $time);
       end
     end
+    if (ready !== 1'b0) begin
+      unknown_outputs++;
+      $display("%s: ready = %b at %0t ps", where, ready, $time);
+    end
   endtask
 
   // any output change during reset is looked at as it happens
-  always @(code) if (in_reset) look("change in reset", 1'b0);
+  always @(code or ready) if (in_reset) look("change in reset", 1'b0);
+
+  // After the first reset every output stays known on both clock edges.
+  logic reset_seen = 1'b0;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  always @(clk) begin
+    #0.1;
+    if (reset_seen && ($isunknown(code) || $isunknown(ready))) begin
+      unknown_outputs++;
+      $display("unknown output after reset: code = %b, ready = %b at %0t ps", code, ready, $time);
+    end
+  end
 
   task automatic assert_reset(string where);
     rst_n = 1'b0;
@@ -45,14 +64,20 @@ module outskew_encoder_reset_tb;
     rst_n = 1'b1;
   endtask
 
+  // The clock runs until ready is high, so the reset that follows must clear it.
   task automatic fill_pipeline;
     therm = '1;
     clk_enable = 1'b1;
-    repeat (3) @(posedge clk);
+    repeat (READY_EDGES - 1) @(posedge clk);
     #1;
-    if (code !== 4'd15) begin
-      unknown_outputs += 4;
-      $display("no code 15 before the reset case, code = %b", code);
+    if (ready !== 1'b0) begin
+      unknown_outputs++;
+      $display("ready = %b one edge early", ready);
+    end
+    @(posedge clk) #1;
+    if (code !== 4'd15 || ready !== 1'b1) begin
+      unknown_outputs += 5;
+      $display("no code 15 and ready before the reset case, code = %b, ready = %b", code, ready);
     end
   endtask
 
@@ -79,14 +104,14 @@ module outskew_encoder_reset_tb;
     @(negedge clk) therm = '1;
     release_reset;
     @(posedge clk) #0.1;
-    if (code !== 4'd0) begin
-      unknown_outputs += 4;
-      $display("first code after release = %b, not 0", code);
+    if (code !== 4'd0 || ready !== 1'b0) begin
+      unknown_outputs += 5;
+      $display("first code after release = %b, not 0, ready = %b", code, ready);
     end
     @(posedge clk) #0.1;
-    if (code !== 4'd15) begin
-      unknown_outputs += 4;
-      $display("second code after release = %b, not 15", code);
+    if (code !== 4'd15 || ready !== 1'b0) begin
+      unknown_outputs += 5;
+      $display("second code after release = %b, not 15, ready = %b", code, ready);
     end
 
     // CLK STOPPED HIGH

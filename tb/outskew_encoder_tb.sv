@@ -22,6 +22,7 @@ module outskew_encoder_tb;
   localparam real DECISION_LATEST_NS = 4.4;
   localparam int  RANDOM_PATTERNS = 20000;
   localparam int  MAX_PATTERNS = 32768;
+  localparam int  READY_EDGES = 102;           // rising edges from the release of rst_n to ready
 
   logic        clk = 1'b1;
   logic        rst_n = 1'b0;
@@ -31,10 +32,11 @@ module outskew_encoder_tb;
   logic        drive_pattern = 1'b0;
   logic [14:0] therm;
   logic [3:0]  code;
+  logic        ready;
 
   outskew_model #(.PARAMETERS(MODEL_PARAMETERS)) model (.clk(clk), .vin(vin), .therm(model_therm));
   assign therm = drive_pattern ? pattern : model_therm;
-  outskew_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
+  outskew_encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code), .ready(ready));
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -151,6 +153,37 @@ module outskew_encoder_tb;
                  value, $time, expected.exact, expected.low, expected.high, expected.constructed);
     end
   endtask
+
+  // READY
+  // ready rises on the READY_EDGES-th rising edge after rst_n is released and falls with rst_n.
+  int edges_since_release = 0;
+  int ready_low_checks = 0;
+  int ready_high_checks = 0;
+  int ready_drops = 0;
+
+  always @(negedge rst_n) begin
+    if (ready === 1'b1) ready_drops++;
+    edges_since_release = 0;
+    #0.1;
+    if (ready !== 1'b0) begin
+      failures++;
+      $display("ready %b 0.1 ns after rst_n fell at %0t ps", ready, $time);
+    end
+  end
+
+  always @(posedge clk) begin
+    logic expected;
+    if (rst_n) edges_since_release++;
+    expected = rst_n && edges_since_release >= READY_EDGES;
+    #1;
+    if (ready !== expected) begin
+      failures++;
+      if (failures <= 20)
+        $display("ready %b at %0t ps, %0d edges after release", ready, $time, edges_since_release);
+    end
+    if (rst_n && expected) ready_high_checks++;
+    else if (rst_n) ready_low_checks++;
+  end
 
   // STIMULUS
   // The input moves 0.1 ns after clk rises, at the start of tracking, and holds until the sample.
@@ -299,8 +332,17 @@ module outskew_encoder_tb;
       failures++;
       $display("no code was judged in reset");
     end
+
+    // both releases must have shown the whole wait, and the reset in mid-run must have found ready high
+    if (ready_low_checks < 2 * (READY_EDGES - 1) || ready_high_checks == 0 || ready_drops == 0) begin
+      failures++;
+      $display("ready was seen low %0d and high %0d times, and dropped %0d times", ready_low_checks,
+               ready_high_checks, ready_drops);
+    end
     $display("checks = %0d", checks);
     $display("reset_checks = %0d", reset_checks);
+    $display("ready_low_checks = %0d", ready_low_checks);
+    $display("ready_high_checks = %0d", ready_high_checks);
     $display("failures = %0d", failures);
     $finish(0);
   endtask
