@@ -63,9 +63,11 @@ atherm [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1]
 + therm3_d therm2_d therm1_d therm0_d] therm_bridge
 .model therm_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.31n fall_delay=0.31n
 
-* Ports go to Icarus in the module's order, buses from the most significant bit.
+* Ports go to Icarus in the module's order, buses from the most significant bit. The converter starts from
+* an operating point with vbias settled, so codes are judged from the first capture, and ready is left on a
+* digital node of its own.
 aencoder [clk_d rstn_d therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
-+ therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d] [code3_d code2_d code1_d code0_d] encoder_rtl
++ therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d] [code3_d code2_d code1_d code0_d ready_d] encoder_rtl
 .model encoder_rtl d_cosim simulation="ivlng" sim_args=["outskew_encoder.vvp"] delay=0.3n
 acode [code3_d code2_d code1_d code0_d] [code3 code2 code1 code0] code_bridge
 .model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.1n t_fall=0.1n
