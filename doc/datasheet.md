@@ -26,9 +26,12 @@ The encoder is the SystemVerilog module outskew_encoder. It is synthesised and r
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | Same clock as the converter. Registers on the rising edge. |
-| rst_n | input | Asynchronous reset, active low, clears code[3:0]. |
+| rst_n | input | Asynchronous reset, active low, clears code[3:0] and ready. |
 | therm[14:0] | input | therm[k-1] is dk. |
 | code[3:0] | output | Number of ones in the captured outputs after bubble correction. |
+| ready | output | High from the 102nd rising edge of clk after rst_n is released until the next reset. |
+
+After power-up the comparators decide against a bias that is still settling, so their codes are not valid at first. ready waits 102 clock cycles from the release of rst_n, which covers the bias start-up limit of 1000 ns (100 cycles at 100 MHz) and the two registers of the encoder. With rst_n released at the end of the supply ramp, every code is valid while ready is high.
 
 Tap k sits at 0.772 V + k x 16 mV, so tap 8 is the 0.9 V target. An input below tap 1 gives code 0 and an input above tap 15 gives code 15, down to 0 V and up to vdd.
 
