@@ -26,7 +26,7 @@ def subcircuit_ports():
 def test_power_bench_follows_the_port_order():
     # OpenROAD writes the ports in its own order, so every one is checked against its intended node
     ports = subcircuit_ports()
-    intended = {"clk": "clk", "rst_n": "rstn", "VSS": "0", "VDD": "vdd"}
+    intended = {"clk": "clk", "rst_n": "rstn", "ready": "ready", "VSS": "0", "VDD": "vdd"}
     intended.update({f"therm[{k - 1}]": f"d{k}" for k in range(1, 16)})
     intended.update({f"code[{bit}]": f"code{bit}" for bit in range(4)})
     assert sorted(ports) == sorted(intended)

@@ -80,7 +80,7 @@ the drawn slice's decision is on signoff/pending.
 | outskew_slice | netlist/outskew_slice.spice | vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss |
 | outskew_adc | netlist/outskew_adc.spice | vin refp refn clk trim1_0 ... trim15_3 d1 ... d15 vdd vss |
 | outskew_encoder | rtl/outskew_encoder.sv | clk rst_n therm[14:0] code[3:0] ready |
-| outskew_encoder (routed cells) | netlist/outskew_encoder_cells.spice (written by OpenROAD at the end of the flow, `make encoder-netlist`) | clk code[0] ... code[3] rst_n therm[0] therm[10] ... therm[14] therm[1] ... therm[9] VSS VDD |
+| outskew_encoder (routed cells) | netlist/outskew_encoder_cells.spice (written by OpenROAD at the end of the flow, `make encoder-netlist`) | clk code[0] ... code[3] ready rst_n therm[0] therm[10] ... therm[14] therm[1] ... therm[9] VSS VDD |
 
 The trim code of each comparator is two's complement on trimk_3 (sign) to trimk_0, from -8 to +7,
 and 0 is the centre code. A positive code raises the trip point. dk is high when the sample is above
