@@ -17,10 +17,10 @@ rvin vsrc vin 1k
 
 * ENCODER
 * The routed encoder as kit-cell transistors on the converter's own vdd, clocked from the clk pin. Its
-* ports come in the order that OpenROAD writes them: clk, code, rst_n, then therm[0], therm[10] to
+* ports come in the order that OpenROAD writes them: clk, code, ready, rst_n, then therm[0], therm[10] to
 * therm[14] and therm[1] to therm[9], then VSS and VDD.
 vrstn rstn 0 {vdd}
-xencoder clk code0 code1 code2 code3 rstn d1 d11 d12 d13 d14 d15 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 vdd
+xencoder clk code0 code1 code2 code3 ready rstn d1 d11 d12 d13 d14 d15 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 vdd
 + outskew_encoder
 
 * RUN

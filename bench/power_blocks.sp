@@ -78,7 +78,7 @@ rvin vsrc vin 1k
 
 * ENCODER
 vrstn rstn 0 {vdd}
-xencoder clk code0 code1 code2 code3 rstn d1 d11 d12 d13 d14 d15 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 vdd_encoder
+xencoder clk code0 code1 code2 code3 ready rstn d1 d11 d12 d13 d14 d15 d2 d3 d4 d5 d6 d7 d8 d9 d10 0 vdd_encoder
 + outskew_encoder
 
 * RUN

@@ -136,10 +136,13 @@ it adds to the plan's list.
      - After power-up vbias charges its decoupling from the bias current while the hold latches keep
        their power-up states.
      - medium
-     - A start-up injector in outskew_bias; vbias settles about 0.6 us after a 1 us supply ramp, so
-       the first valid codes come some 60 conversions after the supply is up and rst_n must be held
-       that long.
-     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup).
+     - A start-up injector in outskew_bias, and a ready output on outskew_encoder that rises 102 clk
+       cycles after rst_n is released, which covers the bias_startup limit of 1000 ns and the
+       encoder's two registers. vbias settles 130 ns (tt) to 251 ns (slow_cold) after a 1 us supply
+       ramp.
+     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup); logic and
+       reset benches: ready low through the count, high after it, cleared by reset (logic_bench,
+       logic_reset).
    * - R16
      - A ratioed threshold inverter with the step window's resolution needs about seventy minimum units
        on each sense node, which drew 102 uW of crowbar current a comparator and put 50 fF on each
