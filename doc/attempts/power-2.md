@@ -6,7 +6,7 @@ What changed: the source reset of memory-3 adds a 16/0.5 sink from vbias to ever
 which draws about 15 uA at all times, and the longer pair of time_gain-3 lowers every tail's
 current by about 14 %.
 
-POWERLINE
+This attempt was not run. Its power is estimated from power-1's split below.
 
 By estimate from power-1's split, the sinks add about 0.40 mW (15 x 15 uA x 1.8 V) and the lower
 tail current saves about 0.08 mW of the 0.55 mW that the tails and clamps take, so the converter
