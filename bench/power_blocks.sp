@@ -47,6 +47,7 @@ xslice15 vhold tap15 refp clkc stop vbias vcas vreset trim trim trim trim d15 vd
 * WIRE ESTIMATES
 cwire_vhold vhold 0 135f
 cwire_clkc clkc 0 135f
+cwire_stop stop 0 135f
 cwire_vbias vbias 0 135f
 cwire_tap1 tap1 0 4f
 cwire_tap2 tap2 0 4f
