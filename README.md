@@ -22,48 +22,54 @@ A hold latch keeps each decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-No whole run of this revision has passed yet; `doc/results_table.py` writes this section from the
-next one. The figures below are those of the revision before the switched trim units and the NAND
-enable, and Status gives the current ones from the clean-clone `.ci/run` of 9d6f09a, whose bias
-bench gave no figure because its loop-gain run read the start-up run's supply ramp at zero time
-(mended since). The figures below come from a clean-clone `.ci/run` of commit be4fae2 (the benches it had finished) and, where named, from `signoff sim` of the same
-netlists one bench and corner at a time. Every converter and comparator figure is schematic; the
-bias loop's phase margin is extracted. The trim bench printed the trim figures below, but signoff
-voided its runs, because its fresh-operating-point search read a control variable that the bench's
-own `destroy all` had removed; the trim rows therefore count as not measured in that run.
+From the clean-clone `.ci/run` of 674d4c4 (2026-12-22, 98.6 minutes), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status | From |
-|---|---|---|---|---|---|---|
-| conversion_tt | at most 0 | 1 | | | fail, pending | .ci/run |
-| missing_codes | at most 0 | 0 | 0 | 0 | pass | .ci/run |
-| monotonic | at most 0 | 1 | 0 | 0 | fail, pending | .ci/run |
-| transition_offset | at most 8 mV | 6 | 6 | 10 | fail, pending | .ci/run |
-| capture, clock_stop, encoder_in_loop, out_of_window | at most 0 | 0 | 0 | 0 | pass | .ci/run |
-| decision_1mv | at most 4 ns | | 2.40 | | pass | .ci/run |
-| decision_every_corner | at most 4 ns | 2.04 | 2.40 | 2.66 | pass | signoff sim, .ci/run |
-| time_gain | at least 5 ps/mV | 7.8 | 4.1 | 12.9 | fail, pending | signoff sim, .ci/run |
-| time_gain_spread | at most 0.15 | 0.07 | 0.24 | 0.06 | fail, pending | signoff sim, .ci/run |
-| offset_sigma | at most 5 mV | 3.79 | 4.49 | 3.67 | pass | .ci/run |
-| trim_step_min | at least 2 mV | 0.76 | 0.12 | 0.87 | fail, pending | .ci/run |
-| trim_step_max | at most 2.5 mV | 3.37 | 6.07 | 2.77 | fail, pending | .ci/run |
-| trim_span_negative | at least 15 mV | 15.8 | 22.5 | 13.3 | fail, pending | .ci/run |
-| trim_span_positive | at least 15 mV | 14.3 | 19.9 | 11.7 | fail, pending | .ci/run |
-| trim_search_valid | at most 0.25 mV | 3.98 | 0.02 | 3.98 | fail, pending | .ci/run |
-| kickback_peak | at most 4 mV | 2.00 | 2.10 | 2.12 | pass | .ci/run |
-| kickback_settled | at most 0.5 mV | 0.43 | 0.54 | 0.35 | fail, pending | .ci/run |
-| power | at most 1.2 mW | 1.89 | | | fail, pending | .ci/run |
-| bias_startup | at most 1000 ns | 137 | 251 | 91 | pass | .ci/run |
-| bias_phase_margin | at least 45 deg | 72.5 | | 72.1 | pass | .ci/run |
-| bias_kick | at most 1 mV | 3.9 | 4.5 | 3.7 | fail, pending | .ci/run |
-| bias_loop_phase_margin (extracted bias) | at least 45 deg | 65.8 | 69.6 | 69.5 | pass | signoff run, signoff sim |
-| linearity_yield | at least 0.9 | | 10 of the first 28 samples | | fail, pending | .ci/run, model |
-| model_agreement | at most 0.25 LSB | 0.17 | 0.41 | | fail, pending | .ci/run, model |
-| memory | at most 0.25 mV | 0.50 | 0.70 | 0.28 | fail, pending | signoff sim |
-| held_drift | at most 2 mV | 20.9 | not read | not read | fail, pending | signoff sim |
+| Row | Limit | Worst | Corner | Status | From |
+|---|---|---|---|---|---|
+| conversion_tt | at most 0 | 1 | tt | fail, pending | schematic |
+| missing_codes | at most 0 | 0 | tt | pass | schematic |
+| monotonic | at most 0 | 1 | tt | fail, pending | schematic |
+| decision_1mv | at most 4 | 3.21999 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 4.301493 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
+| trim_span_negative | at least 15 | 16.875 mV | fast_hot | pass | schematic |
+| trim_span_positive | at least 15 | 14.8281 mV | fast_hot | fail, pending | schematic |
+| trim_step_min | at least 2 | 2.07812 mV | fast_hot | pass | schematic |
+| trim_step_max | at most 2.5 | 4.04688 mV | slow_cold | fail, pending | schematic |
+| kickback_peak | at most 4 | 1.82483 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.49185 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 2.02532 mW | tt | fail, pending | schematic |
+| bias_startup | at most 1000 | 596.492 ns | fast_hot | pass | schematic |
+| bias_phase_margin | at least 45 | 68.7352 deg | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.7333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 0.241 LSB | fast_hot | pass | model (schematic characterisation) |
+| logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
+| logic_setup_slack | at least 0 | 0.2433 ns | tt | pass | logic (Icarus, OpenROAD) |
+| logic_hold_slack | at least 0 | 0.293 ns | tt | pass | logic (Icarus, OpenROAD) |
+| transition_offset | at most 8 | 10 mV | tt | fail, pending | schematic |
+| capture | at most 0 | 0 | tt | pass | schematic |
+| clock_stop | at most 0 | 0 | tt | pass | schematic |
+| encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
+| out_of_window | at most 0 | 0 | tt | pass | schematic |
+| sampler_on_resistance | at most 500 | 457.024 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.23964 ns | fast_hot | pass | schematic |
+| bias_kick | at most 1 | 8.0757 mV | fast_hot | fail, pending | schematic |
+| held_drift | at most 2 | 5.32235 mV | slow_cold | fail, pending | schematic |
+| memory | at most 0.25 | 0.59375 mV | tt | fail, pending | schematic |
+| time_gain | at least 5 | 8.26 ps/mV | slow_cold | pass | schematic |
+| time_gain_spread | at most 0.15 | 0.163843 | slow_cold | fail, pending | schematic |
+| trim_search_valid | at most 0.25 | 0.015625 mV | tt | pass | schematic |
+| arbiter_preference | at most 0.5 | 0.002 ps | slow_cold | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.142 ps | slow_cold | pass | schematic |
 
-The arbiter rows read 0.001 to 0.003 ps of preference and 0.005 to 0.008 ps of memory in the same
-run (met). The logic rows are unchanged from the second revision and were not collected here, and
-the drawn slice's decision is on signoff/pending.
+Trim step and span at each corner (schematic, trim bench):
+
+| Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
+|---|---|---|---|---|
+| tt | 2.27 | 2.52 | 18.2 | 16 |
+| slow_cold | 2.8 | 4.05 | 23.7 | 22 |
+| fast_hot | 2.08 | 2.3 | 16.9 | 14.8 |
 
 <!-- end of results -->
 
@@ -245,91 +251,92 @@ We follow the plan's architecture; the points below are where the design made a 
 
 ## Speed
 
-One conversion of the schematic converter with the third comparator took about 9.5 s of CPU at tt
-at the default tolerance with KLU (40 ns from an operating point, whose own solution took about
+One conversion of the schematic converter with the third comparator takes about 9.5 s of CPU at tt
+at the default tolerance with KLU (40 ns from an operating point, whose own solution takes about
 40 s), and about 12 s with fifteen extracted slices. The ramp therefore runs from 0.748 to 1.052 V
 in quarter-LSB (4 mV) steps at the default tolerance, 109 conversions with the range checks and
-clock stops, which took 18 CPU minutes a corner on the schematic slice beside other runs. The
-trim and offset benches search their trip points in one paused transient, a probe a clock period.
+clock stops. The trim and offset benches search their trip points in one paused transient, a probe
+a clock period. The characterisation decks of the model benches (fifteen slices each) are set up in
+about 8 s in the hsa mode that signoff's start-up file selects, spend about 35 s on an operating
+point by source stepping, and then cost about 16 s a conversion at reltol 3e-4, which their trip
+points need (doc/failures/characterisation-setup-time.md).
 
-CPU minutes a bench and corner, from the run folders of the clean-clone `.ci/run` of be4fae2
-(schematic slice and bias, one ngspice thread a run beside six others, so slightly above the CPU
+Minutes a bench and corner, from the run folders of the clean-clone `.ci/run` of 674d4c4 (schematic
+slice and bias, one ngspice thread a run, nine runs on eight cores, so about a tenth above the CPU
 time of an idle core):
 
 | Bench | tt | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| agreement | 22.2 | 24.9 | 25.7 | 72.8 |
-| bias (2 us transient then) | 25.0 | 22.7 | 25.1 | 72.8 |
-| ramp | 19.3 | 18.4 | 18.9 | 56.6 |
-| linearity (30 samples) | | 201.7 | | 201.7 |
-| offset (30 samples) | 8.0 | 8.7 | 7.7 | 24.4 |
-| trim | 7.6 | 8.6 | 7.2 | 23.4 |
-| arbiter | 5.7 | 5.9 | 5.7 | 17.3 |
-| decision | 4.9 | 5.6 | 4.1 | 14.7 |
-| power | 14.3 | | | 14.3 |
-| memory | 3.0 | 3.0 | 2.4 | 8.4 |
-| kickback | 2.5 | 3.0 | 2.6 | 8.2 |
-| held | 2.6 | 3.2 | 1.9 | 7.7 |
-| sampler | 1.3 | 1.2 | 1.2 | 3.7 |
-| flow, logic, reset | 3.0 | | | 3.0 |
-| planted fault arbiter_stack_swap (arbiter bench) | 5.7 | 5.9 | 5.7 | 17.3 |
+| linearity (30 samples) | | 222.0 | | 222.0 |
+| agreement | 28.0 | 25.6 | 25.1 | 78.7 |
+| ramp | 25.7 | 24.8 | 24.5 | 75.0 |
+| bias (1.6 us transient and the loop in three clock phases) | 23.3 | 22.3 | 22.6 | 68.2 |
+| trim | 21.9 | 20.6 | 22.6 | 65.2 |
+| held | 10.5 | 13.3 | 14.1 | 37.9 |
+| offset (30 samples) | 9.0 | 10.6 | 10.8 | 30.3 |
+| decision | 5.7 | 9.0 | 4.3 | 18.9 |
+| arbiter | 6.3 | 6.5 | 5.7 | 18.4 |
+| power | 13.9 | | | 13.9 |
+| kickback | 3.8 | 4.1 | 3.3 | 11.2 |
+| memory | 2.8 | 2.8 | 2.6 | 8.2 |
+| sampler | 0.9 | 1.0 | 0.9 | 2.8 |
+| flow, logic, reset | 2.9 | | | 2.9 |
 
-That is about 550 CPU minutes. signoff starts its runs in the order of the rows that need them,
-the specification's rows first, so agreement, whose row comes late, started 55 minutes in and the
-converter's configuration took 83 minutes; the order of the benches in the configuration does not
-change that. Since that run the converter's configuration runs on eight workers beside the slice's
-and bias's, the bias bench stops 0.6 us after the supply ramp instead of 1 us and opens its loop in
-each of the three clock phases, and the trim bench steps at 20 ps and searches each code over
-1.0 to 5.0 mV (about 20 to 25 CPU minutes a corner). The clean-clone `.ci/run` of 9d6f09a, which
-ran beside other simulations and with the trim bench's narrower window that sent most codes at
-slow_cold back to a wide search (117 probes there now, against 270), took about two hours, above
-the 60 minutes that we aim at and at CI's limit. The linearity
-bench's thirty samples are the largest share, about 7 CPU minutes each against the plan's 3 (two
-operating points of about 30 s by source stepping and 22 conversions at reltol 3e-4; at the default
-tolerance the decisions moved by 1 to 2 mV and some comparators did not decide, so the tolerance
-stays), and the model's characterisation and the agreement bench's late start are the next cuts.
+That is about 650 minutes, plus the planted arbiter fault's rerun of the arbiter bench and the slice's
+and bias's configurations on a ninth worker. The whole `.ci/run` took 98.6 minutes, above the 60
+that we aim at and below CI's 120. signoff starts its runs in the order of the rows that need them,
+the specification's rows first, so agreement, whose row comes after linearity's, starts about 60
+minutes in and ends the converter's configuration. The linearity bench's thirty samples are the
+largest share, about 7 minutes each against the plan's 3: two decks a sample (tt for the trim codes,
+slow_cold for the trip points), each with its operating point, and 18 to 22 conversions at reltol
+3e-4. At the default tolerance the decisions moved by 1 to 2 mV and some comparators did not decide,
+so the tolerance stays. The cuts left are the operating points (the tt deck's solution as the
+slow_cold deck's starting point) and the agreement's late start, and the extracted slice, at about
+1.8 times the schematic's CPU a conversion, does not fit until they are made. The model's planted
+fault (bottom_segment_narrow_strips) reruns the agreement bench at three corners, about 80 minutes,
+so it runs with `--release` only.
 
 ## Status
 
 The converter carries the third comparator: a cascoded lvt pair on a wide tail, switched off at both
 ends in precharge, clamps that hold its drains after each edge until stop, and threshold blocks that
-move the switching point by a ratio of MIM unit cells. The trim units now move between the coupling
+move the switching point by a ratio of MIM unit cells. The trim units move between the coupling
 capacitor and the load on X, so a code leaves C_X alone, and twin switches keep the sense node's
-load the same at every code (doc/attempts/trim-9.md). With them every trim row is met at tt, with
-steps of 2.23 to 2.49 mV on taps 1, 8 and 15 and spans of 18.2 and 16.0 mV, and the one-transient
-search agrees with a fresh bisection within 0.016 mV at every corner. The time gain is 13.9, 8.3
-and 23.8 ps/mV at tt, slow_cold and fast_hot (least tap), and the decision at 1 mV 2.65, 3.22 and
-3.24 ns. On the schematic converter the ramp has all 16 codes at every corner, with one reversal at
-tt, and the kickback left at the next sampling instant is 0.41, 0.49 and 0.33 mV. These figures are
-schematic, from the clean-clone `.ci/run` of 9d6f09a and, for the time gain at tt and fast_hot and
-the decision at tt and fast_hot, from `signoff sim` of the same netlists.
+load the same at every code (doc/attempts/trim-9.md). The encoder gives a ready output 102 cycles
+after reset, which covers the bias's start-up. All figures in this section are schematic (model for
+the linearity and agreement rows), from the clean-clone `.ci/run` of 674d4c4, whose results table
+is above.
 
-Not met, each on signoff/pending with its attempt record: trim_step_max on tap 15 at slow_cold
-(4.05 mV, `signoff sim` with the trim search's present window) and trim_span_positive on tap 1 at fast_hot (14.83 mV), the time gain's spread at
-slow_cold (16.4 %), the held node's drift (held_drift-5.md), the memory (memory-2.md), power (2.01
-mW) and the tails' kick on vbias (power-1.md), the transitions' offset from their taps (10 mV) with
-the reversal at tt, and the model's rows (19 of the first 27 linearity samples within 0.5 LSB). A sense stage that resets the
-pair's source in precharge met the memory at fast_hot but moved the held node further, and is not
-kept (doc/attempts/memory-3.md).
+Met at every corner: missing codes, decision at 1 mV (2.65, 3.22 and 3.24 ns at tt, slow_cold and
+fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset sigma (3.51, 4.30 and 3.39 mV),
+trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and 0.33 mV at the next sampling
+instant), the bias's start-up (130, 251 and 596 ns) and phase margin (68.7 deg least), the model's
+agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), the logic rows, and the
+arbiter's preference and memory.
 
-The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched
-(signoff/outskew_slice.toml and signoff/outskew_bias.toml). The extracted bias's loop has a phase
-margin of 65.6, 69.4 and 69.1 deg at tt, slow_cold and fast_hot, the least of the three clock
-phases, each opened from the closed loop's own operating point (bias_loop bench, `signoff sim`).
-Every MIM bottom plate of the slice now sits on a middle node, but the extracted slice still does
-not decide: its X nodes carry 15 fF to vss and 26 fF to other nets besides their MIM cells, which
-lowers a, and its sense nodes fall at less than half the schematic's rate
-(doc/failures/slice-x-overdrive-extracted.md, doc/attempts/slice_decision_1mv-4.md). The
-converter's benches therefore take the schematic slice and bias.
+Not met, each on signoff/pending with at least three attempt records: the one reversal at tt
+(conversion_tt and monotonic), the transitions' offset from their taps (10, 6 and 10 mV),
+trim_step_max (2.52, 4.05 and 2.30 mV) and trim_span_positive at fast_hot (14.83 mV), the time gain's
+spread at slow_cold (16.4 %), the held node's drift (2.45, 5.32 and 3.81 mV), the memory (0.59 mV),
+power (2.03 mW), the tails' kick on vbias (4.9, 6.3 and 8.1 mV) and linearity_yield (22 of 30
+samples within 0.5 LSB at slow_cold). Three variants were measured this round and not kept, each in
+its record: a gate isolation at each tail that meets bias_kick but widens the time gain's spread
+(doc/attempts/bias_kick-2.md), stop from a replica comparator side that mends the hot crossed
+corners but voids the held bench (doc/attempts/power-3.md), and 72 coupling units with no fixed load
+for the drawn X node, which raise the schematic trim step (doc/attempts/slice_decision_1mv-5.md).
+
+The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
+configuration ends SIGNOFF PASS, with its extracted loop's phase margin at least 65.6 deg. The
+slice's ends SIGNOFF OPEN: the extracted slice decides no 1 mV input, because its sense node carries
+about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
+threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of
+wiring (doc/failures/slice-sense-node-extracted-load.md). The converter's benches therefore take the
+schematic slice and bias, and slice_layout stays on signoff/pending.
 
 The ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench
-runs around the real-number model (model/outskew_model.sv), whose characterisation runs on the third
-comparator (doc/model.md). The third comparator's and the converter's crossed corners, run on the
-netlists before the switched trim units, are in doc/crossed-corners-comparator.md: every comparator
-decides 1 mV within 2.9 ns and kickback is met everywhere, but stop does not come before clk at the
-two hot corners with high capacitors, and the time gain and its spread miss at three crossings; those of the sampler and clock generator are in
-doc/crossed-corners-frontend.md and of the tail bias in doc/crossed-corners-bias.md. The datasheet
-is doc/datasheet.md, and its figures are still those of the second revision.
+runs around the real-number model (model/outskew_model.sv, doc/model.md). The crossed corners are in
+doc/crossed-corners-comparator.md, doc/crossed-corners-frontend.md and doc/crossed-corners-bias.md.
+The datasheet is doc/datasheet.md.
 
 ## Tools and set-up
 
