@@ -80,8 +80,8 @@ def plot_trim(run, corner, output):
 # LINEARITY
 
 def plot_linearity(run, corner, output):
-    folder = os.path.join(run, "spec", "linearity", corner)
-    samples = sheet_data.linearity_samples(folder)
+    folder = os.path.join(run, "spec", "linearity")
+    samples = sheet_data.linearity_samples(folder, corner)
     dnl = [sample[0] for sample in samples]
     inl = [sample[1] for sample in samples]
 

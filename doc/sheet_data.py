@@ -1,4 +1,3 @@
-import glob
 import math
 import os
 import re
@@ -214,11 +213,21 @@ def clock_to_code(table, bits=4):
 
 # LINEARITY SAMPLES
 
-def linearity_samples(folder):
-    """(dnl_lsb, inl_lsb) of every sample log under the linearity bench's folder."""
-    paths = sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True))
+def linearity_samples(folder, corner):
+    """(dnl_lsb, inl_lsb) of every sample of the linearity bench at one corner, in sample order.
+
+    signoff runs each sample in CORNER_sample_N under the bench's folder, and the command's output
+    is its command.log.
+    """
+    pattern = re.compile(re.escape(corner) + r"_sample_(\d+)$")
+    numbered = []
+    for name in os.listdir(folder) if os.path.isdir(folder) else []:
+        match = pattern.match(name)
+        if match:
+            numbered.append((int(match.group(1)), os.path.join(folder, name, "command.log")))
+    paths = [path for _, path in sorted(numbered)]
     if not paths:
-        raise SheetError(f"no run.log under {folder}")
+        raise SheetError(f"no {corner}_sample_N folder under {folder}")
     samples = []
     for path in paths:
         figures = read_figures(path, ["dnl_lsb", "inl_lsb"])

@@ -180,13 +180,17 @@ def test_clock_to_code_no_change_or_bad_table(tmp_path):
 # LINEARITY
 
 def test_linearity_samples(tmp_path):
-    for sample, (dnl, inl) in enumerate([(0.31, 0.42), (0.62, 0.18)]):
-        folder = tmp_path / f"s{sample}"
+    # sample 10 after sample 2, and another corner's sample left out
+    for sample, (dnl, inl) in [(10, (0.62, 0.18)), (2, (0.31, 0.42)), (1, (0.05, 0.07))]:
+        corner = "tt" if sample == 1 else "slow_cold"
+        folder = tmp_path / f"{corner}_sample_{sample}"
         folder.mkdir()
-        (folder / "run.log").write_text(f"codes: 0 0\ndnl_lsb = {dnl}\ninl_lsb = {inl}\nwithin = 1\n")
-    assert sheet_data.linearity_samples(str(tmp_path)) == [(0.31, 0.42), (0.62, 0.18)]
-    (tmp_path / "s1" / "run.log").write_text("dnl_lsb = 0.62\n")
+        (folder / "command.log").write_text(f"codes: 0 0\ndnl_lsb = {dnl}\ninl_lsb = {inl}\nwithin = 1\n")
+    assert sheet_data.linearity_samples(str(tmp_path), "slow_cold") == [(0.31, 0.42), (0.62, 0.18)]
+    (tmp_path / "slow_cold_sample_10" / "command.log").write_text("dnl_lsb = 0.62\n")
     with pytest.raises(sheet_data.SheetError, match="inl_lsb"):
-        sheet_data.linearity_samples(str(tmp_path))
-    with pytest.raises(sheet_data.SheetError, match="no run.log"):
-        sheet_data.linearity_samples(str(tmp_path / "empty"))
+        sheet_data.linearity_samples(str(tmp_path), "slow_cold")
+    with pytest.raises(sheet_data.SheetError, match="no fast_hot_sample_N"):
+        sheet_data.linearity_samples(str(tmp_path), "fast_hot")
+    with pytest.raises(sheet_data.SheetError, match="no slow_cold_sample_N"):
+        sheet_data.linearity_samples(str(tmp_path / "empty"), "slow_cold")

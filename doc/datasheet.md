@@ -156,11 +156,13 @@ From the trim bench's logs in build/signoff/outskew (schematic comparator, trim 
 
 ## Transfer curve
 
-The ramp bench steps the input through the window in 2 mV steps, one conversion a step, with every trim code at the centre code.
+The ramp bench steps the input from 0.748 to 1.052 V in 4 mV (quarter-LSB) steps, one conversion a step, with every trim code at the centre code, and reads the codes from the encoder co-simulated in the same run.
 
 ![Ramp transfer curve](ramp-transfer.png)
 
-DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold, which is in the sign-off configuration. Its first whole run had not finished when this sheet was written, so the plot (doc/linearity.png, `make plots`) has not been made. In that run 3 of the first 25 instances were within 0.5 LSB (model, schematic characterisation), against the 27 of 30 that the specification asks for.
+DNL and INL after trim over the 30 mismatch instances come from the model's linearity bench at slow_cold and 1.62 V, with the trim codes found on the same instances at tt (model from schematic characterisation, the clean-clone `.ci/run` of 674d4c4). 22 of the 30 instances are within 0.5 LSB, against the 27 of 30 that the specification asks for. In three instances one comparator did not decide 1 mV within the cycle at slow_cold, and the model draws its bit at random, which gives the three largest figures.
+
+![DNL and INL over the mismatch instances](linearity.png)
 
 ## Power by block
 
@@ -254,18 +256,18 @@ make power-blocks noise
 make datasheet plots
 ```
 
-Figures from a bench run on its own are regenerated the same way, naming its folder. The sheet was last written from these folders, all schematic:
+Figures from a bench run on its own are regenerated the same way, naming its folder. The sheet was last written from these folders, all schematic (model for the linearity and agreement rows):
 
 | Folder | Run |
 |---|---|
-| build/signoff/outskew | the whole `signoff run signoff/outskew.toml` of a clean-clone `.ci/run` on commit 2a8c3f6 (2026-12-21), whose trim runs also give the trim table |
-| build/ramp_reltol | `signoff sim signoff/outskew.toml ramp --corner CORNER` at each corner with the present ramp deck |
-| build/clockgen_tt, build/decision_tt, build/power_tt | `signoff sim signoff/outskew.toml BENCH --corner tt` |
-| build/power_blocks, build/noise | `make power-blocks noise` |
+| build/signoff/outskew | the whole `signoff run signoff/outskew.toml` of the clean-clone `.ci/run` of commit 674d4c4 (2026-12-22), which also gives the ramp, trim, decision and power tables and the plots |
+| build/clockgen_tt | `signoff sim signoff/outskew.toml clockgen --corner tt` on the same netlists |
+| build/power_blocks, build/noise | `make power-blocks noise` on the same netlists |
 
 ```
-python3 doc/datasheet_tables.py --run build/signoff/outskew --ramp build/ramp_reltol --trim build/signoff/outskew \
-    --clockgen build/clockgen_tt --decision build/decision_tt --power build/power_tt
-python3 doc/plots.py ramp build/ramp_reltol --corner tt
+python3 doc/datasheet_tables.py --run build/signoff/outskew --run-name "clean-clone .ci/run of 674d4c4" \
+    --clockgen build/clockgen_tt
+python3 doc/plots.py ramp build/signoff/outskew
 python3 doc/plots.py trim build/signoff/outskew
+python3 doc/plots.py linearity build/signoff/outskew
 ```
