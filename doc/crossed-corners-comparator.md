@@ -58,3 +58,27 @@ signoff/pending until they are mended.
 
 Both kickback rows are met at every crossing (4 mV and 0.5 mV), with the least margin on the settled
 figure at ss_cold_hv.
+
+## Present netlists
+
+We ran the same two benches again at the six crossings on the netlists of commit 674d4c4, with the
+switched trim units and the NAND enable (`signoff sim signoff/scratch_crossed.toml decision kickback
+--corner ... --schematic`, schematic).
+
+| Corner | Decision at 1 mV (ns) | Time gain, taps 1 / 8 / 15 (ps/mV) | Spread | Kickback peak (mV) | Kickback at the next sampling instant (mV) |
+|---|---|---|---|---|---|
+| ss_cold_hv | 2.63 | 10.9 / 9.3 / 9.3 | 11.1 % | 2.04 | 0.49 |
+| ss_hot | 3.98 | 31.0 / 28.6 / 24.1 | 13.5 % | 2.51 | 0.45 |
+| ff_hot_lv | 3.13 | 26.3 / 24.3 / 19.9 | 15.2 % | 1.80 | 0.34 |
+| ff_cold | 1.87 | 8.8 / 8.6 / 8.9 | 1.9 % | 1.56 | 0.39 |
+| ss_passives_low | 2.71 | 10.0 / 8.7 / 8.1 | 12.0 % | 1.10 | 0.39 |
+| ff_passives_high | 3.67 | 29.1 / 27.5 / 26.1 | 5.4 % | 2.48 | 0.45 |
+
+- The time gain now stays above 8 ps/mV at every crossing, so ff_cold and ss_passives_low pass.
+- The spread misses at ff_hot_lv by a hair (15.2 % against 15 %), from tap 15's lower gain at the low
+  supply, as before.
+- stop still does not rise before clk at ss_hot and ff_passives_high, so the decision bench's runs
+  there are void. The decisions themselves come within 4 ns (3.98 and 3.67 ns). A stop timed by a
+  replica comparator side mended both in a variant of the clock generator, which is not kept
+  (doc/attempts/power-3.md).
+- Both kickback rows are met at every crossing.
