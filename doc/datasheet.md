@@ -66,20 +66,20 @@ The decision is registered on the first rising edge after its sampling instant, 
 
 <!-- timing: written by doc/datasheet_tables.py -->
 
-From the clockgen bench in build/clockgen_tt and the decision bench in build/decision_tt (schematic).
+From the clockgen bench in build/clockgen_tt and the decision bench in build/signoff/outskew (schematic).
 
 | Event | tt (ns) | slow_cold (ns) | fast_hot (ns) |
 |---|---|---|---|
 | phi falls, sampler opens | 0.136 | not run | not run |
 | clkc rises after phi falls, evaluation starts | 0.259 | not run | not run |
-| decision at 1 mV, after clkc rises, worst tap and sign | 1.953 | not run | not run |
-| clkc falls after clk rises, precharge | 0.264 | not run | not run |
+| decision at 1 mV, after clkc rises, worst tap and sign | 2.649 | 3.220 | 3.240 |
+| clkc falls after clk rises, precharge | 0.265 | not run | not run |
 
 <!-- end of timing -->
 
 <!-- latency: written by doc/datasheet_tables.py -->
 
-The longest delay from a clk rise to a change of code[3:0] was 0.532 ns over 26 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.53 ns after the sampling instant at 100 MS/s.
+The longest delay from a clk rise to a change of code[3:0] was 0.563 ns over 30 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.56 ns after the sampling instant at 100 MS/s.
 
 <!-- end of latency -->
 
@@ -91,42 +91,46 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 
 <!-- results: written by doc/datasheet_tables.py -->
 
-From the whole run in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
+From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 0 | tt | pass | schematic |
+| conversion_tt | at most 0 | 1 | tt | fail, pending | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 0 | tt | pass | schematic |
-| decision_1mv | at most 4 | 1.70895 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 6.508675 mV | slow_cold vdd=1.62, sigma of 30 samples | fail, pending | schematic |
-| trim_span_negative | at least 15 | 30.4687 mV | slow_cold | pass | schematic |
-| trim_span_positive | at least 15 | 28.418 mV | slow_cold | pass | schematic |
-| trim_step_min | at least 2 | 0 mV | slow_cold | fail, pending | schematic |
-| trim_step_max | at most 2.5 | 46.1914 mV | tt | fail, pending | schematic |
-| kickback_peak | at most 4 | 3.07239 mV | tt | pass | schematic |
-| kickback_settled | at most 0.5 | 0.35586 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 1.10294 mW | tt | pass | schematic |
-| linearity_yield | at least 0.9 | 0.1 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
-| model_agreement | at most 0.25 | 2.2539 LSB | slow_cold | fail, pending | model (schematic characterisation) |
+| monotonic | at most 0 | 1 | tt | fail, pending | schematic |
+| decision_1mv | at most 4 | 3.21999 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 4.301493 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
+| trim_span_negative | at least 15 | 16.875 mV | fast_hot | pass | schematic |
+| trim_span_positive | at least 15 | 14.8281 mV | fast_hot | fail, pending | schematic |
+| trim_step_min | at least 2 | 2.07812 mV | fast_hot | pass | schematic |
+| trim_step_max | at most 2.5 | 4.04688 mV | slow_cold | fail, pending | schematic |
+| kickback_peak | at most 4 | 1.82483 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.49185 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 2.02532 mW | tt | fail, pending | schematic |
+| bias_startup | at most 1000 | 596.492 ns | fast_hot | pass | schematic |
+| bias_phase_margin | at least 45 | 68.7352 deg | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.7333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 0.241 LSB | fast_hot | pass | model (schematic characterisation) |
 | logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
-| logic_setup_slack | at least 0 | 0.1695 ns | tt | pass | logic (Icarus, OpenROAD) |
-| logic_hold_slack | at least 0 | 0.3147 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 7 mV | slow_cold | pass | schematic |
+| logic_setup_slack | at least 0 | 0.2433 ns | tt | pass | logic (Icarus, OpenROAD) |
+| logic_hold_slack | at least 0 | 0.293 ns | tt | pass | logic (Icarus, OpenROAD) |
+| transition_offset | at most 8 | 10 mV | tt | fail, pending | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
-| sampler_on_resistance | at most 500 | 457.022 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.32076 ns | fast_hot | pass | schematic |
-| bias_startup | at most 1000 | 600.871 ns | slow_cold | pass | schematic |
-| bias_phase_margin | at least 45 | 75.289 deg | fast_hot | pass | schematic |
-| bias_kick | at most 1 | 0.8404 mV | fast_hot | pass | schematic |
-| held_drift | at most 2 | 4.4658 mV | fast_hot | fail, pending | schematic |
-| arbiter_preference | at most 0.5 | 0.001 ps | fast_hot | pass | schematic |
-| arbiter_memory | at most 0.5 | 0.017 ps | fast_hot | pass | schematic |
+| sampler_on_resistance | at most 500 | 457.024 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.23964 ns | fast_hot | pass | schematic |
+| bias_kick | at most 1 | 8.0757 mV | fast_hot | fail, pending | schematic |
+| held_drift | at most 2 | 5.32235 mV | slow_cold | fail, pending | schematic |
+| memory | at most 0.25 | 0.59375 mV | tt | fail, pending | schematic |
+| time_gain | at least 5 | 8.26 ps/mV | slow_cold | pass | schematic |
+| time_gain_spread | at most 0.15 | 0.163843 | slow_cold | fail, pending | schematic |
+| trim_search_valid | at most 0.25 | 0.015625 mV | tt | pass | schematic |
+| arbiter_preference | at most 0.5 | 0.002 ps | slow_cold | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.142 ps | slow_cold | pass | schematic |
 
 <!-- end of results -->
 
@@ -140,15 +144,15 @@ From the trim bench's logs in build/signoff/outskew (schematic comparator, trim 
 
 | Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 51.37 | 41.99 | 2.15 | 21.09 |
-| tt | 8 | 90.23 | 72.95 | 2.73 | 44.82 |
-| tt | 15 | 98.14 | 101.76 | 3.52 | 46.19 |
-| slow_cold | 1 | 30.47 | 28.42 | 1.56 | 11.91 |
-| slow_cold | 8 | 95.21 | 100.78 | 4.20 | 39.06 |
-| slow_cold | 15 | 94.53 | 105.37 | 0.00 | 40.23 |
-| fast_hot | 1 | 86.91 | 62.40 | 4.69 | 36.62 |
-| fast_hot | 8 | 98.63 | 94.73 | 5.37 | 43.95 |
-| fast_hot | 15 | 97.95 | 101.95 | 3.52 | 36.23 |
+| tt | 1 | 18.16 | 16.02 | 2.27 | 2.30 |
+| tt | 8 | 18.97 | 16.70 | 2.36 | 2.39 |
+| tt | 15 | 19.72 | 17.36 | 2.45 | 2.52 |
+| slow_cold | 1 | 23.66 | 21.98 | 2.80 | 3.30 |
+| slow_cold | 8 | 27.69 | 24.86 | 3.23 | 3.67 |
+| slow_cold | 15 | 29.81 | 27.11 | 3.48 | 4.05 |
+| fast_hot | 1 | 16.88 | 14.83 | 2.08 | 2.14 |
+| fast_hot | 8 | 17.38 | 15.30 | 2.17 | 2.20 |
+| fast_hot | 15 | 17.97 | 15.80 | 2.23 | 2.30 |
 
 <!-- end of trim -->
 
@@ -175,13 +179,13 @@ From `make power-blocks` in build/power_blocks/spec/power_blocks/tt (schematic c
 | Block | Power (mW) |
 |---|---|
 | Sampler, the n-well of its PMOS devices | -0.0002 |
-| Clock generator and clkc tree | 0.2111 |
-| Tail bias | 0.1039 |
-| Fifteen slices | 0.7129 |
-| Encoder cells | 0.0752 |
-| Sum | 1.1030 |
+| Clock generator and clkc tree | 0.3239 |
+| Tail bias | 0.1556 |
+| Fifteen slices | 1.4529 |
+| Encoder cells | 0.0906 |
+| Sum | 2.0229 |
 
-The power bench gave 1.1028 mW in build/power_tt/spec/power/tt.
+The power bench gave 2.0253 mW in build/signoff/outskew/spec/power/tt.
 
 <!-- end of power by block -->
 
@@ -191,13 +195,13 @@ The fifteen comparators kick the held node in every evaluation, and the sampler 
 
 <!-- input current: written by doc/datasheet_tables.py -->
 
-From the ramp's post logs in build/ramp_reltol (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
+From the ramp's post logs in build/signoff/outskew (schematic converter, ramp bench), mean over the ramp from 0.748 to 1.052 V.
 
 | Corner | Mean current from vin (uA) |
 |---|---|
-| tt | 0.235 |
-| slow_cold | 0.250 |
-| fast_hot | 0.215 |
+| tt | 0.398 |
+| slow_cold | 0.435 |
+| fast_hot | 0.365 |
 
 <!-- end of input current -->
 
@@ -215,13 +219,13 @@ The table gives the gain and phase at frequencies from 100 kHz to 10 MHz, which 
 
 <!-- sampler memory: written by doc/datasheet_tables.py -->
 
-From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/ramp_reltol (schematic converter, ramp bench).
+From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/signoff/outskew (schematic converter, ramp bench).
 
 | Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | Gain, phase at 0.1 MHz | Gain, phase at 0.3 MHz | Gain, phase at 1 MHz | Gain, phase at 3 MHz | Gain, phase at 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3175 | 18.3 | 4.65 | 1.0000, -0.17 deg | 0.9999, -0.50 deg | 0.9987, -1.67 deg | 0.9881, -4.94 deg | 0.8907, -14.10 deg |
-| slow_cold | 0.4129 | 14.1 | 7.03 | 1.0000, -0.25 deg | 0.9998, -0.76 deg | 0.9976, -2.53 deg | 0.9794, -7.42 deg | 0.8283, -20.03 deg |
-| fast_hot | 0.2747 | 20.6 | 3.79 | 1.0000, -0.14 deg | 0.9999, -0.41 deg | 0.9990, -1.36 deg | 0.9909, -4.03 deg | 0.9131, -11.73 deg |
+| tt | 0.3226 | 18.0 | 4.76 | 1.0000, -0.17 deg | 0.9999, -0.51 deg | 0.9986, -1.71 deg | 0.9878, -5.06 deg | 0.8879, -14.39 deg |
+| slow_cold | 0.4304 | 13.4 | 7.56 | 1.0000, -0.27 deg | 0.9998, -0.82 deg | 0.9974, -2.71 deg | 0.9773, -7.95 deg | 0.8147, -21.21 deg |
+| fast_hot | 0.2805 | 20.2 | 3.90 | 1.0000, -0.14 deg | 0.9999, -0.42 deg | 0.9989, -1.40 deg | 0.9905, -4.15 deg | 0.9102, -12.04 deg |
 
 <!-- end of sampler memory -->
 
@@ -237,11 +241,11 @@ From `make noise` in build/noise/spec/noise/tt (schematic sense stage, tt). This
 
 | Quantity | Value |
 |---|---|
-| Integration time, clkc rising to the sense node at mid-swing | 0.699 ns |
-| Noise bandwidth, 1/(2 T) | 715.6 MHz |
-| Current in each input device, mid-integration | 26.23 uA |
-| Input-referred density at the top of the band | 13.50 nV/rtHz |
-| Input-referred noise, 1 kHz to the band edge | 360.1 uV rms |
+| Integration time, clkc rising to the sense node at mid-swing | 1.936 ns |
+| Noise bandwidth, 1/(2 T) | 258.2 MHz |
+| Current in each input device, mid-integration | 8.03 uA |
+| Input-referred density at the top of the band | 21.38 nV/rtHz |
+| Input-referred noise, 1 kHz to the band edge | 340.0 uV rms |
 | res_high_po check: measured over 4kTR density, at 10.9 kOhm | 1.000 |
 
 <!-- end of noise -->
