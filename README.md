@@ -342,7 +342,7 @@ The datasheet is doc/datasheet.md.
 
 The project needs ngspice with XSPICE and its Icarus co-simulation library (ivlng), the SKY130 kit (sky130A under $PDK_ROOT, with sky130_fd_pr and
 sky130_fd_sc_hd), Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy
-and pytest, and `signoff`, the sign-off command installed on these machines. Only a run whose last
+and pytest (matplotlib for the datasheet's plots), and `signoff`, the sign-off command installed on these machines. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which
 CI prints.
 
@@ -352,7 +352,7 @@ Two commands do all the set-up and running on a fresh machine:
   conversion.
 - `make test` runs `.ci/run`, which installs pytest and NumPy, runs `python3 -m pytest -q tests`,
   draws the slice's and the bias's GDS and runs `signoff run` on signoff/outskew.toml (the
-  converter, with the extracted slice and bias) and, beside it on one core, on
+  converter, on the schematic slice and bias until the drawn slice decides) and, beside it on one core, on
   signoff/outskew_slice.toml and signoff/outskew_bias.toml (each drawn block alone), then prints
   signoff/pending and its own wall time.
 
