@@ -138,9 +138,9 @@ it adds to the plan's list.
      - medium
      - A start-up injector in outskew_bias, and a ready output on outskew_encoder that rises 102 clk
        cycles after rst_n is released, which covers the bias_startup limit of 1000 ns and the
-       encoder's two registers. vbias settles 130 ns (tt) to 251 ns (slow_cold) after a 1 us supply
-       ramp.
-     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup); logic and
+       encoder's two registers.
+     - bias bench: start-up from a 1 us vdd ramp with the clock running (bias_startup, and extracted
+       in the bias's configuration, R18); logic and
        reset benches: ready low through the count, high after it, cleared by reset (logic_bench,
        logic_reset).
    * - R16
@@ -293,3 +293,9 @@ it adds to the plan's list.
        side), and outskew_clockgen gains vbias, from which stop's delay is mirrored.
      - trim bench (code 0 centred); decision bench prints stop's margin after the latest decision at
        every corner.
+   * - R18
+     - Ramp-coupled charge on the drawn bias's nbias held its lvt start-up detector on; at slow_cold
+       vbias had not settled 1.2 us after the ramp.
+     - high
+     - Regular-Vt detector, nbias shielded by vss.
+     - bias_startup bench, extracted.

@@ -21,7 +21,7 @@ REPLICA = [
 OUTPUT_N = [
     ("xnbias", "n", 1.0, 2.0, 3, "nbias nbias vss vss", 1),
     ("xsink", "n", 1.0, 2.0, 3, "vbias nbias vss vss", 1),
-    ("xdetect", "nlvt", 4.0, 0.5, 1, "start nbias vss vss", 1),
+    ("xdetect", "n", 4.0, 0.5, 1, "start nbias vss vss", 1),
     ("xinject", "n", 1.0, 0.5, 1, "vdd start vbias vss", 1),
     ("xcasdio1", "n", 4.0, 1.0, 1, "casdio casdio casmid vss", 1),
     ("xcasdio2", "n", 4.0, 1.0, 1, "casmid casmid vss vss", 1),
@@ -76,9 +76,13 @@ DEVICE_GAP = 0.9        # diffusion to diffusion between devices of one row
 # Every net that leaves its channel climbs to a met3 line in the bus left of the rows. Ports run
 # the block's full height.
 PORT_LINES = {"vss": 15.2, "vdd": 14.4, "vbias": 13.6, "ref_lo": 12.8, "ref_hi": 12.0, "vcas": 7.2, "vreset": 6.4}
-TRUNKS = {"dhi": 11.2, "dlo": 10.4, "nbias": 9.6, "start": 8.8, "sense": 8.0, "vm": 5.6, "casdio": 4.8,
+# nbias lies between ref_hi, which is held, and sense, which stays with vbias near ground while the
+# supply ramps, away from the lines that rise with the supply (start, dlo)
+TRUNKS = {"nbias": 11.2, "sense": 10.4, "dhi": 9.6, "dlo": 8.8, "start": 8.0, "vm": 5.6, "casdio": 4.8,
           "deptha": 4.0}
-WIRING = Wiring(BUS_SHIFT, PORT_LINES, TRUNKS)
+# In both channels that carry it, nbias runs between two vss tracks.
+SHIELDS = {"replica": {"nbias": "vss"}, "loads": {"nbias": "vss"}}
+WIRING = Wiring(BUS_SHIFT, PORT_LINES, TRUNKS, shields=SHIELDS)
 
 
 def place(devices):

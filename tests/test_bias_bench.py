@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -10,7 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from bench_env import BenchError  # noqa: E402
-from bias import figures, node_voltages, nodesets, open_loop  # noqa: E402
+from bias import (CAPTURES, DECIDING_SLICE, figures, node_voltages, nodesets, open_loop,  # noqa: E402
+                  standin_converter, standin_slice, wrong_decisions)
 
 SCHEMATIC = """\
 .subckt outskew_slice vin tap_lo vbias vss
@@ -63,9 +65,14 @@ def test_figures_reads_values_and_refuses_faults_and_garble():
         figures("Warning: singular matrix: check node x\n")
 
 
-def run_deck(tmp_path, body, include):
+TRANSIENT = os.path.join(ROOT, "bench", "bias_transient.inc")
+SETTLE = os.path.join(ROOT, "bench", "bias_settle.inc")
+READY = os.path.join(ROOT, "bench", "bias_ready.inc")
+
+
+def run_deck(tmp_path, body, *includes):
     deck = tmp_path / "deck.sp"
-    deck.write_text("known loop\n" + body + f".include {include}\n.end\n")
+    deck.write_text("known loop\n" + body + "".join(f".include {include}\n" for include in includes) + ".end\n")
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     return figures(run.stdout)
@@ -106,7 +113,7 @@ def test_startup_and_kick_known_answer(tmp_path, bump):
     body = f"""\
 vbias vbias 0 pwl(0 0 1.1u 0.70 1.3u 0.75 1.5749u 0.75 1.575u {0.75 + bump} 1.576u {0.75 + bump} 1.5761u 0.75 1.6u 0.75)
 """
-    found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
+    found = run_deck(tmp_path, body, TRANSIENT, SETTLE)
     assert found["startup_ns"] == pytest.approx(270, abs=2)
     assert found["kick_mv"] == pytest.approx(abs(bump) * 1e3, abs=0.05)
     assert found["vbias_final_v"] == pytest.approx(0.75, abs=1e-4)
@@ -120,7 +127,7 @@ def test_startup_not_read_while_vbias_drifts(tmp_path, slope):
     body = f"""\
 vbias vbias 0 pwl(0 0 1.2u 0.75 1.6u {0.75 + 2 * slope})
 """
-    found = run_deck(tmp_path, body, os.path.join(ROOT, "bench", "bias_transient.inc"))
+    found = run_deck(tmp_path, body, TRANSIENT, SETTLE)
     assert "startup_ns" not in found
     assert found["drift_mv"] == pytest.approx(abs(slope) * 1e3, rel=0.02)
 
@@ -151,3 +158,106 @@ def test_node_voltages_refuse_faults_garble_and_nothing():
         node_voltages(PRINTED.replace("8.100000e-02", "8.1e-0x"))
     with pytest.raises(BenchError):
         nodesets(node_voltages("Doing analysis at TEMP = 27\n"))
+
+
+# START-UP IN THE CONVERTER AND DECISIONS ONCE READY IS HIGH
+
+SLICE = """\
+.subckt outskew_slice vin tap_lo tap_hi clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss
+xcomp vin tap_lo clkc stop vbias vcas vreset trim0 trim1 trim2 trim3 dout vdd vss outskew_comparator
+xseg1 tap_hi tap_lo vss sky130_fd_pr__res_high_po w=5.73 l=1.0
+.ends
+"""
+
+
+def converter_text(slices=range(1, 16)):
+    ports = ["vin", "refp", "refn", "clk"] + [f"trim{k}_{b}" for k in range(1, 16) for b in range(4)]
+    ports += [f"d{k}" for k in range(1, 16)] + ["vdd", "vss"]
+    lines = [".subckt outskew_adc " + " ".join(ports[:4])]
+    lines += ["+ " + " ".join(ports[i:i + 8]) for i in range(4, len(ports), 8)]
+    lines += [f"xslice{k} vhold tap{k} tap{k + 1} clkc stop vbias vcas vreset trim{k}_0 trim{k}_1 trim{k}_2 trim{k}_3 "
+              f"d{k} vdd vss outskew_slice" for k in slices]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", len(ports)
+
+
+def test_standin_slice_swaps_only_the_comparator():
+    text = standin_slice(SLICE)
+    assert text.startswith(".subckt outskew_slice_standin vin tap_lo")
+    assert "dout vdd vss outskew_comparator_pins\n" in text
+    assert "xseg1 tap_hi tap_lo vss sky130_fd_pr__res_high_po" in text
+    with pytest.raises(BenchError):
+        standin_slice(SLICE.replace(" outskew_comparator\n", " outskew_other\n"))
+    with pytest.raises(BenchError):
+        standin_slice("")
+
+
+def test_standin_converter_keeps_one_slice_and_places_every_port():
+    text, count = converter_text()
+    out = standin_converter(text, 8)
+    placed = [line for line in out.splitlines() if line.startswith("xslice")]
+    assert [line.split()[-1] for line in placed].count("outskew_slice") == 1
+    assert placed[7].endswith(" outskew_slice") and placed[6].endswith("outskew_slice_standin")
+    assert out.count("\n+ ") == text.count("\n+ ")  # the port list stays whole
+    last = out.splitlines()[-1].split()
+    assert last[0] == "xadc" and last[-1] == "outskew_adc" and len(last) == count + 2
+    assert last[1:5] == ["vin", "refp", "refn", "clk"] and last[5] == "trim" and last[-3:-1] == ["vdd", "0"]
+    with pytest.raises(BenchError):
+        standin_converter(converter_text(range(1, 15))[0], 8)
+    with pytest.raises(BenchError):
+        standin_converter(text.replace("outskew_adc", "other"), 8)
+
+
+def captures(levels):
+    return {f"d8_capture_{m}": level for m, level in zip(CAPTURES, levels)}
+
+
+def test_wrong_decisions_known_answers():
+    right = [1.8 if m % 2 else 0.0 for m in CAPTURES]
+    assert wrong_decisions(captures(right), 8, CAPTURES, 1.8) == 0
+    # every decision inverted, as from a swapped sign
+    assert wrong_decisions(captures([1.8 - level for level in right]), 8, CAPTURES, 1.8) == len(CAPTURES)
+    # stuck low: the odd half is wrong; one output between the rails counts as wrong either way
+    assert wrong_decisions(captures([0.0] * len(CAPTURES)), 8, CAPTURES, 1.8) == len(CAPTURES) // 2
+    assert wrong_decisions(captures([0.9] + right[1:]), 8, CAPTURES, 1.8) == 1
+    assert wrong_decisions(captures(right[:1] + [0.9] + right[2:]), 8, CAPTURES, 1.8) == 1
+
+
+def test_wrong_decisions_refuse_a_missing_capture():
+    values = captures([0.0] * len(CAPTURES))
+    del values[f"d8_capture_{CAPTURES[5]}"]
+    with pytest.raises(BenchError):
+        wrong_decisions(values, 8, CAPTURES, 1.8)
+
+
+def test_ready_schedule_follows_the_encoder():
+    rtl = open(os.path.join(ROOT, "rtl", "outskew_encoder.sv")).read()
+    startup = int(re.search(r"BIAS_STARTUP_CYCLES = (\d+);", rtl).group(1))
+    extra = int(re.search(r"READY_CYCLES = BIAS_STARTUP_CYCLES \+ (\d+);", rtl).group(1))
+    # the first clk rise after the ramp is m = 100; ready rises at rise startup + extra after rst_n,
+    # with the code of the capture before it
+    assert CAPTURES[0] == 99 + startup + extra - 1
+    assert DECIDING_SLICE == 8 and len(CAPTURES) == 20
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_ready_deck_known_answer(tmp_path, late):
+    # A converter whose vbias enters the 1 % band about 0.75 V at 1.355 us and whose d8 follows the input
+    # at once; with late set, d8 stays low until 2.05 us, which spoils captures 201 and 203.
+    _, count = converter_text()
+    ports = " ".join(["vin", "refp", "refn", "clk"] + [f"t{i}" for i in range(60)] + [f"d{k}" for k in range(1, 16)]
+                     + ["vdd", "vss"])
+    gate = "(time > 2.05u)" if late else "1"
+    body = f"""\
+.param vdd=1.8
+.subckt outskew_adc {ports}
+vbias vbias vss pwl(0 0 1.1u 0.70 1.4u 0.75)
+bd8 d8 vss v = {gate} * (v(vin) > 0.9 ? v(vdd) : 0)
+.ends
+xadc vin refp refn clk {" ".join(["trim"] * 60)} {" ".join(f"d{k}" for k in range(1, 16))} vdd 0 outskew_adc
+"""
+    assert len(body.splitlines()[-1].split()) == count + 2
+    found = run_deck(tmp_path, body, READY, SETTLE)
+    assert found["startup_ns"] == pytest.approx(355, abs=2)
+    assert found["vdd_v"] == pytest.approx(1.8)
+    assert wrong_decisions(found, 8, CAPTURES, found["vdd_v"]) == 2 * late

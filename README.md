@@ -94,8 +94,11 @@ tap k.
 
 The encoder's ready output is low in reset and for 102 clock cycles after rst_n is released, and high
 from then on until the next reset. The wait covers the bias_startup limit of 1000 ns (100 cycles at
-100 MHz) and the encoder's two registers, so with rst_n released at the end of the supply ramp every
-code is valid once ready is high.
+100 MHz) and the encoder's two registers. With rst_n released at the end of a 1 us supply ramp, the
+extracted bias has settled within 1 % before ready rises at every corner, and one comparator's
+decisions after ready are right at tt and fast_hot; at slow_cold it misses 3 of 20 alternating
+samples, as it does with the schematic bias long settled, so that corner stays on signoff/pending
+(decisions_after_ready).
 
 ## Design
 
@@ -283,8 +286,10 @@ time of an idle core):
 | flow, logic, reset | 2.9 | | | 2.9 |
 
 That is about 650 minutes, plus the planted arbiter fault's rerun of the arbiter bench and the slice's
-and bias's configurations on a ninth worker. The whole `.ci/run` took 98.6 minutes, above the 60
-that we aim at and below CI's 120. signoff starts its runs in the order of the rows that need them,
+and bias's configurations on a ninth worker. In the bias's configuration (`signoff run
+signoff/outskew_bias.toml -j 3` on the present netlists) bias_loop takes 3 to 5 minutes a corner
+and bias_startup, 2.2 us of the converter with one whole slice, 4 to 5. The whole `.ci/run` took
+98.6 minutes, above the 60 that we aim at and below CI's 120. signoff starts its runs in the order of the rows that need them,
 the specification's rows first, so agreement, whose row comes after linearity's, starts about 60
 minutes in and ends the converter's configuration. The linearity bench's thirty samples are the
 largest share, about 7 minutes each against the plan's 3: two decks a sample (tt for the trim codes,
@@ -303,14 +308,15 @@ ends in precharge, clamps that hold its drains after each edge until stop, and t
 move the switching point by a ratio of MIM unit cells. The trim units move between the coupling
 capacitor and the load on X, so a code leaves C_X alone, and twin switches keep the sense node's
 load the same at every code (doc/attempts/trim-9.md). The encoder gives a ready output 102 cycles
-after reset, which covers the bias's start-up. All figures in this section are schematic (model for
+after reset, which covers the bias's start-up. The figures in this section are schematic (model for
 the linearity and agreement rows), from the clean-clone `.ci/run` of 674d4c4, whose results table
-is above.
+is above, except those of the drawn blocks below, which are extracted. That run's bias_startup and
+bias_phase_margin rows are the schematic bias before its start-up detector became a regular NMOS.
 
 Met at every corner: missing codes, decision at 1 mV (2.65, 3.22 and 3.24 ns at tt, slow_cold and
 fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset sigma (3.51, 4.30 and 3.39 mV),
 trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and 0.33 mV at the next sampling
-instant), the bias's start-up (130, 251 and 596 ns) and phase margin (68.7 deg least), the model's
+instant), the bias's start-up and phase margin, the model's
 agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), the logic rows, and the
 arbiter's preference and memory.
 
@@ -326,7 +332,12 @@ corners but voids the held bench (doc/attempts/power-3.md), and 72 coupling unit
 for the drawn X node, which raise the schematic trim step (doc/attempts/slice_decision_1mv-5.md).
 
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
-configuration ends SIGNOFF PASS, with its extracted loop's phase margin at least 65.6 deg. The
+configuration judges the extracted bias (`signoff run signoff/outskew_bias.toml` on the present
+netlists, tt, slow_cold and fast_hot): the loop's phase margin is 65.8, 69.6 and 69.3 deg; from a
+1 us supply ramp with the clock running, in the converter's wiring with one whole slice and fourteen
+stand-ins, vbias settles within 1 % in 208, 383 and 141 ns, against 1000; slice 8 decides all 20
+captures from ready right at tt and fast_hot and misses 3 at slow_cold, so that configuration ends
+SIGNOFF OPEN (doc/failures/bias-startup-coupled-nbias.md). The
 slice's ends SIGNOFF OPEN: the extracted slice decides no 1 mV input, because its sense node carries
 about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
 threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of

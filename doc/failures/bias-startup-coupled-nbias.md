@@ -1,0 +1,29 @@
+# Drawn bias held off its start-up by charge coupled onto nbias
+
+The drawn outskew_bias started up in about 0.7 us at tt and fast_hot and had not settled 1.2 us after
+the ramp at slow_cold (bias_startup bench of signoff/outskew_bias.toml, extracted bias in the
+converter's wiring, 1 us supply ramp with the clock running). There vbias was 0.52 V against 0.74 V
+at the end of the run, and slice 8 gave the same output in all 20 captures after ready, ten of them
+wrong. The schematic bias in the same deck settled in 264 ns.
+
+Cause: nbias, the gate of the output stage's sink and of the start-up detector, carries no current
+while the supply ramps. In the layout its trunk and channel tracks ran beside start (10.8 fF) and dlo
+(9.0 fF), which both rise with the supply, and lifted it to about 0.5 V at slow_cold. Only the
+subthreshold current of its three 1/2 diodes discharges it. The detector was an lvt device, which
+conducts the pull-up's 0.4 uA at that level, so start sat near 1.1 V, the injector barely
+conducted, and vbias crept up at about 0.25 V/us until the loop took over.
+
+Fix, in the schematic and the layout script: the detector is a regular NMOS, the type of the nbias
+diodes, so it conducts a fixed multiple (5.3) of the diodes' current at any nbias and lets start fall
+only once the branch carries real current; a level lifted by coupling leaves it off at every corner.
+In the layout nbias runs between two vss tracks in both channels and its trunk lies beside ref_hi
+and sense, which hold still during the ramp; its coupling to start and dlo fell to 1.2 and 1.7 fF.
+The extracted bias now settles in 208, 383 and 141 ns at tt, slow_cold and fast_hot in that bench,
+and stays at the same final level.
+
+The bench's input first swung 16 mV either side of tap 8 through 1 kOhm (about 7 mV at the held
+node). With the schematic bias, settled long before ready, slice 8 still missed 7 of the 20
+captures at slow_cold in that deck, so the swing was raised to 48 mV (about 18 mV at the held node).
+At slow_cold slice 8 still misses 3 of 20 there with the schematic bias as with the fixed extracted
+one: it runs a sample behind its input for a few samples at a time. That miss is the comparator's
+at slow_cold with an alternating input, not the start-up, and stays on signoff/pending.
