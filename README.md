@@ -331,6 +331,14 @@ its record: a gate isolation at each tail that meets bias_kick but widens the ti
 corners but voids the held bench (doc/attempts/power-3.md), and 72 coupling units with no fixed load
 for the drawn X node, which raise the schematic trim step (doc/attempts/slice_decision_1mv-5.md).
 
+The clean-clone `.ci/run` of 49aa1d5, whose only change to the converter's netlists is the bias's
+start-up detector (a regular NMOS in place of an lvt one), moved some figures of this section:
+conversion_tt and monotonic are met (no reversal at any corner); model_agreement reads 0.78 LSB at
+tt (unmet); held_drift reads 33.1 mV at fast_hot; and the bias bench at fast_hot gave no start-up
+figure (vbias moved 0.55 mV over the last 200 ns, at the bench's bound), so bias_startup,
+bias_phase_margin and bias_kick have no fast_hot figure in that run. Each stands on signoff/pending;
+their causes are not found yet.
+
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
 configuration judges the extracted bias (`signoff run signoff/outskew_bias.toml` on the present
 netlists, tt, slow_cold and fast_hot): the loop's phase margin is 65.8, 69.6 and 69.3 deg; from a

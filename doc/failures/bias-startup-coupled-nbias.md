@@ -25,5 +25,6 @@ The bench's input first swung 16 mV either side of tap 8 through 1 kOhm (about 7
 node). With the schematic bias, settled long before ready, slice 8 still missed 7 of the 20
 captures at slow_cold in that deck, so the swing was raised to 48 mV (about 18 mV at the held node).
 At slow_cold slice 8 still misses 3 of 20 there with the schematic bias as with the fixed extracted
-one: it runs a sample behind its input for a few samples at a time. That miss is the comparator's
-at slow_cold with an alternating input, not the start-up, and stays on signoff/pending.
+one: it runs a sample behind its input for a few samples at a time. It does so too in a copy of the
+deck with slices 7 and 9 whole beside it (3 of 20, schematic bias). That miss is the comparator's at
+slow_cold with an alternating input, not the start-up, and stays on signoff/pending.
