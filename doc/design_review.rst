@@ -297,5 +297,5 @@ it adds to the plan's list.
      - Ramp-coupled charge on the drawn bias's nbias held its lvt start-up detector on; at slow_cold
        vbias had not settled 1.2 us after the ramp.
      - high
-     - Regular-Vt detector, nbias shielded by vss.
+     - nbias routed between vss tracks, away from start and dlo.
      - bias_startup bench, extracted.

@@ -21,7 +21,7 @@ REPLICA = [
 OUTPUT_N = [
     ("xnbias", "n", 1.0, 2.0, 3, "nbias nbias vss vss", 1),
     ("xsink", "n", 1.0, 2.0, 3, "vbias nbias vss vss", 1),
-    ("xdetect", "n", 4.0, 0.5, 1, "start nbias vss vss", 1),
+    ("xdetect", "nlvt", 4.0, 0.5, 1, "start nbias vss vss", 1),
     ("xinject", "n", 1.0, 0.5, 1, "vdd start vbias vss", 1),
     ("xcasdio1", "n", 4.0, 1.0, 1, "casdio casdio casmid vss", 1),
     ("xcasdio2", "n", 4.0, 1.0, 1, "casmid casmid vss vss", 1),

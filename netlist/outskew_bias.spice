@@ -76,14 +76,12 @@ xsink2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xsink3 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP
-* With no current anywhere nbias rests near ground, the weak pull-up lifts start, and the injector
+* With no current anywhere nbias rests at ground, the weak pull-up lifts start, and the injector
 * raises the line until the replica conducts. Once the branch carries current the detector holds
-* start near ground and the injector is off. The pull-up draws about 0.4 uA from then on. The
-* detector is of the nbias diodes' own type, so at any level of nbias it conducts 5.3 times the
-* branch's current: start falls once the branch carries about 75 nA, and charge that the supply's
-* ramp couples onto nbias (about 0.5 V at slow_cold) cannot turn it on.
+* start near ground and the injector is off. The pull-up draws about 0.4 uA from then on, and the
+* detector is an lvt device so that it wins at any current the loop can settle to.
 xstartup start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdetect start nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdetect start nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinject vdd start vbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LINE DECOUPLING

@@ -310,8 +310,7 @@ capacitor and the load on X, so a code leaves C_X alone, and twin switches keep 
 load the same at every code (doc/attempts/trim-9.md). The encoder gives a ready output 102 cycles
 after reset, which covers the bias's start-up. The figures in this section are schematic (model for
 the linearity and agreement rows), from the clean-clone `.ci/run` of 674d4c4, whose results table
-is above, except those of the drawn blocks below, which are extracted. That run's bias_startup and
-bias_phase_margin rows are the schematic bias before its start-up detector became a regular NMOS.
+is above, except those of the drawn blocks below, which are extracted.
 
 Met at every corner: missing codes, decision at 1 mV (2.65, 3.22 and 3.24 ns at tt, slow_cold and
 fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset sigma (3.51, 4.30 and 3.39 mV),
@@ -331,22 +330,13 @@ its record: a gate isolation at each tail that meets bias_kick but widens the ti
 corners but voids the held bench (doc/attempts/power-3.md), and 72 coupling units with no fixed load
 for the drawn X node, which raise the schematic trim step (doc/attempts/slice_decision_1mv-5.md).
 
-The clean-clone `.ci/run` of 49aa1d5, whose only change to the converter's netlists is the bias's
-start-up detector (a regular NMOS in place of an lvt one), moved some figures of this section:
-conversion_tt and monotonic are met (no reversal at any corner); model_agreement reads 0.78 LSB at
-tt (unmet); held_drift reads 33.1 mV at fast_hot; and the bias bench at fast_hot gave no start-up
-figure (vbias moved 0.55 mV over the last 200 ns, at the bench's bound), so bias_startup,
-bias_phase_margin and bias_kick have no fast_hot figure in that run. Each stands on signoff/pending;
-their causes are not found yet.
-
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
-configuration judges the extracted bias (`signoff run signoff/outskew_bias.toml` on the present
-netlists, tt, slow_cold and fast_hot): the loop's phase margin is 65.8, 69.6 and 69.3 deg; from a
-1 us supply ramp with the clock running, in the converter's wiring with one whole slice and fourteen
-stand-ins, vbias settles within 1 % in 208, 383 and 141 ns, against 1000; slice 8 decides all 20
-captures from ready right at tt and fast_hot and misses 3 at slow_cold, so that configuration ends
-SIGNOFF OPEN (doc/failures/bias-startup-coupled-nbias.md). The
-slice's ends SIGNOFF OPEN: the extracted slice decides no 1 mV input, because its sense node carries
+configuration judges the extracted bias. From a 1 us supply ramp with the clock running, in the
+converter's wiring with one whole slice and fourteen stand-ins, vbias settles within 1 % in 204, 382
+and 298 ns at tt, slow_cold and fast_hot, against 1000 (slow_cold by `signoff sim`, tt and fast_hot
+in copies of the bench's deck, on the present layout); slice 8 decides all 20 captures from ready
+right at tt and fast_hot and misses 3 at slow_cold, so that configuration ends SIGNOFF OPEN
+(doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no 1 mV input, because its sense node carries
 about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
 threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of
 wiring (doc/failures/slice-sense-node-extracted-load.md). The converter's benches therefore take the

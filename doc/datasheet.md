@@ -134,12 +134,11 @@ From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was 
 
 <!-- end of results -->
 
-The table's bias_startup and bias_phase_margin rows are the schematic bias before its start-up detector became a regular NMOS. The drawn bias, extracted, in its own configuration (signoff run signoff/outskew_bias.toml on the present netlists):
+The table's bias_startup and bias_phase_margin rows are the schematic bias. The drawn bias, extracted, in its own configuration's bias_startup bench on the present layout (slow_cold by signoff sim, tt and fast_hot in copies of its deck):
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
-| bias_loop_phase_margin | at least 45 deg | 65.8 | 69.6 | 69.3 | extracted |
-| startup_extracted | at most 1000 ns | 208 | 383 | 141 | extracted |
+| startup_extracted | at most 1000 ns | 204 | 382 | 298 | extracted |
 | decisions_after_ready | at most 0 of 20 | 0 | 3, pending | 0 | extracted bias, schematic slice |
 
 ## Trim step and span by tap

@@ -13,13 +13,17 @@ subthreshold current of its three 1/2 diodes discharges it. The detector was an 
 conducts the pull-up's 0.4 uA at that level, so start sat near 1.1 V, the injector barely
 conducted, and vbias crept up at about 0.25 V/us until the loop took over.
 
-Fix, in the schematic and the layout script: the detector is a regular NMOS, the type of the nbias
-diodes, so it conducts a fixed multiple (5.3) of the diodes' current at any nbias and lets start fall
-only once the branch carries real current; a level lifted by coupling leaves it off at every corner.
-In the layout nbias runs between two vss tracks in both channels and its trunk lies beside ref_hi
-and sense, which hold still during the ramp; its coupling to start and dlo fell to 1.2 and 1.7 fF.
-The extracted bias now settles in 208, 383 and 141 ns at tt, slow_cold and fast_hot in that bench,
-and stays at the same final level.
+Fix, in the layout script: nbias runs between two vss tracks in both channels, and its trunk lies
+beside ref_hi and sense, which hold still during the ramp; its coupling to start and dlo fell to 1.2
+and 1.7 fF. The extracted bias now settles in 204, 382 and 298 ns at tt, slow_cold and fast_hot in that
+bench (slow_cold by `signoff sim`, tt and fast_hot in copies of its deck).
+
+A regular NMOS detector, the type of the nbias diodes, was tried with the same layout: the extracted
+bias settled in 208, 383 and 141 ns. It changes the schematic bias as well, and in the clean-clone
+`.ci/run` of 49aa1d5 the converter's figures moved with it (model_agreement 0.78 LSB at tt against
+0.17, held_drift 33 mV at fast_hot against 3.8, no start-up figure from the bias bench at fast_hot)
+and the run took 120 minutes, so the detector stays lvt until that is understood
+(doc/attempts/startup_extracted-1.md).
 
 The bench's input first swung 16 mV either side of tap 8 through 1 kOhm (about 7 mV at the held
 node). With the schematic bias, settled long before ready, slice 8 still missed 7 of the 20
