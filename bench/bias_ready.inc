@@ -1,7 +1,5 @@
-* START-UP OF THE CONVERTER AND ITS DECISIONS ONCE READY IS HIGH
-* The converter's own wiring (bench/bias.py writes it from netlist/outskew_adc.spice), with slice 8
-* whole and the other fourteen as their ladder segments, tap decoupling and stand-in comparators
-* (bench/comparator_pins.inc). Measured by bench/bias_settle.inc from the same run.
+* START-UP IN THE CONVERTER'S WIRING
+* slice 8 whole, the others as stand-ins (bench/bias.py writes the converter from outskew_adc.spice)
 
 * SUPPLY AND CLOCK
 * vdd ramps from 0 V in 1 us with the clock running from the start, its level following the supply

@@ -315,7 +315,7 @@ is above, except those of the drawn blocks below, which are extracted.
 Met at every corner: missing codes, decision at 1 mV (2.65, 3.22 and 3.24 ns at tt, slow_cold and
 fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset sigma (3.51, 4.30 and 3.39 mV),
 trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and 0.33 mV at the next sampling
-instant), the bias's start-up and phase margin, the model's
+instant), the bias's start-up (130, 251 and 596 ns) and phase margin (68.7 deg least), the model's
 agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), the logic rows, and the
 arbiter's preference and memory.
 
