@@ -46,7 +46,8 @@ def results_section(run, name):
     pending = results_table.pending_rows()
     sources = sorted({results_table.SOURCES.get(row["netlist"], row["netlist"]) for row in values})
     return [f"From {name} in {relative(run)}, whose verdict was SIGNOFF {report['verdict']}. "
-            f"Figures come from: {', '.join(sources)}. A failed row on the pending list reads \"fail, pending\".",
+            f"Figures come from: {', '.join(sources)}. {results_table.SLICE_NOTE} "
+            f"A failed row on the pending list reads \"fail, pending\".",
             "", results_table.rows_table(values, report, pending)]
 
 

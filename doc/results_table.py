@@ -10,6 +10,8 @@ END = "<!-- end of results -->"
 TRIM_ROWS = ["trim_step_min", "trim_step_max", "trim_span_negative", "trim_span_positive"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SOURCES = {"configured": "logic (Icarus, OpenROAD)"}
+# the drawn slice makes no decision in the converter (slice_layout on signoff/pending)
+SLICE_NOTE = "The schematic figures take the schematic slice only; with the drawn slice no comparator decides."
 MODEL_ROWS = {"linearity_yield", "model_agreement"}      # the model, from characterisation on these netlists
 
 
@@ -82,7 +84,8 @@ def main():
     listed = "every failed row is" if failed <= pending else "not every failed row is"
     block = "\n".join([BEGIN, "",
                        f"From the {run_name}, whose verdict was SIGNOFF {report['verdict']}; {listed} on "
-                       f"signoff/pending. Figures come from: {', '.join(sorted({SOURCES.get(row['netlist'], row['netlist']) for row in values}))}.", "",
+                       f"signoff/pending. Figures come from: {', '.join(sorted({SOURCES.get(row['netlist'], row['netlist']) for row in values}))}. "
+                       f"{SLICE_NOTE}", "",
                        rows_table(values, report, pending), "",
                        "Trim step and span at each corner (schematic, trim bench):", "",
                        trim_table(values), "", END])

@@ -63,3 +63,15 @@ def test_markers_must_exist():
     assert "old" not in datasheet_tables.replace(text, "noise", ["new"])
     with pytest.raises(sheet_data.SheetError, match="markers"):
         datasheet_tables.replace(text, "power by block", ["new"])
+
+
+def test_results_note_names_the_schematic_slice(tmp_path):
+    os.makedirs(tmp_path / "spec")
+    with open(tmp_path / "spec" / "values.csv", "w") as handle:
+        handle.write("row,where,value,netlist\nmissing_codes,tt,0,schematic\n")
+    with open(tmp_path / "report.json", "w") as handle:
+        handle.write('{"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "missing_codes", '
+                     '"status": "pass", "text": "0 (at most 0) at tt"}]}}}')
+    lines = datasheet_tables.results_section(str(tmp_path), "a run")
+    assert "with the drawn slice no comparator decides" in lines[0]
+    assert "| missing_codes | at most 0 | 0 | tt | pass | schematic |" in lines[-1]

@@ -22,7 +22,7 @@ A hold latch keeps each decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the clean-clone `.ci/run` of 674d4c4 (2026-12-22, 98.6 minutes), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic.
+From the clean-clone `.ci/run` of 674d4c4 (2026-12-22, 98.6 minutes), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
@@ -312,12 +312,15 @@ after reset, which covers the bias's start-up. The figures in this section are s
 the linearity and agreement rows), from the clean-clone `.ci/run` of 674d4c4, whose results table
 is above, except those of the drawn blocks below, which are extracted.
 
-Met at every corner: missing codes, decision at 1 mV (2.65, 3.22 and 3.24 ns at tt, slow_cold and
-fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset sigma (3.51, 4.30 and 3.39 mV),
-trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and 0.33 mV at the next sampling
-instant), the bias's start-up (130, 251 and 596 ns) and phase margin (68.7 deg least), the model's
-agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), the logic rows, and the
-arbiter's preference and memory.
+Met at every corner on the schematic slice only: missing codes, decision at 1 mV (2.65, 3.22 and
+3.24 ns at tt, slow_cold and fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset
+sigma (3.51, 4.30 and 3.39 mV), trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and
+0.33 mV at the next sampling instant), the bias's start-up (130, 251 and 596 ns) and phase margin
+(68.7 deg least), the model's agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), and
+the arbiter's preference and memory. The logic rows are met too. With the drawn slice, the converter
+makes no decision at any corner and its code stays at one value. missing_codes and decision_1mv are
+therefore unmet with the extracted comparator that the specification names, and monotonic and both
+kickback rows are not shown with it.
 
 Not met, each on signoff/pending with at least three attempt records: the one reversal at tt
 (conversion_tt and monotonic), the transitions' offset from their taps (10, 6 and 10 mV),
@@ -336,7 +339,7 @@ converter's wiring with one whole slice and fourteen stand-ins, vbias settles wi
 and 298 ns at tt, slow_cold and fast_hot, against 1000 (slow_cold by `signoff sim`, tt and fast_hot
 in copies of the bench's deck, on the present layout); slice 8 decides all 20 captures from ready
 right at tt and fast_hot and misses 3 at slow_cold, so that configuration ends SIGNOFF OPEN
-(doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no 1 mV input, because its sense node carries
+(doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no input in the window, because its sense node carries
 about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
 threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of
 wiring (doc/failures/slice-sense-node-extracted-load.md). The converter's benches therefore take the

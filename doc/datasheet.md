@@ -91,7 +91,7 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 
 <!-- results: written by doc/datasheet_tables.py -->
 
-From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. A failed row on the pending list reads "fail, pending".
+From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides. A failed row on the pending list reads "fail, pending".
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
