@@ -27,7 +27,7 @@ SLICES = [os.path.join(ROOT, "netlist", name + ".spice")
 # the converter's front end, which the start-up run takes whole
 FRONT = [os.path.join(ROOT, "netlist", name + ".spice") for name in ("outskew_clockgen", "outskew_sampler")]
 # In the start-up run one slice decides and the others are stand-ins. bench/bias_ready.inc drives its
-# input 48 mV either side of its tap in alternate samples, and slice 8's decisions are read at the
+# input 16 mV either side of its tap in alternate samples, and slice 8's decisions are read at the
 # captures m = 200 to 219, of which the odd ones hold the sample above the tap.
 DECIDING_SLICE = 8
 CAPTURES = range(200, 220)

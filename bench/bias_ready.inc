@@ -16,11 +16,10 @@ rrefn refn_src refn 2
 vtrim trim 0 0
 
 * INPUT
-* 48 mV above tap 8 (0.900 V) in the samples that clk captures at odd m and 48 mV below it at even
-* m, driven through 1 kOhm; the sampler settles to about 18 mV either side, beyond the untrimmed
-* comparator's transition offset. Each level is applied 0.2 ns after clk rises and sampled as clk
-* falls.
-vinsrc vinsrc 0 pulse(0.852 0.948 1.2n 0.1n 0.1n 9.9n 20n)
+* 16 mV above tap 8 (0.900 V) in the samples that clk captures at odd m and 16 mV below it at even
+* m, driven through 1 kOhm; the sampler settles to about 6 mV either side. Each level is applied
+* 0.2 ns after clk rises and sampled as clk falls.
+vinsrc vinsrc 0 pulse(0.884 0.916 1.2n 0.1n 0.1n 9.9n 20n)
 rin vinsrc vin 1k
 
 * SCHEDULE
@@ -30,7 +29,9 @@ rin vinsrc vin 1k
 * 0.25 ns before each capture from m = 200 to 219, and vbias's start-up from the same run.
 * vbias lies inside the converter, and the measures read a copy of it at the top
 bvbias vbias 0 v = v(xadc.vbias)
-.tran 20p 2.2u 0 0.2n
+* The largest step is 20 ps: the arbiter's latch resolves in about 50 ps, and a longer step can
+* settle a race of the threshold edges inside one step, either way.
+.tran 20p 2.2u 0 20p
 .save v(vbias) v(d8) v(vdd)
 
 .control

@@ -298,4 +298,5 @@ it adds to the plan's list.
        vbias had not settled 1.2 us after the ramp.
      - high
      - nbias routed between vss tracks, away from start and dlo.
-     - bias_startup bench, extracted.
+     - bias_startup bench, extracted: start-up and slice 8's decisions after ready, in steps of at
+       most 20 ps, since a longer step settles the arbiter's 50 ps race either way.

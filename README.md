@@ -95,10 +95,9 @@ tap k.
 The encoder's ready output is low in reset and for 102 clock cycles after rst_n is released, and high
 from then on until the next reset. The wait covers the bias_startup limit of 1000 ns (100 cycles at
 100 MHz) and the encoder's two registers. With rst_n released at the end of a 1 us supply ramp, the
-extracted bias has settled within 1 % before ready rises at every corner, and one comparator's
-decisions after ready are right at tt and fast_hot; at slow_cold it misses 3 of 20 alternating
-samples, as it does with the schematic bias long settled, so that corner stays on signoff/pending
-(decisions_after_ready).
+extracted bias has settled within 1 % before ready rises at every corner, and slice 8, with its
+input 16 mV either side of its tap through 1 kOhm, decides right in all 20 samples from the one
+whose code comes out as ready rises at tt, slow_cold and fast_hot (decisions_after_ready).
 
 ## Design
 
@@ -287,8 +286,9 @@ time of an idle core):
 
 That is about 650 minutes, plus the planted arbiter fault's rerun of the arbiter bench and the slice's
 and bias's configurations on a ninth worker. In the bias's configuration (`signoff run
-signoff/outskew_bias.toml -j 3` on the present netlists) bias_loop takes 3 to 5 minutes a corner
-and bias_startup, 2.2 us of the converter with one whole slice, 4 to 5. The whole `.ci/run` took
+signoff/outskew_bias.toml -j 3` on the present netlists, beside three single-bench runs)
+bias_loop takes 2 to 2.5 minutes a corner and bias_startup, 2.2 us of the converter with one whole
+slice in steps of at most 20 ps, about 5. The whole `.ci/run` took
 98.6 minutes, above the 60 that we aim at and below CI's 120. signoff starts its runs in the order of the rows that need them,
 the specification's rows first, so agreement, whose row comes after linearity's, starts about 60
 minutes in and ends the converter's configuration. The linearity bench's thirty samples are the
@@ -336,10 +336,9 @@ for the drawn X node, which raise the schematic trim step (doc/attempts/slice_de
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
 configuration judges the extracted bias. From a 1 us supply ramp with the clock running, in the
 converter's wiring with one whole slice and fourteen stand-ins, vbias settles within 1 % in 204, 382
-and 298 ns at tt, slow_cold and fast_hot, against 1000 (slow_cold by `signoff sim`, tt and fast_hot
-in copies of the bench's deck, on the present layout); slice 8 decides all 20 captures from ready
-right at tt and fast_hot and misses 3 at slow_cold, so that configuration ends SIGNOFF OPEN
-(doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no input in the window, because its sense node carries
+and 298 ns at tt, slow_cold and fast_hot, against 1000, and slice 8 decides all 20 captures from
+ready right at every corner (`signoff run signoff/outskew_bias.toml` on the present layout, whose
+loop phase margin is 65.8 deg least; doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no input in the window, because its sense node carries
 about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
 threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of
 wiring (doc/failures/slice-sense-node-extracted-load.md). The converter's benches therefore take the

@@ -31,7 +31,7 @@ The encoder is the SystemVerilog module outskew_encoder. It is synthesised and r
 | code[3:0] | output | Number of ones in the captured outputs after bubble correction. |
 | ready | output | High from the 102nd rising edge of clk after rst_n is released until the next reset. |
 
-After power-up the comparators decide against a bias that is still settling, so their codes are not valid at first. ready waits 102 clock cycles from the release of rst_n, which covers the bias start-up limit of 1000 ns (100 cycles at 100 MHz) and the two registers of the encoder. With rst_n released at the end of a 1 us supply ramp, the extracted bias has settled within 1 % before ready rises at every corner. One comparator's decisions after ready are right at tt and fast_hot; at slow_cold it misses 3 of 20 alternating samples, as it does with a settled schematic bias, so that corner is not yet shown.
+After power-up the comparators decide against a bias that is still settling, so their codes are not valid at first. ready waits 102 clock cycles from the release of rst_n, which covers the bias start-up limit of 1000 ns (100 cycles at 100 MHz) and the two registers of the encoder. With rst_n released at the end of a 1 us supply ramp, the extracted bias has settled within 1 % before ready rises at every corner. Slice 8, with its input 16 mV either side of its tap through 1 kOhm, decides right in all 20 samples from the one whose code comes out as ready rises at tt, slow_cold and fast_hot.
 
 Tap k sits at 0.772 V + k x 16 mV, so tap 8 is the 0.9 V target. An input below tap 1 gives code 0 and an input above tap 15 gives code 15, down to 0 V and up to vdd.
 
@@ -134,12 +134,12 @@ From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was 
 
 <!-- end of results -->
 
-The table's bias_startup and bias_phase_margin rows are the schematic bias. The drawn bias, extracted, in its own configuration's bias_startup bench on the present layout (slow_cold by signoff sim, tt and fast_hot in copies of its deck):
+The table's bias_startup and bias_phase_margin rows are the schematic bias. The drawn bias, extracted, in its own configuration's bias_startup bench on the present layout (`signoff run signoff/outskew_bias.toml` at every corner):
 
 | Row | Limit | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|---|
 | startup_extracted | at most 1000 ns | 204 | 382 | 298 | extracted |
-| decisions_after_ready | at most 0 of 20 | 0 | 3, pending | 0 | extracted bias, schematic slice |
+| decisions_after_ready | at most 0 of 20 | 0 | 0 | 0 | extracted bias, schematic slice |
 
 ## Trim step and span by tap
 
