@@ -1,14 +1,15 @@
 .subckt outskew_arbiter ain aref dout vdd vss
 
 * INPUT BUFFERS
-* Two inverters a side turn the threshold inverters' edges into edges of about 50 ps.
+* Two inverters a side turn the threshold inverters' edges into edges of about 50 ps. The wider
+* pull-ups are drawn as two fingers, so they are written with m and mult 2.
 xbinp1 ainb ain vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xbinn1 ainb ain vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.9 ps=1.9
-xbinp2 setin ainb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xbinp2 setin ainb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2
 xbinn2 setin ainb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xbrefp1 arefb aref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xbrefn1 arefb aref vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.9 ps=1.9
-xbrefp2 setref arefb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xbrefp2 setref arefb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2
 xbrefn2 setref arefb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
 * ARBITER

@@ -1,18 +1,21 @@
 .subckt outskew_bias ref_lo ref_hi vbias vcas vreset vdd vss
 
 * REPLICA PAIR AND TAIL
+* Devices are written as their drawn fingers (w a finger, m and mult the count), so that each takes
+* the model bin and the mismatch of what is drawn. The kit bins by a finger's width, and one 5/1 or
+* 64/0.5 device set vbias 8 mV and vreset 44 mV lower at slow_cold than the drawn fingers do.
 * Each replica device is four copies of the comparator's 8.6/0.77, two in parallel over two in series,
 * with the same W/L and current and four times the area. The replica's own offset moves I/gm for every
 * comparator at once, so it is halved this way at no cost in current.
-xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
-xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
-xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
-xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=8.6 l=0.77 ad=2.49 as=1.25 pd=17.78 ps=8.89
-xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xrephi1 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=2 mult=2
+xrephi2 dhi ref_hi midhi vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=2 mult=2
+xrephi3 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=0.625 pd=9.18 ps=4.445 m=2 mult=2
+xrephi4 midhi ref_hi rtail vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=0.625 pd=9.18 ps=4.445 m=2 mult=2
+xreplo1 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=2 mult=2
+xreplo2 dlo ref_lo midlo vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=1.247 pd=9.18 ps=9.18 m=2 mult=2
+xreplo3 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=0.625 pd=9.18 ps=4.445 m=2 mult=2
+xreplo4 midlo ref_lo rtail vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.77 ad=1.247 as=0.625 pd=9.18 ps=4.445 m=2 mult=2
+xreptail rtail sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 
 * SENSE RESISTOR
 * The replica's tail reads the line through 10 kOhm, which keeps the comparators' kick out of the
@@ -26,51 +29,51 @@ xrsense vbias sense vss sky130_fd_pr__res_high_po w=0.35 l=10
 * its own, so the loop settles where the high side carries 20/9 (2.22) of the low side's current,
 * which puts I/gm near 80 mV. The set point is moved by the number of units on each side alone.
 * The diode on the high side sets the gain at dhi, and with it the second pole, away from the
-* replica's output resistance. Units of 5/1 sit near weak inversion, and they are separate
+* replica's output resistance. Units of 5/1 (two 2.5/1 fingers) sit near weak inversion, and they are separate
 * instances because copies made with m share one mismatch draw.
-xloadlo1 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo2 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo3 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo4 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo5 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo6 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo7 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo8 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadlo9 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi1 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi2 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi3 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi4 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi5 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi6 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi7 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi8 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi9 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi10 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi11 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi12 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi13 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi14 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi15 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi16 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi17 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi18 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi19 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadhi20 dhi dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadlo1 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo2 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo3 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo4 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo5 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo6 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo7 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo8 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadlo9 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi1 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi2 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi3 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi4 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi5 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi6 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi7 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi8 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi9 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi10 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi11 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi12 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi13 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi14 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi15 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi16 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi17 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi18 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi19 dhi dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xloadhi20 dhi dhi vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
 
 * OUTPUT STAGE
 * Three units each, at the loads' current density, so dhi settles at dlo and the replica's drains
 * match. The sink takes a third of the low side's current through the branch and its mirror, which
 * sets how fast the line can be pulled down after the start-up overshoot.
-xbranch1 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbranch2 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbranch3 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbranch1 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xbranch2 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xbranch3 nbias dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
 xnbias1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbias2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbias3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive1 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdrive2 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdrive3 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive1 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xdrive2 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
+xdrive3 vbias dhi vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
 xsink1 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink2 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink3 vbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,6 +27,7 @@ xcenin centreb centre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xcenip centreb centre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TRIM UNITS
+* Switches drawn in fingers are written as one finger times m, with mult for the mismatch.
 * A high pin puts its units' far plates on vss, a low pin on the sense node. A code only moves units
 * between the coupling capacitor and the load, so C_X stays the same and the step is the unit over the
 * coupling capacitor, whatever the inverter's gate adds to X at the corner.
@@ -44,8 +45,8 @@ xt2n t2f trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 xt2p t2f trim2 sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xt3a x t3m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8
 xt3b t3f t3m sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mf=8
-xt3n t3f trim3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xt3p t3f trim3 sense vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xt3n t3f trim3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
+xt3p t3f trim3 sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 
 * CENTRE UNIT
 * high at one side of the comparator and low at the other, so both couple through 8 units at code 0
@@ -64,8 +65,8 @@ xt1dn t1d trim1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 xt1dp t1d trim1b sense vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xt2dn t2d trim2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xt2dp t2d trim2b sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xt3dn t3d trim3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xt3dp t3d trim3b sense vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xt3dn t3d trim3b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
+xt3dp t3d trim3b sense vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=2 mult=2
 xcendn cend centreb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcendp cend centreb sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -73,7 +74,7 @@ xcendp cend centreb sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * An lvt transmission gate. A code change kicks X by up to 0.15 V through the units' far plates, and
 * at slow_cold a regular device has little more than its threshold of gate drive near 0.85 V, so the
 * former 1/0.15 PMOS took about 80 clock periods to bring X back.
-xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreset x clkc vreset vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xresetn x clkcb vreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CLOCKED INVERTER ON X
@@ -81,7 +82,7 @@ xresetn x clkcb vreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 * both devices conducting there. The regular inverter had both devices near threshold at slow_cold and
 * its output crossed mid-rail after stop. The switching points differ by about 4.7 mV sigma between
 * the two sides, which refers to the input as about 1.6 mV at the 0.23 V reset depth of 1.62 V.
-xinvn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xinvp out x pu vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinve pu clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xinve pu clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=2 mult=2
 .ends
