@@ -48,10 +48,12 @@ cwire_phib phib vss 5f
 
 * STOP
 * A current mirrored from vbias discharges a MIM capacitor from vdd once clkc rises, so the delay
-* follows the tail current and the sense nodes' MIM load the way the decisions do.
+* follows the tail current and the sense nodes' MIM load the way the decisions do. The source is
+* four fingers of the tails' 4/0.5, in their width bin. One 16 um device carried a fifth more than
+* the tails' fingers at slow_cold, and stop came 0.2 ns before the last decision there.
 xrampup ramp clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrampsw ramp clkc rampsrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrampsrc rampsrc vbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrampsrc rampsrc vbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=5.6 m=1 mf=1
 * The first inverter is small because the ramp passes its switching point slowly. The two long
 * inverters after it add a delay that, like the threshold inverters', is longest at slow_cold.
