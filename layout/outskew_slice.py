@@ -52,64 +52,60 @@ STACK_SIDE = [
 ]
 STACK_SIDE_REF = {"xendrvn_a": ("xendrvn_b", "n", 1.25, 0.15, 1, "en enb vss vss", 1)}
 
-# precharge, reset and clocked inverters, the enable NAND's and stop inverter's PMOS and the
-# precharge delay at the centre, the enable driver's PMOS split over both sides next to them. The
-# reset gate and the inverter stay next to X's bus, and the trim switches follow outside them, each
-# beside its twin.
+# precharge, the enable NAND's and stop inverter's PMOS and the precharge delay at the centre, the
+# enable driver's PMOS split over both sides next to them. The delay's two PMOS sit side by side
+# over their NMOS, so that end is a short node.
 THRESHOLD_P_CENTRE = [
-    ("xpredp1", "p", 0.84, 1.0, 1, "end en vdd vdd", 1),
     ("xenpa", "p", 1.0, 0.15, 1, "enb clkc vdd vdd", 1),
+    ("xpredp1", "p", 0.84, 1.0, 1, "end en vdd vdd", 1),
+    ("xpredp2", "p", 1.68, 0.15, 1, "release end vdd vdd", 1),
     ("xstopbp", "p", 0.84, 0.15, 1, "stopb stop vdd vdd", 1),
     ("xenpb", "p", 1.0, 0.15, 1, "enb stopb vdd vdd", 1),
-    ("xpredp2", "p", 1.68, 0.15, 1, "release end vdd vdd", 1),
 ]
 THRESHOLD_P_SIDE = [
     ("xendrvp_a", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1),
     ("xpre", "p", 1.5, 0.15, 2, "sin release vdd vdd", 1),
-    ("xreset", "plvt", 1.0, 0.35, 4, "xin clkc vreset vdd", 1),
-    ("xinvp", "plvt", 1.0, 1.0, 1, "ain xin puin vdd", 1),
-    ("xinve", "p", 1.26, 0.15, 2, "puin thclkin vdd vdd", 1),
-    ("xclkbp", "p", 0.84, 0.15, 1, "thclkin clkc vdd vdd", 1),
-    ("xcenp", "p", 0.42, 0.15, 1, "cenfin vss sin vdd", 1),
-    ("xcendp", "p", 0.42, 0.15, 1, "cendin cenbin sin vdd", 1),
-    ("xt0p", "p", 0.42, 0.15, 1, "t0fin trim0 sin vdd", 1),
-    ("xt0dp", "p", 0.42, 0.15, 1, "t0din t0bin sin vdd", 1),
-    ("xt1p", "p", 0.84, 0.15, 1, "t1fin trim1 sin vdd", 1),
-    ("xt1dp", "p", 0.84, 0.15, 1, "t1din t1bin sin vdd", 1),
-    ("xt2p", "p", 1.68, 0.15, 1, "t2fin trim2 sin vdd", 1),
-    ("xt2dp", "p", 1.68, 0.15, 1, "t2din t2bin sin vdd", 1),
-    ("xt3p", "p", 1.68, 0.15, 2, "t3fin trimb3 sin vdd", 1),
-    ("xt3dp", "p", 1.68, 0.15, 2, "t3din t3bin sin vdd", 1),
 ]
+THRESHOLD_P_REF = {"xendrvp_a": ("xendrvp_b", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1)}
 
-# pull-downs, clock complement, the reset gate's NMOS and the trim switches
+# precharge delay's pull-downs
 THRESHOLD_N_CENTRE = [
     ("xpredn1", "n", 0.42, 1.0, 1, "end en vss vss", 1),
     ("xpredn2", "n", 0.84, 0.15, 1, "release end vss vss", 1),
 ]
-THRESHOLD_N_SIDE = [
-    ("xinvn", "nlvt", 1.0, 0.5, 4, "ain xin vss vss", 1),
-    ("xresetn", "nlvt", 1.0, 0.15, 1, "xin thclkin vreset vss", 1),
-    ("xclkbn", "n", 0.42, 0.15, 1, "thclkin clkc vss vss", 1),
-    ("xcenn", "n", 0.42, 0.15, 1, "cenfin vss vss vss", 1),
-    ("xcendn", "n", 0.42, 0.15, 1, "cendin cenbin vss vss", 1),
+
+# TRIM SWITCHES
+# A row pair of their own, each PMOS under its NMOS, so that a far plate's drains meet on one
+# straight stub. The switches of the far plates come first from the centre line in the order of
+# their buses, so that their tracks end within a few microns of the buses, and the twins follow
+# outside them.
+TRIM_P_SIDE = [
+    ("xt0p", "p", 0.42, 0.15, 1, "t0fin trim0 sin vdd", 1),
+    ("xt1p", "p", 0.84, 0.15, 1, "t1fin trim1 sin vdd", 1),
+    ("xt2p", "p", 1.68, 0.15, 1, "t2fin trim2 sin vdd", 1),
+    ("xcenp", "p", 0.42, 0.15, 1, "cenfin vss sin vdd", 1),
+    ("xt3p", "p", 1.68, 0.15, 2, "t3fin trimb3 sin vdd", 1),
+    ("xt0dp", "p", 0.42, 0.15, 1, "t0din t0bin sin vdd", 1),
+    ("xt1dp", "p", 0.84, 0.15, 1, "t1din t1bin sin vdd", 1),
+    ("xt2dp", "p", 1.68, 0.15, 1, "t2din t2bin sin vdd", 1),
+    ("xcendp", "p", 0.42, 0.15, 1, "cendin cenbin sin vdd", 1),
+    ("xt3dp", "p", 1.68, 0.15, 2, "t3din t3bin sin vdd", 1),
+]
+TRIM_N_SIDE = [
     ("xt0n", "n", 0.42, 0.15, 1, "t0fin trim0 vss vss", 1),
-    ("xt0dn", "n", 0.42, 0.15, 1, "t0din t0bin vss vss", 1),
     ("xt1n", "n", 0.84, 0.15, 1, "t1fin trim1 vss vss", 1),
-    ("xt1dn", "n", 0.84, 0.15, 1, "t1din t1bin vss vss", 1),
     ("xt2n", "n", 1.68, 0.15, 1, "t2fin trim2 vss vss", 1),
-    ("xt2dn", "n", 1.68, 0.15, 1, "t2din t2bin vss vss", 1),
+    ("xcenn", "n", 0.42, 0.15, 1, "cenfin vss vss vss", 1),
     ("xt3n", "n", 1.68, 0.15, 2, "t3fin trimb3 vss vss", 1),
+    ("xt0dn", "n", 0.42, 0.15, 1, "t0din t0bin vss vss", 1),
+    ("xt1dn", "n", 0.84, 0.15, 1, "t1din t1bin vss vss", 1),
+    ("xt2dn", "n", 1.68, 0.15, 1, "t2din t2bin vss vss", 1),
+    ("xcendn", "n", 0.42, 0.15, 1, "cendin cenbin vss vss", 1),
     ("xt3dn", "n", 1.68, 0.15, 2, "t3din t3bin vss vss", 1),
 ]
 # The vref side's centre pin is on vdd, so its centre unit couples with the opposite switch.
-THRESHOLD_P_REF = {
-    "xendrvp_a": ("xendrvp_b", "p", 1.25, 0.15, 2, "en enb vdd vdd", 1),
-    "xcenp": ("xcenpref", "p", 0.42, 0.15, 1, "cenfref vdd sref vdd", 1),
-}
-THRESHOLD_N_REF = {
-    "xcenn": ("xcennref", "n", 0.42, 0.15, 1, "cenfref vdd vss vss", 1),
-}
+TRIM_P_REF = {"xcenp": ("xcenpref", "p", 0.42, 0.15, 1, "cenfref vdd sref vdd", 1)}
+TRIM_N_REF = {"xcenn": ("xcennref", "n", 0.42, 0.15, 1, "cenfref vdd vss vss", 1)}
 
 # ARBITER ROWS
 # NAND arbiter at the centre line, then the isolation inverters, the hold latch and the output
@@ -201,17 +197,41 @@ def place(centre, side, ref=None, shift=0.0):
 SENSE = place(QUAD, SENSE_SIDE)
 STACK = place(STACK_CENTRE, STACK_SIDE, STACK_SIDE_REF)
 THRESHOLD_P = place(THRESHOLD_P_CENTRE, THRESHOLD_P_SIDE, THRESHOLD_P_REF)
-THRESHOLD_N = place(THRESHOLD_N_CENTRE, THRESHOLD_N_SIDE, THRESHOLD_N_REF, 0.5)
+THRESHOLD_N = place(THRESHOLD_N_CENTRE, [])
+TRIM_P = place([], TRIM_P_SIDE, TRIM_P_REF)
+TRIM_N = place([], TRIM_N_SIDE, TRIM_N_REF)
+
+# X ROWS
+# The reset gate, the clocked inverter and its clock complement take a row pair of their own just
+# under the arrays, each side's devices beside its X bus, so that X's bus ends there and X's and
+# the inverter output's tracks are a few microns long, apart from the trim and precharge nets.
+X_P_SIDE = [
+    ("xclkbp", "p", 0.84, 0.15, 1, "thclkin clkc vdd vdd", 1),
+    ("xreset", "plvt", 1.0, 0.35, 4, "xin clkc vreset vdd", 1),
+    ("xinvp", "plvt", 1.0, 1.0, 1, "ain xin puin vdd", 1),
+    ("xinve", "p", 1.26, 0.15, 2, "puin thclkin vdd vdd", 1),
+]
+X_N_SIDE = [
+    ("xclkbn", "n", 0.42, 0.15, 1, "thclkin clkc vss vss", 1),
+    ("xinvn", "nlvt", 1.0, 0.5, 4, "ain xin vss vss", 1),
+    ("xresetn", "nlvt", 1.0, 0.15, 1, "xin thclkin vreset vss", 1),
+]
+X_SHIFT = 12.35         # inner diffusion edge beside X's bus
+X_P = place([], X_P_SIDE, shift=X_SHIFT)
+X_N = place([], X_N_SIDE, shift=X_SHIFT + 0.9)
+X_HALF = 25.0           # X rows run over centre +- this
 
 # PLACEMENT
 # Row pairs from the bottom up, each a lower row (gates up), an upper row (gates down) and the
-# channel between them. The threshold rows sit under the capacitor arrays, whose buses come down
-# to their channel.
+# channel between them. The trim rows and the X rows sit under the capacitor arrays, whose buses
+# come down to their channels; X's bus ends in the X rows' channel and passes no other row.
 COMPARATOR = [
     ("arbiter", ("p", ARBITER_P), ("n", ARBITER_N)),
     ("sense", ("n", SENSE), ("n", STACK)),
     ("threshold", ("p", THRESHOLD_P), ("n", THRESHOLD_N)),
+    ("trim", ("p", TRIM_P), ("n", TRIM_N)),
 ]
+X_PAIR = ("xnode", ("p", X_P), ("n", X_N))
 
 # The nine decoupling fingers are split over two rows, so that no diffusion lies more than 15 um
 # from a tap (LU.2).
@@ -224,9 +244,10 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 # share one bottom plate on cmid and sit in different rows, so that every coupling row carries one
 # strapped net and neither the sense node nor X has a met3 plate. UNITS names each group of cells,
 # and ARRAY_ROWS lists the groups each row carries, rows from the bottom. Every row starts and ends
-# with dummies on vss, and a dummy row closes the array at each end. The trim units sit between
-# the fixed-load rows with the coupling unit's X rows split about them, so X's rows are one block
-# next to the comparator and its bus is short. The coupling unit's sense rows close the array.
+# with dummies on vss, and a dummy row closes the array at each end. X's rows are one block next
+# to the comparator: the trim units first, so that the far-plate buses are short, then the fixed
+# load, then the coupling unit's X rows beside its sense rows, which close the array, so that the
+# cmid bus spans eight rows.
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
@@ -238,12 +259,10 @@ UNITS = {       # (top, bottom) of each cell
     "centre": (("x", "cenm"), ("cenf", "cenm")),
 }
 SENSE_ROWS = [[("coupling_sense", 16)]] * 2 + [[("coupling_sense", 15)]] * 2
-FIXED_ROWS = [[("fixed", 9)]] * 2
-ARRAY_ROWS = (
-    [[("coupling_x", 16)]] * 2 + FIXED_ROWS
-    + [[("trim3", 8)], [("trim2", 4), ("trim1", 2)], [("trim0", 1), ("centre", 1)]]
-    + FIXED_ROWS + [[("coupling_x", 15)]] * 2 + SENSE_ROWS
-)
+COUPLING_X_ROWS = [[("coupling_x", 16)]] * 2 + [[("coupling_x", 15)]] * 2
+FIXED_ROWS = [[("fixed", 9)]] * 4
+TRIM_ROWS = [[("trim3", 8)], [("trim2", 4), ("trim1", 2)], [("trim0", 1), ("centre", 1)]]
+ARRAY_ROWS = TRIM_ROWS + FIXED_ROWS + COUPLING_X_ROWS + SENSE_ROWS
 
 # The kick neutralisers take the row next to the comparator, as plain cells (top, plate, count)
 # on each side's input and, on the vin side only, on vbias. Their middle nodes stay inside the row.
@@ -295,32 +314,42 @@ TAP_RUN = (0.5, 4.5)    # x of the tap_lo and tap_hi runs that meet at the slice
 # buses are trunks too, and the arrays take vss from a line of their own on the centre line.
 # vreset runs between the threshold blocks' reset switches, and vcas apart from stop. In their
 # channels each has a vss track either side, because clkc and stop would otherwise move them
-# in every slice at once.
+# in every slice at once. ain and aref climb from the X rows to the arbiter on met4, which lies
+# further than met3 from the tracks of the channels they cross.
 PORT_LINES = {"vss": -60.4, "vcas": -59.6, "stop": -57.2, "vin": -10.8, "vbias": -9.2, "clkc": 0.0,
               "vreset": 9.2, "vdd": 58.4}
-SHIELDS = {"threshold": {"vreset": "vss"}, "sense": {"vcas": "vss"}}
+SHIELDS = {"xnode": {"vreset": "vss"}, "sense": {"vcas": "vss"}}
 OUTER_VSS = 57.6        # vss line beyond the vref array, which its closing dummies reach
 TRUNKS = {
-    "tap_lo": 10.8, "dout": -20.0, "enb": -0.8,
+    "tap_lo": 10.8, "dout": -20.0,
     "trim0": -24.0, "trim1": -24.8, "trim2": -25.6, "trim3": -26.4,
     "trimb0": 24.0, "trimb1": 24.8, "trimb2": 25.6, "trimb3": 26.4,
-    "en": -1.6, "stopb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
-    "ain": -3.2, "aref": 3.2,
+    "stopb": 1.6, "setin": -1.0, "setref": 1.0, "ainb": -2.4, "arefb": 2.4,
+    "ain": -17.0, "aref": 17.0,     # beside the X rows' inverters and the arbiter's input inverters
     "t0bin": -28.0, "t1bin": -28.8, "t2bin": -29.6, "t3bin": -30.4, "cenbin": -31.2,
     "t0bref": 28.0, "t1bref": 28.8, "t2bref": 29.6, "t3bref": 30.4, "cenbref": 31.2,
+    # en takes the line beside clkc and enb the one beyond it. clkc's rising edge then pulls en
+    # the way it is going and no longer holds enb up, which brought en 30 ps earlier at slow_cold.
+    "en": -0.8, "enb": -1.6,
 }
 # Buses of the arrays, distance from the centre line on each side. X sits nearest its array, so
 # that its exits are short, beside its own fixed-load node, and the sense node next to its own
-# coupling middle node, apart from the trim switch nodes.
-BUSES = {"cmid": 4.0, "sense": 4.8, "t0f": 6.0, "t1f": 6.8, "t2f": 7.6, "t3f": 8.4, "cenf": 10.0,
+# coupling middle node. The far plates follow the sense node, between it and the vbias line, and
+# none of them lies between vbias and vin, where the centre unit's far plate had carried 8 fF to
+# the two lines.
+BUSES = {"cmid": 3.2, "sense": 4.0, "t0f": 4.8, "t1f": 5.6, "t2f": 6.4, "cenf": 7.2, "t3f": 8.0,
          "fmid": 11.6, "x": 12.4}
 for side, sign in (("in", -1), ("ref", 1)):
     for name, offset in BUSES.items():
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * offset
-# X's tracks keep two levels clear of the clock tracks in the threshold channel, which is packed
-# tight.
+# X's tracks keep two levels clear of the clock tracks in the X rows' channel.
 APART = {"xin": ("clkc", "thclkin"), "xref": ("clkc", "thclkref"), "sin": ("stop", "stopb"), "sref": ("stop", "stopb")}
-WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, shields=SHIELDS, fitted={"threshold"}, apart=APART)
+# The sense nodes take the top tracks of the sense channel, next to the cascodes and clamps that
+# are their only pins there, and en lies away from the vss track.
+SENSE_ORDER = ["tail", "tailtop", "tap_lo", "vbias", "vin", "vss", "pin", "pref", "en", "clkc", "din", "dref", "enb",
+               "stop", "stopb", "vcas", "vdd", "sin", "sref"]
+WIRING = Wiring(CENTRE_X, PORT_LINES, TRUNKS, track_order={"sense": SENSE_ORDER}, shields=SHIELDS,
+                fitted={"threshold", "trim", "xnode"}, apart=APART, upper=("ain", "aref"))
 DECOUPLING_WIRING = Wiring(CENTRE_X, PORT_LINES, dict(TRUNKS, tap_lo=-61.2))
 PORT_LABELS = ["vin", "tap_lo", "clkc", "stop", "vbias", "vcas", "vreset", "trim0", "trim1", "trim2", "trim3",
                "dout", "vdd", "vss"]
@@ -367,6 +396,7 @@ def main():
 
     x0, x1 = CENTRE_X - ROW_HALF, CENTRE_X + ROW_HALF
     rows_top = draw_pairs(canvas, COMPARATOR, x0, x1, CENTRE_X, 0.0, trunk_spans)
+    rows_top = draw_pairs(canvas, [X_PAIR], CENTRE_X - X_HALF, CENTRE_X + X_HALF, CENTRE_X, rows_top, trunk_spans)
 
     # capacitor arrays, and their own vss line joined to the port line below them
     base = snap(rows_top + 1.0)

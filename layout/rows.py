@@ -43,10 +43,12 @@ class Wiring:
     default one channel by channel, and shields: a quiet net's track in a channel gets a track of
     the shield net on each side, over its span and on to the shield net's own line. Channels named
     in fitted share levels between any nets whose pins do not face each other, and keep each net
-    of apart at least three levels from the nets it names wherever their spans overlap."""
+    of apart at least three levels from the nets it names wherever their spans overlap. The
+    trunks of the nets in upper run on met4."""
 
-    def __init__(self, centre, port_lines, trunks, track_order=None, shields=None, fitted=(), apart=None):
+    def __init__(self, centre, port_lines, trunks, track_order=None, shields=None, fitted=(), apart=None, upper=()):
         self.centre = centre
+        self.upper = set(upper)
         self.port_lines = port_lines
         self.trunks = trunks
         self.track_order = track_order or {}
@@ -520,12 +522,19 @@ def draw_strip(canvas, cx, cy, width, length):
 # FINISHING
 
 def draw_trunks(canvas, trunk_spans, height, labels):
-    """met3 trunks over the span of their vias, port lines over the whole height, and labels."""
+    """met3 trunks over the span of their vias, or met4 ones for the nets of upper, port lines over
+    the whole height, and labels."""
     wiring = canvas.wiring
     for net, ys in trunk_spans.items():
         x = wiring.trunk_x(net)
         y0, y1 = (0.0, height) if net in wiring.port_lines else (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 1.2))
-        canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        if net in wiring.upper:
+            canvas.box("met4", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+            for y in ys:
+                canvas.box("met3", x - TRUNK / 2, y - 0.35, x + TRUNK / 2, y + 0.35)
+                canvas.square("via3", x, y, 0.2)
+        else:
+            canvas.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
         if net in labels:
             canvas.label("met3", net, x - TRUNK / 2, y1 - 1.0, x + TRUNK / 2, y1 - 0.2)
 
