@@ -138,43 +138,52 @@ We follow the plan's architecture; the points below are where the design made a 
   vreset from a replica of that inverter plus a depth that is mostly a copy of the tail current
   through 100 kOhm, with 8 % of the rest of the supply, and vcas from a tapped resistor string into
   two diodes.
+- Width bins. Every device that the layouts draw in fingers is written in the netlists as one
+  finger times m, with the kit's mult parameter at the same count for its mismatch, because the
+  kit's models are binned by a finger's width. A 64/0.5 tail written as one device set vbias 8 mV
+  lower than its sixteen 4/0.5 fingers at slow_cold (doc/failures/schematic-width-bins.md). The
+  clock generator's stop ramp takes its current through four fingers of the tails' 4/0.5.
 - Arbiter. The arbiter block sharpens both edges with two inverters a side, passes the first through
   a NAND latch whose stack nodes return to vss in every precharge, and keeps the decision in a NAND
   hold latch through precharge and a stopped clock.
 - Slice and ladder. Each segment is four 5.73/1.0 res_high_po strips in parallel (32 Ohm), and each
   tap carries 2 pF of lvt MOS capacitance.
 - Slice layout. layout/outskew_slice.py draws the slice with klayout.db into
-  build/gds/outskew_slice.gds, 155.8 by 108.2 um (doc/slice-layout.png, `make png`). The ladder
+  build/gds/outskew_slice.gds, 155.8 by 120.1 um (doc/slice-layout.png, `make png`). The ladder
   segment's four strips sit at the left edge, where tap_hi meets the next slice's tap_lo on met2,
   and the decoupling fills the column above them on a tap_lo line of its own. The comparator's
-  transistors are three row pairs with a routing channel in each. The arbiter is at the bottom,
+  transistors are five row pairs with a routing channel in each. The arbiter is at the bottom,
   and the ends of its rows carry the trim inverters: the comparator's four complements and each
   threshold block's five pin complements, whose outputs climb on trunks to the twin switches.
   The sense stage comes next, with the pair, tail switches and 64/0.5 tail in its lower row and
   the drain switches, cascodes and clamps in its upper row. The two drain equalisers, the stop
   inverter's NMOS and the enable NAND's series stack sit at its centre, and the enable driver's
-  NMOS is split into one 1.25 um finger at each end. The threshold devices are on top, with the
-  NAND's and the stop inverter's PMOS and the precharge delay at the centre and the driver's PMOS
-  split either side of them. The X reset gate, the clocked inverter and the clock complement stay
-  next to X's bus, and each trim group's switches follow outside them, beside their twins, so
-  that the PMOS sources on the sense node form one run. The input pair is a 2 by 2 common-centroid
-  quad of 4.3/0.77 half devices with a dummy at each end. Device tables list the vin side from
-  the centre line outwards, and a packing step mirrors every device onto the vref side with its
-  nets renamed, or takes the partner that a REF table names. A device added or resized is one
-  line of these tables: QUAD and SENSE_SIDE (pair, tail switch and tail), STACK_CENTRE,
-  STACK_SIDE and STACK_SIDE_REF (drain switches, cascodes, clamps, equalisers and the enable's
-  NMOS), THRESHOLD_P_* and THRESHOLD_N_* (threshold blocks, trim switches and the enable's PMOS),
-  ARBITER_P, ARBITER_N and TRIM_INVERTERS, UNITS and ARRAY_ROWS (the MIM cells of each threshold
-  block), NEUTRALISERS, and TRUNKS, BUSES and PORT_LINES for the x of each net that leaves a
-  channel.
+  NMOS is split into one 1.25 um finger at each end. The precharge row pair follows, with the
+  NAND's and the stop inverter's PMOS and the precharge delay at the centre (the delay's two PMOS
+  side by side over their NMOS) and the driver's PMOS split either side of them. The trim
+  switches take a row pair of their own, each PMOS under its NMOS, the far plates' switches first
+  from the centre line in the order of their buses and the twins outside them. The X reset gate,
+  the clocked inverter and its clock complement take the top row pair, just under the arrays and
+  beside each side's X bus, so that X's bus ends in that channel, and ain and aref climb to the
+  arbiter on met4 trunks beside them. The input pair is a 2 by 2 common-centroid quad of
+  4.3/0.77 half devices with a dummy at each end. Device tables list the vin side from the
+  centre line outwards, and a packing step mirrors every device onto the vref side with its nets
+  renamed, or takes the partner that a REF table names. A device added or resized is one line of
+  these tables: QUAD and SENSE_SIDE (pair, tail switch and tail), STACK_CENTRE, STACK_SIDE and
+  STACK_SIDE_REF (drain switches, cascodes, clamps, equalisers and the enable's NMOS),
+  THRESHOLD_P_* and THRESHOLD_N_* (precharge and the enable's PMOS), TRIM_P_* and TRIM_N_* (trim
+  switches), X_P_SIDE and X_N_SIDE (reset gate, inverter, clock complement), ARBITER_P, ARBITER_N and
+  TRIM_INVERTERS, UNITS and ARRAY_ROWS (the MIM cells of each threshold block), NEUTRALISERS, and
+  TRUNKS, BUSES and PORT_LINES for the x of each net that leaves a channel.
 - Threshold capacitor arrays. The two arrays sit above the rows, mirrored about the centre line
   with their buses towards it, and layout/mim.py builds each from a table of the cells each row
   carries. Cells on one met3 bottom plate share it, and their top plates are strapped on met4.
   Every bottom plate is a unit's middle node, so X, the sense node, the far plates and vss carry
   only met4 straps. The coupling capacitor's sense cells and X cells take rows of their own, 15 or
-  16 a row. The X rows are split about the four fixed-load rows of 9 units, which enclose the
-  three trim rows, so that every X row is in one block next to the comparator, and the four sense
-  rows close the array. A fixed-load or trim unit keeps its two cells side by side on one plate,
+  16 a row. From the comparator upwards each array holds the three trim rows, so that the far
+  plates' buses are short, the four fixed-load rows of 9 units, the coupling capacitor's X rows
+  and its four sense rows, which close the array, so that X's rows are one block next to the
+  comparator and the cmid bus spans eight rows. A fixed-load or trim unit keeps its two cells side by side on one plate,
   and its far plate's strap (vss, or the unit's switched node) leaves the row on its own track.
   Every row starts and ends with vss dummies, a vss dummy row closes each end, and the row next
   to the comparator holds the kick neutralisers. The leading dummies are joined by a met3 strip
@@ -188,13 +197,14 @@ We follow the plan's architecture; the points below are where the design made a 
   channel track spans only the two reset gates, and in that channel it has a vss track on
   either side. vcas has the same shield in the sense stage's channel, and its port line sits
   beside vss, away from stop. vin and vbias run among the vin array's buses and tap_lo among the
-  vref array's, where the neutralisers reach them. The threshold channel carries about sixty nets,
-  so its tracks are packed first-fit rather than one above the other, with X's track at least
-  three levels from the clock tracks and the sense node's from stop and stopb. The slice is DRC
+  vref array's, where the neutralisers reach them. The precharge, trim and X rows' channels are
+  packed first-fit rather than one track above the other, with X's track at least three levels
+  from the clock tracks and the sense node's from stop and stopb. en takes the met3 line beside
+  clkc and enb the one beyond it. The slice is DRC
   clean in KLayout and Magic and matches its netlist. `signoff extract` takes about 4 s for it.
   The extracted netlist holds 737 MIM cells (273 of them shorted dummies), 209 MOS devices and the
-  four ladder strips on 104 nodes, because Magic writes one device a finger and a cell. Its wiring
-  capacitance on the nodes that set the threshold is in doc/failures/slice-x-wiring-capacitance.md.
+  four ladder strips on 104 nodes, because Magic writes one device a finger and a cell. X carries
+  about 52 fF of wiring, ain 11 fF and the sense node 45 fF (doc/attempts/slice_decision_1mv-6.md).
 - Bias layout. layout/outskew_bias.py draws outskew_bias into build/gds/outskew_bias.gds, 126.8
   by 119.4 um (doc/bias-layout.png), from the same row and channel code as the slice
   (layout/rows.py). The replica pair and its 64/0.5 tail form the bottom row. The output,
