@@ -35,8 +35,11 @@ class MimArray:
     whose top net is its plate net is a dummy, shorted on its own strap. Top
     straps run along the row, and a strap whose net is the plate of the segment just before it
     lands on that plate's extension, which links a series pair's middle node inside the row.
-    Every other plate and strap leaves the array on met2 and met4 tracks in the gap below its
-    row and climbs to its met3 bus, whose x the wiring gives."""
+    Where rows in a stack start with the same plate or top net in the same column, a met3 or
+    met4 strip joins them down that column and only the lowest row sends the net out. Every
+    other plate and strap leaves the array on met2 and met4 tracks in the gap below its row and
+    climbs to its met3 bus, whose x the wiring gives; a plate whose net has no bus stays inside
+    the array."""
 
     def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None, outer=None, column=None):
         self.c = canvas
@@ -73,14 +76,21 @@ class MimArray:
             sys.exit(f"MIM array rows differ in length: {columns}")
         self.columns = columns[0]
 
+        # stacks of rows whose first unit has one plate or one top net, joined down a column
+        self.plate_stacks = self.stacks(lambda seg: seg.plate)
+        self.top_stacks = self.stacks(lambda seg: seg.top)
+
         # exits a row sends through the gap below it
         self.plate_exits, self.strap_exits = [], []
-        for row in self.rows:
+        for r, row in enumerate(self.rows):
             plates = [s for i, s in enumerate(row) if not s.dummy and self.bus(s.plate) is not None
-                      and not self.shared(row, i) and not self.outward(row, i)]
+                      and not self.shared(row, i) and not self.outward(row, i)
+                      and not (i == 1 and self.stacked(self.plate_stacks, r))]
             straps = []
             for i, seg in enumerate(row):
                 if i == 0 or seg.top == row[i - 1].top:
+                    continue
+                if i == 1 and self.stacked(self.top_stacks, r):
                     continue
                 if seg.top == row[i - 1].plate and not row[i - 1].dummy:
                     continue
@@ -96,6 +106,29 @@ class MimArray:
         self.pitch = round((CELL + gap) / 0.01 + 0.499) * 0.01
         self.height = len(self.rows) * self.pitch
         self.width = self.columns * CELL_PITCH - (CELL_PITCH - CELL)
+
+    def stacks(self, key):
+        """Runs of two or more rows, (first row, last row), whose first unit after the leading
+        dummy starts in one column with one net."""
+        def start(row):
+            if len(row) < 2 or row[1].dummy or key(row[1]) == "vss":
+                return None
+            return key(row[1]), row[1].first
+
+        runs = []
+        for r, row in enumerate(self.rows):
+            if start(row) is None:
+                continue
+            if runs and runs[-1][1] == r - 1 and start(self.rows[r - 1]) == start(row):
+                runs[-1][1] = r
+            else:
+                runs.append([r, r])
+        return [tuple(run) for run in runs if run[1] > run[0]]
+
+    @staticmethod
+    def stacked(stacks, r):
+        """Whether a row reaches its stack's net through the row below."""
+        return any(first < r <= last for first, last in stacks)
 
     @staticmethod
     def shared(row, i):
@@ -123,8 +156,16 @@ class MimArray:
 
     def draw(self, trunk_spans):
         for r, row in enumerate(self.rows):
-            bottom = self.y0 + (r + 1) * self.pitch - CELL       # capm bottom of this row
-            self.draw_row(r, row, bottom, trunk_spans)
+            self.draw_row(r, row, self.bottom(r), trunk_spans)
+
+        # stack joins on the plates' and straps' bus-side ends
+        for first, last in self.plate_stacks:
+            u0 = self.capm_left(self.rows[first][1].first) - EXTEND
+            self.hbox("met3", u0, self.bottom(first) - ENCLOSE, u0 + COLUMN_JOIN, self.bottom(last) + CELL + ENCLOSE)
+        for first, last in self.top_stacks:
+            u0 = self.capm_left(self.rows[first][1].first) - 0.50
+            self.hbox("met4", u0, self.bottom(first) + (CELL - M4_WIDE) / 2, u0 + M4_WIDE,
+                      self.bottom(last) + (CELL + M4_WIDE) / 2)
 
         # The leading dummies' plates are joined down the first column to the closing dummy rows,
         # so that no vss strap runs beside a row's exits to the buses. The join is a narrow met3
@@ -132,6 +173,10 @@ class MimArray:
         if self.column is not None:
             u1 = self.capm_left(0) + CELL + EXTEND
             self.hbox("met3", u1 - COLUMN_JOIN, self.y0 + self.pitch - CELL - ENCLOSE, u1, self.y0 + self.height + ENCLOSE)
+
+    def bottom(self, r):
+        """The capm bottom of a row."""
+        return self.y0 + (r + 1) * self.pitch - CELL
 
     def joined(self, seg):
         return seg.first == 0 and seg.dummy and seg.top == self.column

@@ -246,8 +246,9 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 # and ARRAY_ROWS lists the groups each row carries, rows from the bottom. Every row starts and ends
 # with dummies on vss, and a dummy row closes the array at each end. X's rows are one block next
 # to the comparator: the trim units first, so that the far-plate buses are short, then the fixed
-# load, then the coupling unit's X rows beside its sense rows, which close the array, so that the
-# cmid bus spans eight rows.
+# load, then the coupling unit's X rows beside its sense rows, which close the array. The fixed
+# and coupling rows start in one column, where the array joins their plates and straps down the
+# rows, so that cmid and fmid need no bus and X and the sense node leave from their lowest row.
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
@@ -333,12 +334,11 @@ TRUNKS = {
     "en": -0.8, "enb": -1.6,
 }
 # Buses of the arrays, distance from the centre line on each side. X sits nearest its array, so
-# that its exits are short, beside its own fixed-load node, and the sense node next to its own
-# coupling middle node. The far plates follow the sense node, between it and the vbias line, and
+# that its exits are short. The far plates follow the sense node, between it and the vbias line, and
 # none of them lies between vbias and vin, where the centre unit's far plate had carried 8 fF to
 # the two lines.
-BUSES = {"cmid": 3.2, "sense": 4.0, "t0f": 4.8, "t1f": 5.6, "t2f": 6.4, "cenf": 7.2, "t3f": 8.0,
-         "fmid": 11.6, "x": 12.4}
+BUSES = {"sense": 4.0, "t0f": 4.8, "t1f": 5.6, "t2f": 6.4, "cenf": 7.2, "t3f": 8.0,
+         "x": 12.4}
 for side, sign in (("in", -1), ("ref", 1)):
     for name, offset in BUSES.items():
         TRUNKS[SIDE_NETS[side].get(name, name + side)] = sign * offset
