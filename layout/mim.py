@@ -41,8 +41,9 @@ class MimArray:
     climbs to its met3 bus, whose x the wiring gives; a plate whose net has no bus stays inside
     the array."""
 
-    def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None, outer=None, column=None):
+    def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None, outer=None, column=None, sheets=()):
         self.c = canvas
+        self.sheets = set(sheets)           # plate nets whose stack fills the gaps between its rows
         self.buses = buses or {}
         self.outer = outer or {}
         self.column = column                # net of the leading dummies, joined down the first column
@@ -99,6 +100,9 @@ class MimArray:
                 straps.append(seg)
             self.plate_exits.append(plates)
             self.strap_exits.append(straps)
+        self.risers = self.find_risers()
+        for r, seg in self.risers:
+            self.strap_exits[r].remove(seg)
         levels2 = max(len(p) for p in self.plate_exits)
         levels4 = max(len(s) for s in self.strap_exits)
         gap = max(MIN_GAP, 2 * M2_CLEAR + levels2 * M2_PITCH - (M2_PITCH - M2_TRACK),
@@ -124,6 +128,22 @@ class MimArray:
             else:
                 runs.append([r, r])
         return [tuple(run) for run in runs if run[1] > run[0]]
+
+    def find_risers(self):
+        """Runs, (row, first segment), that reach the top stack above them on a met4 riser from
+        their strap's bus-side end, where the gap between holds only the stack's own exits."""
+        risers = []
+        for first, _ in self.top_stacks:
+            row = self.rows[first]
+            net = row[1].top
+            if first == 0 or any(seg.top != net for seg in self.strap_exits[first]):
+                continue
+            end = next((i for i in range(1, len(row)) if row[i].top != net), len(row)) - 1
+            u1 = self.capm_left(row[end].first + row[end].count - 1) + CELL - 0.17
+            for seg in self.strap_exits[first - 1]:
+                if seg.top == net and self.capm_left(seg.first) - 0.50 + M4_WIDE <= u1:
+                    risers.append((first - 1, seg))
+        return risers
 
     @staticmethod
     def stacked(stacks, r):
@@ -158,14 +178,21 @@ class MimArray:
         for r, row in enumerate(self.rows):
             self.draw_row(r, row, self.bottom(r), trunk_spans)
 
-        # stack joins on the plates' and straps' bus-side ends
+        # stack joins on the plates' and straps' bus-side ends, and risers to the stacks
         for first, last in self.plate_stacks:
             u0 = self.capm_left(self.rows[first][1].first) - EXTEND
             self.hbox("met3", u0, self.bottom(first) - ENCLOSE, u0 + COLUMN_JOIN, self.bottom(last) + CELL + ENCLOSE)
+            if self.rows[first][1].plate in self.sheets:
+                for r in range(first, last):
+                    u1 = min(self.capm_left(self.rows[k][1].first + self.rows[k][1].count - 1) for k in (r, r + 1)) + CELL + EXTEND
+                    self.hbox("met3", u0, self.bottom(r) + CELL, u1, self.bottom(r + 1))
         for first, last in self.top_stacks:
             u0 = self.capm_left(self.rows[first][1].first) - 0.50
             self.hbox("met4", u0, self.bottom(first) + (CELL - M4_WIDE) / 2, u0 + M4_WIDE,
                       self.bottom(last) + (CELL + M4_WIDE) / 2)
+        for r, seg in self.risers:
+            u0 = self.capm_left(seg.first) - 0.50
+            self.hbox("met4", u0, self.bottom(r) + (CELL - M4_WIDE) / 2, u0 + M4_WIDE, self.bottom(r + 1) + (CELL + M4_WIDE) / 2)
 
         # The leading dummies' plates are joined down the first column to the closing dummy rows,
         # so that no vss strap runs beside a row's exits to the buses. The join is a narrow met3

@@ -249,6 +249,8 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 # load, then the coupling unit's X rows beside its sense rows, which close the array. The fixed
 # and coupling rows start in one column, where the array joins their plates and straps down the
 # rows, so that cmid and fmid need no bus and X and the sense node leave from their lowest row.
+# cmid's plates fill the gaps between their rows as one sheet, which keeps the straps of X and
+# the sense node off the substrate and adds no cmid capacitance to vss.
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
@@ -403,7 +405,7 @@ def main():
     arrays = []
     for side, sign in (("in", -1), ("ref", 1)):
         outer = {"vss": CENTRE_X + (OUTER_VSS if sign > 0 else PORT_LINES["vss"])}
-        array = MimArray(canvas, array_rows(side), CENTRE_X + sign * ARRAY_EDGE, base, sign, {}, outer, "vss")
+        array = MimArray(canvas, array_rows(side), CENTRE_X + sign * ARRAY_EDGE, base, sign, {}, outer, "vss", ["cmid" + side])
         array.draw(trunk_spans)
         arrays.append(array)
     height = snap(base + arrays[0].height + 1.0)
