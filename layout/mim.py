@@ -36,10 +36,10 @@ class MimArray:
     straps run along the row, and a strap whose net is the plate of the segment just before it
     lands on that plate's extension, which links a series pair's middle node inside the row.
     Where rows in a stack start with the same plate or top net in the same column, a met3 or
-    met4 strip joins them down that column and only the lowest row sends the net out. Every
-    other plate and strap leaves the array on met2 and met4 tracks in the gap below its row and
-    climbs to its met3 bus, whose x the wiring gives; a plate whose net has no bus stays inside
-    the array."""
+    met4 strip joins them down that column and only the lowest row sends the net out; a strap
+    of that net in the row below rises to the stack where it can. Every other plate and strap
+    leaves the array on met2 and met4 tracks in the gap below its row and climbs to its met3
+    bus, whose x the wiring gives; a plate whose net has no bus stays inside the array."""
 
     def __init__(self, canvas, rows, x_bus_edge, y0, direction, buses=None, outer=None, column=None, sheets=()):
         self.c = canvas
@@ -141,7 +141,8 @@ class MimArray:
             end = next((i for i in range(1, len(row)) if row[i].top != net), len(row)) - 1
             u1 = self.capm_left(row[end].first + row[end].count - 1) + CELL - 0.17
             for seg in self.strap_exits[first - 1]:
-                if seg.top == net and self.capm_left(seg.first) - 0.50 + M4_WIDE <= u1:
+                u0 = self.capm_left(seg.first) - 0.50
+                if seg.top == net and self.capm_left(row[1].first) - 0.50 <= u0 and u0 + M4_WIDE <= u1:
                     risers.append((first - 1, seg))
         return risers
 

@@ -250,7 +250,7 @@ DECOUPLING = ("decoupling", ("n", [("xdec_a", "nlvt", 10.0, 3.0, 5, "vss tap_lo 
 # and coupling rows start in one column, where the array joins their plates and straps down the
 # rows, so that cmid and fmid need no bus and X and the sense node leave from their lowest row.
 # cmid's plates fill the gaps between their rows as one sheet, which keeps the straps of X and
-# the sense node off the substrate and adds no cmid capacitance to vss.
+# the sense node off the substrate and adds almost nothing to cmid's capacitance to vss.
 UNITS = {       # (top, bottom) of each cell
     "coupling_sense": (("sense", "cmid"),),
     "coupling_x": (("x", "cmid"),),
