@@ -22,54 +22,54 @@ A hold latch keeps each decision until the next one.
 
 <!-- results: written by doc/results_table.py from the run named below -->
 
-From the clean-clone `.ci/run` of 674d4c4 (2026-12-22, 98.6 minutes), whose verdict was SIGNOFF OPEN; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides.
+From the run of the netlists of f0a7ebf (`signoff run signoff/outskew.toml -j 7`, 2026-12-23, outside CI, before model_agreement was put on signoff/pending), whose verdict was SIGNOFF FAIL; every failed row is on signoff/pending. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 1 | tt | fail, pending | schematic |
+| conversion_tt | at most 0 | 2 | tt | fail, pending | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 1 | tt | fail, pending | schematic |
-| decision_1mv | at most 4 | 3.21999 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 4.301493 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
+| monotonic | at most 0 | 2 | tt | fail, pending | schematic |
+| decision_1mv | at most 4 | 3.53794 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 4.562924 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
 | trim_span_negative | at least 15 | 16.875 mV | fast_hot | pass | schematic |
-| trim_span_positive | at least 15 | 14.8281 mV | fast_hot | fail, pending | schematic |
+| trim_span_positive | at least 15 | 14.8594 mV | fast_hot | fail, pending | schematic |
 | trim_step_min | at least 2 | 2.07812 mV | fast_hot | pass | schematic |
-| trim_step_max | at most 2.5 | 4.04688 mV | slow_cold | fail, pending | schematic |
-| kickback_peak | at most 4 | 1.82483 mV | fast_hot | pass | schematic |
-| kickback_settled | at most 0.5 | 0.49185 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 2.02532 mW | tt | fail, pending | schematic |
-| bias_startup | at most 1000 | 596.492 ns | fast_hot | pass | schematic |
-| bias_phase_margin | at least 45 | 68.7352 deg | tt | pass | schematic |
-| linearity_yield | at least 0.9 | 0.7333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
-| model_agreement | at most 0.25 | 0.241 LSB | fast_hot | pass | model (schematic characterisation) |
+| trim_step_max | at most 2.5 | 4.70313 mV | slow_cold | fail, pending | schematic |
+| kickback_peak | at most 4 | 1.86891 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.481344 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 2.01053 mW | tt | fail, pending | schematic |
+| bias_startup | at most 1000 | 596.449 ns | fast_hot | pass | schematic |
+| bias_phase_margin | at least 45 | 68.8401 deg | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.4333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 3.558 LSB | tt | fail, pending | model (schematic characterisation) |
 | logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.2433 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.293 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 10 mV | tt | fail, pending | schematic |
+| transition_offset | at most 8 | 10 mV | fast_hot | fail, pending | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
-| sampler_on_resistance | at most 500 | 457.024 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.23964 ns | fast_hot | pass | schematic |
-| bias_kick | at most 1 | 8.0757 mV | fast_hot | fail, pending | schematic |
-| held_drift | at most 2 | 5.32235 mV | slow_cold | fail, pending | schematic |
-| memory | at most 0.25 | 0.59375 mV | tt | fail, pending | schematic |
-| time_gain | at least 5 | 8.26 ps/mV | slow_cold | pass | schematic |
-| time_gain_spread | at most 0.15 | 0.163843 | slow_cold | fail, pending | schematic |
+| sampler_on_resistance | at most 500 | 457.025 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.53794 ns | slow_cold | pass | schematic |
+| bias_kick | at most 1 | 8.591 mV | fast_hot | fail, pending | schematic |
+| held_drift | at most 2 | 23.8044 mV | tt | fail, pending | schematic |
+| memory | at most 0.25 | 0.59375 mV | fast_hot | fail, pending | schematic |
+| time_gain | at least 5 | 8.5 ps/mV | slow_cold | pass | schematic |
+| time_gain_spread | at most 0.15 | 0.170768 | slow_cold | fail, pending | schematic |
 | trim_search_valid | at most 0.25 | 0.015625 mV | tt | pass | schematic |
-| arbiter_preference | at most 0.5 | 0.002 ps | slow_cold | pass | schematic |
-| arbiter_memory | at most 0.5 | 0.142 ps | slow_cold | pass | schematic |
+| arbiter_preference | at most 0.5 | 0.001 ps | tt | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.165 ps | slow_cold | pass | schematic |
 
 Trim step and span at each corner (schematic, trim bench):
 
 | Corner | trim_step_min (mV) | trim_step_max (mV) | trim_span_negative (mV) | trim_span_positive (mV) |
 |---|---|---|---|---|
-| tt | 2.27 | 2.52 | 18.2 | 16 |
-| slow_cold | 2.8 | 4.05 | 23.7 | 22 |
-| fast_hot | 2.08 | 2.3 | 16.9 | 14.8 |
+| tt | 2.27 | 2.52 | 18.3 | 16.1 |
+| slow_cold | 3.23 | 4.7 | 27 | 25.2 |
+| fast_hot | 2.08 | 2.27 | 16.9 | 14.9 |
 
 <!-- end of results -->
 
@@ -273,43 +273,43 @@ about 8 s in the hsa mode that signoff's start-up file selects, spend about 35 s
 point by source stepping, and then cost about 16 s a conversion at reltol 3e-4, which their trip
 points need (doc/failures/characterisation-setup-time.md).
 
-Minutes a bench and corner, from the run folders of the clean-clone `.ci/run` of 674d4c4 (schematic
-slice and bias, one ngspice thread a run, nine runs on eight cores, so about a tenth above the CPU
-time of an idle core):
+Minutes a bench and corner, from the run folders of the run of the netlists of f0a7ebf (schematic
+slice and bias, `signoff run signoff/outskew.toml -j 7`, one ngspice thread a run, with two or
+three other ngspice runs beside it on eight cores, so a little above the CPU time of an idle core):
 
 | Bench | tt | slow_cold | fast_hot | Total |
 |---|---|---|---|---|
-| linearity (30 samples) | | 222.0 | | 222.0 |
-| agreement | 28.0 | 25.6 | 25.1 | 78.7 |
-| ramp | 25.7 | 24.8 | 24.5 | 75.0 |
-| bias (1.6 us transient and the loop in three clock phases) | 23.3 | 22.3 | 22.6 | 68.2 |
-| trim | 21.9 | 20.6 | 22.6 | 65.2 |
-| held | 10.5 | 13.3 | 14.1 | 37.9 |
-| offset (30 samples) | 9.0 | 10.6 | 10.8 | 30.3 |
-| decision | 5.7 | 9.0 | 4.3 | 18.9 |
-| arbiter | 6.3 | 6.5 | 5.7 | 18.4 |
-| power | 13.9 | | | 13.9 |
-| kickback | 3.8 | 4.1 | 3.3 | 11.2 |
-| memory | 2.8 | 2.8 | 2.6 | 8.2 |
-| sampler | 0.9 | 1.0 | 0.9 | 2.8 |
-| flow, logic, reset | 2.9 | | | 2.9 |
+| linearity (30 samples) | | 128.3 | | 128.3 |
+| agreement | 19.4 | 17.0 | 15.3 | 51.6 |
+| ramp | 11.8 | 11.9 | 11.8 | 35.5 |
+| bias (1.6 us transient and the loop in three clock phases) | 11.0 | 10.6 | 11.1 | 32.7 |
+| trim | 8.0 | 8.0 | 8.1 | 24.1 |
+| held | 7.5 | 5.4 | 6.6 | 19.6 |
+| offset (30 samples) | 4.4 | 4.0 | 4.0 | 12.4 |
+| arbiter | 3.3 | 3.6 | 3.1 | 10.0 |
+| decision | 2.3 | 2.9 | 1.7 | 7.0 |
+| power | 6.1 | | | 6.1 |
+| kickback | 1.9 | 1.9 | 1.4 | 5.3 |
+| memory | 1.5 | 1.5 | 1.6 | 4.5 |
+| sampler | 0.6 | 0.6 | 0.6 | 1.8 |
+| flow, logic, reset | 1.9 | | | 1.9 |
 
-That is about 650 minutes, plus the planted arbiter fault's rerun of the arbiter bench and the slice's
-and bias's configurations on a ninth worker. In the bias's configuration (`signoff run
-signoff/outskew_bias.toml -j 3` on the present netlists, beside three single-bench runs)
-bias_loop takes 2 to 2.5 minutes a corner and bias_startup, 2.2 us of the converter with one whole
-slice in steps of at most 20 ps, about 5. The whole `.ci/run` took
-98.6 minutes, above the 60 that we aim at and below CI's 120. signoff starts its runs in the order of the rows that need them,
-the specification's rows first, so agreement, whose row comes after linearity's, starts about 60
-minutes in and ends the converter's configuration. The linearity bench's thirty samples are the
-largest share, about 7 minutes each against the plan's 3: two decks a sample (tt for the trim codes,
-slow_cold for the trip points), each with its operating point, and 18 to 22 conversions at reltol
-3e-4. At the default tolerance the decisions moved by 1 to 2 mV and some comparators did not decide,
-so the tolerance stays. The cuts left are the operating points (the tt deck's solution as the
-slow_cold deck's starting point) and the agreement's late start, and the extracted slice, at about
-1.8 times the schematic's CPU a conversion, does not fit until they are made. The model's planted
-fault (bottom_segment_narrow_strips) reruns the agreement bench at three corners, about 80 minutes,
-so it runs with `--release` only.
+That is about 340 minutes, plus the planted arbiter fault's rerun of the arbiter bench, and the
+run took 62 minutes of wall time. The same benches took about 650 minutes on the machine of the
+clean-clone run of 674d4c4, whose whole `.ci/run` took 98.6 minutes. In the slice's configuration
+the decision bench takes about 6 minutes at slow_cold, and in the bias's configuration (`signoff
+run signoff/outskew_bias.toml -j 2`) bias_loop takes 2 to 2.5 minutes a corner and bias_startup,
+2.2 us of the converter with one whole slice in steps of at most 20 ps, about 5 to 7. signoff
+starts its runs in the order of the rows that need them, the specification's rows first, so
+agreement, whose row comes after linearity's, starts late and ends the converter's configuration.
+The linearity bench's thirty samples are the largest share, about 4 minutes each: two decks a
+sample (tt for the trim codes, slow_cold for the trip points), each with its operating point, and
+18 to 22 conversions at reltol 3e-4. At the default tolerance the decisions moved by 1 to 2 mV and
+some comparators did not decide, so the tolerance stays. The cuts left are the operating points
+(the tt deck's solution as the slow_cold deck's starting point) and the agreement's late start, and
+the extracted slice, at about 1.8 times the schematic's CPU a conversion, does not fit until they
+are made. The model's planted fault (bottom_segment_narrow_strips) reruns the agreement bench at
+three corners, about 50 minutes here, so it runs with `--release` only.
 
 ## Status
 
@@ -318,40 +318,43 @@ ends in precharge, clamps that hold its drains after each edge until stop, and t
 move the switching point by a ratio of MIM unit cells. The trim units move between the coupling
 capacitor and the load on X, so a code leaves C_X alone, and twin switches keep the sense node's
 load the same at every code (doc/attempts/trim-9.md). The encoder gives a ready output 102 cycles
-after reset, which covers the bias's start-up. The figures in this section are schematic (model for
-the linearity and agreement rows), from the clean-clone `.ci/run` of 674d4c4, whose results table
-is above, except those of the drawn blocks below, which are extracted.
+after reset, which covers the bias's start-up. Every device that the layouts draw in fingers is now
+written in the netlists as its fingers, so the schematic takes the model bins of the drawing
+(doc/failures/schematic-width-bins.md). The figures in this section are schematic (model for the
+linearity and agreement rows), from the run of the netlists of f0a7ebf whose results table is
+above, except those of the drawn blocks below, which are extracted.
 
-Met at every corner on the schematic slice only: missing codes, decision at 1 mV (2.65, 3.22 and
-3.24 ns at tt, slow_cold and fast_hot), time gain (13.9, 8.3 and 23.8 ps/mV, least tap), offset
-sigma (3.51, 4.30 and 3.39 mV), trim_step_min, trim_span_negative, both kickback rows (0.41, 0.49 and
-0.33 mV at the next sampling instant), the bias's start-up (130, 251 and 596 ns) and phase margin
-(68.7 deg least), the model's agreement with the transistor converter (0.17, 0.17 and 0.24 LSB), and
-the arbiter's preference and memory. The logic rows are met too. With the drawn slice, the converter
-makes no decision at any corner and its code stays at one value. missing_codes and decision_1mv are
-therefore unmet with the extracted comparator that the specification names, and monotonic and both
-kickback rows are not shown with it.
+Met at every corner on the schematic slice only: missing codes, decision at 1 mV (2.73, 3.54 and
+3.27 ns at tt, slow_cold and fast_hot), time gain (14.7, 8.5 and 24.7 ps/mV, least tap), offset
+sigma (3.50, 4.56 and 3.34 mV), trim_step_min, trim_span_negative, both kickback rows (0.41, 0.48 and
+0.33 mV at the next sampling instant), the bias's start-up (131, 267 and 596 ns) and phase margin
+(68.8 deg least), and the arbiter's preference and memory. The logic rows are met too. With the
+drawn slice, the converter makes no decision at any corner and its code stays at one value.
+missing_codes and decision_1mv are therefore unmet with the extracted comparator that the
+specification names, and monotonic and both kickback rows are not shown with it.
 
-Not met, each on signoff/pending with at least three attempt records: the one reversal at tt
-(conversion_tt and monotonic), the transitions' offset from their taps (10, 6 and 10 mV),
-trim_step_max (2.52, 4.05 and 2.30 mV) and trim_span_positive at fast_hot (14.83 mV), the time gain's
-spread at slow_cold (16.4 %), the held node's drift (2.45, 5.32 and 3.81 mV), the memory (0.59 mV),
-power (2.03 mW), the tails' kick on vbias (4.9, 6.3 and 8.1 mV) and linearity_yield (22 of 30
-samples within 0.5 LSB at slow_cold). Three variants were measured this round and not kept, each in
-its record: a gate isolation at each tail that meets bias_kick but widens the time gain's spread
-(doc/attempts/bias_kick-2.md), stop from a replica comparator side that mends the hot crossed
-corners but voids the held bench (doc/attempts/power-3.md), and 72 coupling units with no fixed load
-for the drawn X node, which raise the schematic trim step (doc/attempts/slice_decision_1mv-5.md).
+Not met, each on signoff/pending: the two reversals at tt (conversion_tt and monotonic), the
+transitions' offset from their taps (6, 6 and 10 mV), trim_step_max (2.52, 4.70 and 2.27 mV) and
+trim_span_positive at fast_hot (14.86 mV), the time gain's spread at slow_cold (17.1 %), the held
+node's drift (23.8, 6.2 and 4.2 mV, the tt figure read over two conversions), the memory (0.58,
+0.48 and 0.59 mV), power (2.01 mW), the tails' kick on vbias (5.1, 5.9 and 8.6 mV),
+linearity_yield (13 of 30 samples within 0.5 LSB at slow_cold) and the model's agreement at tt
+(3.56 LSB, where the transistor converter's codes about transitions 1, 2, 6 and 7 do not repeat;
+0.23 LSB at slow_cold and fast_hot). The drawn width bins made slow_cold's reset depth 40 mV deeper,
+which raised the trim step there from 4.05 to 4.70 mV and lowered linearity_yield from 22 to 13 of
+30, and the ramp at tt now reverses twice against once.
 
 The slice and the tail bias are drawn, DRC clean in KLayout and Magic and matched. The bias's
-configuration judges the extracted bias. From a 1 us supply ramp with the clock running, in the
-converter's wiring with one whole slice and fourteen stand-ins, vbias settles within 1 % in 204, 382
-and 298 ns at tt, slow_cold and fast_hot, against 1000, and slice 8 decides all 20 captures from
-ready right at every corner (`signoff run signoff/outskew_bias.toml` on the present layout, whose
-loop phase margin is 65.8 deg least; doc/failures/bias-startup-coupled-nbias.md). The slice's ends SIGNOFF OPEN: the extracted slice decides no input in the window, because its sense node carries
-about 190 fF against 76 fF on the schematic (its own track and the far-plate tracks that cross the
-threshold channel), its enable edges come 0.2 to 0.6 ns late, and its X node carries about 40 fF of
-wiring (doc/failures/slice-sense-node-extracted-load.md). The converter's benches therefore take the
+configuration judges the extracted bias and ends SIGNOFF PASS. From a 1 us supply ramp with the
+clock running, in the converter's wiring with one whole extracted slice and fourteen stand-ins,
+vbias settles within 1 % in 204, 382 and 298 ns at tt, slow_cold and fast_hot, against 1000, and
+slice 8 decides all 20 captures from ready right at every corner; the loop's phase margin is
+65.7 deg least (`signoff run signoff/outskew_bias.toml` on the present layouts). The slice was
+redrawn with X's rows under the arrays, the trim switches in rows of their own and the arrays'
+plates joined down their first column, which took X's wiring from 65 to 50 fF and ain's from 19
+to 11 fF. Its configuration still ends SIGNOFF OPEN: the extracted slice decides no 1 mV input at
+slow_cold, because X ends its fall at 0.56 V against the 0.53 V that the threshold inverter needs
+for a fast edge (doc/attempts/slice_decision_1mv-6.md). The converter's benches therefore take the
 schematic slice and bias, and slice_layout stays on signoff/pending.
 
 The ramp reads its codes from the encoder's RTL, co-simulated in the same run, and the logic bench
