@@ -40,3 +40,23 @@ What failed was the simulator, not the block:
 The bench's own nodeset (vbias at 0.75 V) serves the three signoff corners, so the bench was left as
 it is. A bias bench at another corner must check that dc_gain_db is positive before its phase
 margin is read.
+
+## Extracted bias, loop gain
+
+We ran the bias configuration's loop bench (bias_loop: the extracted bias loaded by fifteen
+clocked comparator inputs, the loop opened at the sense resistor in three clock phases) at the six
+crossings, on the layout and netlists of 3f956d9 (`signoff sim` of a scratch configuration that
+includes signoff/outskew_bias.toml). The run at ff_cold was killed once for lack of memory beside
+other runs and ran again alone.
+
+| Corner | Phase margin, least of three phases (deg) |
+|---|---|
+| ss_cold_hv | 67.2 |
+| ss_hot | 69.9 |
+| ff_hot_lv | 70.1 |
+| ff_cold | 63.8 |
+| ss_passives_low | 69.5 |
+| ff_passives_high | 69.3 |
+
+The loop holds more than 45 deg at every crossing. The start-up transient was not run at the
+crossings on this layout.

@@ -82,3 +82,33 @@ switched trim units and the NAND enable (`signoff sim signoff/scratch_crossed.to
   replica comparator side mended both in a variant of the clock generator, which is not kept
   (doc/attempts/power-3.md).
 - Both kickback rows are met at every crossing.
+
+## Netlists in drawn width bins
+
+We ran the decision, kickback, arbiter and clock generator benches again at the six crossings on
+the netlists of f0a7ebf, whose devices take the width bins of their drawn fingers and whose stop
+ramp draws its current through four of the tails' 4/0.5 fingers (`signoff sim` of a scratch
+configuration that includes signoff/outskew.toml, `--schematic`). The kickback run at ss_cold_hv
+was killed once for lack of memory beside other runs and ran again alone.
+
+| Corner | Decision at 1 mV (ns) | stop after clkc (ns) | stop after the decision (ns) | Time gain, taps 1 / 8 / 15 (ps/mV) | Spread | Kickback peak (mV) | Kickback at the next sampling instant (mV) | Arbiter preference / memory (ps) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 2.85 | 2.93 | 0.09 | 11.5 / 9.9 / 10.0 | 9.8 % | 1.81 | 0.47 | 0.002 / 0.009 |
+| ss_hot | 4.03 | none before clkc falls | | 31.9 / 29.6 / 25.0 | 13.3 % | 2.37 | 0.45 | 0 / 0.018 |
+| ff_hot_lv | 3.15 | 4.23 | 1.07 | 26.8 / 24.8 / 19.9 | 16.4 % | 1.79 | 0.34 | 0.001 / 0.003 |
+| ff_cold | 1.97 | 2.23 | 0.26 | 9.4 / 9.0 / 9.2 | 2.1 % | 1.81 | 0.40 | 0 / 0.004 |
+| ss_passives_low | 2.87 | 3.32 | 0.45 | 10.6 / 9.3 / 8.3 | 12.7 % | 1.27 | 0.38 | 0.001 / 0.114 |
+| ff_passives_high | 3.70 | none before clkc falls | | 29.7 / 28.2 / 26.8 | 5.1 % | 2.41 | 0.43 | 0 / 0.003 |
+
+The clock generator's own bench gives stop 5.87 ns after clkc at ss_hot, past clkc's fall, and
+none at ff_passives_high, and a non-overlap of 0.18 to 0.38 ns at every crossing.
+
+- stop still misses the evaluation at ss_hot and ff_passives_high, so the decision bench's runs
+  there are void.
+- At ss_hot the decision at 1 mV now takes 4.03 ns, over the 4 ns of the row, against 3.98 ns on
+  the netlists of 674d4c4. The tail current for the held I/gm is lowest there.
+- The time gain's spread is 16.4 % at ff_hot_lv, from tap 15's lower gain at the low supply.
+- At ss_cold_hv stop comes only 0.09 ns after the last decision, against 0.13 ns at slow_cold.
+- Both kickback rows and the arbiter's rows are met at every crossing.
+
+The three misses stay on signoff/pending.

@@ -72,14 +72,14 @@ From the clockgen bench in build/clockgen_tt and the decision bench in build/sig
 |---|---|---|---|
 | phi falls, sampler opens | 0.136 | not run | not run |
 | clkc rises after phi falls, evaluation starts | 0.259 | not run | not run |
-| decision at 1 mV, after clkc rises, worst tap and sign | 2.649 | 3.220 | 3.240 |
+| decision at 1 mV, after clkc rises, worst tap and sign | 2.731 | 3.538 | 3.269 |
 | clkc falls after clk rises, precharge | 0.265 | not run | not run |
 
 <!-- end of timing -->
 
 <!-- latency: written by doc/datasheet_tables.py -->
 
-The longest delay from a clk rise to a change of code[3:0] was 0.563 ns over 30 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.56 ns after the sampling instant at 100 MS/s.
+The longest delay from a clk rise to a change of code[3:0] was 0.555 ns over 32 bit changes, in the routed encoder's cells at tt (`make power-blocks`, build/power_blocks/spec/power_blocks/tt). With it, code[3:0] is valid 15.56 ns after the sampling instant at 100 MS/s.
 
 <!-- end of latency -->
 
@@ -91,46 +91,46 @@ Rows not yet met read "fail, pending", and their reasons stand on the project's 
 
 <!-- results: written by doc/datasheet_tables.py -->
 
-From clean-clone .ci/run of 674d4c4 in build/signoff/outskew, whose verdict was SIGNOFF OPEN. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides. A failed row on the pending list reads "fail, pending".
+From the run of the netlists of f0a7ebf (outside CI, before model_agreement was put on signoff/pending) in build/signoff/outskew, whose verdict was SIGNOFF FAIL. Figures come from: logic (Icarus, OpenROAD), schematic. The schematic figures take the schematic slice only; with the drawn slice no comparator decides. A failed row on the pending list reads "fail, pending".
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| conversion_tt | at most 0 | 1 | tt | fail, pending | schematic |
+| conversion_tt | at most 0 | 2 | tt | fail, pending | schematic |
 | missing_codes | at most 0 | 0 | tt | pass | schematic |
-| monotonic | at most 0 | 1 | tt | fail, pending | schematic |
-| decision_1mv | at most 4 | 3.21999 ns | slow_cold | pass | schematic |
-| offset_sigma | at most 5 | 4.301493 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
+| monotonic | at most 0 | 2 | tt | fail, pending | schematic |
+| decision_1mv | at most 4 | 3.53794 ns | slow_cold | pass | schematic |
+| offset_sigma | at most 5 | 4.562924 mV | slow_cold vdd=1.62, sigma of 30 samples | pass | schematic |
 | trim_span_negative | at least 15 | 16.875 mV | fast_hot | pass | schematic |
-| trim_span_positive | at least 15 | 14.8281 mV | fast_hot | fail, pending | schematic |
+| trim_span_positive | at least 15 | 14.8594 mV | fast_hot | fail, pending | schematic |
 | trim_step_min | at least 2 | 2.07812 mV | fast_hot | pass | schematic |
-| trim_step_max | at most 2.5 | 4.04688 mV | slow_cold | fail, pending | schematic |
-| kickback_peak | at most 4 | 1.82483 mV | fast_hot | pass | schematic |
-| kickback_settled | at most 0.5 | 0.49185 mV | slow_cold | pass | schematic |
-| power | at most 1.2 | 2.02532 mW | tt | fail, pending | schematic |
-| bias_startup | at most 1000 | 596.492 ns | fast_hot | pass | schematic |
-| bias_phase_margin | at least 45 | 68.7352 deg | tt | pass | schematic |
-| linearity_yield | at least 0.9 | 0.7333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
-| model_agreement | at most 0.25 | 0.241 LSB | fast_hot | pass | model (schematic characterisation) |
+| trim_step_max | at most 2.5 | 4.70313 mV | slow_cold | fail, pending | schematic |
+| kickback_peak | at most 4 | 1.86891 mV | fast_hot | pass | schematic |
+| kickback_settled | at most 0.5 | 0.481344 mV | slow_cold | pass | schematic |
+| power | at most 1.2 | 2.01053 mW | tt | fail, pending | schematic |
+| bias_startup | at most 1000 | 596.449 ns | fast_hot | pass | schematic |
+| bias_phase_margin | at least 45 | 68.8401 deg | tt | pass | schematic |
+| linearity_yield | at least 0.9 | 0.4333333 | slow_cold, mean of 30 samples | fail, pending | model (schematic characterisation) |
+| model_agreement | at most 0.25 | 3.558 LSB | tt | fail, pending | model (schematic characterisation) |
 | logic_bench | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_reset | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_routed | at most 0 | 0 | tt | pass | logic (Icarus, OpenROAD) |
 | logic_setup_slack | at least 0 | 0.2433 ns | tt | pass | logic (Icarus, OpenROAD) |
 | logic_hold_slack | at least 0 | 0.293 ns | tt | pass | logic (Icarus, OpenROAD) |
-| transition_offset | at most 8 | 10 mV | tt | fail, pending | schematic |
+| transition_offset | at most 8 | 10 mV | fast_hot | fail, pending | schematic |
 | capture | at most 0 | 0 | tt | pass | schematic |
 | clock_stop | at most 0 | 0 | tt | pass | schematic |
 | encoder_in_loop | at most 0 | 0 | tt | pass | schematic |
 | out_of_window | at most 0 | 0 | tt | pass | schematic |
-| sampler_on_resistance | at most 500 | 457.024 Ohm | slow_cold | pass | schematic |
-| decision_every_corner | at most 4 | 3.23964 ns | fast_hot | pass | schematic |
-| bias_kick | at most 1 | 8.0757 mV | fast_hot | fail, pending | schematic |
-| held_drift | at most 2 | 5.32235 mV | slow_cold | fail, pending | schematic |
-| memory | at most 0.25 | 0.59375 mV | tt | fail, pending | schematic |
-| time_gain | at least 5 | 8.26 ps/mV | slow_cold | pass | schematic |
-| time_gain_spread | at most 0.15 | 0.163843 | slow_cold | fail, pending | schematic |
+| sampler_on_resistance | at most 500 | 457.025 Ohm | slow_cold | pass | schematic |
+| decision_every_corner | at most 4 | 3.53794 ns | slow_cold | pass | schematic |
+| bias_kick | at most 1 | 8.591 mV | fast_hot | fail, pending | schematic |
+| held_drift | at most 2 | 23.8044 mV | tt | fail, pending | schematic |
+| memory | at most 0.25 | 0.59375 mV | fast_hot | fail, pending | schematic |
+| time_gain | at least 5 | 8.5 ps/mV | slow_cold | pass | schematic |
+| time_gain_spread | at most 0.15 | 0.170768 | slow_cold | fail, pending | schematic |
 | trim_search_valid | at most 0.25 | 0.015625 mV | tt | pass | schematic |
-| arbiter_preference | at most 0.5 | 0.002 ps | slow_cold | pass | schematic |
-| arbiter_memory | at most 0.5 | 0.142 ps | slow_cold | pass | schematic |
+| arbiter_preference | at most 0.5 | 0.001 ps | tt | pass | schematic |
+| arbiter_memory | at most 0.5 | 0.165 ps | slow_cold | pass | schematic |
 
 <!-- end of results -->
 
@@ -151,15 +151,15 @@ From the trim bench's logs in build/signoff/outskew (schematic comparator, trim 
 
 | Corner | Tap | Negative span (mV) | Positive span (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | 1 | 18.16 | 16.02 | 2.27 | 2.30 |
-| tt | 8 | 18.97 | 16.70 | 2.36 | 2.39 |
-| tt | 15 | 19.72 | 17.36 | 2.45 | 2.52 |
-| slow_cold | 1 | 23.66 | 21.98 | 2.80 | 3.30 |
-| slow_cold | 8 | 27.69 | 24.86 | 3.23 | 3.67 |
-| slow_cold | 15 | 29.81 | 27.11 | 3.48 | 4.05 |
-| fast_hot | 1 | 16.88 | 14.83 | 2.08 | 2.14 |
-| fast_hot | 8 | 17.38 | 15.30 | 2.17 | 2.20 |
-| fast_hot | 15 | 17.97 | 15.80 | 2.23 | 2.30 |
+| tt | 1 | 18.28 | 16.11 | 2.27 | 2.33 |
+| tt | 8 | 19.06 | 16.77 | 2.36 | 2.42 |
+| tt | 15 | 19.78 | 17.42 | 2.45 | 2.52 |
+| slow_cold | 1 | 26.97 | 25.17 | 3.23 | 3.89 |
+| slow_cold | 8 | 31.78 | 28.39 | 3.80 | 4.30 |
+| slow_cold | 15 | 34.12 | 30.92 | 4.08 | 4.70 |
+| fast_hot | 1 | 16.88 | 14.86 | 2.08 | 2.14 |
+| fast_hot | 8 | 17.41 | 15.30 | 2.17 | 2.20 |
+| fast_hot | 15 | 17.97 | 15.80 | 2.23 | 2.27 |
 
 <!-- end of trim -->
 
@@ -186,13 +186,13 @@ From `make power-blocks` in build/power_blocks/spec/power_blocks/tt (schematic c
 | Block | Power (mW) |
 |---|---|
 | Sampler, the n-well of its PMOS devices | -0.0002 |
-| Clock generator and clkc tree | 0.3239 |
-| Tail bias | 0.1556 |
-| Fifteen slices | 1.4529 |
-| Encoder cells | 0.0906 |
-| Sum | 2.0229 |
+| Clock generator and clkc tree | 0.3252 |
+| Tail bias | 0.1521 |
+| Fifteen slices | 1.4433 |
+| Encoder cells | 0.0874 |
+| Sum | 2.0078 |
 
-The power bench gave 2.0253 mW in build/signoff/outskew/spec/power/tt.
+The power bench gave 2.0105 mW in build/signoff/outskew/spec/power/tt.
 
 <!-- end of power by block -->
 
@@ -206,9 +206,9 @@ From the ramp's post logs in build/signoff/outskew (schematic converter, ramp be
 
 | Corner | Mean current from vin (uA) |
 |---|---|
-| tt | 0.398 |
+| tt | 0.402 |
 | slow_cold | 0.435 |
-| fast_hot | 0.365 |
+| fast_hot | 0.367 |
 
 <!-- end of input current -->
 
@@ -230,9 +230,9 @@ From the held node of the ramp's full-window step (0.772 to 1.028 V) in build/si
 
 | Corner | a | Equivalent pole (MHz) | Delay at low frequency (ns) | Gain, phase at 0.1 MHz | Gain, phase at 0.3 MHz | Gain, phase at 1 MHz | Gain, phase at 3 MHz | Gain, phase at 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3226 | 18.0 | 4.76 | 1.0000, -0.17 deg | 0.9999, -0.51 deg | 0.9986, -1.71 deg | 0.9878, -5.06 deg | 0.8879, -14.39 deg |
-| slow_cold | 0.4304 | 13.4 | 7.56 | 1.0000, -0.27 deg | 0.9998, -0.82 deg | 0.9974, -2.71 deg | 0.9773, -7.95 deg | 0.8147, -21.21 deg |
-| fast_hot | 0.2805 | 20.2 | 3.90 | 1.0000, -0.14 deg | 0.9999, -0.42 deg | 0.9989, -1.40 deg | 0.9905, -4.15 deg | 0.9102, -12.04 deg |
+| tt | 0.3240 | 17.9 | 4.79 | 1.0000, -0.17 deg | 0.9999, -0.52 deg | 0.9986, -1.72 deg | 0.9877, -5.09 deg | 0.8871, -14.47 deg |
+| slow_cold | 0.4276 | 13.5 | 7.47 | 1.0000, -0.27 deg | 0.9998, -0.81 deg | 0.9974, -2.68 deg | 0.9777, -7.86 deg | 0.8169, -21.02 deg |
+| fast_hot | 0.2806 | 20.2 | 3.90 | 1.0000, -0.14 deg | 0.9999, -0.42 deg | 0.9989, -1.40 deg | 0.9905, -4.15 deg | 0.9102, -12.05 deg |
 
 <!-- end of sampler memory -->
 
@@ -248,11 +248,11 @@ From `make noise` in build/noise/spec/noise/tt (schematic sense stage, tt). This
 
 | Quantity | Value |
 |---|---|
-| Integration time, clkc rising to the sense node at mid-swing | 1.936 ns |
-| Noise bandwidth, 1/(2 T) | 258.2 MHz |
-| Current in each input device, mid-integration | 8.03 uA |
-| Input-referred density at the top of the band | 21.38 nV/rtHz |
-| Input-referred noise, 1 kHz to the band edge | 340.0 uV rms |
+| Integration time, clkc rising to the sense node at mid-swing | 1.988 ns |
+| Noise bandwidth, 1/(2 T) | 251.6 MHz |
+| Current in each input device, mid-integration | 8.64 uA |
+| Input-referred density at the top of the band | 20.92 nV/rtHz |
+| Input-referred noise, 1 kHz to the band edge | 332.6 uV rms |
 | res_high_po check: measured over 4kTR density, at 10.9 kOhm | 1.000 |
 
 <!-- end of noise -->
@@ -271,12 +271,12 @@ Figures from a bench run on its own are regenerated the same way, naming its fol
 
 | Folder | Run |
 |---|---|
-| build/signoff/outskew | the whole `signoff run signoff/outskew.toml` of the clean-clone `.ci/run` of commit 674d4c4 (2026-12-22), which also gives the ramp, trim, decision and power tables and the plots |
+| build/signoff/outskew | the whole `signoff run signoff/outskew.toml -j 7` on the netlists of commit f0a7ebf (2026-12-23, outside CI), which also gives the ramp, trim, decision and power tables and the plots |
 | build/clockgen_tt | `signoff sim signoff/outskew.toml clockgen --corner tt` on the same netlists |
 | build/power_blocks, build/noise | `make power-blocks noise` on the same netlists |
 
 ```
-python3 doc/datasheet_tables.py --run build/signoff/outskew --run-name "clean-clone .ci/run of 674d4c4" \
+python3 doc/datasheet_tables.py --run build/signoff/outskew --run-name "the run of the netlists of f0a7ebf (outside CI, before model_agreement was put on signoff/pending)" \
     --clockgen build/clockgen_tt
 python3 doc/plots.py ramp build/signoff/outskew
 python3 doc/plots.py trim build/signoff/outskew
