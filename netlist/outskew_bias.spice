@@ -29,8 +29,8 @@ xrsense vbias sense vss sky130_fd_pr__res_high_po w=0.35 l=10
 * its own, so the loop settles where the high side carries 20/9 (2.22) of the low side's current,
 * which puts I/gm near 80 mV. The set point is moved by the number of units on each side alone.
 * The diode on the high side sets the gain at dhi, and with it the second pole, away from the
-* replica's output resistance. Units of 5/1 (two 2.5/1 fingers) sit near weak inversion, and they are separate
-* instances because copies made with m share one mismatch draw.
+* replica's output resistance. Units of 5/1 (two 2.5/1 fingers) sit near weak inversion, and they
+* are separate instances because copies made with m share one mismatch draw.
 xloadlo1 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
 xloadlo2 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
 xloadlo3 dlo dlo vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2 mult=2
